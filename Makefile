@@ -1,0 +1,32 @@
+PDK_ROOT ?= /opt/pdk
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CONFIG := signoff/gemrail.toml
+
+.PHONY: all test unit signoff clean
+
+all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice
+
+# LOGIC FOR d_cosim
+build/rtl/gr_sar.vvp: rtl/gr_sar.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# LOGIC AS KIT CELLS FOR THE POWER BENCH
+build/synth/gr_sar.json: rtl/gr_sar.sv scripts/synth.tcl
+	mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c scripts/synth.tcl
+
+build/synth/gr_sar.spice: build/synth/gr_sar.json scripts/netlist.py
+	python3 scripts/netlist.py $< $(KIT_CELLS) $@
+
+# TESTS
+unit:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,99 @@
+import math
+
+LSB_MV = 20.0 / 512
+CLOCK_NS = 125.0
+CLOCKS_PER_CONVERSION = 80
+
+
+class MeasureError(Exception):
+    """A waveform file or a figure that cannot be trusted."""
+
+
+def read_columns(path, count):
+    """Read an ngspice wrdata file of COUNT vectors: one time axis and COUNT value columns."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if lines and not _is_number(lines[0][0]):
+        lines = lines[1:]
+    if not lines:
+        raise MeasureError(f"{path} holds no samples")
+    time, values = [], [[] for _ in range(count)]
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != 2 * count:
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {2 * count}")
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number}: {error}") from error
+        if any(math.isnan(x) for x in numbers):
+            raise MeasureError(f"{path} line {number}: not a number")
+        time.append(numbers[0])
+        for column in range(count):
+            values[column].append(numbers[2 * column + 1])
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, values
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def rising_edges(time, signal, level):
+    """Times at which SIGNAL rises through LEVEL, interpolated."""
+    edges = []
+    for i in range(1, len(time)):
+        if signal[i - 1] < level <= signal[i]:
+            share = (level - signal[i - 1]) / (signal[i] - signal[i - 1])
+            edges.append(time[i - 1] + share * (time[i] - time[i - 1]))
+    return edges
+
+
+def value_after(time, signal, when):
+    """The first sample of SIGNAL at or after WHEN."""
+    for t, v in zip(time, signal):
+        if t >= when:
+            return v
+    raise MeasureError(f"no sample after {when:.4g} s")
+
+
+def conversions(time, done, code, level, settle_s=30e-9):
+    """Code registered at each rising edge of DONE, as (edge time, code) pairs."""
+    results = []
+    for edge in rising_edges(time, done, level):
+        value = value_after(time, code, edge + settle_s)
+        if abs(value - round(value)) > 0.01 or not 0 <= value <= 511:
+            raise MeasureError(f"code {value} at {edge:.4g} s is no 9-bit value")
+        results.append((edge, int(round(value))))
+    return results
+
+
+def ideal_code(input_mv):
+    return input_mv / LSB_MV
+
+
+def largest_error(codes, inputs_mv):
+    """The code error of largest magnitude, in LSB, with its sign."""
+    if len(codes) != len(inputs_mv) or not codes:
+        raise MeasureError(f"{len(codes)} codes for {len(inputs_mv)} inputs")
+    errors = [code - ideal_code(vin) for code, vin in zip(codes, inputs_mv)]
+    return max(errors, key=abs)
+
+
+def clocks_per_conversion(edges):
+    """The longest spacing of successive results, in bench clocks."""
+    if len(edges) < 2:
+        raise MeasureError("fewer than two results")
+    return max(later - earlier for earlier, later in zip(edges, edges[1:])) / (CLOCK_NS * 1e-9)
+
+
+def offset_mv(code, input_mv):
+    """Input-referred offset of one untrimmed conversion."""
+    return (code - ideal_code(input_mv)) * LSB_MV

@@ -1,0 +1,74 @@
+import math
+
+from .measure import LSB_MV
+
+STEP_MV = 0.32
+START_CODE = 8
+TRIM_INPUT_MV = 5.00
+TRIM_TARGET = 128
+ACCEPT_LSB = 5
+LOW_MV, HIGH_MV = 2.5, 17.5
+LOW_CODE, HIGH_CODE = 64, 448
+
+
+def nearest(x):
+    return math.floor(x + 0.5)
+
+
+def clamp(c):
+    return min(31, max(0, c))
+
+
+def corrected_step(c, code):
+    """Trim code that brings the 5.00 mV reading back to its ideal."""
+    return clamp(c + nearest((code * LSB_MV - TRIM_INPUT_MV) / STEP_MV))
+
+
+def report(code, low, high):
+    """Two-point corrected reading, in LSB."""
+    if high == low:
+        raise ValueError("two-point codes are equal")
+    return LOW_CODE + (code - low) * (HIGH_CODE - LOW_CODE) / (high - low)
+
+
+class Host:
+    """The host side of the converter: trim pins, conversions and the two-point correction.
+
+    CONVERT(pins, input_mv) runs one conversion with the trim pins at PINS and returns its code.
+    The converter takes the pins at the end of a conversion, so the first result after a
+    change of the pins still used the old code and is discarded.
+    """
+
+    def __init__(self, convert, pins):
+        self.convert = convert
+        self.pins = pins
+        self.log = []
+
+    def measure(self, c, input_mv):
+        if c != self.pins:
+            self.pins = c
+            self.log.append((c, input_mv, self.convert(c, input_mv), "discarded"))
+        code = self.convert(c, input_mv)
+        self.log.append((c, input_mv, code, "kept"))
+        return code
+
+    def static_trim(self):
+        c = START_CODE
+        code = self.measure(c, TRIM_INPUT_MV)
+        c = corrected_step(c, code)
+        code = self.measure(c, TRIM_INPUT_MV)
+        if abs(code - TRIM_TARGET) > ACCEPT_LSB:
+            c = corrected_step(c, code)
+        return c
+
+    def two_point(self, c):
+        return self.measure(c, LOW_MV), self.measure(c, HIGH_MV)
+
+    def trim_and_read(self, input_mv):
+        """Full trim, then the corrected reading at INPUT_MV and its error in LSB."""
+        c = self.static_trim()
+        low, high = self.two_point(c)
+        code = self.measure(c, input_mv)
+        reading = report(code, low, high)
+        return {"c": c, "low": low, "high": high, "code": code,
+                "reading": reading, "error_lsb": reading - input_mv / LSB_MV}
