@@ -88,10 +88,14 @@ def largest_error(codes, inputs_mv):
 
 
 def clocks_per_conversion(edges):
-    """The longest spacing of successive results, in bench clocks."""
+    """The longest spacing of successive results, in whole bench clocks."""
     if len(edges) < 2:
         raise MeasureError("fewer than two results")
-    return max(later - earlier for earlier, later in zip(edges, edges[1:])) / (CLOCK_NS * 1e-9)
+    spacings = [(later - earlier) / (CLOCK_NS * 1e-9) for earlier, later in zip(edges, edges[1:])]
+    for spacing in spacings:
+        if abs(spacing - round(spacing)) > 0.05:
+            raise MeasureError(f"results {spacing:.3f} clocks apart, off the clock edges")
+    return round(max(spacings))
 
 
 def offset_mv(code, input_mv):

@@ -20,7 +20,7 @@ def figures(bench, path, vdd):
     lines = [f"code_{number} = {value}" for number, value in enumerate(codes)]
     if bench == "convert":
         lines.append(f"error_lsb = {abs(measure.largest_error(codes, inputs)):.3f}")
-        lines.append(f"clocks_per_conversion = {measure.clocks_per_conversion([t for t, _ in results]):.3f}")
+        lines.append(f"clocks_per_conversion = {measure.clocks_per_conversion([t for t, _ in results])}")
     else:
         lines.append(f"offset_mv = {measure.offset_mv(codes[0], inputs[0]):.4f}")
     return lines

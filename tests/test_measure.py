@@ -25,7 +25,7 @@ def waveform(path, codes, edges_us=EDGES_US, step_ns=5.0, end_us=30.45):
 def test_ideal_codes_give_zero_error_and_80_clocks(tmp_path):
     lines = post.figures("convert", waveform(tmp_path / "c.dat", [64, 448, 256]), VDD)
     assert "error_lsb = 0.000" in lines
-    assert "clocks_per_conversion = 80.000" in lines
+    assert "clocks_per_conversion = 80" in lines
 
 
 def test_code_error_is_the_largest_magnitude(tmp_path):
@@ -42,7 +42,13 @@ def test_largest_error_keeps_its_sign_in_both_orders():
 
 def test_double_spacing_reads_160_clocks(tmp_path):
     path = waveform(tmp_path / "c.dat", [64, 448, 256], edges_us=[10.3125, 30.3125, 50.3125], end_us=50.5)
-    assert "clocks_per_conversion = 160.000" in post.figures("convert", path, VDD)
+    assert "clocks_per_conversion = 160" in post.figures("convert", path, VDD)
+
+
+def test_spacing_off_the_clock_edges_fails():
+    with pytest.raises(MeasureError):
+        measure.clocks_per_conversion([10.3125e-6, 20.3625e-6])
+    assert measure.clocks_per_conversion([10.3125e-6, 20.31262e-6]) == 80
 
 
 def test_offset_sign_and_scale():

@@ -1,0 +1,35 @@
+gemrail taps: strap tap currents in the two worst states
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/cells/gr_analog.spice
+
+* SUPPLY, STRAP, REFERENCE
+* TAPH state: c = 31 and code 511 at the input that balances them, 19.96 + 4.80 mV.
+* TAPL state: c = 0, code 0 and no input.
+vsup vdd 0 {vdd}
+vtaph taph_s 0 {vdd-2m}
+vdrop taph_s tapl_s {sel*24.76m}
+vih taph_s taph 0
+vil tapl_s tapl 0
+vref_src vref_src 0 {vref}
+rref vref_src vref 1k
+cref vref 0 1p
+.param sel=1
+
+* CONVERTER
+xdut vdd 0 taph tapl vref code code code code code code code code code code code code code code 0 cmp gr_analog
+
+xcode code ctl vdd 0 sg13g2_buf_1
+vctl ctl 0 {sel*vdd}
+
+.control
+set num_threads=1
+op
+let high_ua = i(vih) * 1e6
+print high_ua
+alterparam sel=0
+reset
+op
+let low_ua = i(vil) * 1e6
+print low_ua
+.endc
+.end

@@ -1,0 +1,95 @@
+.subckt gr_bias VREF TAPL VB NBIAS PBIAS VDD VSS
+
+* REFERENCE OTA
+* A symmetrical OTA is used because a plain mirror load cannot lift PBIAS to VDD - 0.36 V at fast
+* while the inputs sit at 0.4 V. SENSE drives the side that sinks at PBIAS, so the loop is negative.
+xmot TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=1u         ; 1.4 uA, slice of the PBIAS unit, OTA 2.8 uA in all
+xmia LEFT VREF TAIL TAIL sg13_lv_pmos w=10u l=2u       ; weak inversion, leaves the tail 0.23 V at slow
+xmib RIGHT SENSE TAIL TAIL sg13_lv_pmos w=10u l=2u     ; weak inversion, leaves the tail 0.23 V at slow
+xmla LEFT LEFT VSS VSS sg13_lv_nmos w=1u l=4u          ; 0.7 uA diode, small gate for a high mirror pole
+xmlb RIGHT RIGHT VSS VSS sg13_lv_nmos w=1u l=4u        ; 0.7 uA diode, small gate for a high mirror pole
+xmfa FOLD LEFT VSS VSS sg13_lv_nmos w=1u l=4u          ; long channel for output resistance
+xmfb PBIAS RIGHT VSS VSS sg13_lv_nmos w=1u l=4u        ; long channel for output resistance
+xmpa FOLD FOLD VDD VDD sg13_lv_pmos w=2u l=2u          ; 0.7 uA diode
+xmpb PBIAS FOLD VDD VDD sg13_lv_pmos w=2u l=2u         ; saturated up to PBIAS 0.96 V at fast
+
+* REPLICA STRING
+xmref SENSE PBIAS VDD VDD sg13_lv_pmos w=20u l=1u      ; PBIAS unit, 0.4 V / 40 kohm
+xrr1 SENSE CHAIN1 VSS rppd w=2u l=7.47u                ; Rs unit
+xrr2 CHAIN1 CHAIN2 VSS rppd w=2u l=7.47u               ; Rs unit
+xrr3 CHAIN2 CHAIN3 VSS rppd w=2u l=7.47u               ; Rs unit
+xrr4 CHAIN3 CHAIN4 VSS rppd w=2u l=7.47u               ; Rs unit
+xrr5 CHAIN4 CHAIN5 VSS rppd w=2u l=7.47u               ; Rs unit
+xrr6 CHAIN5 CHAIN6 VSS rppd w=2u l=7.47u               ; Rs unit
+xrr7 CHAIN6 CHAIN7 VSS rppd w=2u l=7.47u               ; Rs unit
+xrr8 CHAIN7 CHAIN8 VSS rppd w=2u l=7.47u               ; Rs unit
+xrr9 CHAIN8 CHAIN9 VSS rppd w=2u l=7.47u               ; Rs unit
+xrr10 CHAIN9 CHAIN10 VSS rppd w=2u l=7.47u             ; Rs unit
+xrr11 CHAIN10 CHAIN11 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr12 CHAIN11 CHAIN12 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr13 CHAIN12 CHAIN13 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr14 CHAIN13 CHAIN14 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr15 CHAIN14 CHAIN15 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr16 CHAIN15 CHAIN16 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr17 CHAIN16 CHAIN17 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr18 CHAIN17 CHAIN18 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr19 CHAIN18 CHAIN19 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr20 CHAIN19 CHAIN20 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr21 CHAIN20 CHAIN21 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr22 CHAIN21 CHAIN22 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr23 CHAIN22 CHAIN23 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr24 CHAIN23 CHAIN24 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr25 CHAIN24 CHAIN25 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr26 CHAIN25 CHAIN26 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr27 CHAIN26 CHAIN27 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr28 CHAIN27 CHAIN28 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr29 CHAIN28 CHAIN29 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr30 CHAIN29 CHAIN30 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr31 CHAIN30 CHAIN31 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr32 CHAIN31 CHAIN32 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr33 CHAIN32 CHAIN33 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr34 CHAIN33 CHAIN34 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr35 CHAIN34 CHAIN35 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr36 CHAIN35 CHAIN36 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr37 CHAIN36 CHAIN37 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr38 CHAIN37 CHAIN38 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr39 CHAIN38 CHAIN39 VSS rppd w=2u l=7.47u            ; Rs unit
+xrr40 CHAIN39 VSS VSS rppd w=2u l=7.47u                ; Rs unit
+
+* NBIAS DIODE
+xmsrc NBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=1u      ; PBIAS unit
+xmdio NBIAS NBIAS VSS VSS sg13_lv_nmos w=8u l=4u       ; NBIAS unit
+
+* VB REPLICA
+* A copy of one front-end branch, so the pair carries the replica current at balance
+xrrep TAPL SOURCE VSS rppd w=2u l=7.47u                ; Rs unit
+xmrep VB VB SOURCE SOURCE sg13_lv_pmos w=20u l=2u ng=2 ; pair device
+xmcas VB CASCODE DRAIN VSS sg13_lv_nmos w=8u l=4u      ; unit size, drops under 0.1 V at slow
+xmsnk DRAIN NBIAS VSS VSS sg13_lv_nmos w=8u l=4u       ; NBIAS unit
+
+* CASCODE BIAS
+* Two stacked diodes hold the sink drain near NBIAS. Without the cascode the sink drain is VB, up to
+* 0.57 V above NBIAS, and channel-length modulation lifts the replica and pair currents by up to 13%.
+xmcsr CASCODE PBIAS VDD VDD sg13_lv_pmos w=2u l=1u     ; 1.4 uA slice of the PBIAS unit
+xmcdt CASCODE CASCODE STACK VSS sg13_lv_nmos w=1.2u l=4u ; 0.67 of unit density, sets the sink drain near NBIAS
+xmcdb STACK STACK VSS VSS sg13_lv_nmos w=1.2u l=4u     ; 0.67 of unit density, sets the sink drain near NBIAS
+
+* START-UP
+* The stacked pull-up holds KICK high until NBIAS conducts. Its 0.3 uA returns through xmsen
+* and never reaches the replica string.
+xmpua PULL VSS VDD VDD sg13_lv_pmos w=0.15u l=10u      ; minimum width and long channel for 0.3 uA
+xmpub KICK VSS PULL VDD sg13_lv_pmos w=0.15u l=10u     ; minimum width and long channel for 0.3 uA
+xmsen KICK NBIAS VSS VSS sg13_lv_nmos w=8u l=4u        ; NBIAS unit, outruns the pull-up 30 times
+xmkic PBIAS KICK VSS VSS sg13_lv_nmos w=0.5u l=4u      ; long channel keeps hot leakage at PBIAS near 10 nA
+
+* COMPENSATION AND DECOUPLING
+xccmp PBIAS VDD cap_cmim w=40u l=50u   ; 3 pF dominant pole, phase margin 67 deg at slow
+xcvb VB VSS cap_cmim w=30u l=30u       ; 1.4 pF against DAC and latch kick-back
+xcnb NBIAS VSS cap_cmim w=30u l=30u    ; 1.4 pF against DAC and latch kick-back
+
+* WIRE LOAD
+cw_pbias PBIAS VSS 30f ; wire load estimate
+cw_nbias NBIAS VSS 40f ; wire load estimate
+cw_vb VB VSS 30f       ; wire load estimate
+cw_sense SENSE VSS 20f ; wire load estimate
+.ends gr_bias

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading it against the
+specification and working concrete cases through it. A second read of the plan
+added R12. Each row gives the failing case, its severity, the fix that the
+design carries and the test or run that covers it now. Where the covering part is
+not built yet, the row says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The DAC linearity budget left out threshold mismatch. At a ladder
+       overdrive of 0.15 to 0.27 V one element erred by 0.25 to 0.5%, so the
+       3 sigma DNL at mid-code came to 1.5 to 3 LSB against 1 LSB.
+     - high
+     - Ladder gates at VDD (overdrive about 0.33 V at slow), 100 um2 units,
+       MSB elements as 2 x 2 arrays, bit 7 as two-unit arrays.
+     - ``gr_dac`` is sized so. The 40-sample DAC run and the model rows
+       ``dnl`` and ``inl`` are not built yet (pending ``model``).
+   * - R2
+     - A trim at 2.5 mV from c = 16 clips for offsets below -2.5 mV,
+       c = 16 + round(Vos / 0.32 mV) overflows at +4.96 mV, and a 4 LSB
+       acceptance window is narrower than half a step plus quantisation.
+     - high
+     - First conversion at 5.00 mV from c = 8, c clamped to 0..31, a 5 LSB
+       window with one correction.
+     - ``tests/test_trim.py`` at offsets of -5, -4, 0, +4 and +4.8 mV; trim
+       bench at every corner. The model over 40 offsets is not built yet.
+   * - R3
+     - Without mismatch the trim never leaves c = 16, so a trim of the wrong
+       sign passes every row.
+     - high
+     - The procedure starts at c = 8, so every trim moves about eight steps.
+     - Trim bench (``code_10mv``) at every corner;
+       ``test_trim_of_the_wrong_sign_fails_at_zero_offset``.
+   * - R4
+     - Settle, load and noise benches without the bias block see an ideal
+       bias and miss the DAC switch charge.
+     - medium
+     - Ladder gates at VDD, MIM on VB and NBIAS, ``gr_bias`` in every bench
+       that judges settling, load or noise.
+     - Settle, load and noise benches, each with ``gr_bias``.
+   * - R5
+     - A gm ratio read from device gm fails on an extracted netlist, whose
+       devices are renamed.
+     - medium
+     - Port-based ratio from in-phase and antiphase current injection at OUTP
+       and OUTN.
+     - Load bench; the cross-check against device gm is in the design notes.
+       The extracted netlist does not exist yet.
+   * - R6
+     - Settling is slowest at 125 C, wcs resistors and MIM, 1.08 V, a crossing
+       that no sign-off corner holds. A 90 ns pole became 130 to 147 ns there.
+     - high
+     - Front-end pole sized for at most 130 ns at that crossing, near 100 ns
+       typical.
+     - Settle bench at every corner. The crossing run outside CI is not done
+       yet.
+   * - R7
+     - The MSB trial after a conversion at 2.5 or 17.5 mV starts 192 LSB from
+       balance, which overloads the boosted load near gm_d / gm_x = 1.2.
+     - high
+     - 16-clock MSB slot loaded on the edge that ends the previous conversion;
+       gm_d / gm_x >= 1.5 by design at every corner.
+     - Settle bench (64 to 256 and 448 to 256 in the MSB slot); load bench at
+       every corner; convert bench runs 2.5, 17.5 and 10.0 mV in that order.
+   * - R8
+     - Tap current is highest at bcs resistors and -40 C (1.12 times
+       typical), not at the fast corner: 39.2 uA at TAPH.
+     - medium
+     - Budget taken at that crossing; the taps bench holds the worst states.
+     - Taps bench at every corner. The crossing run and the datasheet input
+       at 40 uA are not done yet.
+   * - R9
+     - CI time was fragile: about 70 whole-circuit conversions plus a long
+       power run.
+     - medium
+     - One conversion timed on the first circuit, against reltol 1e-5 too.
+     - Timing in the README; ``.ci/run`` prints its wall time.
+   * - R10
+     - Noise came to 0.64 LSB rms with a 90 ns pole against the 0.6 LSB
+       stretch row.
+     - low
+     - Pole near 100 ns, loads toward strong inversion.
+     - Noise bench (stretch row).
+   * - R11
+     - A trim pin change in the middle of a conversion corrupts that code.
+     - low
+     - ``gr_sar`` registers T_IN[4:0] on the edge that starts a conversion and
+       drives ``gr_trim`` from the register.
+     - ``rtl/gr_sar.sv`` does so. The logic bench case is not built yet
+       (pending ``logic``).
+   * - R12
+     - A new trim code acts one conversion late. At offset 0 the host reads
+       193 at c = 8, sets c = 16, but the next conversion still runs at 8, so
+       the procedure corrects twice and the 10 mV reading lands near 216. A
+       bench that restarts from reset for each conversion hides it.
+     - high
+     - ``gr_sar`` also takes T_IN on the first clock after reset. The host
+       discards the first result after every trim change, and the trim bench
+       runs the whole procedure in one transient with the same rule.
+     - ``tests/test_trim.py`` with a converter that takes the pins one
+       conversion late; trim bench at every corner.
