@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIG := signoff/gemrail.toml
 
-.PHONY: all test unit signoff clean
+.PHONY: all convert test unit signoff clean
 
 all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice
 
@@ -18,6 +18,10 @@ build/synth/gr_sar.json: rtl/gr_sar.sv scripts/synth.tcl
 
 build/synth/gr_sar.spice: build/synth/gr_sar.json scripts/netlist.py
 	python3 scripts/netlist.py $< $(KIT_CELLS) $@
+
+# WHOLE CIRCUIT AT TYPICAL
+convert: all
+	signoff sim $(CONFIG) convert --corner tt
 
 # TESTS
 unit:

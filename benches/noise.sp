@@ -25,6 +25,10 @@ idac SH 0 10u
 itrimh SH 0 2.56u
 itriml SL 0 2.56u
 
+* SOLVER
+* KLU gives wrong results in .noise, so the sparse solver is forced
+.options sparse
+
 * RESISTOR NOISE CHECK
 * A lone Rs unit fed by a test current, so the deck shows that rppd is noisy in .noise
 icheck 0 RCHECK dc 1u ac 1
@@ -38,6 +42,7 @@ set num_threads=1
 * is found from a sweep around 10 mV
 dc vdrop 7m 13m 0.1m
 let outdiff = v(prep)-v(pren)
+let balance_drop = 0
 meas dc balance_drop when outdiff=0
 if balance_drop < 7m
   echo "no balance point found"
@@ -70,7 +75,7 @@ let input_lsb_rms = input_uv_rms/39.0625
 print input_uv_rms input_lsb_rms
 
 * Spot density
-* Input density at 1 MHz, where flicker noise has faded and the front-end pole has not yet cut in
+* Input density at 1 MHz, above the flicker corner (point 60 of the sweep above)
 setplot noise1
 let spot_mhz = frequency[60]/1e6
 let input_nv_1mhz = inoise_spectrum[60]*1e9

@@ -1,18 +1,19 @@
 .subckt gr_preamp INP INN OUTP OUTN PBIAS VDD VSS
 
 * TAIL
-xmtail TAIL PBIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=1    ; one PBIAS unit, 10 uA
+xmtail TAIL PBIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=1   ; one PBIAS unit, 10 uA
 
 * INPUT PAIR
 * The pair runs in weak inversion with its well on its own sources. That keeps its source-gate
 * drop small enough for the tail to stay saturated with 0.42 V at the inputs at slow, -40 C.
-xminp OUTN INP TAIL TAIL sg13_lv_pmos w=160u l=1u ng=16   ; headroom at slow, 0.25 mV offset sigma
-xminn OUTP INN TAIL TAIL sg13_lv_pmos w=160u l=1u ng=16   ; headroom at slow, 0.25 mV offset sigma
+xminp OUTN INP TAIL TAIL sg13_lv_pmos w=160u l=1u ng=16   ; headroom at slow, offset, 160 um2
+xminn OUTP INN TAIL TAIL sg13_lv_pmos w=160u l=1u ng=16
 
 * LOADS
-xrloadn OUTN VSS VSS rhigh w=4u l=208u    ; 0.37 V output common mode at typical, 0.25% mismatch
-xrloadp OUTP VSS VSS rhigh w=4u l=208u    ; 0.37 V output common mode at typical, 0.25% mismatch
+xrloadn OUTN VSS VSS rhigh w=4u l=208u   ; output common mode 0.37 V at typical, matching
+xrloadp OUTP VSS VSS rhigh w=4u l=208u
 
-cw_outp OUTP VSS 10f    ; wire load estimate
-cw_outn OUTN VSS 10f    ; wire load estimate
-.ends
+* WIRE LOAD
+cw_outp OUTP VSS 10f   ; wire load estimate, latch input
+cw_outn OUTN VSS 10f   ; wire load estimate, latch input
+.ends gr_preamp

@@ -1,0 +1,123 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was built, with its cause
+and the fix that the design or bench now carries. Figures name the bench that
+gave them. All are schematic figures.
+
+Front end and bias
+------------------
+
+- **OTA output range.** A PMOS-input OTA with a plain mirror load cannot lift
+  PBIAS to VDD - 0.36 V (0.96 V at fast) with its inputs at 0.4 V. We use a
+  symmetrical OTA. This was found by hand before simulation.
+- **Start-up kicker leakage.** The first kicker (1 um / 1 um) leaked 38 nA at
+  fast and 125 C, which set SENSE 0.7% high and cut the loop gain to 45 dB. It
+  is now 0.5 um / 4 um and leaks 9.7 nA.
+- **Start-up pull-up current.** One 0.15 um / 10 um pull-up drew 0.58 uA. Two
+  in series draw 0.3 uA, which returns through the NBIAS sense device and never
+  through the replica string.
+- **OTA tail.** A 3 um / 1 um tail gave 2.06 uA for a 3 uA OTA budget in all.
+  It is now 2 um / 1 um (1.4 uA).
+- **Replica sink output conductance.** The VB replica's sink had its drain at
+  VB, up to 0.57 V above NBIAS, so the replica and pair currents ran 3% (slow)
+  to 12.7% (ff, bcs, -40 C) high, which would have put TAPH near 40 uA. A
+  cascode biased by two stacked diodes holds the sink drain near NBIAS and the
+  error under 1.8%.
+- **Front-end pole.** With 2.5 pF of MIM per output the pole was 130 ns at tt
+  and 183 ns hot, because the load gates and the preamp add about 1.8 pF. The
+  MIM is now 1.18 pF per output: 92 ns at tt and 125 ns at 125 C, 1.08 V, wcs
+  resistors and MIM (scratch step deck, not a project bench).
+- **Load bench balance.** With fixed bench sinks the balanced drop moves with
+  Rs over the corners (10.89 mV at slow, 9.18 mV at fast). The load and noise
+  benches search for the balanced drop before they measure.
+- **Load cross-check against device gm** (tt, schematic, load bench operating
+  point):
+
+  ========================================  ===========
+  term                                      value
+  ========================================  ===========
+  gm of a diode load                        67.88 uS
+  gm of a cross-coupled device              38.77 uS
+  gds of diode and cross-coupled device     1.63, 0.93 uS
+  degenerated PMOS output conductance       0.30 uS
+  (gm_d + g_out) / gm_x                     1.8248
+  port-based gm_ratio of the load bench     1.8249
+  ========================================  ===========
+
+  The port figure counts the output conductances on the diode side, as
+  latching does, so it reads above gm_d / gm_x alone (1.751).
+
+DAC and trim
+------------
+
+- **Systematic DNL of the first ladder.** The first cut gave 0.59 LSB DNL and
+  0.55 LSB INL at tt and slow. The saturated top device of each leg gains
+  current with its drain voltage, worst deep in the ladder where the devices
+  run in weak inversion, so each 2R leg drew 0.15 to 2.9% more than the rest of
+  the ladder. The series elements are widened by 0.24 to 2.8%, from split
+  ratios measured at tt and slow, which gives 0.12 / 0.21 LSB (tt) and
+  0.07 / 0.17 LSB (slow) on the DAC bench.
+- **Gate tunnelling at fast.** About 0.55 uA flows from the ladder gates at
+  125 C, most of it in the bit 8 and bit 7 elements. It gives a mid-code DNL of
+  1.53 LSB at fast on the DAC bench. It is not fixed; the linearity rows are
+  held at slow, and the 10 mV row at fast sees it after the two-point trim.
+- **Bit 7 arrays.** A two-unit element of the ladder's conductance cannot be
+  built from identical devices within the kit's 10 um length limit, so bit 7
+  uses four-unit arrays like bit 8.
+- **First trim divider.** A PMOS mirror into 25 finger diodes with unit
+  sources gave 0.190 uA units and 12 to 14% step spread, from the low output
+  resistance of the lv NMOS. The trim is now a 32-leg divider with switch
+  fingers at VDD.
+- **Trim unit area.** 5 um2 fingers gave a worst step error of 4 to 23% at
+  slow over 20 mismatch samples. 10 um2 fingers give 2.5 to 13.5%.
+
+Preamplifier and latch
+----------------------
+
+- **Front-end gain of 3, not 8.** The front end gives 3.0 to 3.5 from Vdrop to
+  OUTP - OUTN (load bench), so the preamplifier's offset counts 2.5 times more
+  than first assumed. The input pair went from 80 um / 0.5 um to
+  160 um / 1 um and the loads from 2 x 104 um to 4 x 208 um of rhigh, which
+  brings the preamplifier to about 0.085 mV at the converter input (40 mismatch
+  samples, scratch deck). The cost is 0.5 to 0.9 pF of input capacitance on
+  each front-end output.
+- **Preamplifier gain spread.** The gain is 15.9 at slow and 4.9 at fast,
+  because rhigh spreads by 25% with process and -2300 ppm/K with temperature
+  while the bias current follows rppd. We accept it.
+- **Latch memory.** With the set-reset latch driven straight from the
+  StrongARM outputs, their load depended on the stored state, and inputs of 20
+  to 50 uV followed the opposite of the previous decision. Inverters skewed to a
+  high threshold now separate them, and the memory is below 2 to 5 uV.
+- **Latch offset at fast.** With a strong switch tail (16 um / 0.13 um) and the
+  inputs at 0.23 V, the pair ran far above threshold with a gain below 1 before
+  regeneration, and most mismatch samples lay beyond +-16 mV. A 1 um / 1 um
+  current-limiting tail, a 32 um pair and 0.5 um long reset switches give a
+  sigma of 1.2 mV. The slow-corner resolving time grew from about 4 ns to 12 to
+  14 ns.
+- **Too weak a latch tail.** A 0.5 um / 1 um tail gave about 2.4 mV at fast
+  over 7 samples. The cause is not pinned down.
+- **.noise of OSDI devices.** The per-device ``onoise_total_<device>`` of an
+  OSDI device does not match the sum of its parts, and a second ``noise`` run
+  opens new plots, so the noise bench sums contributions from the parts and
+  reads each figure in its own plot.
+
+Logic and benches
+-----------------
+
+- **Double clock edges through the bridge.** With ``in_low`` below
+  ``in_high``, the XSPICE adc_bridge passes each clock edge as 0 to X and X to
+  1, which Icarus counts as two rising edges. The SAR left reset with one clock
+  too many and raised LATCH a clock early. The bridge now has one threshold at
+  VDD / 2.
+- **Strap current units.** The first convert deck drove 5, 35 and 20 A into the
+  0.5 ohm strap, so the taps sat volts apart and the codes read 511, 0, 0. The
+  rail current is 5, 35 and 20 mA.
+- **Conversion spacing.** DONE edges interpolated between time steps read
+  80.001 clocks apart, which the conversion row (at most 80) would reject. The
+  spacing is now rounded to whole clocks, and a spacing more than 0.05 clock
+  off the clock grid fails the measurement.
+- **ngspice control traps.** A vector made by ``let`` is lost when the next
+  analysis opens a new plot, ``if $a eq b`` never matches (``strcmp`` does),
+  and ``$name[index]`` does not substitute. The benches print each figure
+  within its own plot.

@@ -1,0 +1,84 @@
+# gemrail
+
+gemrail is a 9-bit rail-current monitor IP for IHP SG13G2. It senses the IR drop
+between two taps of an existing 100 um supply strap, with no shunt and no
+instrumentation amplifier, and converts it into a code every 10 us at
+39.0625 uV per LSB (20 mV / 512). A drop of 10 mV reads 256.
+
+Each tap feeds the source of a common-gate lv PMOS through a 1 kohm rppd
+resistor Rs. A MOSFET-only R-2R current DAC sinks Idac from the high-side source
+node SH, and a successive-approximation search moves Idac until both branches
+carry the same current. Then Vdrop = Idac x Rs, whatever the PMOS law, and the
+gain is a resistor ratio, because the DAC reference is 0.4 V forced across 40
+copies of Rs.
+
+```
+TAPH --Rs--+ SH ----------------------------+ SL --Rs-- TAPL
+           |  gr_frontend (CG pair, diode   |
+           |  + cross-coupled NMOS load)    |
+           +-- gr_dac (sinks Idac at SH)    |
+           +---------- gr_trim (steers 32 units between SH and SL)
+                        OUTP/OUTN --> gr_preamp --> gr_latch --> CMP
+VREF --> gr_bias (OTA, replica Rrep, start-up, mirrors) --> VB, NBIAS, PBIAS
+CLK, RST_N, T_IN[4:0] --> gr_sar (SystemVerilog) --> DAC[8:0], T[4:0], LATCH, CODE[8:0], DONE
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands on a fresh machine, from a clone:
+
+| command | what it does |
+|---|---|
+| `make convert` | builds the logic and converts 2.5, 17.5 and 10.0 mV on the whole circuit at typical; prints the codes |
+| `make test` | builds everything, runs the short tests, then `signoff run signoff/gemrail.toml` |
+
+`.ci/run` installs what the tests need and calls `make test`.
+
+The project needs the `signoff` command of this machine. It runs every bench at
+the corners of the specification, compares each figure with its locked limit
+and ends with one verdict line. Only `SIGNOFF PASS` is signed off. While rows
+stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a
+sign-off.
+
+Other tools used as they lie on the machine: ngspice 45 with d_cosim, Icarus
+Verilog, Yosys with read_slang, and the IHP SG13G2 kit under `$PDK_ROOT`. pytest
+comes from PyPI.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block; `gr_analog` wires them |
+| `rtl/` | `gr_sar.sv`, the conversion frame and trim register |
+| `benches/` | ngspice decks, the strap and logic frames they include, the trim command bench |
+| `gemrail/` | code measurement, host trim procedure, ngspice session |
+| `scripts/` | synthesis of the logic to kit cells for the power bench |
+| `signoff/` | configuration, locked limits, pending rows |
+| `doc/` | design review table, design notes |
+
+## Conversion frame and trim
+
+The frame has 80 clocks of 125 ns. The MSB trial is set on the edge that ends
+the previous conversion and has 15 clocks to settle, and each lower bit has 7.
+LATCH is high for the last clock of each slot. `gr_sar` registers T_IN[4:0] on
+the edge that starts a conversion and on the first clock after reset, so a pin
+change acts one conversion later. The host therefore discards the first result
+after every change of the trim pins.
+
+| step | host action |
+|---|---|
+| 1 | set c = 8 and convert 5.00 mV |
+| 2 | set c = 8 + round((code LSB - 5.00 mV) / 0.32 mV), clamped to 0..31 |
+| 3 | convert 5.00 mV again; accept within 5 LSB of 128, else correct c once more |
+| 4 | convert 2.5 and 17.5 mV (codes c1, c2), then report 64 + (code - c1) 384 / (c2 - c1) |
+
+`gemrail/trim.py` holds this procedure. The trim bench runs it on the whole
+circuit in one transient, pausing ngspice between conversions.
+
+## Simulation time
+
+TIMING_TEXT
