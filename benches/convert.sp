@@ -17,8 +17,9 @@ vtin0 tin0 0 0
 
 .control
 set num_threads=1
-save v(code) v(done)
+save v(code) v(done) v(dac_code) v(xdut.prep) v(xdut.pren)
 tran 1n 30.45u 0 10n
 wrdata convert.dat v(code) v(done)
+wrdata frame.dat v(dac_code) v(xdut.prep)-v(xdut.pren)
 .endc
 .end

@@ -29,10 +29,13 @@ xbt0 t0 l_t0 vdd_ip 0 sg13g2_buf_1
 xbl latch l_latch vdd_ip 0 sg13g2_buf_1
 xbc cmp_buf cmp vdd_ip 0 sg13g2_buf_1
 
-* CODE READOUT
+* CODE AND DAC READOUT
 bcode code 0 v=(v(code8)>{vdd/2}?256:0)+(v(code7)>{vdd/2}?128:0)+(v(code6)>{vdd/2}?64:0)
 + +(v(code5)>{vdd/2}?32:0)+(v(code4)>{vdd/2}?16:0)+(v(code3)>{vdd/2}?8:0)
 + +(v(code2)>{vdd/2}?4:0)+(v(code1)>{vdd/2}?2:0)+(v(code0)>{vdd/2}?1:0)
+bdac dac_code 0 v=(v(dac8)>{vdd/2}?256:0)+(v(dac7)>{vdd/2}?128:0)+(v(dac6)>{vdd/2}?64:0)
++ +(v(dac5)>{vdd/2}?32:0)+(v(dac4)>{vdd/2}?16:0)+(v(dac3)>{vdd/2}?8:0)
++ +(v(dac2)>{vdd/2}?4:0)+(v(dac1)>{vdd/2}?2:0)+(v(dac0)>{vdd/2}?1:0)
 
 * CONVERTER
 xdut vdd_ip 0 taph tapl vref dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 t4 t3 t2 t1 t0 latch cmp gr_analog

@@ -9,9 +9,10 @@ vout out 0 {vdd-0.035}
 vdump dump 0 {vdd}
 
 * BIAS
-* A bench diode of the bias unit sets NBIAS at 10 uA.
+* A bench diode of the self-cascode bias unit sets NBIAS at 10 uA.
 ibias vdd nbias 10u
-xdiode nbias nbias 0 0 sg13_lv_nmos w=8u l=4u ng=1
+xdiode nbias nbias diode_foot 0 sg13_lv_nmos w=64u l=4u ng=1
+xdiode_foot diode_foot nbias 0 0 sg13_lv_nmos w=8u l=4u ng=1
 
 * CODE
 * The swept code source sets the nine logic levels.
@@ -34,7 +35,7 @@ set num_threads=1
 * TAIL AT MID CODE
 op
 let ladder_input_v = v(xdac.rung8)
-let tail_margin_v = v(xdac.rung8) - @n.xdac.xtail1.nsg13_lv_nmos[vdss]
+let tail_margin_v = v(xdac.rung8) - v(xdac.tail1_foot) - @n.xdac.xtail1.nsg13_lv_nmos[vdss]
 print ladder_input_v tail_margin_v
 
 * CODE SWEEP

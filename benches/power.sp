@@ -17,6 +17,10 @@ xlogic clk rst_n cmp tin4 tin3 tin2 tin1 tin0 dac8 dac7 dac6 dac5 dac4 dac3 dac2
 + t4 t3 t2 t1 t0 latch code8 code7 code6 code5 code4 code3 code2 code1 code0 done vdd_ip 0 gr_sar_cells
 xdut vdd_ip 0 taph tapl vref dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 t4 t3 t2 t1 t0 latch cmp gr_analog
 
+* The kit cells stop the default run with "timestep too small" on a clock edge near 4 us.
+* A tighter truncation-error factor and more iterations a step carry it through.
+.options itl4=100 trtol=1
+
 .control
 set num_threads=1
 save v(vdd) i(vip) i(vtaph) i(vtapl) v(taph) v(tapl) v(done) v(code8) v(code7) v(code6)

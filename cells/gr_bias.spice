@@ -57,19 +57,27 @@ xrr39 CHAIN38 CHAIN39 VSS rppd w=2u l=7.47u            ; Rs unit
 xrr40 CHAIN39 VSS VSS rppd w=2u l=7.47u                ; Rs unit
 
 * NBIAS DIODE
+* The NBIAS unit is a self-cascode, a foot of w=8u l=4u under a top eight times wider. The
+* foot drain sits at the same voltage in the diode and in every copy, so a copy follows the
+* diode within 0.6% at slow and tt and 1.3% at fast for drains from 0.12 V above that node
+* up to 0.6 V. A plain unit gains 9% from 0.3 to 0.6 V at slow. The top must stay one
+* finger, because four 16 um fingers lower the foot drain by 28 mV and nearly triple the
+* error at the DAC tail.
 xmsrc NBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=1u      ; PBIAS unit
-xmdio NBIAS NBIAS VSS VSS sg13_lv_nmos w=8u l=4u       ; NBIAS unit
+xmdio NBIAS NBIAS DIODE_FOOT VSS sg13_lv_nmos w=64u l=4u ng=1 ; NBIAS unit top, eight times the foot
+xmdio_foot DIODE_FOOT NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot
 
 * VB REPLICA
 * A copy of one front-end branch, so the pair carries the replica current at balance
 xrrep TAPL SOURCE VSS rppd w=2u l=7.47u                ; Rs unit
 xmrep VB VB SOURCE SOURCE sg13_lv_pmos w=20u l=2u ng=2 ; pair device
 xmcas VB CASCODE DRAIN VSS sg13_lv_nmos w=8u l=4u      ; unit size, drops under 0.1 V at slow
-xmsnk DRAIN NBIAS VSS VSS sg13_lv_nmos w=8u l=4u       ; NBIAS unit
+xmsnk DRAIN NBIAS SINK_FOOT VSS sg13_lv_nmos w=64u l=4u ng=1 ; NBIAS unit top
+xmsnk_foot SINK_FOOT NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot
 
 * CASCODE BIAS
-* Two stacked diodes hold the sink drain near NBIAS. Without the cascode the sink drain is VB, up to
-* 0.57 V above NBIAS, and channel-length modulation lifts the replica and pair currents by up to 13%.
+* Two stacked diodes hold the sink drain near NBIAS, where the sink copies the diode best. Without
+* the cascode the sink drain is VB, up to 0.57 V above NBIAS.
 xmcsr CASCODE PBIAS VDD VDD sg13_lv_pmos w=2u l=1u     ; 1.4 uA slice of the PBIAS unit
 xmcdt CASCODE CASCODE STACK VSS sg13_lv_nmos w=1.2u l=4u ; 0.67 of unit density, sets the sink drain near NBIAS
 xmcdb STACK STACK VSS VSS sg13_lv_nmos w=1.2u l=4u     ; 0.67 of unit density, sets the sink drain near NBIAS
@@ -79,7 +87,8 @@ xmcdb STACK STACK VSS VSS sg13_lv_nmos w=1.2u l=4u     ; 0.67 of unit density, s
 * and never reaches the replica string.
 xmpua PULL VSS VDD VDD sg13_lv_pmos w=0.15u l=10u      ; minimum width and long channel for 0.3 uA
 xmpub KICK VSS PULL VDD sg13_lv_pmos w=0.15u l=10u     ; minimum width and long channel for 0.3 uA
-xmsen KICK NBIAS VSS VSS sg13_lv_nmos w=8u l=4u        ; NBIAS unit, outruns the pull-up 30 times
+xmsen KICK NBIAS SENSE_FOOT VSS sg13_lv_nmos w=64u l=4u ng=1 ; NBIAS unit top, outruns the pull-up 30 times
+xmsen_foot SENSE_FOOT NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot
 xmkic PBIAS KICK VSS VSS sg13_lv_nmos w=0.5u l=4u      ; long channel keeps hot leakage at PBIAS near 10 nA
 
 * COMPENSATION AND DECOUPLING

@@ -1,11 +1,22 @@
 .subckt gr_dac OUT DUMP D8 D7 D6 D5 D4 D3 D2 D1 D0 NBIAS VDD VSS
 
 * TAIL
-* Two bias units give 20 uA. Their drain sits 0.12 V below NBIAS at slow and 0.06 V
-* above it at fast, and the unit's low output resistance turns that into a gain error
-* of -4% and +1.4%, which the two-point trim removes only at its own temperature.
-xtail1 rung8 NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit
-xtail2 rung8 NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit
+* Two bias units give 20 uA. A unit is a self-cascode, so the tail follows the NBIAS diode
+* within 0.6% although the ladder input sits up to 0.14 V below NBIAS at slow and 0.05 V
+* above it at fast. The top keeps 0.12 V across it at slow, 20 mV above saturation.
+xtail1 rung8 NBIAS tail1_foot VSS sg13_lv_nmos w=64u l=4u ng=1 ; bias unit top
+xtail1_foot tail1_foot NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit foot
+xtail2 rung8 NBIAS tail2_foot VSS sg13_lv_nmos w=64u l=4u ng=1 ; bias unit top
+xtail2_foot tail2_foot NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit foot
+
+* LEAKAGE REPLICA
+* The ladder gates at VDD tunnel about 0.5 uA into the ladder at fast, which the tail then
+* sinks in place of output current (-2.7% full scale). The replica gate at VDD leaks a
+* matching current, and the mirror adds it to the tail. It sinks under 3 nA at slow and
+* about 40 nA at tt.
+xleak leak VDD leak VSS sg13_lv_nmos w=24u l=10u ng=1 ; 240 um2, matches the ladder gate current at fast
+xleak_diode leak leak VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ; 1:1 mirror
+xleak_sink rung8 leak VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ; 1:1 mirror
 
 * LADDER
 * Every gate sits at VDD. A unit is two 50 um2 devices in series (W/L 0.28 overall,

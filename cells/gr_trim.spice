@@ -1,11 +1,12 @@
 .subckt gr_trim SH SL T4 T3 T2 T1 T0 NBIAS VDD VSS
 
 * TAIL
-* Two bias units in series make half the unit current. The split node sits 0.2 to 0.65 V
-* above NBIAS, and the low output resistance of the unit lifts the 5.0 uA to 5.06 to
-* 5.39 uA over the corners, against 5.12 uA for 32 units of 0.16 uA.
-xtail_a split NBIAS tail_mid VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit, series half
-xtail_b tail_mid NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit, series half
+* Two bias units in series make half the unit current, 5.0 uA against 5.12 uA for 32 units
+* of 0.16 uA. Their two tops in series act as one top of half the width, placed above both
+* feet. A top between the feet reads 1.7% low at slow.
+xtail_top split NBIAS tail_mid VSS sg13_lv_nmos w=32u l=4u ng=1 ; two unit tops in series
+xtail_a tail_mid NBIAS tail_foot VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit foot, series half
+xtail_b tail_foot NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit foot, series half
 
 * DIVIDER
 * Every leg is one unit finger and one switch finger, all gates at VDD when on, so the

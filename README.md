@@ -81,4 +81,8 @@ circuit in one transient, pausing ngspice between conversions.
 
 ## Simulation time
 
-TIMING_TEXT
+One whole conversion of the whole circuit (2.5 mV, logic in d_cosim, gear)
+took 37 s of CPU at reltol 1e-4 and 62 s at reltol 1e-5, on one thread of this
+machine, and both gave code 64. The benches run at reltol 1e-4. A convert run
+(three conversions) takes about 110 s a corner, a trim run (six conversions)
+about 4 minutes, and the 40-sample offset run about 5 minutes on eight cores.
