@@ -1,6 +1,7 @@
 gemrail convert: whole circuit untrimmed at 2.5, 17.5 and 10.0 mV
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/gr_analog.spice
+.include $ROOT/benches/supply.inc
 .include $ROOT/benches/strap.inc
 .include $ROOT/benches/cosim.inc
 

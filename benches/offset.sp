@@ -1,6 +1,7 @@
 gemrail offset: one untrimmed conversion at 10.00 mV
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/gr_analog.spice
+.include $ROOT/benches/supply.inc
 .include $ROOT/benches/strap.inc
 .include $ROOT/benches/cosim.inc
 

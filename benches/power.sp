@@ -2,10 +2,17 @@ gemrail power: whole circuit with the logic as kit cells, one conversion at 10.0
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/gr_analog.spice
 .include $ROOT/build/synth/gr_sar.spice
-.include $ROOT/benches/strap.inc
+.include $ROOT/benches/supply.inc
 
-* INPUT AND TRIM PINS at c = 16
-vrail_set rail_set 0 20m
+* TAPS
+* The taps sit where the strap puts them at 20 mA, so the power drawn from each is counted
+* without the strap's own I2R. The strap model itself stalled the run with the kit cells.
+vfeed strap_h 0 {vdd-2m}
+vdrop strap_h strap_l 10m
+vtaph strap_h taph 0
+vtapl strap_l tapl 0
+
+* TRIM PINS at c = 16
 vtin4 tin4 0 {vdd}
 vtin3 tin3 0 0
 vtin2 tin2 0 0

@@ -92,7 +92,7 @@ xmsen_foot SENSE_FOOT NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot
 xmkic PBIAS KICK VSS VSS sg13_lv_nmos w=0.5u l=4u      ; long channel keeps hot leakage at PBIAS near 10 nA
 
 * COMPENSATION AND DECOUPLING
-xccmp PBIAS VDD cap_cmim w=40u l=50u   ; 3 pF dominant pole, phase margin 67 deg at slow
+xccmp PBIAS VDD cap_cmim w=60u l=50u   ; 4.5 pF dominant pole, phase margin 66 deg at ff, 1.32 V, -40 C
 xcvb VB VSS cap_cmim w=30u l=30u       ; 1.4 pF against DAC and latch kick-back
 xcnb NBIAS VSS cap_cmim w=30u l=30u    ; 1.4 pF against DAC and latch kick-back
 

@@ -17,6 +17,11 @@ Front end and bias
 - **Start-up pull-up current.** One 0.15 um / 10 um pull-up drew 0.58 uA. Two
   in series draw 0.3 uA, which returns through the NBIAS sense device and never
   through the replica string.
+- **Reference loop cold and fast.** At ff, bcs, 1.32 V, -40 C the reference
+  loop kept only 56.9 deg of phase margin (reference bench, a crossing run
+  outside CI), because the OTA's gm and the unity-gain frequency rise in the
+  cold. The PBIAS compensation went from 3 pF to 4.5 pF, for 66.2 deg there
+  and 71.4 to 76.0 deg at the corners.
 - **OTA tail.** A 3 um / 1 um tail gave 2.06 uA for a 3 uA OTA budget in all.
   It is now 2 um / 1 um (1.4 uA).
 - **Replica sink output conductance.** The VB replica's sink had its drain at
@@ -65,6 +70,27 @@ DAC and trim
 - **Bit 7 arrays.** A two-unit element of the ladder's conductance cannot be
   built from identical devices within the kit's 10 um length limit, so bit 7
   uses four-unit arrays like bit 8.
+- **DAC gain error at slow.** Untrimmed, the converter read 66, 464 and 265
+  at 2.5, 17.5 and 10.0 mV at slow (convert bench), 16 LSB against the 8 LSB of
+  the untrimmed row. The DAC tail copied NBIAS with its drain at the ladder
+  input (0.28 V at slow) while the reference diode sat at 0.40 V, and the lv
+  NMOS current rises 9% from 0.3 to 0.6 V of drain at slow, so the full scale
+  was 4.1% low. A longer channel barely helped. Every NBIAS unit is now a
+  self-cascode pair (8 um / 4 um foot under a 64 um / 4 um top, both gates at
+  NBIAS), in the reference diode and in each copy, so the foot's drain sits at
+  the same voltage everywhere. The DAC full scale is now within 0.3% of
+  2 x NBIAS at tt, slow and fast (DAC bench), and the converter reads 64, 449
+  and 257 at slow.
+- **Ladder gate leakage at fast.** With the tail fixed, fast still read 2.2%
+  low, because the ladder gates at VDD leak about 0.55 uA into the ladder and
+  the tail sinks it in place of output current. A leaking replica (24 um /
+  10 um, gate at VDD) and a 1:1 mirror add that current to the tail. It sinks
+  under 3 nA at slow and about 40 nA at tt.
+- **Fingered top device.** Splitting the 64 um top into four fingers lowered
+  the foot's drain by 28 mV and nearly tripled the copy error at slow. The top
+  stays one finger, which the layout must keep.
+- **Trim tail.** Two full self-cascode units in series read 1.7% low. One
+  half-width top over both feet gives -0.4 to +0.5%.
 - **First trim divider.** A PMOS mirror into 25 finger diodes with unit
   sources gave 0.190 uA units and 12 to 14% step spread, from the low output
   resistance of the lv NMOS. The trim is now a 32-leg divider with switch
@@ -117,6 +143,13 @@ Logic and benches
   80.001 clocks apart, which the conversion row (at most 80) would reject. The
   spacing is now rounded to whole clocks, and a spacing more than 0.05 clock
   off the clock grid fails the measurement.
+- **Power bench with the logic as kit cells.** With the strap model in the
+  deck, ngspice stopped with "timestep too small" on a clock edge near 4 us at
+  tt, whichever node it named (``strap_h``, ``clk``, ``vref``), and neither
+  ``method=trap``, a smaller step, ``gmin`` and ``rshunt``, nor 1 pF on the
+  strap nodes helped. ``itl4=100`` with ``trtol=1`` in the power deck, and tap
+  sources at the strap's voltages for 20 mA in place of the strap model, carry
+  the run through. The tap power is still counted from the tap currents.
 - **ngspice control traps.** A vector made by ``let`` is lost when the next
   analysis opens a new plot, ``if $a eq b`` never matches (``strcmp`` does),
   and ``$name[index]`` does not substitute. The benches print each figure

@@ -83,7 +83,7 @@ class Spice:
 def whole_deck(title, header, netlist, root, body):
     """Deck text of the whole converter around gr_analog, for command benches."""
     kit_cells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    frame = "".join(open(os.path.join(root, "benches", name)).read() for name in ("strap.inc", "cosim.inc"))
+    frame = "".join(open(os.path.join(root, "benches", name)).read() for name in ("supply.inc", "strap.inc", "cosim.inc"))
     frame = frame.replace("$ROOT", root)
     analog = open(os.path.join(root, "cells", "gr_analog.spice")).read()
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {kit_cells}",
