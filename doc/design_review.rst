@@ -62,8 +62,9 @@ not built yet, the row says so, and the part stands in ``signoff/pending``.
      - high
      - Front-end pole sized for at most 130 ns at that crossing, near 100 ns
        typical.
-     - Settle bench at every corner. The crossing run outside CI is not done
-       yet.
+     - Settle bench at every corner. The crossing run outside CI (corner
+       crossings note) misses there, 0.957 LSB, because the DAC tail leaves
+       saturation at that crossing; it stands in ``signoff/pending``.
    * - R7
      - The MSB trial after a conversion at 2.5 or 17.5 mV starts 192 LSB from
        balance, which overloads the boosted load near gm_d / gm_x = 1.2.
@@ -77,8 +78,9 @@ not built yet, the row says so, and the part stands in ``signoff/pending``.
        typical), not at the fast corner: 39.2 uA at TAPH.
      - medium
      - Budget taken at that crossing; the taps bench holds the worst states.
-     - Taps bench at every corner. The crossing run and the datasheet input
-       at 40 uA are not done yet.
+     - Taps bench at every corner; crossing run outside CI at bcs, -40 C,
+       1.32 V: 39.22 uA (corner crossings note). The datasheet input at
+       40 uA is not done yet.
    * - R9
      - CI time was fragile: about 70 whole-circuit conversions plus a long
        power run.

@@ -27,6 +27,12 @@ CLK, RST_N, T_IN[4:0] --> gr_sar (SystemVerilog) --> DAC[8:0], T[4:0], LATCH, CO
 
 RESULTS_TABLE
 
+![Whole circuit at tt](doc/convert_tt.png)
+
+The plot shows the DAC trial code and the preamplifier output over the three
+conversions of the convert bench at tt (schematic). It was made by
+`scripts/plot_convert.py` from that bench's `frame.dat`.
+
 ## Use
 
 Two commands on a fresh machine, from a clone:
@@ -58,7 +64,7 @@ comes from PyPI.
 | `gemrail/` | code measurement, host trim procedure, ngspice session |
 | `scripts/` | synthesis of the logic to kit cells for the power bench |
 | `signoff/` | configuration, locked limits, pending rows |
-| `doc/` | design review table, design notes |
+| `doc/` | design review table, design notes, corner crossings, plots |
 
 ## Conversion frame and trim
 
