@@ -150,6 +150,10 @@ Logic and benches
   strap nodes helped. ``itl4=100`` with ``trtol=1`` in the power deck, and tap
   sources at the strap's voltages for 20 mA in place of the strap model, carry
   the run through. The tap power is still counted from the tap currents.
+- **Signed trim error.** The trim bench first printed the signed code error,
+  and a row with a lone maximum takes the most positive value, so a large
+  negative error could have passed. It now prints the magnitude as
+  ``error_lsb`` and the signed value beside it.
 - **ngspice control traps.** A vector made by ``let`` is lost when the next
   analysis opens a new plot, ``if $a eq b`` never matches (``strcmp`` does),
   and ``$name[index]`` does not substitute. The benches print each figure

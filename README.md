@@ -25,7 +25,40 @@ CLK, RST_N, T_IN[4:0] --> gr_sar (SystemVerilog) --> DAC[8:0], T[4:0], LATCH, CO
 
 ## Results
 
-RESULTS_TABLE
+Every locked row of the specification, with the worst figure over its corners
+from `signoff run signoff/gemrail.toml` inside `.ci/run` on a clean clone of
+this revision (verdict SIGNOFF OPEN, CI wall time 962 s on 8 cores). All
+figures are schematic figures: no block is drawn yet.
+
+| row | figure | worst | limit | status | source |
+|---|---|---|---|---|---|
+| function_tt | convert.error_lsb | 1 LSB (tt) | at most 4 | met | schematic |
+| function | convert.error_lsb | 2 LSB (fast) | at most 8 | met | schematic |
+| code_10mv | trim.error_lsb | 1.00 LSB (fast) | at most 2 | met | schematic |
+| offset | offset.offset_mv | -3.13 mV (slow, 3 sigma of 40) | within 4 | met | schematic |
+| conversion | convert.clocks_per_conversion | 80 | at most 80 | met | schematic |
+| settling | settle.error_lsb | 0.41 LSB (tt) | at most 0.5 | met | schematic |
+| load_margin | load.gm_ratio | 1.81 (slow) | at least 1.2 | met | schematic |
+| tap_high | taps.high_ua | 38.1 uA (fast) | at most 40 | met | schematic |
+| tap_low | taps.low_ua | 27.2 uA (fast) | at most 40 | met | schematic |
+| dnl | model.dnl_lsb | no bench yet | at most 1 | pending | model |
+| inl | model.inl_lsb | no bench yet | at most 1.5 | pending | model |
+| power | power.total_uw | no value (the run stops near 7 us) | at most 150 | pending | schematic |
+| noise (stretch) | noise.input_lsb_rms | 1.62 LSB rms (fast) | at most 0.6 | pending | schematic, .noise estimate |
+| drift (stretch) | drift.error_lsb | no bench yet | at most 4 | pending | model |
+| reference_stability | reference.phase_margin_deg | 71.4 deg (slow) | at least 60 | met | schematic |
+| startup | startup.settle_us | 7.75 us (slow) | at most 20 | met | schematic |
+| model_agreement | agreement.error_lsb | no bench yet | at most 2 | pending | model |
+| logic_bench | logic.failures | no bench yet | 0 | pending | RTL |
+| logic_reset | logic.unknown_outputs | no bench yet | 0 | pending | RTL |
+| logic_routing, logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast | flow.* | no flow script yet | 0 violations, slack at least 0 | pending | flow |
+
+`signoff/pending` gives the reason for each pending row and lists the parts
+not built yet: the model, the logic bench and flow, the layouts of the front
+end and the DAC, the planted faults and the runs at the corner crossings.
+The crossing runs made outside CI are in the Corner crossings note under
+`doc/`. The DAC loses its tail headroom at ss, wcs, 1.08 V, 125 C, which
+stays open.
 
 ![Whole circuit at tt](doc/convert_tt.png)
 
@@ -42,7 +75,10 @@ Two commands on a fresh machine, from a clone:
 | `make convert` | builds the logic and converts 2.5, 17.5 and 10.0 mV on the whole circuit at typical; prints the codes |
 | `make test` | builds everything, runs the short tests, then `signoff run signoff/gemrail.toml` |
 
-`.ci/run` installs what the tests need and calls `make test`.
+`.ci/run` installs what the tests need and calls `make test`. One bench at one
+corner runs with `signoff sim signoff/gemrail.toml BENCH --corner tt`; the DAC
+bench (`dac`, full scale, gain error, DNL and INL over all 512 codes) runs only
+this way, because no locked row reads it yet.
 
 The project needs the `signoff` command of this machine. It runs every bench at
 the corners of the specification, compares each figure with its locked limit
