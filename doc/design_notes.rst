@@ -67,6 +67,13 @@ DAC and trim
   125 C, most of it in the bit 8 and bit 7 elements. It gives a mid-code DNL of
   1.53 LSB at fast on the DAC bench. It is not fixed; the linearity rows are
   held at slow, and the 10 mV row at fast sees it after the two-point trim.
+- **DAC tail headroom hot at low supply (open).** At ss, wcs, 1.08 V, 125 C,
+  a crossing outside the locked corners, the ladder's resistance rises with
+  the loss of mobility and its input node falls to 0.145 V, so the tail leaves
+  saturation and the full scale drops to 15.94 uA, 20% low (DAC bench). The
+  settle bench there reads 0.957 LSB, 48 LSB away from balance at 10 mV. The
+  ladder needs more headroom at that crossing without giving up the overdrive
+  that its matching needs at slow and cold. Not fixed yet.
 - **Bit 7 arrays.** A two-unit element of the ladder's conductance cannot be
   built from identical devices within the kit's 10 um length limit, so bit 7
   uses four-unit arrays like bit 8.
