@@ -27,14 +27,14 @@ CLK, RST_N, T_IN[4:0] --> gr_sar (SystemVerilog) --> DAC[8:0], T[4:0], LATCH, CO
 
 Every locked row of the specification, with the worst figure over its corners
 from `signoff run signoff/gemrail.toml` inside `.ci/run` on a clean clone of
-this revision (verdict SIGNOFF OPEN, CI wall time 962 s on 8 cores). All
+this revision (verdict SIGNOFF OPEN, CI wall time 938 s on 8 cores). All
 figures are schematic figures: no block is drawn yet.
 
 | row | figure | worst | limit | status | source |
 |---|---|---|---|---|---|
 | function_tt | convert.error_lsb | 1 LSB (tt) | at most 4 | met | schematic |
 | function | convert.error_lsb | 2 LSB (fast) | at most 8 | met | schematic |
-| code_10mv | trim.error_lsb | 1.00 LSB (fast) | at most 2 | met | schematic |
+| code_10mv | trim.error_lsb | 0.995 LSB (fast) | at most 2 | met | schematic |
 | offset | offset.offset_mv | -3.13 mV (slow, 3 sigma of 40) | within 4 | met | schematic |
 | conversion | convert.clocks_per_conversion | 80 | at most 80 | met | schematic |
 | settling | settle.error_lsb | 0.41 LSB (tt) | at most 0.5 | met | schematic |
