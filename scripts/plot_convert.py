@@ -6,9 +6,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, ".")
-from gemrail.measure import read_columns
-
-INPUTS = [(0.0, 10.3625, 64), (10.3625, 20.3625, 448), (20.3625, 30.45, 256)]
+from gemrail import frame as conversion_frame
+from gemrail.measure import ideal_code, read_columns
+from gemrail.post import INPUTS_MV
 
 
 def main(frame, out):
@@ -16,8 +16,10 @@ def main(frame, out):
     time_us = [t * 1e6 for t in time]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True)
     top.plot(time_us, dac, lw=0.8, color="tab:blue")
-    for start, end, code in INPUTS:
-        top.hlines(code, start, end, colors="tab:gray", linestyles="dashed", lw=0.8)
+    for index, input_mv in enumerate(INPUTS_MV["convert"]):
+        start = 0.0 if index == 0 else conversion_frame.end_of(index - 1) * 1e6
+        end = conversion_frame.end_of(index) * 1e6
+        top.hlines(ideal_code(input_mv), start, end, colors="tab:gray", linestyles="dashed", lw=0.8)
     top.set_ylabel("DAC code")
     top.set_ylim(0, 512)
     bottom.plot(time_us, [1e3 * d for d in diff], lw=0.6, color="tab:red")

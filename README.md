@@ -63,8 +63,9 @@ stays open.
 ![Whole circuit at tt](doc/convert_tt.png)
 
 The plot shows the DAC trial code and the preamplifier output over the three
-conversions of the convert bench at tt (schematic). It was made by
-`scripts/plot_convert.py` from that bench's `frame.dat`.
+conversions of the convert bench at tt (schematic), in the CI run of the
+results table. It was made by `scripts/plot_convert.py` from that run's
+`frame.dat`.
 
 ## Use
 
