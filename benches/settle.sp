@@ -5,7 +5,9 @@ gemrail settle: DAC steps at the decision instants, front end to latch
 * SUPPLY, STRAP AT 10.00 mV, REFERENCE
 vsup vdd 0 {vdd}
 vtaph taph 0 {vdd-2m}
-vdrop taph tapl 10m
+* The drop rises by 4 and then 8 LSB at the settled code 256, so the bench takes its LSB
+* from a known input step. A DAC step near mid-code is as wide as the carry error there.
+vdrop taph tapl pwl(0 10m 36u 10m 36.1u 10.15625m 39u 10.15625m 39.1u 10.3125m 42u 10.3125m 42.1u 10m)
 vref_src vref_src 0 {vref}
 rref vref_src vref 1k
 cref vref 0 1p
@@ -24,16 +26,16 @@ xt0 t0 0 vdd 0 sg13g2_buf_1
 
 * DAC CODE SEQUENCE
 * 64, 256 (MSB slot), 448, 256 (MSB slot), 128, 256 (bit slot), 384, 256 (bit slot), 255
-* Steps at 3, 9, 12, 18, 21, 27, 30, 36 us; 1 ns edges into kit buffers.
-vd8 ld8 0 pwl(0 0 3u 0 3.001u {vdd} 18u {vdd} 18.001u 0 21u 0 21.001u {vdd} 36u {vdd} 36.001u 0)
-vd7 ld7 0 pwl(0 0 9u 0 9.001u {vdd} 12u {vdd} 12.001u 0 18u 0 18.001u {vdd} 21u {vdd} 21.001u 0 27u 0 27.001u {vdd} 30u {vdd} 30.001u 0 36u 0 36.001u {vdd})
-vd6 ld6 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 9u 0 9.001u {vdd} 12u {vdd} 12.001u 0 36u 0 36.001u {vdd})
-vd5 ld5 0 pwl(0 0 36u 0 36.001u {vdd})
-vd4 ld4 0 pwl(0 0 36u 0 36.001u {vdd})
-vd3 ld3 0 pwl(0 0 36u 0 36.001u {vdd})
-vd2 ld2 0 pwl(0 0 36u 0 36.001u {vdd})
-vd1 ld1 0 pwl(0 0 36u 0 36.001u {vdd})
-vd0 ld0 0 pwl(0 0 36u 0 36.001u {vdd})
+* Steps at 3, 9, 12, 18, 21, 27, 30 and 42 us, 1 ns edges into kit buffers
+vd8 ld8 0 pwl(0 0 3u 0 3.001u {vdd} 18u {vdd} 18.001u 0 21u 0 21.001u {vdd} 42u {vdd} 42.001u 0)
+vd7 ld7 0 pwl(0 0 9u 0 9.001u {vdd} 12u {vdd} 12.001u 0 18u 0 18.001u {vdd} 21u {vdd} 21.001u 0 27u 0 27.001u {vdd} 30u {vdd} 30.001u 0 42u 0 42.001u {vdd})
+vd6 ld6 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 9u 0 9.001u {vdd} 12u {vdd} 12.001u 0 42u 0 42.001u {vdd})
+vd5 ld5 0 pwl(0 0 42u 0 42.001u {vdd})
+vd4 ld4 0 pwl(0 0 42u 0 42.001u {vdd})
+vd3 ld3 0 pwl(0 0 42u 0 42.001u {vdd})
+vd2 ld2 0 pwl(0 0 42u 0 42.001u {vdd})
+vd1 ld1 0 pwl(0 0 42u 0 42.001u {vdd})
+vd0 ld0 0 pwl(0 0 42u 0 42.001u {vdd})
 xb8 dac8 ld8 vdd 0 sg13g2_buf_1
 xb7 dac7 ld7 vdd 0 sg13g2_buf_1
 xb6 dac6 ld6 vdd 0 sg13g2_buf_1
@@ -55,7 +57,7 @@ xbl latch llatch vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(xdut.prep) v(xdut.pren)
-tran 1n 39u 0 10n
+tran 1n 45u 0 10n
 let vd = v(xdut.prep) - v(xdut.pren)
 meas tran msb_up find vd at=4.875u
 meas tran msb_down find vd at=13.875u
@@ -65,15 +67,32 @@ meas tran settled_a find vd at=8.9u
 meas tran settled_b find vd at=17.9u
 meas tran settled_c find vd at=26.9u
 meas tran settled_d find vd at=35.9u
-meas tran below find vd at=38.9u
-let settled = (settled_a + settled_b + settled_c + settled_d) / 4
-let lsb = below - settled
+meas tran step4 find vd at=38.9u
+meas tran step8 find vd at=41.9u
+meas tran below find vd at=44.9u
+
+* LSB FROM THE INPUT STEPS
+* The 8 LSB step must read twice the 4 LSB step, and a lower DAC code must move the output
+* the same way as a higher drop, or the unit is wrong and the bench fails.
+let lsb = (step4 - settled_d) / 4
+let step_ratio = (step8 - settled_d) / (step4 - settled_d)
+let dac_step_lsb = (below - settled_d) / lsb
+print lsb step_ratio dac_step_lsb
+if abs(step_ratio - 2) > 0.2
+  echo "input steps disagree"
+  quit 1
+end
+if dac_step_lsb < 0.3
+  echo "DAC step and input step disagree in sign"
+  quit 1
+end
+
 let e1 = abs(msb_up - settled_a) / abs(lsb)
 let e2 = abs(msb_down - settled_b) / abs(lsb)
 let e3 = abs(bit_up - settled_c) / abs(lsb)
 let e4 = abs(bit_down - settled_d) / abs(lsb)
 let error_lsb = max(max(e1, e2), max(e3, e4))
-print lsb
+echo "unit: one LSB = 39.0625 uV of drop, from the 4 LSB input step"
 print e1 e2 e3 e4
 print error_lsb
 .endc
