@@ -1,4 +1,5 @@
 gemrail load bench: boosted-load margin of the front end at balance
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLY, TAPS AND REFERENCE
 vsupply VDD 0 {vdd}
@@ -9,17 +10,31 @@ rreference REFIN VREF 1k
 creference VREF 0 1p
 
 * CIRCUIT
-xbias VREF TAPL VB NBIAS PBIAS VDD 0 gr_bias
+* The blocks are wired as in gr_analog, so the test currents reach the front-end ports
 xfrontend TAPH TAPL SH SL VB OUTP OUTN 0 gr_frontend
+xdac SH VDD DAC8 DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 NBIAS VDD 0 gr_dac
+xtrim SH SL T4 T3 T2 T1 T0 NBIAS VDD 0 gr_trim
+xbias VREF TAPL VB NBIAS PBIAS VDD 0 gr_bias
 xpreamp OUTP OUTN PREP PREN PBIAS VDD 0 gr_preamp
-cprep PREP 0 20f ; latch input estimate
-cpren PREN 0 20f ; latch input estimate
+xlatch PREP PREN LATCH CMP VDD 0 gr_latch
+xcmp CMP_LOAD CMP VDD 0 sg13g2_buf_1
 
-* BALANCE
-* The DAC sinks 10 uA at SH for 10 mV, and the trim at code 16 sinks 2.56 uA at each source
-idac SH 0 10u
-itrimh SH 0 2.56u
-itriml SL 0 2.56u
+* DAC AT CODE 256, TRIM AT c = 16, LATCH IN RESET
+xd8 DAC8 VDD VDD 0 sg13g2_buf_1
+xd7 DAC7 0 VDD 0 sg13g2_buf_1
+xd6 DAC6 0 VDD 0 sg13g2_buf_1
+xd5 DAC5 0 VDD 0 sg13g2_buf_1
+xd4 DAC4 0 VDD 0 sg13g2_buf_1
+xd3 DAC3 0 VDD 0 sg13g2_buf_1
+xd2 DAC2 0 VDD 0 sg13g2_buf_1
+xd1 DAC1 0 VDD 0 sg13g2_buf_1
+xd0 DAC0 0 VDD 0 sg13g2_buf_1
+xt4 T4 VDD VDD 0 sg13g2_buf_1
+xt3 T3 0 VDD 0 sg13g2_buf_1
+xt2 T2 0 VDD 0 sg13g2_buf_1
+xt1 T1 0 VDD 0 sg13g2_buf_1
+xt0 T0 0 VDD 0 sg13g2_buf_1
+xlatchbuf LATCH 0 VDD 0 sg13g2_buf_1
 
 * TEST CURRENTS
 iinjectp 0 OUTP dc 0 ac 1
@@ -29,11 +44,16 @@ iinjectn 0 OUTN dc 0 ac 1
 set num_threads=1
 
 * BALANCE POINT
-* The bench sinks are fixed while Rs moves with the corner, so the balancing drop is found
-* from a sweep instead of being taken as 10 mV
+* Rs and the DAC full scale move with the corner, so the drop that balances code 256 is
+* found from a sweep
 dc vdrop 5m 15m 0.1m
 let outdiff = v(outp)-v(outn)
+let balance_drop = 0
 meas dc balance_drop when outdiff=0
+if balance_drop < 5.1m
+  echo "no balance point found"
+  quit 1
+end
 meas dc below find outdiff at=balance_drop-0.5m
 meas dc above find outdiff at=balance_drop+0.5m
 let balance_mv = balance_drop*1e3

@@ -1,7 +1,9 @@
-gemrail noise bench: input-referred noise of the front end, bias and preamp at balance
+gemrail noise bench: input-referred noise of the converter at balance
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ngspice has no periodic noise analysis, so this figure is an estimate from .noise at the balanced
-* operating point. The latch is held in reset and only loads the preamp.
+* operating point, with the latch held in reset. The band starts at 0.1 Hz, which covers a
+* reading taken within 10 s of the trim.
 
 * SUPPLY, TAPS AND REFERENCE
 vsupply VDD 0 {vdd}
@@ -12,18 +14,31 @@ rreference REFIN VREF 1k
 creference VREF 0 1p
 
 * CIRCUIT
-xbias VREF TAPL VB NBIAS PBIAS VDD 0 gr_bias
+* The blocks are wired as in gr_analog, so each block's noise can be read by its instance
 xfrontend TAPH TAPL SH SL VB OUTP OUTN 0 gr_frontend
+xdac SH VDD DAC8 DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 NBIAS VDD 0 gr_dac
+xtrim SH SL T4 T3 T2 T1 T0 NBIAS VDD 0 gr_trim
+xbias VREF TAPL VB NBIAS PBIAS VDD 0 gr_bias
 xpreamp OUTP OUTN PREP PREN PBIAS VDD 0 gr_preamp
 xlatch PREP PREN LATCH CMP VDD 0 gr_latch
-vlatch LATCH 0 0
-ccmp CMP 0 5f
+xcmp CMP_LOAD CMP VDD 0 sg13g2_buf_1
 
-* BALANCE
-* DAC at code 256 and trim at code 16
-idac SH 0 10u
-itrimh SH 0 2.56u
-itriml SL 0 2.56u
+* DAC AT CODE 256, TRIM AT c = 16, LATCH IN RESET
+xd8 DAC8 VDD VDD 0 sg13g2_buf_1
+xd7 DAC7 0 VDD 0 sg13g2_buf_1
+xd6 DAC6 0 VDD 0 sg13g2_buf_1
+xd5 DAC5 0 VDD 0 sg13g2_buf_1
+xd4 DAC4 0 VDD 0 sg13g2_buf_1
+xd3 DAC3 0 VDD 0 sg13g2_buf_1
+xd2 DAC2 0 VDD 0 sg13g2_buf_1
+xd1 DAC1 0 VDD 0 sg13g2_buf_1
+xd0 DAC0 0 VDD 0 sg13g2_buf_1
+xt4 T4 VDD VDD 0 sg13g2_buf_1
+xt3 T3 0 VDD 0 sg13g2_buf_1
+xt2 T2 0 VDD 0 sg13g2_buf_1
+xt1 T1 0 VDD 0 sg13g2_buf_1
+xt0 T0 0 VDD 0 sg13g2_buf_1
+xlatchbuf LATCH 0 VDD 0 sg13g2_buf_1
 
 * SOLVER
 * KLU gives wrong results in .noise, so the sparse solver is forced
@@ -37,14 +52,12 @@ xrcheck RCHECK 0 0 rppd w=2u l=7.47u
 .control
 set num_threads=1
 
-* Balance point
-* Rs moves with the corner while the bench sinks are fixed, so the drop that balances the preamp
-* is found from a sweep around 10 mV
-dc vdrop 7m 13m 0.1m
+* BALANCE POINT
+dc vdrop 5m 15m 0.1m
 let outdiff = v(prep)-v(pren)
 let balance_drop = 0
 meas dc balance_drop when outdiff=0
-if balance_drop < 7m
+if balance_drop < 5.1m
   echo "no balance point found"
   quit 1
 end
@@ -59,29 +72,140 @@ let preamp_tail_vsd = v(vdd)-v(xpreamp.tail)
 let rs_kohm = v(rcheck)/1u/1k
 print frontend_cm preamp_cm preamp_tail_vsd rs_kohm
 
-* Gain from the drop at 1 kHz
+* GAIN AT 1 kHz
 ac lin 1 1k 1k
 let gain_lf = mag(v(prep)-v(pren))
 let frontend_gain = mag(v(outp)-v(outn))
 print gain_lf frontend_gain
 set gainplot = $curplot
 
-* Integrated noise
-* The front-end and preamp poles limit the band well inside 1 GHz
-noise v(prep,pren) vdrop dec 20 1k 1g
+* INTEGRATED NOISE
+* The band runs from 0.1 Hz, a reading taken within 10 s of the trim, to well past the front-end pole
+noise v(prep,pren) vdrop dec 10 0.1 1g 1
 setplot noise2
-let input_uv_rms = onoise_total/{$gainplot}.gain_lf*1e6
-let input_lsb_rms = input_uv_rms/39.0625
+let gain = {$gainplot}.gain_lf
+let lsb = 39.0625u
+let input_uv_rms = onoise_total/gain*1e6
+let input_lsb_rms = onoise_total/gain/lsb
+
+* CONTRIBUTION BY BLOCK
+* ngspice names every noise part of a device. The device totals of the OSDI models are wrong,
+* so the parts are summed. Each block is named by its devices, and the DAC is what remains.
+let pair_sq = 0
+foreach dev xfrontend.xmph xfrontend.xmpl
+  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+    let pair_sq = pair_sq + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
+  end
+end
+let pair_flicker_sq = onoise_total_n.xfrontend.xmph.nsg13_lv_pmos_flicker^2 + onoise_total_n.xfrontend.xmpl.nsg13_lv_pmos_flicker^2
+let rs_sq = 0
+foreach dev xfrontend.xrsh xfrontend.xrsl
+  set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
+  let rs_sq = rs_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_body thermal noise"
+  let rs_sq = rs_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 1 parasitic shot noise"
+  let rs_sq = rs_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 1 resistance thermal noise"
+  let rs_sq = rs_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 2 parasitic shot noise"
+  let rs_sq = rs_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 2 resistance thermal noise"
+  let rs_sq = rs_sq + "$part"^2
+end
+let load_sq = 0
+foreach dev xfrontend.xmdp xfrontend.xmdn xfrontend.xmxp xfrontend.xmxn
+  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+    let load_sq = load_sq + onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}^2
+  end
+end
+let preamp_sq = 0
+foreach dev xpreamp.xminp xpreamp.xminn xpreamp.xmtail
+  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+    let preamp_sq = preamp_sq + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
+  end
+end
+foreach dev xpreamp.xrloadp xpreamp.xrloadn
+  set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
+  let preamp_sq = preamp_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_body thermal noise"
+  let preamp_sq = preamp_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 1 parasitic shot noise"
+  let preamp_sq = preamp_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 1 resistance thermal noise"
+  let preamp_sq = preamp_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 2 parasitic shot noise"
+  let preamp_sq = preamp_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 2 resistance thermal noise"
+  let preamp_sq = preamp_sq + "$part"^2
+end
+let latch_sq = 0
+foreach dev xlatch.xmclkn xlatch.xmcna xlatch.xmcnb xlatch.xmian xlatch.xmibn xlatch.xmon xlatch.xmq3 xlatch.xmq4 xlatch.xmqb3 xlatch.xmqb4 xlatch.xmroa xlatch.xmrob xlatch.xmrxa xlatch.xmrxb xlatchbuf.xn0 xlatchbuf.xn1 xcmp.xn0 xcmp.xn1
+  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+    let latch_sq = latch_sq + onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}^2
+  end
+end
+foreach dev xlatch.xmclkp xlatch.xmcpa xlatch.xmcpb xlatch.xmiap xlatch.xmibp xlatch.xminn xlatch.xminp xlatch.xmop xlatch.xmq1 xlatch.xmq2 xlatch.xmqb1 xlatch.xmqb2 xlatch.xmtail xlatchbuf.xp0 xlatchbuf.xp1 xcmp.xp0 xcmp.xp1
+  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+    let latch_sq = latch_sq + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
+  end
+end
+let bias_sq = 0
+foreach dev xbias.xmcas xbias.xmcdb xbias.xmcdt xbias.xmdio xbias.xmdio_foot xbias.xmfa xbias.xmfb xbias.xmkic xbias.xmla xbias.xmlb xbias.xmsen xbias.xmsen_foot xbias.xmsnk xbias.xmsnk_foot
+  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+    let bias_sq = bias_sq + onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}^2
+  end
+end
+foreach dev xbias.xmcsr xbias.xmia xbias.xmib xbias.xmot xbias.xmpa xbias.xmpb xbias.xmpua xbias.xmpub xbias.xmref xbias.xmrep xbias.xmsrc
+  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+    let bias_sq = bias_sq + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
+  end
+end
+foreach dev xbias.xrr1 xbias.xrr2 xbias.xrr3 xbias.xrr4 xbias.xrr5 xbias.xrr6 xbias.xrr7 xbias.xrr8 xbias.xrr9 xbias.xrr10 xbias.xrr11 xbias.xrr12 xbias.xrr13 xbias.xrr14 xbias.xrr15 xbias.xrr16 xbias.xrr17 xbias.xrr18 xbias.xrr19 xbias.xrr20 xbias.xrr21 xbias.xrr22 xbias.xrr23 xbias.xrr24 xbias.xrr25 xbias.xrr26 xbias.xrr27 xbias.xrr28 xbias.xrr29 xbias.xrr30 xbias.xrr31 xbias.xrr32 xbias.xrr33 xbias.xrr34 xbias.xrr35 xbias.xrr36 xbias.xrr37 xbias.xrr38 xbias.xrr39 xbias.xrr40 xbias.xrrep
+  set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
+  let bias_sq = bias_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_body thermal noise"
+  let bias_sq = bias_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 1 parasitic shot noise"
+  let bias_sq = bias_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 1 resistance thermal noise"
+  let bias_sq = bias_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 2 parasitic shot noise"
+  let bias_sq = bias_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 2 resistance thermal noise"
+  let bias_sq = bias_sq + "$part"^2
+end
+let trim_sq = 0
+foreach dev xtrim.xdrive0_n xtrim.xdrive1_n xtrim.xdrive2_n xtrim.xdrive3_n xtrim.xdrive4_n xtrim.xinvert0_n xtrim.xinvert1_n xtrim.xinvert2_n xtrim.xinvert3_n xtrim.xinvert4_n xtrim.xsh0 xtrim.xsh1 xtrim.xsh2 xtrim.xsh3 xtrim.xsh4 xtrim.xsl0 xtrim.xsl1 xtrim.xsl2 xtrim.xsl3 xtrim.xsl4 xtrim.xsl_fixed xtrim.xtail_a xtrim.xtail_b xtrim.xtail_top xtrim.xunit0 xtrim.xunit1 xtrim.xunit2 xtrim.xunit3 xtrim.xunit4 xtrim.xunit_fixed xt4.xn0 xt4.xn1 xt3.xn0 xt3.xn1 xt2.xn0 xt2.xn1 xt1.xn0 xt1.xn1 xt0.xn0 xt0.xn1
+  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+    let trim_sq = trim_sq + onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}^2
+  end
+end
+foreach dev xtrim.xdrive0_p xtrim.xdrive1_p xtrim.xdrive2_p xtrim.xdrive3_p xtrim.xdrive4_p xtrim.xinvert0_p xtrim.xinvert1_p xtrim.xinvert2_p xtrim.xinvert3_p xtrim.xinvert4_p xt4.xp0 xt4.xp1 xt3.xp0 xt3.xp1 xt2.xp0 xt2.xp1 xt1.xp0 xt1.xp1 xt0.xp0 xt0.xp1
+  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+    let trim_sq = trim_sq + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
+  end
+end
+let listed_sq = pair_sq + rs_sq + load_sq + preamp_sq + latch_sq + bias_sq + trim_sq
+let dac_sq = onoise_total^2 - listed_sq
+if dac_sq < 0
+  echo "block contributions exceed the total"
+  quit 1
+end
+
+let pair_lsb = sqrt(pair_sq)/gain/lsb
+let pair_flicker_lsb = sqrt(pair_flicker_sq)/gain/lsb
+let rs_lsb = sqrt(rs_sq)/gain/lsb
+let load_lsb = sqrt(load_sq)/gain/lsb
+let dac_lsb = sqrt(dac_sq)/gain/lsb
+let trim_lsb = sqrt(trim_sq)/gain/lsb
+let bias_lsb = sqrt(bias_sq)/gain/lsb
+let preamp_lsb = sqrt(preamp_sq)/gain/lsb
+let latch_lsb = sqrt(latch_sq)/gain/lsb
+print pair_lsb pair_flicker_lsb rs_lsb load_lsb dac_lsb trim_lsb bias_lsb preamp_lsb latch_lsb
 print input_uv_rms input_lsb_rms
 
-* Spot density
-* Input density at 1 MHz, above the flicker corner (point 60 of the sweep above)
-setplot noise1
-let spot_mhz = frequency[60]/1e6
-let input_nv_1mhz = inoise_spectrum[60]*1e9
-print spot_mhz input_nv_1mhz
-
-* One Rs unit, scaled to the pair
+* ONE Rs UNIT, SCALED TO THE PAIR
 noise v(rcheck) icheck lin 1 100k 100k
 setplot noise3
 let rs_pair_nv = sqrt(2)*onoise_spectrum*1e9
