@@ -79,10 +79,17 @@ let frontend_gain = mag(v(outp)-v(outn))
 print gain_lf frontend_gain
 set gainplot = $curplot
 
+* FRONT-END POLE
+ac dec 40 10k 100meg
+let frontend_db = db(v(outp)-v(outn))
+meas ac frontend_3db when frontend_db=db({$gainplot}.frontend_gain)-3 fall=1
+let frontend_tau_ns = 1/(2*pi*frontend_3db)*1e9
+print frontend_tau_ns
+
 * INTEGRATED NOISE
 * The band runs from 0.1 Hz, a reading taken within 10 s of the trim, to well past the front-end pole
 noise v(prep,pren) vdrop dec 10 0.1 1g 1
-setplot noise2
+echo "integrated noise in plot $curplot"
 let gain = {$gainplot}.gain_lf
 let lsb = 39.0625u
 let input_uv_rms = onoise_total/gain*1e6
@@ -207,7 +214,6 @@ print input_uv_rms input_lsb_rms
 
 * ONE Rs UNIT, SCALED TO THE PAIR
 noise v(rcheck) icheck lin 1 100k 100k
-setplot noise3
 let rs_pair_nv = sqrt(2)*onoise_spectrum*1e9
 print rs_pair_nv
 .endc
