@@ -11,18 +11,22 @@ xmph OUTP VB SH SH sg13_lv_pmos w=20u l=2u ng=2   ; 40 um2 for 0.49 mV offset, V
 xmpl OUTN VB SL SL sg13_lv_pmos w=20u l=2u ng=2   ; 40 um2 for 0.49 mV offset, Vsg 0.57 V at slow
 
 * DIODE LOAD
-xmdp OUTP OUTP VSS VSS sg13_lv_nmos w=8u l=6u ng=2   ; 48 um2 for 0.57 mV offset, node 0.40 V at slow
-xmdn OUTN OUTN VSS VSS sg13_lv_nmos w=8u l=6u ng=2   ; 48 um2 for 0.57 mV offset, node 0.40 V at slow
+* The loads run near strong inversion with long channels, so their gm is low for the branch
+* current. That raises the front-end gain and cuts the load noise and offset at the input, at
+* the cost of a node about 0.1 V higher. Every load finger is one 0.8 um by 10 um unit.
+xmdp OUTP OUTP VSS VSS sg13_lv_nmos w=4.8u l=10u ng=6   ; six units, 48 um2, node 0.50 V at slow
+xmdn OUTN OUTN VSS VSS sg13_lv_nmos w=4.8u l=10u ng=6   ; six units, 48 um2, node 0.50 V at slow
 
 * CROSS-COUPLED BOOST
-* Diode and boost devices see the same Vgs and length, so the width ratio of 1.78 sets gm_d / gm_x
-xmxp OUTP OUTN VSS VSS sg13_lv_nmos w=4.5u l=6u ng=1   ; gm_d / gm_x 1.74, 0.44 mV offset
-xmxn OUTN OUTP VSS VSS sg13_lv_nmos w=4.5u l=6u ng=1   ; gm_d / gm_x 1.74, 0.44 mV offset
+* Diode and boost devices see the same Vgs and length, so the unit count of 6 to 4 sets gm_d / gm_x
+xmxp OUTP OUTN VSS VSS sg13_lv_nmos w=3.2u l=10u ng=4   ; four units, gm_ratio 1.55 to 1.57
+xmxn OUTN OUTP VSS VSS sg13_lv_nmos w=3.2u l=10u ng=4   ; four units, gm_ratio 1.55 to 1.57
 
 * POLE
-* The load gates and the preamp add about 1.8 pF, so the MIM is smaller than the pole alone suggests
-xcp OUTP VSS cap_cmim w=28u l=28u   ; tau 92 ns typical, 125 ns at 125 C, 1.08 V, wcs
-xcn OUTN VSS cap_cmim w=28u l=28u   ; tau 92 ns typical, 125 ns at 125 C, 1.08 V, wcs
+* The load gates, the pair drains and the preamp set most of the output capacitance, so the MIM
+* only trims the pole
+xcp OUTP VSS cap_cmim w=10u l=10u   ; tau 92 ns typical
+xcn OUTN VSS cap_cmim w=10u l=10u   ; tau 92 ns typical
 
 * WIRE LOAD
 cw_sh SH VSS 20f     ; wire load estimate
