@@ -25,8 +25,8 @@ xmxn OUTN OUTP VSS VSS sg13_lv_nmos w=3.2u l=10u ng=4   ; four units, gm_ratio 1
 * POLE
 * The load gates, the pair drains and the preamp set most of the output capacitance, so the MIM
 * only trims the pole
-xcp OUTP VSS cap_cmim w=10u l=10u   ; tau 92 ns typical
-xcn OUTN VSS cap_cmim w=10u l=10u   ; tau 92 ns typical
+xcp OUTP VSS cap_cmim w=10u l=10u   ; tau 92 ns typical, 117 ns at 125 C, 1.08 V, wcs
+xcn OUTN VSS cap_cmim w=10u l=10u   ; tau 92 ns typical, 117 ns at 125 C, 1.08 V, wcs
 
 * WIRE LOAD
 cw_sh SH VSS 20f     ; wire load estimate
