@@ -2,8 +2,7 @@ gemrail noise bench: input-referred noise of the converter at balance
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ngspice has no periodic noise analysis, so this figure is an estimate from .noise at the balanced
-* operating point, with the latch held in reset. The band starts at 0.1 Hz, which covers a
-* reading taken within 10 s of the trim.
+* operating point, with the latch held in reset.
 
 * SUPPLY, TAPS AND REFERENCE
 vsupply VDD 0 {vdd}
@@ -89,7 +88,6 @@ print frontend_tau_ns
 * INTEGRATED NOISE
 * The band runs from 0.1 Hz, a reading taken within 10 s of the trim, to well past the front-end pole
 noise v(prep,pren) vdrop dec 10 0.1 1g 1
-echo "integrated noise in plot $curplot"
 let gain = {$gainplot}.gain_lf
 let lsb = 39.0625u
 let input_uv_rms = onoise_total/gain*1e6
