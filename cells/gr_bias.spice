@@ -70,7 +70,7 @@ xmdio_foot DIODE_FOOT NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot
 * VB REPLICA
 * A copy of one front-end branch, so the pair carries the replica current at balance
 xrrep TAPL SOURCE VSS rppd w=2u l=7.47u                ; Rs unit
-xmrep VB VB SOURCE SOURCE sg13_lv_pmos w=20u l=2u ng=2 ; pair device
+xmrep VB VB SOURCE SOURCE sg13_lv_pmos w=160u l=2u ng=16 ; pair device
 xmcas VB CASCODE DRAIN VSS sg13_lv_nmos w=8u l=4u      ; unit size, drops under 0.1 V at slow
 xmsnk DRAIN NBIAS SINK_FOOT VSS sg13_lv_nmos w=64u l=4u ng=1 ; NBIAS unit top
 xmsnk_foot SINK_FOOT NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot

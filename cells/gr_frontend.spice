@@ -6,9 +6,11 @@ xrsh TAPH SH VSS rppd w=2u l=7.47u   ; 1 kohm, w=2u holds Rs mismatch near 0.1 m
 xrsl TAPL SL VSS rppd w=2u l=7.47u   ; 1 kohm, interleaved with xrsh
 
 * COMMON-GATE PAIR
-* Each well sits on its own source, so no well current flows in the strap
-xmph OUTP VB SH SH sg13_lv_pmos w=20u l=2u ng=2   ; 40 um2 for 0.49 mV offset, Vsg 0.57 V at slow
-xmpl OUTN VB SL SL sg13_lv_pmos w=20u l=2u ng=2   ; 40 um2 for 0.49 mV offset, Vsg 0.57 V at slow
+* Each well sits on its own source, so no well current flows in the strap. The pair runs deep in
+* weak inversion, where its gm per current is highest, because it is the largest noise source.
+* The VB replica in gr_bias must keep the same size.
+xmph OUTP VB SH SH sg13_lv_pmos w=160u l=2u ng=16   ; 320 um2, noise and 0.17 mV offset
+xmpl OUTN VB SL SL sg13_lv_pmos w=160u l=2u ng=16   ; 320 um2, noise and 0.17 mV offset
 
 * DIODE LOAD
 * The loads run near strong inversion with long channels, so their gm is low for the branch
