@@ -1,8 +1,13 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIG := signoff/gemrail.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := crossings/gemrail_crossings.toml
+CROSSING_CORNERS ?= slow_cold fast_cold fast_hot_low slow_hot_low slow_bcs fast_wcs
+CROSSING_BENCHES ?= load settle taps reference startup dac convert trim
 
-.PHONY: all convert test unit signoff clean
+.PHONY: all convert test unit signoff crossings taps-samples clean
 
 all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice
 
@@ -17,7 +22,7 @@ build/synth/gr_sar.json: rtl/gr_sar.sv scripts/synth.tcl
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c scripts/synth.tcl
 
 build/synth/gr_sar.spice: build/synth/gr_sar.json scripts/netlist.py
-	python3 scripts/netlist.py $< $(KIT_CELLS) $@
+	$(PYTHON) scripts/netlist.py $< $(KIT_CELLS) $@
 
 # WHOLE CIRCUIT AT TYPICAL
 convert: all
@@ -25,12 +30,30 @@ convert: all
 
 # TESTS
 unit:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/ is run, and the make fails if any of them fails.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: all unit signoff
+
+# CROSSINGS, OUTSIDE CI
+# One bench at one corner a run, each in its own folder. A failed run is kept and shows in the
+# table as a missing figure.
+crossings: all
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 -j 1 \
+	    --out build/crossings/$$corner/$$bench > build/crossings/$$corner.$$bench.log 2>&1 \
+	    || echo "$$corner $$bench failed"; \
+	done; done
+	$(PYTHON) scripts/crossings.py build/crossings | tee build/crossings/table.md
+
+taps-samples: all
+	mkdir -p build/crossings
+	signoff sim $(CROSSINGS) taps --corner fast_cold --samples 40 -j 2 \
+	  --out build/crossings/taps_samples | tee build/crossings/taps_samples.log
 
 clean:
 	rm -rf build
