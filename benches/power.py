@@ -15,7 +15,7 @@ HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 INPUT_MV = 10.00
-CONVERSIONS = 2
+CONVERSIONS = 1
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"timestep too small|^\s*error|simulation interrupted|failed", re.IGNORECASE)
 
@@ -27,8 +27,9 @@ END_S = STOP_S + frame.READ_DELAY_S
 
 def average_lines(expression):
     return "\n".join([
-        f"meas tran average_a avg {expression} from={START_S:.6e} to={STOP_S:.6e}",
-        "let power_uw = average_a * 1e6",
+        f"let drawn_w = {expression}",
+        f"meas tran average_w avg drawn_w from={START_S:.6e} to={STOP_S:.6e}",
+        "let power_uw = average_w * 1e6",
         "print power_uw",
     ])
 
@@ -93,6 +94,9 @@ if len(results) != CONVERSIONS:
 # The recorded CMP reaches the logic through a kit buffer on a supply of its own, because the
 # latch's output buffer is already counted in the analog run. So are the buffers that drive the
 # DAC, trim and latch inputs, so the logic outputs carry only an estimated wire load here.
+# The clock reaches the flip-flops through a kit buffer on the logic supply, and the run takes
+# trtol=1 and itl4=100. With the bench clock on the flip-flops directly, or the default trtol,
+# ngspice stops with "timestep too small" on a clock edge.
 points = " ".join(f"{t:.6e} {v:.4g}" for t, v in pattern)
 outputs = ("dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 t4 t3 t2 t1 t0 latch "
            "code8 code7 code6 code5 code4 code3 code2 code1 code0 done")
@@ -102,22 +106,36 @@ logic_text = "\n".join([
     f".include {KIT_CELLS}",
     f".include {os.path.join(ROOT, 'build/synth/gr_sar.spice')}",
     open(os.path.join(ROOT, "benches/supply.inc")).read(),
+    "xclock clk_ff clk vdd_ip 0 sg13g2_buf_4",
+    ".options itl4=100 trtol=1",
     frame.pin_sources(16),
     f"vcmp cmp_set 0 pwl({points})",
     "vcmp_supply vdd_cmp 0 {vdd}",
     "xcmp cmp cmp_set vdd_cmp 0 sg13g2_buf_1",
-    f"xlogic clk rst_n cmp tin4 tin3 tin2 tin1 tin0 {outputs} vdd_ip 0 gr_sar_cells",
+    f"xlogic clk_ff rst_n cmp tin4 tin3 tin2 tin1 tin0 {outputs} vdd_ip 0 gr_sar_cells",
     "\n".join(f"c{net} {net} 0 5f" for net in outputs.split()),
     ".control",
     "set num_threads=1",
-    "save v(vdd) i(vip) v(done)",
+    "save v(vdd) i(vip) v(done) " + " ".join(f"v(code{bit})" for bit in range(9)),
     f"tran 1n {END_S:.6e} 0 10n",
+    "wrdata logic_code.dat v(done) " + " ".join(f"v(code{bit})" for bit in range(9)),
     average_lines("v(vdd)*i(vip)"),
     ".endc",
     ".end",
     "",
 ])
 logic_uw = run("logic", logic_text)
+
+# The kit cells must reach the codes of the analog run, or the two runs are not one conversion.
+try:
+    time, (done, *bits) = measure.read_columns(os.path.join(RUN, "logic_code.dat"), 10)
+    code = [sum(1 << bit for bit, column in enumerate(bits) if column[index] > VDD / 2)
+            for index in range(len(time))]
+    logic_results = measure.conversions(time, done, code, VDD / 2)
+except measure.MeasureError as error:
+    raise SystemExit(f"power: {error}")
+if [value for _, value in logic_results] != [value for _, value in results]:
+    raise SystemExit(f"power: the kit cells gave {logic_results}, the analog run {results}")
 
 for number, (_, value) in enumerate(results):
     print(f"code_{number} = {value}")
