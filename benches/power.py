@@ -94,9 +94,9 @@ if len(results) != CONVERSIONS:
 # The recorded CMP reaches the logic through a kit buffer on a supply of its own, because the
 # latch's output buffer is already counted in the analog run. So are the buffers that drive the
 # DAC, trim and latch inputs, so the logic outputs carry only an estimated wire load here.
-# The clock reaches the flip-flops through a kit buffer on the logic supply, and the run takes
-# trtol=1 and itl4=100. With the bench clock on the flip-flops directly, or the default trtol,
-# ngspice stops with "timestep too small" on a clock edge.
+# The clock reaches the flip-flops through a kit buffer on the logic supply. The run takes
+# trtol=1 and itl4=100 because with the default trtol ngspice stops with "timestep too small" on
+# a clock edge within 2 us; with these settings it still stopped near 7.2 us at tt.
 points = " ".join(f"{t:.6e} {v:.4g}" for t, v in pattern)
 outputs = ("dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 t4 t3 t2 t1 t0 latch "
            "code8 code7 code6 code5 code4 code3 code2 code1 code0 done")
