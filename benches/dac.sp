@@ -1,18 +1,25 @@
-gr_dac alone: full scale, gain error, DNL and INL over all 512 codes
+gr_dac on its own bias and front end: full scale, gain error, DNL and INL over all 512 codes
 
 * The code sweep resolves a few nA in 20 uA, so the DC tolerances are tight.
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
-* SUPPLIES AND TERMINALS
+* SUPPLY, TAPS AND REFERENCE
 vsupply vdd 0 {vdd}
-vout out 0 {vdd-0.035}
-vdump dump 0 {vdd}
+vtaph taph 0 {vdd-2m}
+bdrop taph tapl v = v(code) * 39.0625u
+vreference refin 0 {vref}
+rreference refin vref 1k
+creference vref 0 1p
 
-* BIAS
-* A bench diode of the self-cascode bias unit sets NBIAS at 10 uA.
-ibias vdd nbias 10u
-xdiode nbias nbias diode_foot 0 sg13_lv_nmos w=64u l=4u ng=1
-xdiode_foot diode_foot nbias 0 0 sg13_lv_nmos w=8u l=4u ng=1
+* CIRCUIT
+* The DAC sinks from the front end's SH node through a 0 V source, and DUMP returns to VDD
+* through another, so both currents are read at the ports. The tap drop follows the code, which
+* holds the front end near balance and SH where it sits in a conversion.
+xbias vref tapl vb nbias pbias vdd 0 gr_bias
+xfrontend taph tapl sh sl vb outp outn 0 gr_frontend
+vout sh out 0
+vdump vdd dump 0
+xdac out dump d8 d7 d6 d5 d4 d3 d2 d1 d0 nbias vdd 0 gr_dac
 
 * CODE
 * The swept code source sets the nine logic levels.
@@ -27,21 +34,23 @@ bd2 d2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8
 bd1 d1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
 bd0 d0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 
-xdac out dump d8 d7 d6 d5 d4 d3 d2 d1 d0 nbias vdd 0 gr_dac
-
 .control
 set num_threads=1
 
-* TAIL AT MID CODE
+* TAIL AND REFERENCE AT MID CODE
+* The reference is the drain current of the NBIAS diode in gr_bias, 0.4 V over the replica string.
 op
 let ladder_input_v = v(xdac.rung8)
 let tail_margin_v = v(xdac.rung8) - v(xdac.tail1_foot) - @n.xdac.xtail1.nsg13_lv_nmos[vdss]
-print ladder_input_v tail_margin_v
+let reference_ua = @n.xbias.xmdio.nsg13_lv_nmos[ids] * 1e6
+let sh_v = v(sh)
+print ladder_input_v tail_margin_v reference_ua sh_v
+set reference = "$&reference_ua"
 
 * CODE SWEEP
 dc vcode 0 511 1
-let sink = -i(vout)
-let total = sink - i(vdump)
+let sink = i(vout)
+let total = sink + i(vdump)
 let full_scale_ua = sink[511] * 1e6
 let gain_error_pct = (sink[511] / (20u * 511 / 512) - 1) * 100
 let first_split_error_pct = (2 * sink[256] / total[256] - 1) * 100
@@ -56,5 +65,23 @@ let mid_error = (sink[255,256] - trim_line[255,256]) / lsb
 let mid_error_lsb = vecmax(abs(mid_error))
 let zero_code_na = sink[0] * 1e9
 print full_scale_ua gain_error_pct first_split_error_pct dnl_lsb inl_lsb mid_dnl_lsb mid_error_lsb zero_code_na
+
+* FULL SCALE AGAINST THE REFERENCE
+* The ratio of full scale to the NBIAS diode current at tt is a constant of this deck, measured
+* at tt on this bench. The error is the magnitude of the departure from it.
+let typical_ratio = 2.00324
+let full_scale_ratio = full_scale_ua / $reference
+let full_scale_error_pct = abs(full_scale_ratio / typical_ratio - 1) * 100
+print full_scale_ratio full_scale_error_pct
+
+* BIT TRANSITIONS
+let dnl_bit1 = dnl[1]
+let dnl_bit2 = dnl[3]
+let dnl_bit3 = dnl[7]
+let dnl_bit4 = dnl[15]
+let dnl_bit5 = dnl[31]
+let dnl_bit6 = dnl[63]
+let dnl_bit7 = dnl[127]
+print dnl_bit1 dnl_bit2 dnl_bit3 dnl_bit4 dnl_bit5 dnl_bit6 dnl_bit7
 .endc
 .end
