@@ -48,19 +48,41 @@ print ladder_input_v tail_margin_v reference_ua sh_v
 set reference = "$&reference_ua"
 
 * CODE SWEEP
-dc vcode 0 511 1
-let sink = i(vout)
-let total = sink + i(vdump)
+* The sweep runs in four parts, each from its own operating point, because one long sweep can
+* lose convergence deep into the codes. The parts are joined into one vector afterwards.
+dc vcode 0 127 1
+set part1 = $curplot
+dc vcode 128 255 1
+set part2 = $curplot
+dc vcode 256 383 1
+set part3 = $curplot
+dc vcode 384 511 1
+set part4 = $curplot
+let sink = vector(512)
+let total = vector(512)
+let code = vector(512)
+let k = 0
+while k < 128
+let sink[k] = {$part1}.vout#branch[k]
+let sink[k + 128] = {$part2}.vout#branch[k]
+let sink[k + 256] = {$part3}.vout#branch[k]
+let sink[k + 384] = {$part4}.vout#branch[k]
+let total[k] = sink[k] + {$part1}.vdump#branch[k]
+let total[k + 128] = sink[k + 128] + {$part2}.vdump#branch[k]
+let total[k + 256] = sink[k + 256] + {$part3}.vdump#branch[k]
+let total[k + 384] = sink[k + 384] + {$part4}.vdump#branch[k]
+let k = k + 1
+end
 let full_scale_ua = sink[511] * 1e6
 let gain_error_pct = (sink[511] / (20u * 511 / 512) - 1) * 100
 let first_split_error_pct = (2 * sink[256] / total[256] - 1) * 100
 let lsb = (sink[511] - sink[0]) / 511
-let inl = (sink - sink[0]) / lsb - v(code)
+let inl = (sink - sink[0]) / lsb - code
 let dnl = (sink[1,511] - sink[0,510]) / lsb - 1
 let dnl_lsb = vecmax(abs(dnl))
 let inl_lsb = vecmax(abs(inl))
 let mid_dnl_lsb = dnl[255]
-let trim_line = sink[64] + (v(code) - 64) * (sink[448] - sink[64]) / 384
+let trim_line = sink[64] + (code - 64) * (sink[448] - sink[64]) / 384
 let mid_error = (sink[255,256] - trim_line[255,256]) / lsb
 let mid_error_lsb = vecmax(abs(mid_error))
 let zero_code_na = sink[0] * 1e9

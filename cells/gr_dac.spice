@@ -2,8 +2,9 @@
 
 * TAIL
 * Two bias units give 20 uA. A unit is a self-cascode, so the tail follows the NBIAS diode
-* while the top stays saturated. The ladder input sits at least 0.38 V up at every corner and
-* at 1.08 V, 125 C, which leaves the top 0.1 V above saturation there.
+* while the top stays saturated. The ladder input sits at 0.38 V or more at every corner and at
+* 1.08 V, 125 C. The top then keeps 50 mV above saturation with wcs resistors and sits at its
+* edge with ss devices and bcs resistors, where the full scale still holds within 0.5%.
 xtail1 rung8 NBIAS tail1_foot VSS sg13_lv_nmos w=64u l=4u ng=1 ; bias unit top
 xtail1_foot tail1_foot NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit foot
 xtail2 rung8 NBIAS tail2_foot VSS sg13_lv_nmos w=64u l=4u ng=1 ; bias unit top
@@ -22,12 +23,14 @@ xleak_sink rung8 leak VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ; 1:1 mirror
 * square arrays of n fingers in series by n in parallel (W/L 0.84 for every element). Bits 6 to 0
 * and the termination use 2 x 2, bit 7 3 x 3 and bit 8 4 x 4 for the first two splits. The switch
 * that is on forms the upper half of its 2R leg.
-* The ladder is three times the conductance of a 100 um2 element at the same length, so the
-* input node stays above 0.38 V at 1.08 V and 125 C. Matching holds with the area, because the
-* threshold term falls with the square root of the area as the overdrive does.
-* A cooler ladder also tunnels less. With the input node 0.3 V higher, the gate current at fast
-* falls from about 0.55 uA to a few tens of nA, most of it at the bit 8 elements beside the
-* input node, where it divides between both halves of the first split.
+* The ladder has three times the conductance of the former 100 um2 element at the same length,
+* which lifts its input node by 0.2 to 0.3 V. The threshold term of an element's mismatch falls
+* with the square root of its area as its overdrive does, so the three times larger area keeps
+* the element matching of the former ladder.
+* The higher channel also tunnels less. At fast the ladder gates leak 0.28 uA in place of 0.66 uA,
+* two thirds of it at the bit 8 series and leg elements beside the input node, which load both
+* halves of the first split alike. Bit 7 and below, whose leakage lands on one side of that split
+* only, leak 0.06 uA in place of 0.15 uA, and bit 7 uses 3 x 3 arrays, not four-unit ones.
 * The series elements are 0.4 to 2.5% wider than the legs. The saturated top device of a leg
 * gains current from its drain voltage, which would otherwise favour each leg over the rest of
 * the ladder. The widths were fitted to the bit transitions at tt and slow.
