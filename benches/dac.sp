@@ -90,7 +90,7 @@ print full_scale_ua gain_error_pct first_split_error_pct dnl_lsb inl_lsb mid_dnl
 
 * FULL SCALE AGAINST THE REFERENCE
 * The ratio of full scale to the NBIAS diode current at tt is a constant of this deck, measured
-* at tt on this bench. The error is the magnitude of the departure from it.
+* at tt at full scale. The error is the magnitude of the departure from it.
 let typical_ratio = 2.00324
 let full_scale_ratio = full_scale_ua / $reference
 let full_scale_error_pct = abs(full_scale_ratio / typical_ratio - 1) * 100
