@@ -52,17 +52,8 @@ def run(name, text):
 
 
 def cmp_edges(path):
-    """PWL points of the recorded CMP, each crossing of VDD / 2 redrawn as a 1 ns edge."""
     time, (level,) = measure.read_columns(path, 1)
-    high = level[0] > VDD / 2
-    points = [(0.0, VDD if high else 0.0)]
-    for index in range(1, len(time)):
-        now = level[index] > VDD / 2
-        if now != high:
-            points.append((time[index], VDD if high else 0.0))
-            points.append((time[index] + 1e-9, VDD if now else 0.0))
-            high = now
-    return points
+    return measure.logic_edges(time, level, VDD / 2, VDD)
 
 
 # ANALOG, LOGIC IN d_cosim

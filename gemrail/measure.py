@@ -56,6 +56,21 @@ def rising_edges(time, signal, level):
     return edges
 
 
+def logic_edges(time, signal, level, high, edge_s=1e-9):
+    """PWL points that redraw SIGNAL as a logic level of 0 or HIGH, each crossing of LEVEL an edge."""
+    if not time:
+        raise MeasureError("no samples to redraw")
+    state = signal[0] > level
+    points = [(0.0, high if state else 0.0)]
+    for t, v in zip(time[1:], signal[1:]):
+        now = v > level
+        if now != state:
+            points.append((t, high if state else 0.0))
+            points.append((t + edge_s, high if now else 0.0))
+            state = now
+    return points
+
+
 def value_after(time, signal, when):
     """The first sample of SIGNAL at or after WHEN."""
     for t, v in zip(time, signal):

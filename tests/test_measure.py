@@ -108,3 +108,28 @@ def test_main_exits_non_zero_without_data(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main(["post", "convert"]) == 1
     assert "error_lsb" not in capsys.readouterr().out
+
+
+# LOGIC LEVELS REDRAWN AS EDGES
+def test_logic_edges_redraw_each_crossing_as_a_one_nanosecond_edge():
+    time = [0.0, 1e-6, 2e-6, 3e-6, 4e-6]
+    level = [0.0, 0.2, 1.1, 1.2, 0.1]
+    points = measure.logic_edges(time, level, VDD / 2, VDD)
+    assert points == [(0.0, 0.0), (2e-6, 0.0), (2e-6 + 1e-9, VDD), (4e-6, VDD), (4e-6 + 1e-9, 0.0)]
+
+
+def test_logic_edges_start_high_and_fall():
+    points = measure.logic_edges([0.0, 1e-6, 2e-6], [1.2, 1.2, 0.0], VDD / 2, VDD)
+    assert points == [(0.0, VDD), (2e-6, VDD), (2e-6 + 1e-9, 0.0)]
+
+
+def test_logic_edges_of_no_samples_fail():
+    with pytest.raises(MeasureError):
+        measure.logic_edges([], [], VDD / 2, VDD)
+
+
+def test_garbled_decision_record_fails(tmp_path):
+    path = tmp_path / "cmp.dat"
+    path.write_text("0.0 0.0\n1e-6 garbled\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(path, 1)
