@@ -111,3 +111,106 @@ not built yet, the row says so, and the part stands in ``signoff/pending``.
        runs the whole procedure in one transient with the same rule.
      - ``tests/test_trim.py`` with a converter that takes the pins one
        conversion late; trim bench at every corner.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms, its benches were checked
+against what each row means, and the whole circuit was run at inputs and
+crossings that its own benches did not use. Rows R13 to R21 are the result.
+Figures are schematic figures from ``signoff sim`` runs named in the design
+notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - Hot at low supply the DAC tail left saturation: ladder input 0.145 V
+       (ss, wcs, 1.08 V, 125 C) and 0.180 V (ff, bcs, 1.08 V, 125 C), full
+       scale 20% and 11% low, and the convert bench read 75, 511 and 300 for
+       2.5, 17.5 and 10.0 mV. The tail margin was -22 mV at the fast corner.
+     - high
+     - The ladder has three times the conductance (every element W/L 0.84
+       from one 7.95 um / 9.45 um finger), so its input node sits at 0.38 V
+       or more at every corner and crossing. The area grows with it, so the
+       element matching of R1 holds although the overdrive falls.
+     - Rows ``full_scale`` and ``full_scale_hot_low`` on the DAC bench and
+       ``function_hot_low`` on the convert bench in the project's
+       configuration; ``full_scale_passives`` and ``function_passives`` in
+       the passives configuration (ss with bcs, ff with wcs).
+   * - R14
+     - Ladder gate tunnelling at 125 C gave a mid-code DNL of +1.54 LSB at
+       fast, at code 256.
+     - high
+     - The higher ladder node cuts the gate voltage, so the ladder leaks
+       0.28 uA at fast in place of 0.66 uA. Two thirds of it lands at the
+       bit 8 elements beside the input node, which load both halves of the
+       first split alike, and bit 7 and below leak 0.06 uA.
+     - DAC bench ``dnl_lsb`` at every corner; the locked row of the drawn
+       DAC once it is drawn (pending ``layout_dac``).
+   * - R15
+     - The settle bench took its LSB from the 256 to 255 step, 2.54 LSB wide
+       at fast, so 0.329 LSB read about 0.84 LSB.
+     - high
+     - The unit is the response to a known input step of 4 LSB at code 256,
+       checked against an 8 LSB step (ratio 2 within 10%, or the deck
+       fails).
+     - Settle bench at every corner. It now reads the true error, which
+       exposed R16 at fast.
+   * - R16
+     - The bit 7 slot left 0.41 LSB at tt after 875 ns, an effective time
+       constant of 150 to 200 ns against the 92 ns front-end pole.
+     - medium
+     - A block transient (DAC output current through a 0 V probe, code 256
+       to 128 at tt) put the slow tail in the DAC. The switch arrays were the
+       matched ladder elements, so their channel charge came through the
+       ladder at uA currents. See the design notes for the fix.
+     - Settle bench at every corner and at the hot low-supply crossings.
+   * - R17
+     - Noise was 1.02 to 1.62 LSB rms with a front-end gain of 3.
+     - high
+     - Long-channel loads near strong inversion and a 320 um2 pair in weak
+       inversion raise the gain to 11.6 at tt. The noise bench holds the
+       real DAC, trim, bias and latch and integrates from 0.1 Hz, which
+       covers a reading within 10 s of the trim.
+     - Noise bench at every corner (stretch row). The repeated trim points
+       of the host procedure belong to the model, not built yet.
+   * - R18
+     - The load and noise benches sank ideal currents in place of
+       ``gr_dac`` and ``gr_trim``, and the DAC bench had an ideal bias with
+       OUT pinned at VDD - 35 mV.
+     - medium
+     - The load and noise benches drive the real DAC at code 256 and the trim
+       at c = 16 through kit buffers. The DAC bench is biased by ``gr_bias``
+       and sinks from the SH node of ``gr_frontend``.
+     - Load, noise and DAC benches.
+   * - R19
+     - 0.78 uA of tap margin at ff, bcs, 1.32 V, -40 C, with no over-range
+       state and no mismatch in the bench.
+     - medium
+     - The taps bench holds an over-range sweep from 25 to 30 mV at code 511
+       and c = 31. The margin by design is not reached yet (pending
+       ``tap_margin``).
+     - Taps bench at every corner; ``make taps-samples`` (40 samples at that
+       crossing, outside CI).
+   * - R20
+     - The power bench with the logic as kit cells stopped with "timestep too
+       small".
+     - medium
+     - The logic as kit cells stops on a clock edge even with no analog in
+       the deck, so the bench sums two runs of the same conversion: the
+       analog with the logic in d_cosim, and the kit-cell logic driven by the
+       same clock and decisions. The kit-cell run still stops (pending
+       ``power``).
+     - Power bench at tt.
+   * - R21
+     - With only the system folders on PATH, CI stopped at ``pip install``.
+     - low
+     - pytest comes from the distribution's package.
+     - ``.ci/run``.
