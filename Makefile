@@ -4,7 +4,7 @@ CONFIG := signoff/gemrail.toml
 
 .PHONY: all convert test unit signoff clean
 
-all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice
+all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice build/layout/gr_frontend.gds
 
 # LOGIC FOR d_cosim
 build/rtl/gr_sar.vvp: rtl/gr_sar.sv
@@ -18,6 +18,14 @@ build/synth/gr_sar.json: rtl/gr_sar.sv scripts/synth.tcl
 
 build/synth/gr_sar.spice: build/synth/gr_sar.json scripts/netlist.py
 	python3 scripts/netlist.py $< $(KIT_CELLS) $@
+
+# FRONT-END LAYOUT
+# Magic would load an old gr_frontend.mag and paint over it, so its folder starts empty
+build/layout/gr_frontend.gds: layout/gr_frontend.tcl scripts/mark_rppd.py
+	rm -rf build/layout/magic
+	mkdir -p build/layout/magic
+	cd build/layout/magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/gr_frontend.tcl < /dev/null > magic.log 2>&1
+	python3 scripts/mark_rppd.py build/layout/magic/gr_frontend.gds $@
 
 # WHOLE CIRCUIT AT TYPICAL
 convert: all

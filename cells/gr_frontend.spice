@@ -29,11 +29,4 @@ xmxn OUTN OUTP VSS VSS sg13_lv_nmos w=3.2u l=10u ng=4   ; four units, gm_ratio 1
 * only trims the pole
 xcp OUTP VSS cap_cmim w=10u l=10u   ; tau 92 ns typical, 117 ns at 125 C, 1.08 V, wcs
 xcn OUTN VSS cap_cmim w=10u l=10u   ; tau 92 ns typical, 117 ns at 125 C, 1.08 V, wcs
-
-* WIRE LOAD
-cw_sh SH VSS 20f     ; wire load estimate
-cw_sl SL VSS 15f     ; wire load estimate
-cw_outp OUTP VSS 10f ; wire load estimate
-cw_outn OUTN VSS 10f ; wire load estimate
-cw_vb VB VSS 10f     ; wire load estimate
 .ends gr_frontend

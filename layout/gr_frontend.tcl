@@ -1,0 +1,312 @@
+load gr_frontend -silent
+
+proc fmt {value} {
+    return [format %.3f $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2} {
+    rect $layer [expr {$x1 - 0.3}] [expr {$y - 0.3}] [expr {$x2 + 0.3}] [expr {$y + 0.3}]
+}
+
+proc vwire {layer x y1 y2} {
+    rect $layer [expr {$x - 0.25}] [expr {$y1 - 0.25}] [expr {$x + 0.25}] [expr {$y2 + 0.25}]
+}
+
+proc via {cut lower upper x y} {
+    rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $upper [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2 {x y} { via via2 metal2 metal3 $x $y }
+proc via3 {x y} { via via3 metal3 metal4 $x $y }
+
+proc place {name cx cy} {
+    select cell $name
+    set b [box values]
+    set halfwidth [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
+    set halfheight [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
+    move to [fmt [expr {$cx - $halfwidth}]] [fmt [expr {$cy - $halfheight}]]
+    select cell $name
+    set b [box values]
+    return [list [lindex $b 0] [lindex $b 1] [lindex $b 2] [lindex $b 3]]
+}
+
+# MOS GEOMETRY
+# The generator centres the device on its cell, with a finger pitch of l + 0.38 um, gate pads
+# 0.22 um beyond each end of the fingers and the ring 0.38 um inside the outline.
+proc mos {name cx cy w l nf} {
+    set ::mos($name) [list $cx $cy $w $l $nf]
+}
+
+proc strip {name k} {
+    lassign $::mos($name) cx cy w l nf
+    return [expr {$cx + ($k - $nf / 2.0) * ($l + 0.38)}]
+}
+
+proc finger {name j} {
+    lassign $::mos($name) cx cy w l nf
+    return [expr {$cx + ($j + 0.5 - $nf / 2.0) * ($l + 0.38)}]
+}
+
+proc pad {name side} {
+    lassign $::mos($name) cx cy w l nf
+    return [expr {$cy + $side * ($w / 2.0 + 0.22)}]
+}
+
+# Gate, both diffusions and the well of an end finger go to the neighbouring source
+proc dummy {name j} {
+    lassign $::mos($name) cx cy w l nf
+    set reach [expr {$w / 2.0 - 0.03}]
+    set padreach [expr {$w / 2.0 + 0.365}]
+    set gate [finger $name $j]
+    rect metal2 [expr {[strip $name $j] - 0.1}] [expr {$cy - $reach}] \
+        [expr {[strip $name [expr {$j + 1}]] + 0.1}] [expr {$cy + $reach}]
+    rect metal2 [expr {$gate - $l / 2.0 + 0.11}] [expr {$cy - $padreach}] \
+        [expr {$gate + $l / 2.0 - 0.11}] [expr {$cy + $padreach}]
+}
+
+proc ringtie {name outline} {
+    lassign $::mos($name) cx cy w l nf
+    set reach [expr {min($w / 2.0 - 0.1, 1.0)}]
+    rect metal1 [expr {[lindex $outline 0] + 0.38}] [expr {$cy - $reach}] \
+        [expr {[strip $name 0] + 0.15}] [expr {$cy + $reach}]
+    rect metal1 [expr {[strip $name $nf] - 0.15}] [expr {$cy - $reach}] \
+        [expr {[lindex $outline 2] - 0.38}] [expr {$cy + $reach}]
+}
+
+# PLACEMENT
+
+# Source resistors, dummy xrsh xrsl dummy
+set resistor_x 70.0
+set resistor_y 52.0
+box 0 0 0 0
+magic::gencell sg13g2::rppd rs w 2 l 7.47 nx 4 bar 0 res_diff_spacing 0.65 end_spacing 0.65
+set resistor_outline [place rs $resistor_x $resistor_y]
+
+# Common-gate pair, two halves of each device placed crosswise
+# A is xmph (well SH), B is xmpl (well SL). Each half has eight fingers and a dummy at each end.
+set pair_left 55.63
+set pair_right 84.37
+set pair_top 36.2
+set pair_bottom 21.1
+foreach {half x y} [list a1 $pair_left $pair_top b1 $pair_right $pair_top \
+                         b2 $pair_left $pair_bottom a2 $pair_right $pair_bottom] {
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_pmos $half w 10 l 2 nf 10 guard 1
+    set outline($half) [place $half $x $y]
+    mos $half $x $y 10 2 10
+}
+
+# Loads in two rows, the lower one folded back under the upper one
+# d is a diode and x a cross-coupled finger, p and n give the drain. The upper row holds fingers
+# 1 to 10 of the sequence and the lower row 20 down to 11, so every device has its x centroid on
+# the centre line. Neighbouring fingers share a drain, so each pair has one drain net.
+set sequence(upper) {dp xp dn dn xn xn dp dp xp dp}
+set sequence(lower) {dn xn dp dp xp xp dn dn xn dn}
+set load_units [llength $sequence(upper)]
+set load_nf [expr {$load_units + 2}]
+set load_x 70.0
+set load_upper 10.4
+set load_lower 5.0
+foreach {row y} [list upper $load_upper lower $load_lower] {
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_nmos $row w 0.8 l 10 nf $load_nf guard 1
+    set outline($row) [place $row $load_x $y]
+    mos $row $load_x $y 0.8 10 $load_nf
+}
+
+# Pole capacitors
+set outp_x [expr {[lindex $outline(upper) 0] - 1.75}]
+set outn_x [expr {[lindex $outline(upper) 2] + 1.75}]
+set vss_x [expr {$outn_x - 5.0}]
+set cap_y -12.0
+set capp_x [expr {$outp_x + 13.0}]
+set capn_x [expr {$outn_x - 13.0}]
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim cp w 10 l 10
+place cp $capp_x $cap_y
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim cn w 10 l 10
+place cn $capn_x $cap_y
+
+# WIRING
+
+# Trunks in metal4, OUTP, OUTN and VSS beside the loads
+set vb_x 40.0
+set sh_x 100.0
+set sl_x 103.0
+
+# Pair
+foreach half {a1 b1 b2 a2} {
+    dummy $half 0
+    dummy $half 9
+    ringtie $half $outline($half)
+}
+foreach {row y} [list top $pair_top bottom $pair_bottom] {
+    set sh_y [expr {$y + 3.0}]
+    set sl_y [expr {$y + 1.0}]
+    set outp_y [expr {$y - 1.0}]
+    set outn_y [expr {$y - 3.0}]
+    set vb_y [expr {$y + 5.22}]
+    if {$row eq "top"} {
+        set a a1
+        set b b1
+    } else {
+        set a a2
+        set b b2
+    }
+    hwire metal3 $sh_y [expr {min([strip $a 1], [strip $b 1])}] $sh_x
+    hwire metal3 $sl_y [expr {min([strip $a 1], [strip $b 1])}] $sl_x
+    hwire metal3 $outp_y $outp_x [expr {max([strip $a 8], [strip $b 8])}]
+    hwire metal3 $outn_y [expr {min([strip $a 2], [strip $b 2])}] $outn_x
+    hwire metal3 $vb_y $vb_x [expr {max([finger $a 8], [finger $b 8])}]
+    foreach k {1 3 5 7 9} {
+        via2 [strip $a $k] $sh_y
+        via2 [strip $b $k] $sl_y
+    }
+    foreach k {2 4 6 8} {
+        via2 [strip $a $k] $outp_y
+        via2 [strip $b $k] $outn_y
+    }
+    foreach j {1 2 3 4 5 6 7 8} {
+        via2 [finger $a $j] $vb_y
+        via2 [finger $b $j] $vb_y
+    }
+    via3 $sh_x $sh_y
+    via3 $sl_x $sl_y
+    via3 $outp_x $outp_y
+    via3 $outn_x $outn_y
+    via3 $vb_x $vb_y
+}
+vwire metal4 $vb_x [expr {$pair_bottom + 5.22}] [expr {$pair_top + 5.22}]
+
+# Loads
+set bus(upper,1) outp
+set bus(upper,-1) outn
+set bus(lower,1) outn
+set bus(lower,-1) outp
+set bus_y(upper,1) [expr {$load_upper + 2.45}]
+set bus_y(upper,-1) [expr {($load_upper + $load_lower) / 2.0}]
+set bus_y(lower,1) $bus_y(upper,-1)
+set bus_y(lower,-1) [expr {$load_lower - 2.45}]
+foreach {row y} [list upper $load_upper lower $load_lower] {
+    dummy $row 0
+    dummy $row [expr {$load_units + 1}]
+    ringtie $row $outline($row)
+    hwire metal4 $y [expr {[strip $row 1] - 2.1}] $vss_x
+    for {set k 1} {$k <= $load_units + 1} {incr k 2} {
+        via2 [strip $row $k] $y
+        via3 [strip $row $k] $y
+    }
+    for {set j 1} {$j <= $load_units} {incr j} {
+        set unit [lindex $sequence($row) [expr {$j - 1}]]
+        set drain [expr {[string index $unit 1] eq "p" ? "outp" : "outn"}]
+        if {$unit eq "dp" || $unit eq "xn"} {
+            set gate outp
+        } else {
+            set gate outn
+        }
+        set side [expr {$bus($row,1) eq $gate ? 1 : -1}]
+        set pad_y [pad $row $side]
+        via2 [finger $row $j] $pad_y
+        vwire metal3 [finger $row $j] $pad_y $bus_y($row,$side)
+        if {$j % 2 == 0} {
+            set side [expr {$bus($row,1) eq $drain ? 1 : -1}]
+            via2 [strip $row $j] $y
+            vwire metal3 [strip $row $j] $y $bus_y($row,$side)
+        }
+    }
+}
+set load_end [finger upper $load_units]
+hwire metal3 $bus_y(upper,1) $outp_x $load_end
+hwire metal3 $bus_y(lower,-1) $outp_x $load_end
+hwire metal3 $bus_y(upper,-1) [finger upper 1] $outn_x
+via3 $outp_x $bus_y(upper,1)
+via3 $outp_x $bus_y(lower,-1)
+via3 $outn_x $bus_y(upper,-1)
+
+# Resistors
+# rs holds a dummy, xrsh, xrsl and a dummy at a pitch of 2.48 um, heads 3.975 um from the centre
+set head_y 3.975
+foreach k {0 1 2 3} {
+    set head_x($k) [expr {$resistor_x + ($k - 1.5) * 2.48}]
+}
+foreach k {0 3} {
+    foreach side {1 -1} {
+        set near [expr {$resistor_y + $side * 3.9}]
+        set far [expr {$resistor_y + $side * 4.9}]
+        rect metal1 [expr {$head_x($k) - 0.9}] [expr {min($near, $far)}] \
+            [expr {$head_x($k) + 0.9}] [expr {max($near, $far)}]
+    }
+}
+set taph_y [expr {$resistor_y + 9.0}]
+set sh_end [expr {$resistor_y - 7.0}]
+set sl_end [expr {$resistor_y - 5.5}]
+foreach {k top_y bottom_y trunk_x} [list 1 $taph_y $sh_end $sh_x 2 $taph_y $sl_end $sl_x] {
+    set top [expr {$resistor_y + $head_y}]
+    set bottom [expr {$resistor_y - $head_y}]
+    via2 $head_x($k) $top
+    vwire metal3 $head_x($k) $top $top_y
+    via2 $head_x($k) $bottom
+    vwire metal3 $head_x($k) $bottom_y $bottom
+    hwire metal3 $bottom_y $head_x($k) $trunk_x
+    via3 $trunk_x $bottom_y
+}
+vwire metal4 $sh_x [expr {$pair_bottom + 3.0}] $sh_end
+vwire metal4 $sl_x [expr {$pair_bottom + 1.0}] $sl_end
+
+# Resistor ring to the VSS trunk
+set tie_x [expr {[lindex $resistor_outline 2] + 0.5}]
+rect metal1 [expr {[lindex $resistor_outline 2] - 0.54}] [expr {$resistor_y - 0.5}] \
+    [expr {$tie_x + 0.3}] [expr {$resistor_y + 0.5}]
+via via1 metal1 metal2 $tie_x $resistor_y
+via2 $tie_x $resistor_y
+via3 $tie_x $resistor_y
+hwire metal4 $resistor_y $tie_x $vss_x
+vwire metal4 $vss_x $cap_y $resistor_y
+
+# Capacitors
+# The top plate leaves on TopMetal1 to a via stack on its trunk, the bottom plate on a Metal5 tab
+set capp_tab [expr {$capp_x + 8.0}]
+foreach {cap cap_x trunk_x tab_x} [list cp $capp_x $outp_x $capp_tab cn $capn_x $outn_x $vss_x] {
+    rect metal6 [expr {min($cap_x, $trunk_x) - 1.0}] [expr {$cap_y - 1.0}] \
+        [expr {max($cap_x, $trunk_x) + 1.0}] [expr {$cap_y + 1.0}]
+    rect metal5 [expr {$trunk_x - 0.7}] [expr {$cap_y - 0.7}] [expr {$trunk_x + 0.7}] [expr {$cap_y + 0.7}]
+    rect via5 [expr {$trunk_x - 0.45}] [expr {$cap_y - 0.45}] [expr {$trunk_x + 0.45}] [expr {$cap_y + 0.45}]
+    via via4 metal4 metal5 $trunk_x $cap_y
+    set rim [expr {$tab_x > $cap_x ? $cap_x + 5.0 : $cap_x - 5.0}]
+    rect metal5 [expr {min($rim, $tab_x) - 0.3}] [expr {$cap_y + 3.0}] \
+        [expr {max($rim, $tab_x) + 0.3}] [expr {$cap_y + 3.6}]
+    via via4 metal4 metal5 $tab_x [expr {$cap_y + 3.3}]
+}
+vwire metal4 $outp_x $cap_y [expr {$pair_top - 1.0}]
+vwire metal4 $outn_x $cap_y [expr {$pair_top - 3.0}]
+vwire metal4 $capp_tab [expr {$cap_y + 3.3}] $load_lower
+
+# PORTS
+set index 1
+foreach {name layer x y} [list \
+        TAPH metal3 $head_x(1) $taph_y \
+        TAPL metal3 $head_x(2) $taph_y \
+        SH metal4 $sh_x [expr {$pair_top + 3.0}] \
+        SL metal4 $sl_x [expr {$pair_top + 1.0}] \
+        VB metal4 $vb_x [expr {$pair_bottom + 12.0}] \
+        OUTP metal4 $outp_x [expr {$pair_bottom + 5.0}] \
+        OUTN metal4 $outn_x [expr {$pair_bottom + 5.0}] \
+        VSS metal4 $vss_x [expr {$pair_bottom + 5.0}]] {
+    box [fmt [expr {$x - 0.2}]] [fmt [expr {$y - 0.2}]] [fmt [expr {$x + 0.2}]] [fmt [expr {$y + 0.2}]]
+    label $name c $layer
+    port make $index
+    incr index
+}
+
+select top cell
+writeall force
+gds write gr_frontend.gds
+quit -noprompt
