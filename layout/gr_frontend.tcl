@@ -33,8 +33,7 @@ proc place {name cx cy} {
     set halfheight [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
     move to [fmt [expr {$cx - $halfwidth}]] [fmt [expr {$cy - $halfheight}]]
     select cell $name
-    set b [box values]
-    return [list [lindex $b 0] [lindex $b 1] [lindex $b 2] [lindex $b 3]]
+    return [box values]
 }
 
 # MOS GEOMETRY
@@ -84,7 +83,7 @@ proc ringtie {name outline} {
 
 # Source resistors, dummy xrsh xrsl dummy
 set resistor_x 70.0
-set resistor_y 52.0
+set resistor_y 50.5
 box 0 0 0 0
 magic::gencell sg13g2::rppd rs w 2 l 7.47 nx 4 bar 0 res_diff_spacing 0.65 end_spacing 0.65
 set resistor_outline [place rs $resistor_x $resistor_y]
@@ -121,13 +120,13 @@ foreach {row y} [list upper $load_upper lower $load_lower] {
     mos $row $load_x $y 0.8 10 $load_nf
 }
 
-# Pole capacitors
+# Pole capacitors, beside the pair
 set outp_x [expr {[lindex $outline(upper) 0] - 1.75}]
 set outn_x [expr {[lindex $outline(upper) 2] + 1.75}]
 set vss_x [expr {$outn_x - 5.0}]
-set cap_y -12.0
-set capp_x [expr {$outp_x + 13.0}]
-set capn_x [expr {$outn_x - 13.0}]
+set cap_y [expr {($pair_top + $pair_bottom) / 2.0}]
+set capp_x [expr {$outp_x + 17.0}]
+set capn_x [expr {$outn_x - 17.0}]
 box 0 0 0 0
 magic::gencell sg13g2::cap_cmim cp w 10 l 10
 place cp $capp_x $cap_y
@@ -245,7 +244,7 @@ foreach k {0 3} {
             [expr {$head_x($k) + 0.9}] [expr {max($near, $far)}]
     }
 }
-set taph_y [expr {$resistor_y + 9.0}]
+set taph_y [expr {$resistor_y + 7.0}]
 set sh_end [expr {$resistor_y - 7.0}]
 set sl_end [expr {$resistor_y - 5.5}]
 foreach {k top_y bottom_y trunk_x} [list 1 $taph_y $sh_end $sh_x 2 $taph_y $sl_end $sl_x] {
@@ -269,7 +268,7 @@ via via1 metal1 metal2 $tie_x $resistor_y
 via2 $tie_x $resistor_y
 via3 $tie_x $resistor_y
 hwire metal4 $resistor_y $tie_x $vss_x
-vwire metal4 $vss_x $cap_y $resistor_y
+vwire metal4 $vss_x $load_lower $resistor_y
 
 # Capacitors
 # The top plate leaves on TopMetal1 to a via stack on its trunk, the bottom plate on a Metal5 tab
@@ -285,9 +284,9 @@ foreach {cap cap_x trunk_x tab_x} [list cp $capp_x $outp_x $capp_tab cn $capn_x 
         [expr {max($rim, $tab_x) + 0.3}] [expr {$cap_y + 3.6}]
     via via4 metal4 metal5 $tab_x [expr {$cap_y + 3.3}]
 }
-vwire metal4 $outp_x $cap_y [expr {$pair_top - 1.0}]
-vwire metal4 $outn_x $cap_y [expr {$pair_top - 3.0}]
-vwire metal4 $capp_tab [expr {$cap_y + 3.3}] $load_lower
+vwire metal4 $outp_x $bus_y(lower,-1) [expr {$pair_top - 1.0}]
+vwire metal4 $outn_x $bus_y(upper,-1) [expr {$pair_top - 3.0}]
+vwire metal4 $capp_tab $load_upper [expr {$cap_y + 3.3}]
 
 # PORTS
 set index 1
