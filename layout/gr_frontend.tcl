@@ -136,7 +136,7 @@ place cn $capn_x $cap_y
 
 # WIRING
 
-# Trunks in metal4, OUTP, OUTN and VSS beside the loads
+# Metal4 trunks of the pair
 set vb_x 40.0
 set sh_x 100.0
 set sl_x 103.0
@@ -186,6 +186,8 @@ foreach {row y} [list top $pair_top bottom $pair_bottom] {
 vwire metal4 $vb_x [expr {$pair_bottom + 5.22}] [expr {$pair_top + 5.22}]
 
 # Loads
+# Each row has an OUTP and an OUTN bus in metal3, one above and one below it, and a VSS bus in
+# metal4 along its sources. Even strips are shared drains.
 set bus(upper,1) outp
 set bus(upper,-1) outn
 set bus(lower,1) outn
@@ -236,13 +238,13 @@ set head_y 3.975
 foreach k {0 1 2 3} {
     set head_x($k) [expr {$resistor_x + ($k - 1.5) * 2.48}]
 }
+
+# Dummies shorted to the ring
 foreach k {0 3} {
-    foreach side {1 -1} {
-        set near [expr {$resistor_y + $side * 3.9}]
-        set far [expr {$resistor_y + $side * 4.9}]
-        rect metal1 [expr {$head_x($k) - 0.9}] [expr {min($near, $far)}] \
-            [expr {$head_x($k) + 0.9}] [expr {max($near, $far)}]
-    }
+    rect metal1 [expr {$head_x($k) - 0.9}] [expr {$resistor_y + 3.9}] \
+        [expr {$head_x($k) + 0.9}] [expr {$resistor_y + 4.9}]
+    rect metal1 [expr {$head_x($k) - 0.9}] [expr {$resistor_y - 4.9}] \
+        [expr {$head_x($k) + 0.9}] [expr {$resistor_y - 3.9}]
 }
 set taph_y [expr {$resistor_y + 7.0}]
 set sh_end [expr {$resistor_y - 7.0}]
@@ -271,7 +273,9 @@ hwire metal4 $resistor_y $tie_x $vss_x
 vwire metal4 $vss_x $load_lower $resistor_y
 
 # Capacitors
-# The top plate leaves on TopMetal1 to a via stack on its trunk, the bottom plate on a Metal5 tab
+# The top plate leaves on TopMetal1 to a via stack on its trunk, the bottom plate on a Metal5 tab.
+# Magic's own rules flag the TopMetal1 strap where it crosses the MIM edge (MIM.e), but the
+# kit's KLayout deck accepts it.
 set capp_tab [expr {$capp_x + 8.0}]
 foreach {cap cap_x trunk_x tab_x} [list cp $capp_x $outp_x $capp_tab cn $capn_x $outn_x $vss_x] {
     rect metal6 [expr {min($cap_x, $trunk_x) - 1.0}] [expr {$cap_y - 1.0}] \
