@@ -160,10 +160,10 @@ foreach {row y} [list top $pair_top bottom $pair_bottom] {
         set a a2
         set b b2
     }
-    hwire metal3 $sh_y [expr {min([strip $a 1], [strip $b 1])}] $sh_x
-    hwire metal3 $sl_y [expr {min([strip $a 1], [strip $b 1])}] $sl_x
-    hwire metal3 $outp_y $outp_x [expr {max([strip $a 8], [strip $b 8])}]
-    hwire metal3 $outn_y [expr {min([strip $a 2], [strip $b 2])}] $outn_x
+    hwire metal3 $sh_y [strip $a 1] $sh_x
+    hwire metal3 $sl_y [strip $b 1] $sl_x
+    hwire metal3 $outp_y $outp_x [strip $a 8]
+    hwire metal3 $outn_y [strip $b 2] $outn_x
     hwire metal3 $vb_y $vb_x [expr {max([finger $a 8], [finger $b 8])}]
     foreach k {1 3 5 7 9} {
         via2 [strip $a $k] $sh_y
