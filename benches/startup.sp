@@ -17,8 +17,10 @@ xdut vdd 0 taph tapl vref vdd 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 cmp gr_analog
 .save v(vdd)
 .save @n.xdut.xbias.xmref.nsg13_lv_pmos[ids] @n.xdut.xbias.xmdio.nsg13_lv_nmos[ids]
 .save @n.xdut.xbias.xmrep.nsg13_lv_pmos[ids] @n.xdut.xbias.xmot.nsg13_lv_pmos[ids]
-.save @n.xdut.xbias.xmcsr.nsg13_lv_pmos[ids] @n.xdut.xfe.xmph.nsg13_lv_pmos[ids]
-.save @n.xdut.xfe.xmpl.nsg13_lv_pmos[ids] @n.xdut.xdac.xtail1.nsg13_lv_nmos[ids]
+* The front end is drawn, and its extracted devices carry other names, so its branches are read
+* from the drop across each Rs over its nominal 1 kohm.
+.save @n.xdut.xbias.xmcsr.nsg13_lv_pmos[ids] v(taph) v(tapl) v(xdut.sh) v(xdut.sl)
+.save @n.xdut.xdac.xtail1.nsg13_lv_nmos[ids]
 .save @n.xdut.xtrim.xtail_b.nsg13_lv_nmos[ids] @n.xdut.xpre.xmtail.nsg13_lv_pmos[ids]
 
 .control
@@ -41,8 +43,8 @@ foreach kind fast slow
   let vb_replica = @n.xdut.xbias.xmrep.nsg13_lv_pmos[ids]
   let ota_tail = @n.xdut.xbias.xmot.nsg13_lv_pmos[ids]
   let cascode_bias = @n.xdut.xbias.xmcsr.nsg13_lv_pmos[ids]
-  let branch_high = @n.xdut.xfe.xmph.nsg13_lv_pmos[ids]
-  let branch_low = @n.xdut.xfe.xmpl.nsg13_lv_pmos[ids]
+  let branch_high = (v(taph) - v(xdut.sh))/1k
+  let branch_low = (v(tapl) - v(xdut.sl))/1k
   let dac_tail = @n.xdut.xdac.xtail1.nsg13_lv_nmos[ids]
   let trim_tail = @n.xdut.xtrim.xtail_b.nsg13_lv_nmos[ids]
   let preamp_tail = @n.xdut.xpre.xmtail.nsg13_lv_pmos[ids]
