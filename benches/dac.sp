@@ -6,7 +6,7 @@ gr_dac on its own bias and front end: full scale, gain error, DNL and INL over a
 * SUPPLY, TAPS AND REFERENCE
 vsupply vdd 0 {vdd}
 vtaph taph 0 {vdd-2m}
-bdrop taph tapl v = v(code) * 39.0625u
+bdrop taph tapl v = 39.0625u * (256 * v(d8) + 128 * v(d7) + 64 * v(d6) + 32 * v(d5) + 16 * v(d4) + 8 * v(d3) + 4 * v(d2) + 2 * v(d1) + v(d0)) / {vdd}
 vreference refin 0 {vref}
 rreference refin vref 1k
 creference vref 0 1p
@@ -22,55 +22,53 @@ vdump vdd dump 0
 xdac out dump d8 d7 d6 d5 d4 d3 d2 d1 d0 nbias vdd 0 gr_dac
 
 * CODE
-* The swept code source sets the nine logic levels.
-vcode code 0 256
-bd8 d8 0 v = {vdd} * (floor((v(code) + 0.5) / 256) - 2 * floor((v(code) + 0.5) / 512))
-bd7 d7 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
-bd6 d6 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
-bd5 d5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
-bd4 d4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bd3 d3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bd2 d2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bd1 d1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bd0 d0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+* The sweep index runs through the codes in Gray order, so one bit moves from each code to the
+* next, and that bit ramps over the middle of the step. The drivers then pass through their
+* switching point in small steps, and no code needs gmin stepping. Bit k of code n in Gray order
+* is binary bit k of n xor binary bit k + 1.
+vindex index 0 0
+.func binary(n, k) = floor(n / pwr(2, k)) - 2 * floor(n / pwr(2, k + 1))
+.func gray(n, k) = abs(binary(n, k) - binary(n, k + 1))
+.func ramp(u) = min(max((u - 0.2) / 0.6, 0), 1)
+.func level(x, k) = gray(floor(x), k) + (gray(floor(x) + 1, k) - gray(floor(x), k)) * ramp(x - floor(x))
+bd8 d8 0 v = {vdd} * level(v(index), 8)
+bd7 d7 0 v = {vdd} * level(v(index), 7)
+bd6 d6 0 v = {vdd} * level(v(index), 6)
+bd5 d5 0 v = {vdd} * level(v(index), 5)
+bd4 d4 0 v = {vdd} * level(v(index), 4)
+bd3 d3 0 v = {vdd} * level(v(index), 3)
+bd2 d2 0 v = {vdd} * level(v(index), 2)
+bd1 d1 0 v = {vdd} * level(v(index), 1)
+bd0 d0 0 v = {vdd} * level(v(index), 0)
 
 .control
 set num_threads=1
 
 * TAIL AND REFERENCE AT MID CODE
 * The reference is the drain current of the NBIAS diode in gr_bias, 0.4 V over the replica string.
+alter vindex dc = 511
 op
 let ladder_input_v = v(xdac.rung8)
 let tail_margin_v = v(xdac.rung8) - v(xdac.tail1_foot) - @n.xdac.xtail1.nsg13_lv_nmos[vdss]
 let reference_ua = @n.xbias.xmdio.nsg13_lv_nmos[ids] * 1e6
 let sh_v = v(sh)
-print ladder_input_v tail_margin_v reference_ua sh_v
+let dac_code = (256 * v(d8) + 128 * v(d7) + 64 * v(d6) + 32 * v(d5) + 16 * v(d4) + 8 * v(d3) + 4 * v(d2) + 2 * v(d1) + v(d0)) / v(vdd)
+print ladder_input_v tail_margin_v reference_ua sh_v dac_code
 set reference = "$&reference_ua"
 
 * CODE SWEEP
-* The sweep runs in four parts, each from its own operating point, because one long sweep can
-* lose convergence deep into the codes. The parts are joined into one vector afterwards.
-dc vcode 0 127 1
-set part1 = $curplot
-dc vcode 128 255 1
-set part2 = $curplot
-dc vcode 256 383 1
-set part3 = $curplot
-dc vcode 384 511 1
-set part4 = $curplot
+* Eight steps a code; every eighth point is a settled code.
+dc vindex 0 511 0.125
+let weight = (256 * v(d8) + 128 * v(d7) + 64 * v(d6) + 32 * v(d5) + 16 * v(d4) + 8 * v(d3) + 4 * v(d2) + 2 * v(d1) + v(d0)) / v(vdd)
 let sink = vector(512)
 let total = vector(512)
 let code = vector(512)
 let k = 0
-while k < 128
-let sink[k] = {$part1}.vout#branch[k]
-let sink[k + 128] = {$part2}.vout#branch[k]
-let sink[k + 256] = {$part3}.vout#branch[k]
-let sink[k + 384] = {$part4}.vout#branch[k]
-let total[k] = sink[k] + {$part1}.vdump#branch[k]
-let total[k + 128] = sink[k + 128] + {$part2}.vdump#branch[k]
-let total[k + 256] = sink[k + 256] + {$part3}.vdump#branch[k]
-let total[k + 384] = sink[k + 384] + {$part4}.vdump#branch[k]
+while k < 512
+let point = 8 * k
+let c = floor(weight[point] + 0.5)
+let sink[c] = vout#branch[point]
+let total[c] = vout#branch[point] + vdump#branch[point]
 let k = k + 1
 end
 let full_scale_ua = sink[511] * 1e6
@@ -89,8 +87,6 @@ let zero_code_na = sink[0] * 1e9
 print full_scale_ua gain_error_pct first_split_error_pct dnl_lsb inl_lsb mid_dnl_lsb mid_error_lsb zero_code_na
 
 * FULL SCALE AGAINST THE REFERENCE
-* The ratio of full scale to the NBIAS diode current at tt is a constant of this deck, measured
-* at tt at full scale. The error is the magnitude of the departure from it.
 let typical_ratio = 2.00324
 let full_scale_ratio = full_scale_ua / $reference
 let full_scale_error_pct = abs(full_scale_ratio / typical_ratio - 1) * 100
