@@ -41,10 +41,10 @@ xleak_sink rung8 leak VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ; 1:1 mirror
 * holds the off leakage to 1 nA or less a finger at 125 C.
 
 * bit 8
-xseries8_a rung7 VDD series8_1 VSS sg13_lv_nmos w=31.93u l=9.45u ng=4 ; 4 x 4, 0.41% wide
-xseries8_b series8_1 VDD series8_2 VSS sg13_lv_nmos w=31.93u l=9.45u ng=4 ; 4 x 4, 0.41% wide
-xseries8_c series8_2 VDD series8_3 VSS sg13_lv_nmos w=31.93u l=9.45u ng=4 ; 4 x 4, 0.41% wide
-xseries8_d series8_3 VDD rung8 VSS sg13_lv_nmos w=31.93u l=9.45u ng=4 ; 4 x 4, 0.41% wide
+xseries8_a rung7 VDD series8_1 VSS sg13_lv_nmos w=31.92u l=9.45u ng=4 ; 4 x 4, 0.38% wide
+xseries8_b series8_1 VDD series8_2 VSS sg13_lv_nmos w=31.92u l=9.45u ng=4 ; 4 x 4, 0.38% wide
+xseries8_c series8_2 VDD series8_3 VSS sg13_lv_nmos w=31.92u l=9.45u ng=4 ; 4 x 4, 0.38% wide
+xseries8_d series8_3 VDD rung8 VSS sg13_lv_nmos w=31.92u l=9.45u ng=4 ; 4 x 4, 0.38% wide
 xlower8_a mid8 VDD lower8_1 VSS sg13_lv_nmos w=31.8u l=9.45u ng=4 ; 4 x 4
 xlower8_b lower8_1 VDD lower8_2 VSS sg13_lv_nmos w=31.8u l=9.45u ng=4 ; 4 x 4
 xlower8_c lower8_2 VDD lower8_3 VSS sg13_lv_nmos w=31.8u l=9.45u ng=4 ; 4 x 4
@@ -57,9 +57,9 @@ xswitch_out8 top8 gate_out8 OUT VDD sg13_lv_pmos w=8.0u l=1.0u ng=16 ; 16 finger
 xswitch_dump8 top8 gate_dump8 DUMP VDD sg13_lv_pmos w=8.0u l=1.0u ng=16 ; 16 fingers
 
 * bit 7
-xseries7_a rung6 VDD series7_1 VSS sg13_lv_nmos w=23.96u l=9.45u ng=3 ; 3 x 3, 0.46% wide
-xseries7_b series7_1 VDD series7_2 VSS sg13_lv_nmos w=23.96u l=9.45u ng=3 ; 3 x 3, 0.46% wide
-xseries7_c series7_2 VDD rung7 VSS sg13_lv_nmos w=23.96u l=9.45u ng=3 ; 3 x 3, 0.46% wide
+xseries7_a rung6 VDD series7_1 VSS sg13_lv_nmos w=23.93u l=9.45u ng=3 ; 3 x 3, 0.34% wide
+xseries7_b series7_1 VDD series7_2 VSS sg13_lv_nmos w=23.93u l=9.45u ng=3 ; 3 x 3, 0.34% wide
+xseries7_c series7_2 VDD rung7 VSS sg13_lv_nmos w=23.93u l=9.45u ng=3 ; 3 x 3, 0.34% wide
 xlower7_a mid7 VDD lower7_1 VSS sg13_lv_nmos w=23.85u l=9.45u ng=3 ; 3 x 3
 xlower7_b lower7_1 VDD lower7_2 VSS sg13_lv_nmos w=23.85u l=9.45u ng=3 ; 3 x 3
 xlower7_c lower7_2 VDD rung7 VSS sg13_lv_nmos w=23.85u l=9.45u ng=3 ; 3 x 3
@@ -70,8 +70,8 @@ xswitch_out7 top7 gate_out7 OUT VDD sg13_lv_pmos w=4.0u l=1.0u ng=8 ; 8 fingers
 xswitch_dump7 top7 gate_dump7 DUMP VDD sg13_lv_pmos w=4.0u l=1.0u ng=8 ; 8 fingers
 
 * bit 6
-xseries6_a rung5 VDD series6_1 VSS sg13_lv_nmos w=16.17u l=9.45u ng=2 ; 2 x 2, 1.70% wide
-xseries6_b series6_1 VDD rung6 VSS sg13_lv_nmos w=16.17u l=9.45u ng=2 ; 2 x 2, 1.70% wide
+xseries6_a rung5 VDD series6_1 VSS sg13_lv_nmos w=16.11u l=9.45u ng=2 ; 2 x 2, 1.32% wide
+xseries6_b series6_1 VDD rung6 VSS sg13_lv_nmos w=16.11u l=9.45u ng=2 ; 2 x 2, 1.32% wide
 xlower6_a mid6 VDD lower6_1 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
 xlower6_b lower6_1 VDD rung6 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
 xupper6_a top6 VDD upper6_1 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
@@ -80,8 +80,8 @@ xswitch_out6 top6 gate_out6 OUT VDD sg13_lv_pmos w=2.0u l=1.0u ng=4 ; 4 fingers
 xswitch_dump6 top6 gate_dump6 DUMP VDD sg13_lv_pmos w=2.0u l=1.0u ng=4 ; 4 fingers
 
 * bit 5
-xseries5_a rung4 VDD series5_1 VSS sg13_lv_nmos w=16.24u l=9.45u ng=2 ; 2 x 2, 2.14% wide
-xseries5_b series5_1 VDD rung5 VSS sg13_lv_nmos w=16.24u l=9.45u ng=2 ; 2 x 2, 2.14% wide
+xseries5_a rung4 VDD series5_1 VSS sg13_lv_nmos w=16.16u l=9.45u ng=2 ; 2 x 2, 1.64% wide
+xseries5_b series5_1 VDD rung5 VSS sg13_lv_nmos w=16.16u l=9.45u ng=2 ; 2 x 2, 1.64% wide
 xlower5_a mid5 VDD lower5_1 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
 xlower5_b lower5_1 VDD rung5 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
 xupper5_a top5 VDD upper5_1 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
@@ -90,8 +90,8 @@ xswitch_out5 top5 gate_out5 OUT VDD sg13_lv_pmos w=1.0u l=1.0u ng=2 ; 2 fingers
 xswitch_dump5 top5 gate_dump5 DUMP VDD sg13_lv_pmos w=1.0u l=1.0u ng=2 ; 2 fingers
 
 * bit 4
-xseries4_a rung3 VDD series4_1 VSS sg13_lv_nmos w=16.28u l=9.45u ng=2 ; 2 x 2, 2.39% wide
-xseries4_b series4_1 VDD rung4 VSS sg13_lv_nmos w=16.28u l=9.45u ng=2 ; 2 x 2, 2.39% wide
+xseries4_a rung3 VDD series4_1 VSS sg13_lv_nmos w=16.17u l=9.45u ng=2 ; 2 x 2, 1.70% wide
+xseries4_b series4_1 VDD rung4 VSS sg13_lv_nmos w=16.17u l=9.45u ng=2 ; 2 x 2, 1.70% wide
 xlower4_a mid4 VDD lower4_1 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
 xlower4_b lower4_1 VDD rung4 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
 xupper4_a top4 VDD upper4_1 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
@@ -100,8 +100,8 @@ xswitch_out4 top4 gate_out4 OUT VDD sg13_lv_pmos w=0.5u l=1.0u ng=1 ; 1 finger
 xswitch_dump4 top4 gate_dump4 DUMP VDD sg13_lv_pmos w=0.5u l=1.0u ng=1 ; 1 finger
 
 * bit 3
-xseries3_a rung2 VDD series3_1 VSS sg13_lv_nmos w=16.29u l=9.45u ng=2 ; 2 x 2, 2.45% wide
-xseries3_b series3_1 VDD rung3 VSS sg13_lv_nmos w=16.29u l=9.45u ng=2 ; 2 x 2, 2.45% wide
+xseries3_a rung2 VDD series3_1 VSS sg13_lv_nmos w=16.22u l=9.45u ng=2 ; 2 x 2, 2.01% wide
+xseries3_b series3_1 VDD rung3 VSS sg13_lv_nmos w=16.22u l=9.45u ng=2 ; 2 x 2, 2.01% wide
 xlower3_a mid3 VDD lower3_1 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
 xlower3_b lower3_1 VDD rung3 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
 xupper3_a top3 VDD upper3_1 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
@@ -110,8 +110,8 @@ xswitch_out3 top3 gate_out3 OUT VDD sg13_lv_pmos w=0.5u l=2.0u ng=1 ; one finger
 xswitch_dump3 top3 gate_dump3 DUMP VDD sg13_lv_pmos w=0.5u l=2.0u ng=1 ; one finger, 2 lengths
 
 * bit 2
-xseries2_a rung1 VDD series2_1 VSS sg13_lv_nmos w=16.27u l=9.45u ng=2 ; 2 x 2, 2.33% wide
-xseries2_b series2_1 VDD rung2 VSS sg13_lv_nmos w=16.27u l=9.45u ng=2 ; 2 x 2, 2.33% wide
+xseries2_a rung1 VDD series2_1 VSS sg13_lv_nmos w=16.19u l=9.45u ng=2 ; 2 x 2, 1.82% wide
+xseries2_b series2_1 VDD rung2 VSS sg13_lv_nmos w=16.19u l=9.45u ng=2 ; 2 x 2, 1.82% wide
 xlower2_a mid2 VDD lower2_1 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
 xlower2_b lower2_1 VDD rung2 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
 xupper2_a top2 VDD upper2_1 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
@@ -120,8 +120,8 @@ xswitch_out2 top2 gate_out2 OUT VDD sg13_lv_pmos w=0.5u l=4.0u ng=1 ; one finger
 xswitch_dump2 top2 gate_dump2 DUMP VDD sg13_lv_pmos w=0.5u l=4.0u ng=1 ; one finger, 4 lengths
 
 * bit 1
-xseries1_a rung0 VDD series1_1 VSS sg13_lv_nmos w=16.16u l=9.45u ng=2 ; 2 x 2, 1.64% wide
-xseries1_b series1_1 VDD rung1 VSS sg13_lv_nmos w=16.16u l=9.45u ng=2 ; 2 x 2, 1.64% wide
+xseries1_a rung0 VDD series1_1 VSS sg13_lv_nmos w=16.13u l=9.45u ng=2 ; 2 x 2, 1.45% wide
+xseries1_b series1_1 VDD rung1 VSS sg13_lv_nmos w=16.13u l=9.45u ng=2 ; 2 x 2, 1.45% wide
 xlower1_a mid1 VDD lower1_1 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
 xlower1_b lower1_1 VDD rung1 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
 xupper1_a top1 VDD upper1_1 VSS sg13_lv_nmos w=15.9u l=9.45u ng=2 ; 2 x 2
