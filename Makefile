@@ -7,7 +7,7 @@ CROSSINGS := crossings/gemrail_crossings.toml
 CROSSING_CORNERS ?= slow_cold fast_cold fast_hot_low slow_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES ?= load settle taps reference startup dac convert trim
 
-.PHONY: all convert test unit signoff crossings taps-samples clean
+.PHONY: all convert test unit signoff crossings taps-samples dac-samples clean
 
 all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice
 
@@ -54,6 +54,11 @@ taps-samples: all
 	mkdir -p build/crossings
 	signoff sim $(CROSSINGS) taps --corner fast_cold --samples 40 -j 2 \
 	  --out build/crossings/taps_samples | tee build/crossings/taps_samples.log
+
+dac-samples: all
+	mkdir -p build/crossings
+	signoff sim $(CROSSINGS) dac --corner slow_cold --samples 40 -j 2 \
+	  --out build/crossings/dac_samples | tee build/crossings/dac_samples.log
 
 clean:
 	rm -rf build
