@@ -3,7 +3,8 @@
 * TAIL
 * Two bias units give 20 uA. A unit is a self-cascode, so the tail follows the NBIAS diode
 * while the top stays saturated. The ladder input sits at 0.38 V or more at every corner and at
-* 1.08 V, 125 C.
+* 1.08 V, 125 C. The top keeps 50 mV above saturation with wcs resistors there and sits at its
+* edge with ss devices and bcs resistors, where the full scale still holds within 0.5%.
 xtail1 rung8 NBIAS tail1_foot VSS sg13_lv_nmos w=64u l=4u ng=1 ; bias unit top
 xtail1_foot tail1_foot NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit foot
 xtail2 rung8 NBIAS tail2_foot VSS sg13_lv_nmos w=64u l=4u ng=1 ; bias unit top
@@ -34,8 +35,8 @@ xleak_sink rung8 leak VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ; 1:1 mirror
 
 * STEERING SWITCHES
 * A PMOS pair above each leg top steers the leg to OUT or DUMP. The on switch is in deep triode
-* with its source at OUT or DUMP and its well at VDD, so it drops 15 mV or less and leaves the top
-* device of the leg saturated. A switch finger is 0.5 um / 1 um. Bits 8 to 4 use 16 to 1 fingers
+* with its source at OUT or DUMP and its well at VDD. It drops 14 mV at slow and 22 mV at 125 C,
+* which leaves the top device of the leg 60 mV or more inside saturation. A switch finger is 0.5 um / 1 um. Bits 8 to 4 use 16 to 1 fingers
 * in parallel, and bits 3 to 0 and the termination one finger of 2 to 16 lengths, so every
 * switch carries the same current density and every top sits at the same voltage. The 1 um length
 * holds the off leakage to 1 nA or less a finger at 125 C.
