@@ -202,6 +202,82 @@ Front end
   nothing, so every block sum read 0. ``{$dev}`` works, and part names that
   hold spaces go through ``set part = "..."``.
 
+DAC
+~~~
+
+- **Ladder hot at low supply.** The ladder of 100 um2 elements needed so
+  much overdrive hot that its input node fell to 0.136 to 0.166 V at ss and
+  ff, 1.08 V, 125 C, and with the real bias the full scale was 14.6 to 24.5%
+  low (DAC bench, ss with wcs, ff with bcs, ss with bcs passives). Every
+  element now has three times the conductance (W/L 0.84 from one 7.95 um /
+  9.45 um finger in n x n arrays), which lifts the input node to 0.38 V or
+  more. A ladder twice as wide still left 0.27 V and a full scale 2.1% low at
+  ss with bcs passives. The tail keeps 0.05 to 0.07 V above saturation at the
+  hot low-supply crossings and sits at its edge (-5 mV) with ss devices and
+  bcs passives, where the full scale still holds within 0.47%.
+- **Gate tunnelling.** With the input node near 0.32 V at fast the ladder
+  gates leaked 0.66 uA, 0.15 uA of it from bit 7 and below, which loads one
+  side of the first split only, so the mid-code DNL was 1.54 LSB. The higher
+  node cuts the leakage to 0.28 uA, two thirds of it at the bit 8 elements
+  beside the input node, which load both halves alike, and the mid-code DNL
+  at fast is 0.08 LSB. The leakage replica went from 24 um to 6 um, because
+  the old one now set the full scale 1.8% high at fast.
+- **Switched ladder arrays.** The settle bench with its true unit read 0.86
+  LSB at fast. A block transient (the DAC output current through a 0 V probe,
+  code 256 to 128 at tt) showed the tail in the DAC current itself, +262, +78,
+  +32 and +14 nA at 200, 400, 600 and 825 ns, while VB, NBIAS and PBIAS moved
+  by less than 10 uV. The on switch of each leg was a matched ladder array of
+  up to 1,200 um2 of gate, so its channel charge came through the ladder at
+  uA currents. Slower driver edges cut the 825 ns error only from 14.1 to
+  11.6 nA. Every ladder element is now fixed with its gate at VDD, and a
+  small PMOS pair above each leg top steers it to OUT or DUMP (8 um2 of gate
+  at bit 8). The settle bench reads 0.025 to 0.055 LSB at the corners and
+  0.149 LSB at ss, wcs, 1.08 V, 125 C.
+- **NMOS steering switches.** NMOS switches with their gates at VDD left the
+  leg tops 150 to 220 mV in triode, below the ladder's pinch-off, and the
+  short switch's DIBL gave 1.5 to 2.5 mV between OUT and DUMP legs, about
+  0.75% on the first split. The PMOS switches have their sources at OUT and
+  DUMP, drop 14 to 22 mV in deep triode, and keep the top devices 61 to
+  264 mV inside saturation. Every switch carries the same current density,
+  so every leg top sits at the same voltage.
+- **Off-switch leakage.** With 0.13 um switches an off PMOS leaked 28 nA at
+  fast (0.7 LSB). A 1 um length gives 5.4 nA for the 16 fingers of bit 8.
+- **Series widths.** The widths fitted for the first ladder left +0.39 LSB at
+  code 128 at tt. A refit that assumed 2^(k-1) LSB of DNL per unit of
+  widening overshot, because the node sensitivities interact (about 2.3
+  times larger), and the widths now sit a third of the way from the old ones
+  to that try. They balance the bit-transition DNL between slow (+0.27) and
+  fast (-0.31).
+- **DAC bench convergence.** Biased from ``gr_bias`` into the SH node of
+  ``gr_frontend``, the code sweep needed gmin stepping at nearly every code
+  when cold, took 26 minutes at tt and stopped with "timestep too small". A
+  tap drop that follows the code keeps the front end near balance. The cause
+  of the stepping was the CMOS drivers seeing a whole VDD step in one DC
+  point, so the bench sweeps the codes in Gray order and ramps the changing
+  bit over eight points a code (every eighth point is a settled code). The
+  figures equal those of the binary sweep, and a corner takes about a minute.
+
+DAC mismatch at slow
+~~~~~~~~~~~~~~~~~~~~
+
+The 40-sample run of the DAC alone on transistors, before the layout fixes
+its area, is made by ``make dac-samples`` (``signoff sim
+crossings/gemrail_crossings.toml dac --corner slow_cold --samples 40 -j 2``,
+1,099 s on two cores). It was run on the steered ladder of the schematic.
+
+==============  ======  ======  ===================  ============
+figure          mean    sigma   mean + 3 sigma       worst sample
+==============  ======  ======  ===================  ============
+dnl_lsb         0.452   0.146   0.891 (limit 1)      0.790
+inl_lsb         0.422   0.102   0.729 (limit 1.5)    0.731
+mid_dnl_lsb     0.193   0.220   0.854                0.790
+==============  ======  ======  ===================  ============
+
+The DNL holds with little margin, and part of it is the nominal +0.196 LSB
+at mid-code at slow. Larger bit 8 arrays would widen it. The full-scale
+error over the same samples is 0.65% on average with a sigma of 0.49% (worst
+2.37%), which the two-point trim removes at the trim temperature.
+
 Benches
 ~~~~~~~
 
