@@ -152,8 +152,8 @@ notes.
        0.28 uA at fast in place of 0.66 uA. Two thirds of it lands at the
        bit 8 elements beside the input node, which load both halves of the
        first split alike, and bit 7 and below leak 0.06 uA.
-     - DAC bench ``dnl_lsb`` at every corner; the locked row of the drawn
-       DAC once it is drawn (pending ``layout_dac``).
+     - DAC bench ``dnl_lsb`` at every corner (0.05 to 0.33 LSB); the locked
+       row of the drawn DAC once it is drawn (pending ``layout_dac``).
    * - R15
      - The settle bench took its LSB from the 256 to 255 step, 2.54 LSB wide
        at fast, so 0.329 LSB read about 0.84 LSB.
@@ -170,8 +170,11 @@ notes.
      - A block transient (DAC output current through a 0 V probe, code 256
        to 128 at tt) put the slow tail in the DAC. The switch arrays were the
        matched ladder elements, so their channel charge came through the
-       ladder at uA currents. See the design notes for the fix.
-     - Settle bench at every corner and at the hot low-supply crossings.
+       ladder at uA currents. Every ladder element is now fixed with its gate
+       at VDD, and a small PMOS pair above each leg steers it. The frame is
+       unchanged.
+     - Settle bench at every corner (0.025 to 0.055 LSB) and at the hot
+       low-supply crossings (up to 0.149 LSB).
    * - R17
      - Noise was 1.02 to 1.62 LSB rms with a front-end gain of 3.
      - high
