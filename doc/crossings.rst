@@ -44,8 +44,8 @@ Results
 
 Block benches on the second circuit with the extracted front end, from
 ``make crossings CROSSING_BENCHES="load taps reference startup"``. The DAC
-was still the switched ladder in this run, which none of these benches
-depends on beyond its full scale.
+was still the switched ladder in this run. These benches see it only through
+its full scale and its tail current.
 
 =======================  =========  =========  ============  ============  ========  ========
 row                      slow_cold  fast_cold  fast_hot_low  slow_hot_low  slow_bcs  fast_wcs
