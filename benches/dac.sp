@@ -88,8 +88,8 @@ print full_scale_ua gain_error_pct first_split_error_pct dnl_lsb inl_lsb mid_dnl
 
 * FULL SCALE AGAINST THE REFERENCE
 * The typical ratio of full scale to the NBIAS diode current is this deck's own full_scale_ratio
-* at tt (2.0035578), and the error is the magnitude of the departure from it.
-let typical_ratio = 2.00356
+* at tt (2.0029309), and the error is the magnitude of the departure from it.
+let typical_ratio = 2.00293
 let full_scale_ratio = full_scale_ua / $reference
 let full_scale_error_pct = abs(full_scale_ratio / typical_ratio - 1) * 100
 print full_scale_ratio full_scale_error_pct

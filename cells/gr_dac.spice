@@ -14,7 +14,7 @@ xtail2_foot tail2_foot NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit foo
 * The ladder gates at VDD tunnel into the ladder when hot, and the tail sinks that current in
 * place of output current. The replica gate at VDD leaks a matching current, and the mirror
 * adds it to the tail.
-xleak leak VDD leak VSS sg13_lv_nmos w=6u l=10u ng=1 ; full scale within 0.6% of typical at fast
+xleak leak VDD leak VSS sg13_lv_nmos w=3u l=10u ng=1 ; balances ff hot at 1.08 V and 1.32 V, full scale within 0.8%
 xleak_diode leak leak VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ; 1:1 mirror
 xleak_sink rung8 leak VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ; 1:1 mirror
 
