@@ -32,6 +32,14 @@ build/layout/gr_frontend.gds: layout/gr_frontend.tcl scripts/mark_rppd.py
 	cd build/layout/magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/gr_frontend.tcl < /dev/null > magic.log 2>&1
 	python3 scripts/mark_rppd.py build/layout/magic/gr_frontend.gds $@
 
+# DAC LAYOUT
+# Magic would load an old gr_dac.mag and paint over it, so its folder starts empty
+build/layout/gr_dac.gds: layout/gr_dac.tcl
+	rm -rf build/layout/dac_magic
+	mkdir -p build/layout/dac_magic
+	cd build/layout/dac_magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/gr_dac.tcl < /dev/null > magic.log 2>&1
+	cp build/layout/dac_magic/gr_dac.gds $@
+
 # WHOLE CIRCUIT AT TYPICAL
 convert: all
 	signoff sim $(CONFIG) convert --corner tt
