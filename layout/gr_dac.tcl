@@ -178,18 +178,18 @@ foreach {bit r} $switch_band {
     set width [outline_width $switch_length($bit) $nf]
     set switch_y($bit) [expr {$row_y($r) + 0.4}]
     device sg13_lv_pmos switch$bit [expr {$switch_x + $width / 2.0}] $switch_y($bit) \
-        $switch_finger_width $switch_length($bit) $nf
+        $switch_finger_width $switch_length($bit) $nf viagate 0
 }
 set end_y [expr {$row_y([expr {$row_count - 1}]) - $row_pitch}]
 set width [outline_width $switch_length(end) 1]
 set switch_y(end) [expr {$end_y + 0.4}]
 device sg13_lv_pmos switchend [expr {$switch_x + $width / 2.0}] $switch_y(end) \
-    $switch_finger_width $switch_length(end) 1
+    $switch_finger_width $switch_length(end) 1 viagate 0
 
 # Drivers, an inverter and two final stages a bit in columns of PMOS over NMOS
 set driver_x [expr {$switch_x + [outline_width 1 32] + 12.0}]
 set driver_pitch 5.0
-set logic_vias {viasrc 0 viadrn 0 viagate 0}
+set logic_vias {viasrc 0 viadrn 0}
 foreach {bit r} $switch_band {
     set column 0
     foreach stage {invert drive_out drive_dump} {
@@ -285,6 +285,209 @@ link 1 1 4 0 7
 for {set r 2} {$r < $row_count - 1} {incr r} {
     link $r 0 0 0 [expr {$r == $row_count - 2 ? 4 : 2}]
 }
+
+# Switches
+# Strips leave in metal2, the top upwards and OUT or DUMP downwards. The gates of each switch are
+# joined by a metal1 bar on one row of pads, the top row for OUT and the bottom row for DUMP, and
+# rise to metal4 lines that run to the drivers.
+set dump_x [expr {$switch_x - 8.0}]
+set vss_trunk_x [expr {$switch_x - 11.0}]
+set out_x [expr {$switch_x - 5.0}]
+set top_drop_x [expr {$switch_x - 2.0}]
+proc gate_bar {name first last side} {
+    lassign $::mos($name) cx cy w l nf
+    set y [pad $name $side]
+    rect metal1 [expr {[finger $name $first] - $l / 2.0 + 0.06}] [expr {$y - 0.105}] \
+        [expr {[finger $name $last] + $l / 2.0 - 0.06}] [expr {$y + 0.105}]
+    set x [finger $name $first]
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    via2 $x $y
+    via3 $x $y
+    return $y
+}
+proc switch_wires {name tops outs dumps out_gate dump_gate} {
+    lassign $::mos($name) cx cy w l nf
+    set top_y [expr {$cy + 1.6}]
+    set bottom_y [expr {$cy - 1.6}]
+    foreach k $tops {
+        rect metal2 [expr {[strip $name $k] - 0.15}] $cy [expr {[strip $name $k] + 0.15}] $top_y
+    }
+    foreach k [concat $outs $dumps] {
+        rect metal2 [expr {[strip $name $k] - 0.15}] $bottom_y [expr {[strip $name $k] + 0.15}] $cy
+    }
+    set ::switch_gate($name) {}
+    if {[llength $out_gate]} {
+        lappend ::switch_gate($name) [gate_bar $name {*}$out_gate 1]
+    }
+    if {[llength $dump_gate]} {
+        lappend ::switch_gate($name) [gate_bar $name {*}$dump_gate -1]
+    }
+}
+foreach {bit r} $switch_band {
+    set f $switch_fingers($bit)
+    set name switch$bit
+    if {$f == 1} {
+        set tops {1}
+        set outs {0}
+        set dumps {2}
+        switch_wires $name $tops $outs $dumps {0 0} {1 1}
+    } else {
+        set tops {}
+        set outs {}
+        set dumps {}
+        for {set k 0} {$k <= 2 * $f} {incr k} {
+            if {$k % 2 == 0} {
+                lappend tops $k
+            } elseif {$k < $f} {
+                lappend outs $k
+            } else {
+                lappend dumps $k
+            }
+        }
+        switch_wires $name $tops $outs $dumps [list 0 [expr {$f - 1}]] [list $f [expr {2 * $f - 1}]]
+    }
+    set cy $switch_y($bit)
+    set top_y [expr {$cy + 1.6}]
+    set bottom_y [expr {$cy - 1.6}]
+    set first_top [strip $name [lindex $tops 0]]
+    hwire metal2 $top_y [expr {$switch_x - 1.0}] [strip $name [lindex $tops end]]
+    via2 [expr {$switch_x - 1.0}] $top_y
+    hwire metal2 $bottom_y $out_x [strip $name [lindex $outs end]]
+    vwire metal2 $out_x $bottom_y [expr {$bottom_y - 1.0}]
+    via2 $out_x [expr {$bottom_y - 1.0}]
+    via3 $out_x [expr {$bottom_y - 1.0}]
+    via4 $out_x [expr {$bottom_y - 1.0}]
+    hwire metal2 $bottom_y [strip $name [lindex $dumps 0]] [strip $name [lindex $dumps end]]
+    via2 [strip $name [lindex $dumps end]] $bottom_y
+    hwire metal3 $bottom_y $dump_x [strip $name [lindex $dumps end]]
+    via3 $dump_x $bottom_y
+    via4 $dump_x $bottom_y
+    set top_line($bit) $top_y
+}
+
+# Leg tops to their switches
+for {set r 3} {$r < $row_count} {incr r} {
+    set b [expr {$block_count($r) - 1}]
+    set j $block_nodes($r,$b)
+    hwire metal3 $node_y($r,$b,$j) $node_x($r,$b,$j) [expr {$switch_x - 1.0}]
+}
+hwire metal3 $node_y(0,1,4) $node_x(0,1,4) [expr {$switch_x - 1.0}]
+set channel [expr {$row_y(0) + $row_pitch / 2.0}]
+via3 $node_x(0,0,3) $node_y(0,0,3)
+vwire metal4 $node_x(0,0,3) $node_y(0,0,3) $channel
+hwire metal4 $channel $node_x(0,0,3) $top_drop_x
+vwire metal4 $top_drop_x $channel $top_line(7)
+via3 $top_drop_x $top_line(7)
+hwire metal3 $top_line(7) $top_drop_x [expr {$switch_x - 1.0}]
+
+# End switch, always on
+set name switchend
+rect metal2 [expr {[strip $name 1] - 0.15}] [expr {$switch_y(end) - 1.6}] [expr {[strip $name 1] + 0.15}] $switch_y(end)
+rect metal2 [expr {[strip $name 0] - 0.15}] $switch_y(end) [expr {[strip $name 0] + 0.15}] [expr {$switch_y(end) + 1.6}]
+hwire metal2 [expr {$switch_y(end) + 1.6}] [expr {$switch_x - 1.0}] [strip $name 0]
+via2 [expr {$switch_x - 1.0}] [expr {$switch_y(end) + 1.6}]
+set last [expr {$row_count - 1}]
+set end_line [expr {$switch_y(end) + 1.6}]
+via3 $node_x($last,0,0) $node_y($last,0,0)
+vwire metal4 $node_x($last,0,0) $node_y($last,0,0) [expr {$end_line + 3.0}]
+hwire metal4 [expr {$end_line + 3.0}] $node_x($last,0,0) $top_drop_x
+vwire metal4 $top_drop_x [expr {$end_line + 3.0}] $end_line
+via3 $top_drop_x $end_line
+hwire metal3 $end_line $top_drop_x [expr {$switch_x - 1.0}]
+hwire metal2 [expr {$switch_y(end) - 1.6}] [strip $name 1] [expr {[strip $name 1] + 1.0}]
+via2 [expr {[strip $name 1] + 1.0}] [expr {$switch_y(end) - 1.6}]
+hwire metal3 [expr {$switch_y(end) - 1.6}] $dump_x [expr {[strip $name 1] + 1.0}]
+via3 $dump_x [expr {$switch_y(end) - 1.6}]
+via4 $dump_x [expr {$switch_y(end) - 1.6}]
+vwire metal5 $dump_x [expr {$switch_y(end) - 1.6}] [expr {$switch_y(8) - 1.6}]
+vwire metal5 $out_x [expr {$switch_y(0) - 2.6}] [expr {$switch_y(8) - 2.6}]
+
+# Drivers
+# A logic device takes its source on the left strip and its drain on the right one, each through
+# a via1 at the middle of the strip. The gate pads of a column are joined in metal2.
+set driver_vdd_x [expr {$driver_x + 3 * $driver_pitch + 1.0}]
+proc strip_tap {name k side} {
+    lassign $::mos($name) cx cy w l nf
+    set x [strip $name $k]
+    rect metal1 [expr {$x - 0.15}] [expr {$cy - 0.15}] [expr {$x + 0.15}] [expr {$cy + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$cy - 0.1}] [expr {$x + 0.1}] [expr {$cy + 0.1}]
+    set end [expr {$cx + $side * 1.35}]
+    rect metal2 [expr {min($x, $end) - 0.15}] [expr {$cy - 0.105}] [expr {max($x, $end) + 0.15}] [expr {$cy + 0.105}]
+}
+proc ring_tab {name side} {
+    lassign $::mos($name) cx cy w l nf
+    set ring [expr {$cx + $side * ($nf * ($l + 0.38) / 2.0 + 0.51)}]
+    set end [expr {$cx + $side * ($nf * ($l + 0.38) / 2.0 + 1.2)}]
+    rect metal1 [expr {min($ring, $end) - 0.15}] [expr {$cy - 0.2}] [expr {max($ring, $end) + 0.15}] [expr {$cy + 0.2}]
+    return $end
+}
+foreach {bit r} $switch_band {
+    set cy $switch_y($bit)
+    set vdd_y [expr {$cy + 5.6}]
+    set vss_y [expr {$cy - 5.8}]
+    hwire metal3 $vdd_y [expr {$driver_x - 1.5}] $driver_vdd_x
+    via3 $driver_vdd_x $vdd_y
+    hwire metal3 $vss_y $vss_trunk_x [expr {$driver_x + 2 * $driver_pitch + 1.5}]
+    set column 0
+    foreach stage {invert drive_out drive_dump} {
+        set x [expr {$driver_x + $column * $driver_pitch}]
+        set p ${stage}${bit}_p
+        set n ${stage}${bit}_n
+        strip_tap $p 0 -1
+        strip_tap $p 1 1
+        strip_tap $n 0 -1
+        strip_tap $n 1 1
+        rect metal2 [expr {$x - 0.15}] [pad $n 1] [expr {$x + 0.15}] [pad $p -1]
+        rect metal2 [expr {$x - 0.1}] [expr {[pad $p 1] - 0.1}] [expr {$x + 0.1}] [expr {[pad $p 1] + 0.65}]
+        rect metal2 [expr {$x - 0.1}] [expr {[pad $n -1] - 0.65}] [expr {$x + 0.1}] [expr {[pad $n -1] + 0.1}]
+        set source [expr {$x - 1.2}]
+        set drain [expr {$x + 1.2}]
+        rect metal2 [expr {$source - 0.15}] [expr {$cy - 0.15}] [expr {$source + 0.15}] $vdd_y
+        via2 $source $vdd_y
+        rect metal2 [expr {$source - 0.15}] $vss_y [expr {$source + 0.15}] [expr {$cy - 3.2}]
+        via2 $source $vss_y
+        foreach device [list $p $n] {
+            ring_tab $device -1
+            lassign $::mos($device) dx dy
+            rect via1 [expr {$source - 0.1}] [expr {$dy - 0.1}] [expr {$source + 0.1}] [expr {$dy + 0.1}]
+        }
+        rect metal2 [expr {$drain - 0.15}] [expr {$cy - 3.2}] [expr {$drain + 0.15}] [expr {$cy + 3.2}]
+        set gate_x($column) $x
+        set drain_x($column) $drain
+        incr column
+    }
+
+    # Inputs and the local complement
+    set input_y [expr {$cy + 1.5}]
+    set complement_y [expr {$cy - 1.5}]
+    via2 $gate_x(0) $input_y
+    via2 $gate_x(1) $input_y
+    hwire metal3 $input_y $gate_x(0) $gate_x(1)
+    set input_x($bit) $gate_x(0)
+    set input_line($bit) $input_y
+    via2 $drain_x(0) $complement_y
+    via2 $gate_x(2) $complement_y
+    hwire metal3 $complement_y $drain_x(0) $gate_x(2)
+
+    # Switch gates
+    lassign $switch_gate(switch$bit) out_y dump_y
+    via2 $drain_x(1) $out_y
+    via3 $drain_x(1) $out_y
+    hwire metal4 $out_y [finger switch$bit 0] $drain_x(1)
+    via2 $drain_x(2) $dump_y
+    via3 $drain_x(2) $dump_y
+    set dump_finger [expr {$switch_fingers($bit) == 1 ? 1 : $switch_fingers($bit)}]
+    hwire metal4 $dump_y [finger switch$bit $dump_finger] $drain_x(2)
+
+    # Switch well to the first PMOS source
+    set tab [ring_tab switch$bit 1]
+    rect via1 [expr {$tab - 0.1}] [expr {$cy - 0.1}] [expr {$tab + 0.1}] [expr {$cy + 0.1}]
+    rect metal2 [expr {$tab - 0.15}] [expr {$cy - 0.15}] [expr {$driver_x - 1.2 + 0.15}] [expr {$cy + 0.15}]
+}
+vwire metal4 $driver_vdd_x [expr {$switch_y(end) + 5.6}] [expr {$top_row_y + 10.0}]
+hwire metal4 [expr {$top_row_y + 10.0}] $vdd_x $driver_vdd_x
+vwire metal4 $vdd_x $row_y(0) [expr {$top_row_y + 10.0}]
 
 puts "LADDER [fmt $row_left] .. [fmt $row_right], rows $row_count"
 
