@@ -367,10 +367,20 @@ foreach {bit r} $switch_band {
 }
 
 # Leg tops to their switches
+# The rows of bits 6 to 1 cross the tail in metal4.
 for {set r 3} {$r < $row_count} {incr r} {
     set b [expr {$block_count($r) - 1}]
     set j $block_nodes($r,$b)
-    hwire metal3 $node_y($r,$b,$j) $node_x($r,$b,$j) [expr {$switch_x - 1.0}]
+    set y $node_y($r,$b,$j)
+    if {$r < $row_count - 1} {
+        set turn [expr {$row_end($r) + 2.0}]
+        hwire metal3 $y $node_x($r,$b,$j) $turn
+        via3 $turn $y
+        hwire metal4 $y $turn [expr {$switch_x - 1.0}]
+        via3 [expr {$switch_x - 1.0}] $y
+    } else {
+        hwire metal3 $y $node_x($r,$b,$j) [expr {$switch_x - 1.0}]
+    }
 }
 hwire metal3 $node_y(0,1,4) $node_x(0,1,4) [expr {$switch_x - 1.0}]
 set channel [expr {$row_y(0) + $row_pitch / 2.0}]
@@ -488,6 +498,119 @@ foreach {bit r} $switch_band {
 vwire metal4 $driver_vdd_x [expr {$switch_y(end) + 5.6}] [expr {$top_row_y + 10.0}]
 hwire metal4 [expr {$top_row_y + 10.0}] $vdd_x $driver_vdd_x
 vwire metal4 $vdd_x $row_y(0) [expr {$top_row_y + 10.0}]
+
+# Tail and leakage mirror
+proc ring_strip_tie {name} {
+    lassign $::mos($name) cx cy w l nf
+    set reach [expr {min($w / 2.0 - 0.1, 1.0)}]
+    set ring [expr {$cx + $nf * ($l + 0.38) / 2.0 + 0.59}]
+    rect metal1 [expr {[strip $name $nf] - 0.15}] [expr {$cy - $reach}] $ring [expr {$cy + $reach}]
+}
+set tail_units {tail1 tail2}
+set feet {tail1_foot tail2_foot}
+set rung8_y [expr {$tail_y + 10.0}]
+set nbias_x [expr {$tail_x - 5.0}]
+set link_y [expr {$tail_y - 25.0}]
+set sink_y [expr {$tail_y - 11.0}]
+foreach unit $tail_units foot $feet {
+    lassign $mos($unit) x
+    lassign $mos($foot) x foot_y
+    via2 [strip $unit 0] $rung8_y
+    via2 [finger $unit 0] [pad $unit 1]
+    via2 [finger $foot 0] [pad $foot 1]
+    via2 [strip $unit 1] $link_y
+    hwire metal3 $link_y [strip $unit 1] [expr {$x + 4.0}]
+    vwire metal3 [expr {$x + 4.0}] $link_y $foot_y
+    hwire metal3 $foot_y [strip $foot 0] [expr {$x + 4.0}]
+    via2 [strip $foot 0] $foot_y
+    via2 [strip $foot 1] [expr {$foot_y - 2.0}]
+    ring_strip_tie $foot
+}
+hwire metal3 $rung8_y [strip tail1 0] [strip tail2 0]
+hwire metal3 [pad tail1 1] $nbias_x [finger tail2 0]
+hwire metal3 [pad tail1_foot 1] $nbias_x [finger tail2_foot 0]
+vwire metal3 $nbias_x [pad tail1_foot 1] [pad tail1 1]
+set feet_vss_y [expr {[lindex $mos(tail1_foot) 1] - 2.0}]
+hwire metal3 $feet_vss_y [strip tail1_foot 1] $vss_trunk_x
+via3 $vss_trunk_x $feet_vss_y
+via4 $vss_trunk_x $feet_vss_y
+
+# Ladder input down to the tail in metal5
+set rung8_x $node_x(2,0,7)
+via4 $rung8_x $node_y(2,0,7)
+vwire metal5 $rung8_x $rung8_y $node_y(2,0,7)
+via4 $rung8_x $rung8_y
+via3 $rung8_x $rung8_y
+via2 [strip tail2 0] $sink_y
+hwire metal3 $sink_y [strip tail2 0] [strip leak_sink 0]
+vwire metal3 [strip leak_sink 0] $sink_y [lindex $mos(leak_sink) 1]
+via2 [strip leak_sink 0] [lindex $mos(leak_sink) 1]
+
+# Replica and mirror
+lassign $mos(leak) leak_cx leak_cy
+lassign $mos(leak_diode) diode_cx diode_cy
+lassign $mos(leak_sink) sink_cx sink_cy
+set leak_y [expr {[pad leak_diode 1]}]
+via2 [strip leak 0] $leak_cy
+via2 [strip leak 1] $leak_cy
+hwire metal3 $leak_cy [strip leak 0] [strip leak 1]
+vwire metal3 [strip leak 0] $leak_y $leak_cy
+hwire metal3 $leak_y [strip leak 0] [finger leak_diode 0]
+via2 [finger leak_diode 0] $leak_y
+via2 [strip leak_diode 0] $diode_cy
+vwire metal3 [strip leak_diode 0] $diode_cy $leak_y
+via2 [finger leak_sink 0] [pad leak_sink 1]
+vwire metal3 [finger leak_sink 0] [pad leak_sink 1] $leak_y
+via2 [strip leak_diode 1] $diode_cy
+via2 [strip leak_sink 1] $sink_cy
+vwire metal3 [strip leak_diode 1] $sink_cy $diode_cy
+set mirror_vss_y [expr {($sink_cy + $diode_cy) / 2.0}]
+hwire metal3 $mirror_vss_y [strip leak_diode 1] $vss_trunk_x
+via3 $vss_trunk_x $mirror_vss_y
+via4 $vss_trunk_x $mirror_vss_y
+ring_strip_tie leak_diode
+ring_strip_tie leak_sink
+
+# Replica gate from the bit 6 row gate line
+set gate_line [expr {$row_y(3) + $leg_finger_width / 2.0 + 0.22}]
+hwire metal3 $gate_line $row_end(3) $leak_cx
+via2 $leak_cx [pad leak 1]
+vwire metal3 $leak_cx [pad leak 1] $gate_line
+
+# Supply trunks
+foreach {bit r} $switch_band {
+    set vss_y [expr {$switch_y($bit) - 5.8}]
+    via3 $vss_trunk_x $vss_y
+    via4 $vss_trunk_x $vss_y
+}
+set end_gate_y [gate_bar switchend 0 0 1]
+set x [finger switchend 0]
+hwire metal3 $end_gate_y $vss_trunk_x $x
+via3 $vss_trunk_x $end_gate_y
+via4 $vss_trunk_x $end_gate_y
+vwire metal5 $vss_trunk_x $end_gate_y [expr {$switch_y(8) - 5.8}]
+set tab [ring_tab switchend 1]
+set cy $switch_y(end)
+rect via1 [expr {$tab - 0.1}] [expr {$cy - 0.1}] [expr {$tab + 0.1}] [expr {$cy + 0.1}]
+rect metal2 [expr {$tab - 0.25}] [expr {$cy - 0.2}] [expr {$tab + 0.25}] [expr {$cy + 0.2}]
+via2 $tab $cy
+hwire metal3 $cy $tab $driver_vdd_x
+via3 $driver_vdd_x $cy
+vwire metal4 $driver_vdd_x $cy [expr {$switch_y(end) + 5.6}]
+
+# PORTS
+set index 1
+set ports [list OUT metal5 $out_x $switch_y(4) DUMP metal5 $dump_x $switch_y(4)]
+foreach bit {8 7 6 5 4 3 2 1 0} {
+    lappend ports D$bit metal3 [expr {($input_x($bit) + $driver_pitch / 2.0)}] $input_line($bit)
+}
+lappend ports NBIAS metal3 $nbias_x $tail_y VDD metal4 $vdd_x $row_y(4) VSS metal5 $vss_trunk_x $switch_y(4)
+foreach {name layer x y} $ports {
+    box [fmt [expr {$x - 0.2}]] [fmt [expr {$y - 0.2}]] [fmt [expr {$x + 0.2}]] [fmt [expr {$y + 0.2}]]
+    label $name c $layer
+    port make $index
+    incr index
+}
 
 puts "LADDER [fmt $row_left] .. [fmt $row_right], rows $row_count"
 
