@@ -9,7 +9,7 @@ CROSSING_BENCHES ?= load settle taps reference startup dac convert trim
 
 .PHONY: all convert test unit signoff crossings taps-samples dac-samples clean
 
-all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice build/layout/gr_frontend.gds
+all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice build/layout/gr_frontend.gds build/layout/gr_dac.gds
 
 # LOGIC FOR d_cosim
 build/rtl/gr_sar.vvp: rtl/gr_sar.sv

@@ -202,8 +202,4 @@ xdrive_out0_n gate_out0 D0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; strong pull-
 xdrive_dump0_p gate_dump0 dbar0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak pull-up, slow turn-off
 xdrive_dump0_n gate_dump0 dbar0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; strong pull-down, fast turn-on
 
-* WIRE LOADS
-cw_out OUT VSS 100f ; wire load estimate, full length of the unit row
-cw_dump DUMP VSS 100f ; wire load estimate, full length of the unit row
-cw_rung8 rung8 VSS 30f ; wire load estimate, tail to ladder
 .ends gr_dac

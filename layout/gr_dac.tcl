@@ -517,7 +517,7 @@ foreach unit $tail_units foot $feet {
     lassign $mos($foot) x foot_y
     via2 [strip $unit 0] $rung8_y
     via2 [finger $unit 0] [pad $unit 1]
-    via2 [finger $foot 0] [pad $foot 1]
+    via2 [finger $foot 0] [pad $foot -1]
     via2 [strip $unit 1] $link_y
     hwire metal3 $link_y [strip $unit 1] [expr {$x + 4.0}]
     vwire metal3 [expr {$x + 4.0}] $link_y $foot_y
@@ -528,8 +528,8 @@ foreach unit $tail_units foot $feet {
 }
 hwire metal3 $rung8_y [strip tail1 0] [strip tail2 0]
 hwire metal3 [pad tail1 1] $nbias_x [finger tail2 0]
-hwire metal3 [pad tail1_foot 1] $nbias_x [finger tail2_foot 0]
-vwire metal3 $nbias_x [pad tail1_foot 1] [pad tail1 1]
+hwire metal3 [pad tail1_foot -1] $nbias_x [finger tail2_foot 0]
+vwire metal3 $nbias_x [pad tail1_foot -1] [pad tail1 1]
 set feet_vss_y [expr {[lindex $mos(tail1_foot) 1] - 2.0}]
 hwire metal3 $feet_vss_y [strip tail1_foot 1] $vss_trunk_x
 via3 $vss_trunk_x $feet_vss_y
