@@ -124,23 +124,19 @@ proc leg {kind bit} {
     return $names
 }
 
-proc reversed {devices} {
-    return [lreverse $devices]
-}
-
 set row_left 30.0
 set row_pitch 15.0
 set device_gap 1.0
 set top_row_y 200.0
 
 set rows {}
-lappend rows [list [reversed [leg upper 7]] [reversed [leg upper 8]]]
+lappend rows [list [lreverse [leg upper 7]] [lreverse [leg upper 8]]]
 lappend rows [list [leg lower 7] [leg lower 8]]
 lappend rows [list [concat [leg series 7] [leg series 8]]]
 foreach bit {6 5 4 3 2 1} {
-    lappend rows [list [concat [leg series $bit] [reversed [leg lower $bit]] [reversed [leg upper $bit]]]]
+    lappend rows [list [concat [leg series $bit] [lreverse [leg lower $bit]] [lreverse [leg upper $bit]]]]
 }
-lappend rows [list [concat [leg upper end] [leg lower end] [reversed [leg lower 0]] [reversed [leg upper 0]]]]
+lappend rows [list [concat [leg upper end] [leg lower end] [lreverse [leg lower 0]] [lreverse [leg upper 0]]]]
 
 set row_count [llength $rows]
 set row_right 0.0
@@ -612,14 +608,6 @@ foreach {name layer x y} $ports {
     incr index
 }
 
-puts "LADDER [fmt $row_left] .. [fmt $row_right], rows $row_count"
-
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "DRC [drc listall count total]"
-foreach {why boxes} [drc listall why] { puts "WHY $why [llength $boxes] [lindex $boxes 0]" }
 select top cell
 writeall force
 gds write gr_dac.gds
