@@ -46,13 +46,6 @@ proc via2 {x y} { via via2 metal2 metal3 $x $y }
 proc via3 {x y} { via via3 metal3 metal4 $x $y }
 proc via4 {x y} { via via4 metal4 metal5 $x $y }
 
-# Narrow via2 for strips and pads at a finger pitch under 2 um
-proc via2_narrow {x y} {
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # MOS GEOMETRY
 # The generator centres the device on its cell, with a finger pitch of l + 0.38 um, gate pads
 # 0.22 um beyond each end of the fingers and the ring centre 0.51 um beyond the end strips.
@@ -216,7 +209,8 @@ device sg13_lv_nmos leak_sink $leak_x [expr {$tail_y - 2.0}] {*}$leak_mirror 1
 # Ladder
 # Node j of a block runs on a metal3 line 2 um above the row centre when j is even and 2 um
 # below it when j is odd, so neighbouring devices meet on one straight line. Gates take a via2
-# on each top pad and a metal3 line along the row.
+# on each top pad and a metal3 line along the row. The ladder rings are not wired, so they reach
+# VSS through the substrate from the tail, mirror and driver rings, which are tied to their sources.
 set vdd_x [expr {$row_left - 4.0}]
 set vss_x [expr {$row_left - 7.0}]
 for {set r 0} {$r < $row_count} {incr r} {
