@@ -9,7 +9,7 @@ CROSSING_BENCHES ?= load settle taps reference startup dac convert trim
 
 .PHONY: all convert test unit signoff crossings taps-samples dac-samples clean
 
-all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice build/layout/gr_frontend.gds
+all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice build/layout/gr_frontend.gds build/layout/gr_dac.gds
 
 # LOGIC FOR d_cosim
 build/rtl/gr_sar.vvp: rtl/gr_sar.sv
@@ -31,6 +31,14 @@ build/layout/gr_frontend.gds: layout/gr_frontend.tcl scripts/mark_rppd.py
 	mkdir -p build/layout/magic
 	cd build/layout/magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/gr_frontend.tcl < /dev/null > magic.log 2>&1
 	python3 scripts/mark_rppd.py build/layout/magic/gr_frontend.gds $@
+
+# DAC LAYOUT
+# Magic would load an old gr_dac.mag and paint over it, so its folder starts empty
+build/layout/gr_dac.gds: layout/gr_dac.tcl
+	rm -rf build/layout/dac_magic
+	mkdir -p build/layout/dac_magic
+	cd build/layout/dac_magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/gr_dac.tcl < /dev/null > magic.log 2>&1
+	cp build/layout/dac_magic/gr_dac.gds $@
 
 # WHOLE CIRCUIT AT TYPICAL
 convert: all
