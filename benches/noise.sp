@@ -95,44 +95,8 @@ let input_lsb_rms = onoise_total/gain/lsb
 
 * CONTRIBUTION BY BLOCK
 * ngspice names every noise part of a device. The device totals of the OSDI models are wrong,
-* so the parts are summed. Each block is named by its devices, and the front end is what remains,
-* because its extracted devices carry the names that the layout gives them.
-set dac_nmos = ( )
-set dac_nmos = ( $dac_nmos xdac.xtail1 xdac.xtail1_foot xdac.xtail2 xdac.xtail2_foot xdac.xleak xdac.xleak_diode xdac.xleak_sink xdac.xseries8_a )
-set dac_nmos = ( $dac_nmos xdac.xseries8_b xdac.xseries8_c xdac.xseries8_d xdac.xlower8_a xdac.xlower8_b xdac.xlower8_c xdac.xlower8_d xdac.xupper8_a )
-set dac_nmos = ( $dac_nmos xdac.xupper8_b xdac.xupper8_c xdac.xupper8_d xdac.xseries7_a xdac.xseries7_b xdac.xseries7_c xdac.xlower7_a xdac.xlower7_b )
-set dac_nmos = ( $dac_nmos xdac.xlower7_c xdac.xupper7_a xdac.xupper7_b xdac.xupper7_c xdac.xseries6_a xdac.xseries6_b xdac.xlower6_a xdac.xlower6_b )
-set dac_nmos = ( $dac_nmos xdac.xupper6_a xdac.xupper6_b xdac.xseries5_a xdac.xseries5_b xdac.xlower5_a xdac.xlower5_b xdac.xupper5_a xdac.xupper5_b )
-set dac_nmos = ( $dac_nmos xdac.xseries4_a xdac.xseries4_b xdac.xlower4_a xdac.xlower4_b xdac.xupper4_a xdac.xupper4_b xdac.xseries3_a xdac.xseries3_b )
-set dac_nmos = ( $dac_nmos xdac.xlower3_a xdac.xlower3_b xdac.xupper3_a xdac.xupper3_b xdac.xseries2_a xdac.xseries2_b xdac.xlower2_a xdac.xlower2_b )
-set dac_nmos = ( $dac_nmos xdac.xupper2_a xdac.xupper2_b xdac.xseries1_a xdac.xseries1_b xdac.xlower1_a xdac.xlower1_b xdac.xupper1_a xdac.xupper1_b )
-set dac_nmos = ( $dac_nmos xdac.xlower0_a xdac.xlower0_b xdac.xupper0_a xdac.xupper0_b xdac.xlowerend_a xdac.xlowerend_b xdac.xupperend_a xdac.xupperend_b )
-set dac_nmos = ( $dac_nmos xdac.xinvert8_n xdac.xdrive_out8_n xdac.xdrive_dump8_n xdac.xinvert7_n xdac.xdrive_out7_n xdac.xdrive_dump7_n xdac.xinvert6_n xdac.xdrive_out6_n )
-set dac_nmos = ( $dac_nmos xdac.xdrive_dump6_n xdac.xinvert5_n xdac.xdrive_out5_n xdac.xdrive_dump5_n xdac.xinvert4_n xdac.xdrive_out4_n xdac.xdrive_dump4_n xdac.xinvert3_n )
-set dac_nmos = ( $dac_nmos xdac.xdrive_out3_n xdac.xdrive_dump3_n xdac.xinvert2_n xdac.xdrive_out2_n xdac.xdrive_dump2_n xdac.xinvert1_n xdac.xdrive_out1_n xdac.xdrive_dump1_n )
-set dac_nmos = ( $dac_nmos xdac.xinvert0_n xdac.xdrive_out0_n xdac.xdrive_dump0_n xd8.xn0 xd8.xn1 xd7.xn0 xd7.xn1 xd6.xn0 )
-set dac_nmos = ( $dac_nmos xd6.xn1 xd5.xn0 xd5.xn1 xd4.xn0 xd4.xn1 xd3.xn0 xd3.xn1 xd2.xn0 )
-set dac_nmos = ( $dac_nmos xd2.xn1 xd1.xn0 xd1.xn1 xd0.xn0 xd0.xn1 )
-set dac_pmos = ( )
-set dac_pmos = ( $dac_pmos xdac.xswitch_out8 xdac.xswitch_dump8 xdac.xswitch_out7 xdac.xswitch_dump7 xdac.xswitch_out6 xdac.xswitch_dump6 xdac.xswitch_out5 xdac.xswitch_dump5 )
-set dac_pmos = ( $dac_pmos xdac.xswitch_out4 xdac.xswitch_dump4 xdac.xswitch_out3 xdac.xswitch_dump3 xdac.xswitch_out2 xdac.xswitch_dump2 xdac.xswitch_out1 xdac.xswitch_dump1 )
-set dac_pmos = ( $dac_pmos xdac.xswitch_out0 xdac.xswitch_dump0 xdac.xswitch_end xdac.xinvert8_p xdac.xdrive_out8_p xdac.xdrive_dump8_p xdac.xinvert7_p xdac.xdrive_out7_p )
-set dac_pmos = ( $dac_pmos xdac.xdrive_dump7_p xdac.xinvert6_p xdac.xdrive_out6_p xdac.xdrive_dump6_p xdac.xinvert5_p xdac.xdrive_out5_p xdac.xdrive_dump5_p xdac.xinvert4_p )
-set dac_pmos = ( $dac_pmos xdac.xdrive_out4_p xdac.xdrive_dump4_p xdac.xinvert3_p xdac.xdrive_out3_p xdac.xdrive_dump3_p xdac.xinvert2_p xdac.xdrive_out2_p xdac.xdrive_dump2_p )
-set dac_pmos = ( $dac_pmos xdac.xinvert1_p xdac.xdrive_out1_p xdac.xdrive_dump1_p xdac.xinvert0_p xdac.xdrive_out0_p xdac.xdrive_dump0_p xd8.xp0 xd8.xp1 )
-set dac_pmos = ( $dac_pmos xd7.xp0 xd7.xp1 xd6.xp0 xd6.xp1 xd5.xp0 xd5.xp1 xd4.xp0 xd4.xp1 )
-set dac_pmos = ( $dac_pmos xd3.xp0 xd3.xp1 xd2.xp0 xd2.xp1 xd1.xp0 xd1.xp1 xd0.xp0 xd0.xp1 )
-let dac_sq = 0
-foreach dev $dac_nmos
-  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    let dac_sq = dac_sq + onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}^2
-  end
-end
-foreach dev $dac_pmos
-  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    let dac_sq = dac_sq + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
-  end
-end
+* so the parts are summed. Each block is named by its devices. The front end and the DAC are
+* what remains, together, because their extracted devices carry the names the layouts give them.
 let preamp_sq = 0
 foreach dev xpreamp.xminp xpreamp.xminn xpreamp.xmtail
   foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
@@ -200,20 +164,19 @@ foreach dev xtrim.xdrive0_p xtrim.xdrive1_p xtrim.xdrive2_p xtrim.xdrive3_p xtri
     let trim_sq = trim_sq + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
   end
 end
-let listed_sq = dac_sq + preamp_sq + latch_sq + bias_sq + trim_sq
-let frontend_sq = onoise_total^2 - listed_sq
-if frontend_sq < 0
+let listed_sq = preamp_sq + latch_sq + bias_sq + trim_sq
+let frontend_dac_sq = onoise_total^2 - listed_sq
+if frontend_dac_sq < 0
   echo "block contributions exceed the total"
   quit 1
 end
 
-let frontend_lsb = sqrt(frontend_sq)/gain/lsb
-let dac_lsb = sqrt(dac_sq)/gain/lsb
+let frontend_dac_lsb = sqrt(frontend_dac_sq)/gain/lsb
 let trim_lsb = sqrt(trim_sq)/gain/lsb
 let bias_lsb = sqrt(bias_sq)/gain/lsb
 let preamp_lsb = sqrt(preamp_sq)/gain/lsb
 let latch_lsb = sqrt(latch_sq)/gain/lsb
-print frontend_lsb dac_lsb trim_lsb bias_lsb preamp_lsb latch_lsb
+print frontend_dac_lsb trim_lsb bias_lsb preamp_lsb latch_lsb
 print input_uv_rms input_lsb_rms
 
 * ONE Rs UNIT, SCALED TO THE PAIR

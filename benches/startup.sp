@@ -17,10 +17,10 @@ xdut vdd 0 taph tapl vref vdd 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 cmp gr_analog
 .save v(vdd)
 .save @n.xdut.xbias.xmref.nsg13_lv_pmos[ids] @n.xdut.xbias.xmdio.nsg13_lv_nmos[ids]
 .save @n.xdut.xbias.xmrep.nsg13_lv_pmos[ids] @n.xdut.xbias.xmot.nsg13_lv_pmos[ids]
-* The front end is drawn, and its extracted devices carry other names, so its branches are read
-* from the drop across each Rs over its nominal 1 kohm.
+* The front end and the DAC are drawn, and their extracted devices carry other names, so the
+* branches are read from the drop across each Rs over its nominal 1 kohm. Their difference is the
+* DAC output at code 256, because the trim at c = 16 sinks the same at both sources.
 .save @n.xdut.xbias.xmcsr.nsg13_lv_pmos[ids] v(taph) v(tapl) v(xdut.sh) v(xdut.sl)
-.save @n.xdut.xdac.xtail1.nsg13_lv_nmos[ids]
 .save @n.xdut.xtrim.xtail_b.nsg13_lv_nmos[ids] @n.xdut.xpre.xmtail.nsg13_lv_pmos[ids]
 
 .control
@@ -45,7 +45,7 @@ foreach kind fast slow
   let cascode_bias = @n.xdut.xbias.xmcsr.nsg13_lv_pmos[ids]
   let branch_high = (v(taph) - v(xdut.sh))/1k
   let branch_low = (v(tapl) - v(xdut.sl))/1k
-  let dac_tail = @n.xdut.xdac.xtail1.nsg13_lv_nmos[ids]
+  let dac_output = branch_high - branch_low
   let trim_tail = @n.xdut.xtrim.xtail_b.nsg13_lv_nmos[ids]
   let preamp_tail = @n.xdut.xpre.xmtail.nsg13_lv_pmos[ids]
 
@@ -55,7 +55,7 @@ foreach kind fast slow
   let last = length(time) - 1
   let worst = 0*time
   let smallest_final = 1
-  foreach current rrep nbias_diode vb_replica ota_tail cascode_bias branch_high branch_low dac_tail trim_tail preamp_tail
+  foreach current rrep nbias_diode vb_replica ota_tail cascode_bias branch_high branch_low dac_output trim_tail preamp_tail
     let probe = $current
     let final = probe[$&last]
     let error = abs(probe/final - 1)

@@ -12,7 +12,7 @@ array set switch_length {8 1 7 1 6 1 5 1 4 1 3 2 2 4 1 8 0 16 end 16}
 set switch_finger_width 0.5
 set tail_top {64 4}
 set tail_foot {8 4}
-set leak_replica {6 10}
+set leak_replica {3 10}
 set leak_mirror {1 4}
 set invert_p {1 0.13}
 set invert_n {0.5 0.13}
