@@ -49,13 +49,12 @@ set num_threads=1
 alter vindex dc = 511
 op
 let ladder_input_v = v(xdac.rung8)
-* The DAC is drawn, and its extracted devices carry other names, so the tail top is read by its
-* drain-source voltage alone, and full_scale_error_pct shows when it leaves saturation.
-let tail_top_vds_v = v(xdac.rung8) - v(xdac.tail1_foot)
+* The DAC is drawn, and its extracted netlist keeps only the labelled nets, so the tail headroom
+* shows as the ladder input and as full_scale_error_pct when the tail leaves saturation.
 let reference_ua = @n.xbias.xmdio.nsg13_lv_nmos[ids] * 1e6
 let sh_v = v(sh)
 let dac_code = (256 * v(d8) + 128 * v(d7) + 64 * v(d6) + 32 * v(d5) + 16 * v(d4) + 8 * v(d3) + 4 * v(d2) + 2 * v(d1) + v(d0)) / v(vdd)
-print ladder_input_v tail_top_vds_v reference_ua sh_v dac_code
+print ladder_input_v reference_ua sh_v dac_code
 set reference = "$&reference_ua"
 
 * CODE SWEEP
