@@ -303,3 +303,42 @@ Benches
 - **Two conditions at once.** ``signoff sim --at temp=125,vdd=1.08`` is taken
   as one sweep and refused. Two flags, ``--at temp=125 --at vdd=1.08``, set
   both.
+
+Layout
+~~~~~~
+
+- **rppd not found by LVS.** Magic's GDS carried pSD and EXTBlock only around
+  the resistor heads, because the body is on layer 128/0, not on poly (5/0).
+  ``scripts/mark_rppd.py`` covers the union of both layers.
+- **Stale cell under the script.** The planted faults were first not caught,
+  because Magic's ``load gr_frontend`` picked up an old .mag in the build
+  folder and painted over it. Each layout rule now empties its Magic folder
+  first.
+- **Analog configuration and the other blocks.** Listing the schematic blocks
+  as cells with ``layout = ""`` made signoff judge the load row on the
+  schematic. Supplying them through ``[spice] include``, with the drawn block
+  as the only cell, judges the row on the layout.
+- **Device probes on extracted blocks.** The startup bench read the pair
+  currents and the DAC tail by device name, the noise bench summed the front
+  end by device, and the DAC bench read the tail's saturation voltage. The
+  extracted netlists rename every device and keep only labelled nets, so
+  each of them stopped with "RHS invalid". The startup bench reads the
+  branches from the drops across Rs, the noise bench takes the front end and
+  DAC together as what remains after the named blocks, and the DAC bench
+  prints the ladder input and the full-scale error.
+- **DAC finger widths.** Dividing the total leg width (15.9 um) by n gave
+  3.98 um fingers, whose pads sat on the node lines (M2.b). Every leg now uses
+  7.95 um fingers. Series fingers are rounded to 10 nm (8.06 against
+  8.055 um), which LVS accepts.
+- **Minimum-length logic devices.** The generator's own strip vias broke
+  M2.b, V1.b and M2.d. The drivers are drawn without strip vias, and each
+  strip is tapped with a via1 and a 0.21 um metal2 tab. Driver wells too
+  close together (NW.b1) took a 5 um column pitch.
+- **Switch gates.** Gate vias of the generator broke M1.b and M2.b. The
+  switches are drawn without gate vias, with a metal1 bar on one pad row and a
+  via stack to metal4.
+- **NBIAS short.** The NBIAS line on the tail feet crossed the source jumper
+  of the tail in metal3 and shorted NBIAS to the foot node (LVS). It runs on
+  the bottom pads of the feet.
+- **Unwired strips.** Placed switches and drivers with no wiring broke the
+  minimum-area rules M1.d and M2.d. They clear once wired.
