@@ -24,8 +24,10 @@ xleak_sink rung8 leak VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ; 1:1 mirror
 * and the termination use 2 x 2, bit 7 3 x 3 and bit 8 4 x 4. A 2R leg is a lower and an upper
 * element, and none of them is switched, so a code change moves no ladder channel charge.
 * The ladder has three times the conductance of a 100 um2 element at the same length, which
-* lifts its input node by 0.2 to 0.3 V. The threshold term of an element's mismatch falls with
-* the square root of its area as its overdrive does, so the larger area keeps the matching.
+* lifts its input node by 0.2 to 0.3 V. For bits 8 and 7, which set the mid-code DNL, the
+* threshold term falls with the area faster than the overdrive does. The lower bits run near weak
+* inversion (gm/Id 8 to 36 /V at slow) and match worse than 100 um2 units would, where their
+* weight is small. The 40-sample run at slow is the evidence for the whole ladder.
 * The higher channel also tunnels less. At fast the ladder gates leak 0.28 uA, two thirds of it
 * at the bit 8 series and leg elements beside the input node, which load both halves of the first
 * split alike.
@@ -35,11 +37,13 @@ xleak_sink rung8 leak VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ; 1:1 mirror
 
 * STEERING SWITCHES
 * A PMOS pair above each leg top steers the leg to OUT or DUMP. The on switch is in deep triode
-* with its source at OUT or DUMP and its well at VDD. It drops 14 mV at slow and 22 mV at 125 C,
-* which leaves the top device of the leg 60 mV or more inside saturation. A switch finger is 0.5 um / 1 um. Bits 8 to 4 use 16 to 1 fingers
-* in parallel, and bits 3 to 0 and the termination one finger of 2 to 16 lengths, so every
-* switch carries the same current density and every top sits at the same voltage. The 1 um length
-* holds the off leakage to 1 nA or less a finger at 125 C.
+* with its source at OUT or DUMP and its well at VDD. It drops 14 mV at slow and up to 26 mV at
+* 125 C and 1.08 V. A switch finger is 0.5 um / 1 um. Bits 8 to 4 use 16 to 1 fingers in
+* parallel, and bits 3 to 0 and the termination one finger of 2 to 16 lengths, so every switch
+* carries the same current density and the tops sit close together. The top devices of bits 8
+* and 7 stay saturated everywhere, but hot at 1.08 V those of bit 4 and below fall up to 0.1 V
+* into triode, where a 1 mV move of OUT changes the sink by about 0.01 LSB. The 1 um length holds
+* the off leakage to 1 nA or less a finger at 125 C.
 
 * bit 8
 xseries8_a rung7 VDD series8_1 VSS sg13_lv_nmos w=31.92u l=9.45u ng=4 ; 4 x 4, 0.38% wide
