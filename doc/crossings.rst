@@ -36,8 +36,9 @@ Rows that CI holds
   ratio to the NBIAS current) at the slow and fast corners with 1.08 V and
   125 C, in the project's configuration.
 - ``full_scale`` at tt, slow and fast, in the same configuration.
-- ``function_passives`` and ``full_scale_passives`` at ``slow_bcs`` and
-  ``fast_wcs``, in the passives configuration, which CI also runs.
+- ``function_passives``, ``full_scale_passives`` and ``settling_passives``
+  at ``slow_bcs`` and ``fast_wcs``, each at -40 and 125 C, in the passives
+  configuration, which CI also runs.
 
 Results
 -------
@@ -62,14 +63,17 @@ The DAC and settle benches on the steered ladder, one run each with
 also runs the hot low-supply rows, ``signoff sim signoff/gemrail.toml settle
 --corner slow --at temp=125 --at vdd=1.08`` (or ``fast``), and a scratch copy
 of the configuration with a corner of ss devices, bcs passives, 1.08 V and
-125 C:
+125 C. The settle figures at ff and at ss with bcs passives come from the
+review of the steered DAC, on the 3 um leakage replica (``signoff sim
+signoff/gemrail.toml settle --corner fast --at vdd=1.08``, and the
+``settling_passives`` row). The DAC figures were taken with the 6 um replica.
 
 ==========================  ==========  ==========  ==============  =============  ============
 case                        dnl (LSB)   inl (LSB)   full scale (%)  ladder input   settle (LSB)
 ==========================  ==========  ==========  ==============  =============  ============
 ss, wcs, 1.08 V, 125 C      0.278       0.297       0.240           0.424 V        0.149
-ff, bcs, 1.08 V, 125 C      0.314       0.315       0.311           0.446 V        0.055
-ss, bcs, 1.08 V, 125 C      0.334       0.318       0.466           0.381 V        not run
+ff, bcs, 1.08 V, 125 C      0.314       0.315       0.311           0.446 V        0.089
+ss, bcs, 1.08 V, 125 C      0.334       0.318       0.466           0.381 V        0.088
 ==========================  ==========  ==========  ==============  =============  ============
 
 Misses

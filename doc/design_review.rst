@@ -217,3 +217,56 @@ notes.
      - low
      - pytest comes from the distribution's package.
      - ``.ci/run``.
+
+Review of the steered DAC
+-------------------------
+
+The DAC with fixed ladder elements and PMOS steering switches (R13, R14, R16)
+changes the plan's headroom and linearity reasoning, so it was reviewed by
+reading the cell and benches against the plan and running the DAC and settle
+benches and two scratch decks (binary codes at DC, and a transient of the 255
+to 256 step). No row of the specification failed. The 40 mismatch samples,
+start-up with a supply ramp, driver shoot-through, supply coupling into the
+ladder gates, and the convert and trim benches were not part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R22
+     - The cell said every leg top stays 60 mV inside saturation. At ff, bcs,
+       1.08 V, 125 C the top devices of bit 4 and below sit up to 106 mV in
+       triode, and bits 2 to 0 at ss with bcs passives. A 3 mV move of SH
+       changes the sink by 0.8 to 1.4 nA there.
+     - low
+     - Comment corrected. The effect is about 0.01 LSB per mV of SH.
+     - DAC bench at the hot low-supply rows and the passives rows.
+   * - R23
+     - The cell argued that the threshold term falls with the area as the
+       overdrive does. The lower bits run near weak inversion (gm/Id 8 to
+       36 /V at slow), so bits 6 to 0 match 1.6 to 7 times worse than 100 um2
+       units, and bit 8 gains only 1.3 times.
+     - low
+     - Comment restated per section. The 40-sample run is the evidence: DNL
+       0.891 LSB at mean + 3 sigma against 1 LSB.
+     - ``make dac-samples`` (outside CI); model rows ``dnl`` and ``inl``
+       once the model is built.
+   * - R24
+     - The corner crossings note gave 0.055 LSB of settling at ff, bcs,
+       1.08 V, 125 C. The files as reviewed give 0.089 LSB.
+     - low
+     - Note corrected.
+     - Settle bench at that crossing.
+   * - R25
+     - Settling with ss devices and bcs passives at 125 C, where the DAC tail
+       sits 5 mV out of saturation, was not run. The review run gave
+       0.088 LSB.
+     - low
+     - Kept as a row.
+     - ``settling_passives`` in the passives configuration, at -40 and 125 C
+       on both passives corners.
