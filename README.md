@@ -73,13 +73,26 @@ Two commands on a fresh machine, from a clone:
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the logic and converts 2.5, 17.5 and 10.0 mV on the whole circuit at typical; prints the codes |
-| `make test` | builds everything, runs the short tests, then `signoff run signoff/gemrail.toml` |
+| `make convert` | builds the logic and the layouts and converts 2.5, 17.5 and 10.0 mV on the whole circuit at typical; prints the codes |
+| `make test` | builds everything, runs the short tests, then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs what the tests need and calls `make test`. One bench at one
-corner runs with `signoff sim signoff/gemrail.toml BENCH --corner tt`; the DAC
-bench (`dac`, full scale, gain error, DNL and INL over all 512 codes) runs only
-this way, because no locked row reads it yet.
+corner runs with `signoff sim signoff/gemrail.toml BENCH --corner tt`.
+
+| configuration | kind | what it holds |
+|---|---|---|
+| `signoff/gemrail.toml` | models | every locked row of the converter, the DAC full scale and the hot low-supply crossings, on the extracted front end and DAC with the other blocks as schematics |
+| `signoff/gemrail_passives.toml` | models | the function, DAC full-scale and settling rows with ss devices against bcs passives and ff against wcs |
+| `signoff/gemrail_frontend.toml` | analog | DRC, LVS and extraction of the drawn front end, its locked load-margin row and two planted faults |
+| `signoff/gemrail_dac.toml` | analog | DRC, LVS and extraction of the drawn DAC and its locked DNL row |
+
+Runs outside CI, with results recorded in the notes under `doc/`:
+
+| command | what it does |
+|---|---|
+| `make crossings` | every block's shortest bench plus convert and trim at six crossings of the ranges |
+| `make taps-samples` | the taps bench over 40 mismatch samples at ff, bcs, 1.32 V, -40 C |
+| `make dac-samples` | the DAC bench over 40 mismatch samples at slow |
 
 The project needs the `signoff` command of this machine. It runs every bench at
 the corners of the specification, compares each figure with its locked limit
@@ -88,20 +101,62 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a
 sign-off.
 
 Other tools used as they lie on the machine: ngspice 45 with d_cosim, Icarus
-Verilog, Yosys with read_slang, and the IHP SG13G2 kit under `$PDK_ROOT`. pytest
-comes from PyPI.
+Verilog, Yosys with read_slang, Magic, KLayout with its Python module, netgen
+(through `signoff`), and the IHP SG13G2 kit under `$PDK_ROOT`. pytest comes
+from the distribution's `python3-pytest` package.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `gr_analog` wires them |
+| `layout/` | Magic scripts of the drawn blocks (`gr_frontend`, `gr_dac`) |
 | `rtl/` | `gr_sar.sv`, the conversion frame and trim register |
-| `benches/` | ngspice decks, the strap and logic frames they include, the trim command bench |
+| `benches/` | ngspice decks, the strap and logic frames they include, the trim and power command benches |
 | `gemrail/` | code measurement, host trim procedure, ngspice session |
-| `scripts/` | synthesis of the logic to kit cells for the power bench |
-| `signoff/` | configuration, locked limits, pending rows |
+| `scripts/` | synthesis of the logic to kit cells, the rppd marker layers, layout and conversion plots, the crossings table |
+| `signoff/` | configurations, locked limits, pending rows |
+| `crossings/` | the configuration of the crossing corners, run outside CI |
+| `tests/` | short tests; `tests/cases/faults/` holds the planted faults |
 | `doc/` | design review table, design notes, corner crossings, plots |
+
+## Layouts
+
+### Front end
+
+The front end is drawn by `layout/gr_frontend.tcl` from the kit's device
+generators in one 132 um x 55.5 um cell (7,326 um2). Each pair device is split
+into two halves of eight 10 um fingers placed crosswise, each half in its own
+n-well tied to its source, with dummy fingers at both ends. The loads are two
+rows of ten 0.8 um x 10 um fingers with dummies, whose x centroids lie on the
+centre line. The two Rs sit in one rppd row between dummies, and a MIM
+capacitor stands on each side of the pair. `scripts/mark_rppd.py` adds the pSD
+and EXTBlock layers that Magic leaves out over the resistor bodies. Magic
+extracts 398 fF of wiring (100 fF at OUTP, 95 fF at OUTN), and every
+whole-circuit row runs on that extracted netlist.
+
+![Front-end layout](doc/gr_frontend_layout.png)
+
+The picture is made by `python3 scripts/layout_png.py
+build/layout/gr_frontend.gds doc/gr_frontend_layout.png` from the built GDS.
+
+### DAC
+
+The DAC is drawn by `layout/gr_dac.tcl` in one cell of about 496 um x 162 um
+(80,196 um2). The ladder fills ten rows at a 15 um pitch, every device its own
+generator cell of 7.95 um x 9.45 um fingers with a shorted dummy finger at
+each end and a guard ring. Bits 8 and 7 share the first three rows, bits 6 to
+1 take a row each and the termination and bit 0 the last. The steering
+switches stand in a column beside the ladder, the drivers further out, and
+the tail and leakage mirror below the bit 8 end. The bit 8 and bit 7 arrays
+are not yet interleaved about a common centre, and the ladder rings reach VSS
+through the substrate only (both in `signoff/pending`). All device sizes are
+parameters at the top of the script.
+
+![DAC layout](doc/gr_dac_layout.png)
+
+The picture is made by `python3 scripts/layout_png.py build/layout/gr_dac.gds
+doc/gr_dac_layout.png` from the built GDS.
 
 ## Conversion frame and trim
 
