@@ -25,47 +25,54 @@ CLK, RST_N, T_IN[4:0] --> gr_sar (SystemVerilog) --> DAC[8:0], T[4:0], LATCH, CO
 
 ## Results
 
-Every locked row of the specification, with the worst figure over its corners
-from `signoff run signoff/gemrail.toml` inside `.ci/run` on a clean clone of
-this revision (verdict SIGNOFF OPEN, CI wall time 938 s on 8 cores). All
-figures are schematic figures: no block is drawn yet.
+The figures come from the `.ci/run` started on a clean clone of revision
+9c869c2 with an empty HOME. When this table was written, the run's
+`signoff/gemrail.toml` had finished every bench but power, and its verdict and
+wall time were not yet printed. The analog configurations and the passives
+configuration were run the same way with `signoff run` on a clean clone of
+revision f7ca521. Each figure is the worst over the row's corners. "Extracted"
+means the front end and the DAC were simulated from their layouts, with the
+other blocks as schematics.
 
 | row | figure | worst | limit | status | source |
 |---|---|---|---|---|---|
-| function_tt | convert.error_lsb | 1 LSB (tt) | at most 4 | met | schematic |
-| function | convert.error_lsb | 2 LSB (fast) | at most 8 | met | schematic |
-| code_10mv | trim.error_lsb | 0.995 LSB (fast) | at most 2 | met | schematic |
-| offset | offset.offset_mv | -3.13 mV (slow, 3 sigma of 40) | within 4 | met | schematic |
-| conversion | convert.clocks_per_conversion | 80 | at most 80 | met | schematic |
-| settling | settle.error_lsb | 0.41 LSB (tt) | at most 0.5 | met | schematic |
-| load_margin | load.gm_ratio | 1.81 (slow) | at least 1.2 | met | schematic |
-| tap_high | taps.high_ua | 38.1 uA (fast) | at most 40 | met | schematic |
-| tap_low | taps.low_ua | 27.2 uA (fast) | at most 40 | met | schematic |
-| dnl | model.dnl_lsb | no bench yet | at most 1 | pending | model |
-| inl | model.inl_lsb | no bench yet | at most 1.5 | pending | model |
-| power | power.total_uw | no value (the run stops near 7 us) | at most 150 | pending | schematic |
-| noise (stretch) | noise.input_lsb_rms | 1.62 LSB rms (fast) | at most 0.6 | pending | schematic, .noise estimate |
-| drift (stretch) | drift.error_lsb | no bench yet | at most 4 | pending | model |
+| function_tt | convert.error_lsb | 3 LSB (tt: 63, 445, 254) | at most 4 | met | extracted |
+| function | convert.error_lsb | 5 LSB (fast: 63, 443, 253) | at most 8 | met | extracted |
+| function_hot_low | convert.error_lsb | 2 LSB (ss and ff, 1.08 V, 125 C) | at most 8 | met | extracted |
+| code_10mv | trim.error_lsb | 0.000 LSB (tt, slow, fast) | at most 2 | met | extracted |
+| offset | offset.offset_mv | mean 0.008 mV, sigma 0.362 mV, so 3 sigma within 1.09 mV (slow, 40 samples) | within 4 | met | extracted |
+| conversion | convert.clocks_per_conversion | 80 | at most 80 | met | extracted |
+| settling | settle.error_lsb | 0.092 LSB (fast) | at most 0.5 | met | extracted |
+| load_margin | load.gm_ratio | 1.553 (slow) | at least 1.2 | met | extracted |
+| tap_high | taps.high_ua | 39.31 uA (fast, over-range at 30 mV) | at most 40 | met | extracted |
+| tap_low | taps.low_ua | 26.86 uA (fast) | at most 40 | met | extracted |
+| full_scale | dac.full_scale_error_pct | 0.27% (fast) | at most 1 | met | extracted |
+| full_scale_hot_low | dac.full_scale_error_pct | 0.39% (ff, 1.08 V, 125 C) | at most 1 | met | extracted |
+| dnl | model.dnl_lsb | no model yet; the DAC alone gives 0.891 LSB over 40 samples at slow (`make dac-samples`, schematic) | at most 1 | pending | model |
+| inl | model.inl_lsb | no model yet; the DAC alone gives 0.729 LSB over 40 samples at slow (`make dac-samples`, schematic) | at most 1.5 | pending | model |
+| power | power.total_uw | no figure: the kit-cell logic run stops on a clock edge; the analog part with the logic in d_cosim gave 108.15 uW in an earlier run | at most 150 | pending | extracted and kit cells |
+| noise (stretch) | noise.input_lsb_rms | 0.854 LSB rms (fast), 0.711 (tt), 0.605 (slow) | at most 0.6 | pending | extracted, .noise estimate |
+| drift (stretch) | drift.error_lsb | no model yet | at most 4 | pending | model |
 | reference_stability | reference.phase_margin_deg | 71.4 deg (slow) | at least 60 | met | schematic |
-| startup | startup.settle_us | 7.75 us (slow) | at most 20 | met | schematic |
-| model_agreement | agreement.error_lsb | no bench yet | at most 2 | pending | model |
-| logic_bench | logic.failures | no bench yet | 0 | pending | RTL |
-| logic_reset | logic.unknown_outputs | no bench yet | 0 | pending | RTL |
+| startup | startup.settle_us | 7.92 us (slow) | at most 20 | met | extracted |
+| model_agreement | agreement.error_lsb | no model yet | at most 2 | pending | model |
+| logic_bench, logic_reset | logic.* | no bench yet | 0 | pending | RTL |
 | logic_routing, logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast | flow.* | no flow script yet | 0 violations, slack at least 0 | pending | flow |
+| load_margin of the drawn front end | load.gm_ratio | 1.553 (slow) | at least 1.2 | met, SIGNOFF PASS with DRC, LVS and both faults caught | extracted |
+| dnl of the drawn DAC | dac.dnl_lsb | 0.355 LSB (fast) | at most 1 | met, SIGNOFF PASS with DRC and LVS | extracted |
 
-`signoff/pending` gives the reason for each pending row and lists the parts
-not built yet: the model, the logic bench and flow, the layouts of the front
-end and the DAC, the planted faults and the runs at the corner crossings.
-The crossing runs made outside CI are in the Corner crossings note under
-`doc/`. The DAC loses its tail headroom at ss, wcs, 1.08 V, 125 C, which
-stays open.
+`signoff/pending` gives the reason for each open row, and it lists the parts
+not built yet: the model, the logic bench and flow, the common-centroid
+placement of the DAC's bit 8 and bit 7 arrays, the tap margin at ff, bcs,
+1.32 V, -40 C, and the full crossing run. The crossing runs made outside CI
+are in the corner crossings note under `doc/`.
 
 ![Whole circuit at tt](doc/convert_tt.png)
 
 The plot shows the DAC trial code and the preamplifier output over the three
-conversions of the convert bench at tt (schematic), in the CI run of the
-results table. It was made by `scripts/plot_convert.py` from that run's
-`frame.dat`.
+conversions of the convert bench at tt. It was made by
+`scripts/plot_convert.py` from the `frame.dat` of the CI run of the first
+circuit (schematic, before the changes above), and it is not redrawn yet.
 
 ## Use
 
