@@ -186,8 +186,13 @@ circuit in one transient, pausing ngspice between conversions.
 
 ## Simulation time
 
-One whole conversion of the whole circuit (2.5 mV, logic in d_cosim, gear)
-took 37 s of CPU at reltol 1e-4 and 62 s at reltol 1e-5, on one thread of this
+On the first circuit, one whole conversion of the whole circuit (2.5 mV,
+logic in d_cosim, gear) took 37 s of CPU at reltol 1e-4 and 62 s at reltol 1e-5, on one thread of this
 machine, and both gave code 64. The benches run at reltol 1e-4. A convert run
 (three conversions) takes about 110 s a corner, a trim run (six conversions)
 about 4 minutes, and the 40-sample offset run about 5 minutes on eight cores.
+
+The extracted front end and DAC and the larger ladder make every run slower.
+In the CI run of the results table the convert and trim benches and the
+40-sample offset run had all finished 40 minutes after the start, and the power
+bench, which starts late and whose kit-cell run is slow, set the wall time.
