@@ -27,8 +27,8 @@ CLK, RST_N, T_IN[4:0] --> gr_sar (SystemVerilog) --> DAC[8:0], T[4:0], LATCH, CO
 
 The figures come from the `.ci/run` started on a clean clone of revision
 9c869c2 with an empty HOME. When this table was written, the run's
-`signoff/gemrail.toml` had finished every bench but power, and its verdict and
-wall time were not yet printed. The analog configurations and the passives
+`signoff/gemrail.toml` had ended in SIGNOFF OPEN, with every open row on the
+pending list, and the run's wall time was not yet printed. The analog configurations and the passives
 configuration were run the same way with `signoff run` on a clean clone of
 revision f7ca521. Each figure is the worst over the row's corners. "Extracted"
 means the front end and the DAC were simulated from their layouts, with the
@@ -50,7 +50,7 @@ other blocks as schematics.
 | full_scale_hot_low | dac.full_scale_error_pct | 0.39% (ff, 1.08 V, 125 C) | at most 1 | met | extracted |
 | dnl | model.dnl_lsb | no model yet; the DAC alone gives 0.891 LSB over 40 samples at slow (`make dac-samples`, schematic) | at most 1 | pending | model |
 | inl | model.inl_lsb | no model yet; the DAC alone gives 0.729 LSB over 40 samples at slow (`make dac-samples`, schematic) | at most 1.5 | pending | model |
-| power | power.total_uw | no figure: the kit-cell logic run stops on a clock edge; the analog part with the logic in d_cosim gave 108.15 uW in an earlier run | at most 150 | pending | extracted and kit cells |
+| power | power.total_uw | no figure: the kit-cell logic run stopped at 7.69 us on a clock edge; the analog part with the logic in d_cosim gave 107.13 uW | at most 150 | pending | extracted and kit cells |
 | noise (stretch) | noise.input_lsb_rms | 0.854 LSB rms (fast), 0.711 (tt), 0.605 (slow) | at most 0.6 | pending | extracted, .noise estimate |
 | drift (stretch) | drift.error_lsb | no model yet | at most 4 | pending | model |
 | reference_stability | reference.phase_margin_deg | 71.4 deg (slow) | at least 60 | met | schematic |
