@@ -76,6 +76,12 @@ ff, bcs, 1.08 V, 125 C      0.314       0.315       0.311           0.446 V     
 ss, bcs, 1.08 V, 125 C      0.334       0.318       0.466           0.381 V        0.088
 ==========================  ==========  ==========  ==============  =============  ============
 
+The convert bench in the passives configuration (``signoff run
+signoff/gemrail_passives.toml`` on a clean clone of revision f7ca521) reads
+1 and 0 LSB of untrimmed error with ss devices and bcs passives at -40 and
+125 C, and 4 and 8 LSB with ff devices and wcs passives. The 8 LSB at ff,
+wcs, 1.32 V, 125 C meets the function row (at most 8) with no margin.
+
 Misses
 ------
 
