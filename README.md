@@ -27,10 +27,11 @@ CLK, RST_N, T_IN[4:0] --> gr_sar (SystemVerilog) --> DAC[8:0], T[4:0], LATCH, CO
 
 The figures come from the `.ci/run` started on a clean clone of revision
 9c869c2 with an empty HOME. When this table was written, the run's
-`signoff/gemrail.toml` had ended in SIGNOFF OPEN, with every open row on the
-pending list, and the run's wall time was not yet printed. The analog configurations and the passives
-configuration were run the same way with `signoff run` on a clean clone of
-revision f7ca521. Each figure is the worst over the row's corners. "Extracted"
+`signoff/gemrail.toml` ended in SIGNOFF OPEN, with every open row on the
+pending list. The two analog configurations and the passives configuration
+ended in SIGNOFF PASS, and the whole run took 3,983 s on 8 cores, over the 30
+minute aim. The analog configurations were also run with `signoff run` on a clean
+clone of revision f7ca521, with the same verdicts. Each figure is the worst over the row's corners. "Extracted"
 means the front end and the DAC were simulated from their layouts, with the
 other blocks as schematics.
 
