@@ -15,8 +15,10 @@ creference vref 0 1p
 * The DAC sinks from the front end's SH node through a 0 V source, and DUMP returns to VDD
 * through another, so both currents are read at the ports. The tap drop follows the code, which
 * holds the front end near balance and SH where it sits in a conversion.
+* The trim at c = 16 carries half the VB replica current.
 xbias vref tapl vb nbias pbias vdd 0 gr_bias
-xfrontend taph tapl sh sl vb outp outn 0 gr_frontend
+xfrontend taph tapl sh sl gh gl outp outn 0 gr_frontend
+xtrim vb gh gl vdd 0 0 0 0 nbias vdd 0 gr_trim
 vout sh out 0
 vdump vdd dump 0
 xdac out dump d8 d7 d6 d5 d4 d3 d2 d1 d0 nbias vdd 0 gr_dac

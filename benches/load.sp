@@ -11,9 +11,9 @@ creference VREF 0 1p
 
 * CIRCUIT
 * The blocks are wired as in gr_analog, so the test currents reach the front-end ports
-xfrontend TAPH TAPL SH SL VB OUTP OUTN 0 gr_frontend
+xfrontend TAPH TAPL SH SL GH GL OUTP OUTN 0 gr_frontend
 xdac SH VDD DAC8 DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 NBIAS VDD 0 gr_dac
-xtrim SH SL T4 T3 T2 T1 T0 NBIAS VDD 0 gr_trim
+xtrim VB GH GL T4 T3 T2 T1 T0 NBIAS VDD 0 gr_trim
 xbias VREF TAPL VB NBIAS PBIAS VDD 0 gr_bias
 xpreamp OUTP OUTN PREP PREN PBIAS VDD 0 gr_preamp
 xlatch PREP PREN LATCH CMP VDD 0 gr_latch

@@ -14,9 +14,9 @@ creference VREF 0 1p
 
 * CIRCUIT
 * The blocks are wired as in gr_analog, so each block's noise can be read by its instance
-xfrontend TAPH TAPL SH SL VB OUTP OUTN 0 gr_frontend
+xfrontend TAPH TAPL SH SL GH GL OUTP OUTN 0 gr_frontend
 xdac SH VDD DAC8 DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 NBIAS VDD 0 gr_dac
-xtrim SH SL T4 T3 T2 T1 T0 NBIAS VDD 0 gr_trim
+xtrim VB GH GL T4 T3 T2 T1 T0 NBIAS VDD 0 gr_trim
 xbias VREF TAPL VB NBIAS PBIAS VDD 0 gr_bias
 xpreamp OUTP OUTN PREP PREN PBIAS VDD 0 gr_preamp
 xlatch PREP PREN LATCH CMP VDD 0 gr_latch
@@ -154,7 +154,7 @@ foreach dev xbias.xrr1 xbias.xrr2 xbias.xrr3 xbias.xrr4 xbias.xrr5 xbias.xrr6 xb
   let bias_sq = bias_sq + "$part"^2
 end
 let trim_sq = 0
-foreach dev xtrim.xdrive0_n xtrim.xdrive1_n xtrim.xdrive2_n xtrim.xdrive3_n xtrim.xdrive4_n xtrim.xinvert0_n xtrim.xinvert1_n xtrim.xinvert2_n xtrim.xinvert3_n xtrim.xinvert4_n xtrim.xsh0 xtrim.xsh1 xtrim.xsh2 xtrim.xsh3 xtrim.xsh4 xtrim.xsl0 xtrim.xsl1 xtrim.xsl2 xtrim.xsl3 xtrim.xsl4 xtrim.xsl_fixed xtrim.xtail_a xtrim.xtail_b xtrim.xtail_top xtrim.xunit0 xtrim.xunit1 xtrim.xunit2 xtrim.xunit3 xtrim.xunit4 xtrim.xunit_fixed xt4.xn0 xt4.xn1 xt3.xn0 xt3.xn1 xt2.xn0 xt2.xn1 xt1.xn0 xt1.xn1 xt0.xn0 xt0.xn1
+foreach dev xtrim.xdrive0_n xtrim.xdrive1_n xtrim.xdrive2_n xtrim.xdrive3_n xtrim.xdrive4_n xtrim.xinvert0_n xtrim.xinvert1_n xtrim.xinvert2_n xtrim.xinvert3_n xtrim.xinvert4_n xtrim.xgl0 xtrim.xgl1 xtrim.xgl2 xtrim.xgl3 xtrim.xgl4 xtrim.xgh0 xtrim.xgh1 xtrim.xgh2 xtrim.xgh3 xtrim.xgh4 xtrim.xgh_fixed xtrim.xtail_a xtrim.xtail_b xtrim.xtail_top xtrim.xunit0 xtrim.xunit1 xtrim.xunit2 xtrim.xunit3 xtrim.xunit4 xtrim.xunit_fixed xt4.xn0 xt4.xn1 xt3.xn0 xt3.xn1 xt2.xn0 xt2.xn1 xt1.xn0 xt1.xn1 xt0.xn0 xt0.xn1
   foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
     let trim_sq = trim_sq + onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}^2
   end

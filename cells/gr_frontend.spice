@@ -1,4 +1,4 @@
-.subckt gr_frontend TAPH TAPL SH SL VB OUTP OUTN VSS
+.subckt gr_frontend TAPH TAPL SH SL GH GL OUTP OUTN VSS
 
 * SOURCE RESISTORS
 * Both use the rppd unit of the replica string in gr_bias, so the code gain is a resistor ratio
@@ -8,9 +8,10 @@ xrsl TAPL SL VSS rppd w=2u l=7.47u   ; 1 kohm, interleaved with xrsh
 * COMMON-GATE PAIR
 * Each well sits on its own source, so no well current flows in the strap. The pair runs deep in
 * weak inversion, where its gm per current is highest, because it is the largest noise source.
-* The VB replica in gr_bias must keep the same size.
-xmph OUTP VB SH SH sg13_lv_pmos w=160u l=2u ng=16   ; 320 um2, noise and 0.17 mV offset
-xmpl OUTN VB SL SL sg13_lv_pmos w=160u l=2u ng=16   ; 320 um2, noise and 0.17 mV offset
+* The VB replica in gr_bias must keep the same size. Each gate has its own line, because the
+* offset trim acts on the gates.
+xmph OUTP GH SH SH sg13_lv_pmos w=160u l=2u ng=16   ; 320 um2, noise and 0.17 mV offset
+xmpl OUTN GL SL SL sg13_lv_pmos w=160u l=2u ng=16   ; 320 um2, noise and 0.17 mV offset
 
 * DIODE LOAD
 * The loads run near strong inversion with long channels, so their gm is low for the branch

@@ -1,4 +1,4 @@
-.subckt gr_trim SH SL T4 T3 T2 T1 T0 NBIAS VDD VSS
+.subckt gr_trim VB GH GL T4 T3 T2 T1 T0 NBIAS VDD VSS
 
 * TAIL
 * Two bias units in series make half the unit current, 5.0 uA against 5.12 uA for 32 units
@@ -18,44 +18,52 @@ xunit3 group3 VDD split VSS sg13_lv_nmos w=8u l=10u ng=8 ; 8 units, 10 um2 finge
 xunit2 group2 VDD split VSS sg13_lv_nmos w=4u l=10u ng=4 ; 4 units, 10 um2 fingers, step matching
 xunit1 group1 VDD split VSS sg13_lv_nmos w=2u l=10u ng=2 ; 2 units, 10 um2 fingers, step matching
 xunit0 group0 VDD split VSS sg13_lv_nmos w=1u l=10u ng=1 ; 1 unit, 10 um2 fingers, step matching
-xunit_fixed fixed VDD split VSS sg13_lv_nmos w=1u l=10u ng=1 ; 1 unit, always to SL
+xunit_fixed fixed VDD split VSS sg13_lv_nmos w=1u l=10u ng=1 ; 1 unit, always to GH
 
 * STEERING
-xsh4 SH gate_sh4 group4 VSS sg13_lv_nmos w=16u l=10u ng=16 ; one finger a unit
-xsl4 SL gate_sl4 group4 VSS sg13_lv_nmos w=16u l=10u ng=16 ; one finger a unit
-xsh3 SH gate_sh3 group3 VSS sg13_lv_nmos w=8u l=10u ng=8 ; one finger a unit
-xsl3 SL gate_sl3 group3 VSS sg13_lv_nmos w=8u l=10u ng=8 ; one finger a unit
-xsh2 SH gate_sh2 group2 VSS sg13_lv_nmos w=4u l=10u ng=4 ; one finger a unit
-xsl2 SL gate_sl2 group2 VSS sg13_lv_nmos w=4u l=10u ng=4 ; one finger a unit
-xsh1 SH gate_sh1 group1 VSS sg13_lv_nmos w=2u l=10u ng=2 ; one finger a unit
-xsl1 SL gate_sl1 group1 VSS sg13_lv_nmos w=2u l=10u ng=2 ; one finger a unit
-xsh0 SH gate_sh0 group0 VSS sg13_lv_nmos w=1u l=10u ng=1 ; one finger a unit
-xsl0 SL gate_sl0 group0 VSS sg13_lv_nmos w=1u l=10u ng=1 ; one finger a unit
-xsl_fixed SL VDD fixed VSS sg13_lv_nmos w=1u l=10u ng=1 ; always on, one finger
+xgl4 GL gate_gl4 group4 VSS sg13_lv_nmos w=16u l=10u ng=16 ; one finger a unit
+xgh4 GH gate_gh4 group4 VSS sg13_lv_nmos w=16u l=10u ng=16 ; one finger a unit
+xgl3 GL gate_gl3 group3 VSS sg13_lv_nmos w=8u l=10u ng=8 ; one finger a unit
+xgh3 GH gate_gh3 group3 VSS sg13_lv_nmos w=8u l=10u ng=8 ; one finger a unit
+xgl2 GL gate_gl2 group2 VSS sg13_lv_nmos w=4u l=10u ng=4 ; one finger a unit
+xgh2 GH gate_gh2 group2 VSS sg13_lv_nmos w=4u l=10u ng=4 ; one finger a unit
+xgl1 GL gate_gl1 group1 VSS sg13_lv_nmos w=2u l=10u ng=2 ; one finger a unit
+xgh1 GH gate_gh1 group1 VSS sg13_lv_nmos w=2u l=10u ng=2 ; one finger a unit
+xgl0 GL gate_gl0 group0 VSS sg13_lv_nmos w=1u l=10u ng=1 ; one finger a unit
+xgh0 GH gate_gh0 group0 VSS sg13_lv_nmos w=1u l=10u ng=1 ; one finger a unit
+xgh_fixed GH VDD fixed VSS sg13_lv_nmos w=1u l=10u ng=1 ; always on, one finger
 
 * SWITCH DRIVERS
-xinvert4_p gate_sl4 T4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
-xinvert4_n gate_sl4 T4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
-xdrive4_p gate_sh4 gate_sl4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
-xdrive4_n gate_sh4 gate_sl4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
-xinvert3_p gate_sl3 T3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
-xinvert3_n gate_sl3 T3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
-xdrive3_p gate_sh3 gate_sl3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
-xdrive3_n gate_sh3 gate_sl3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
-xinvert2_p gate_sl2 T2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
-xinvert2_n gate_sl2 T2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
-xdrive2_p gate_sh2 gate_sl2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
-xdrive2_n gate_sh2 gate_sl2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
-xinvert1_p gate_sl1 T1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
-xinvert1_n gate_sl1 T1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
-xdrive1_p gate_sh1 gate_sl1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
-xdrive1_n gate_sh1 gate_sl1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
-xinvert0_p gate_sl0 T0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
-xinvert0_n gate_sl0 T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
-xdrive0_p gate_sh0 gate_sl0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
-xdrive0_n gate_sh0 gate_sl0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
+xinvert4_p gate_gh4 T4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
+xinvert4_n gate_gh4 T4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
+xdrive4_p gate_gl4 gate_gh4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
+xdrive4_n gate_gl4 gate_gh4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
+xinvert3_p gate_gh3 T3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
+xinvert3_n gate_gh3 T3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
+xdrive3_p gate_gl3 gate_gh3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
+xdrive3_n gate_gl3 gate_gh3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
+xinvert2_p gate_gh2 T2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
+xinvert2_n gate_gh2 T2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
+xdrive2_p gate_gl2 gate_gh2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
+xdrive2_n gate_gl2 gate_gh2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
+xinvert1_p gate_gh1 T1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
+xinvert1_n gate_gh1 T1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
+xdrive1_p gate_gl1 gate_gh1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
+xdrive1_n gate_gl1 gate_gh1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
+xinvert0_p gate_gh0 T0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
+xinvert0_n gate_gh0 T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
+xdrive0_p gate_gl0 gate_gh0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static
+xdrive0_n gate_gl0 gate_gh0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static
+
+* GATE RESISTORS
+* The trim current reaches VB through the gate line of either pair device, so it offsets the
+* gates and never comes from a strap tap. A drop of one Rs unit times the current matches the
+* source current of the same size, so the steps stay a resistor ratio. The sides are crossed:
+* current on GL lowers the code as current on SH would.
+xrgh VB GH VSS rppd w=2u l=7.47u   ; Rs unit
+xrgl VB GL VSS rppd w=2u l=7.47u   ; Rs unit
 
 * WIRE LOADS
-cw_sh SH VSS 50f ; wire load estimate
-cw_sl SL VSS 50f ; wire load estimate
+cw_gh GH VSS 50f ; wire load estimate
+cw_gl GL VSS 50f ; wire load estimate
 .ends gr_trim
