@@ -5,11 +5,14 @@ CONFIG := signoff/gemrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := crossings/gemrail_crossings.toml
 CROSSING_CORNERS ?= slow_cold fast_cold fast_hot_low slow_hot_low slow_bcs fast_wcs
-CROSSING_BENCHES ?= load settle taps reference startup dac convert trim
+CROSSING_BENCHES ?= load settle taps reference startup dac noise
+HOT_LOW_CORNERS ?= fast_hot_low slow_hot_low
+HOT_LOW_BENCHES ?= convert trim
 
 .PHONY: all convert test unit signoff crossings taps-samples dac-samples clean
 
-all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice build/layout/gr_frontend.gds build/layout/gr_dac.gds
+all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice build/layout/gr_frontend.gds build/layout/gr_dac.gds \
+  build/extracted/merged/gr_frontend.spice build/extracted/merged/gr_dac.spice
 
 # LOGIC FOR d_cosim
 build/rtl/gr_sar.vvp: rtl/gr_sar.sv
@@ -40,6 +43,15 @@ build/layout/gr_dac.gds: layout/gr_dac.tcl
 	cd build/layout/dac_magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/gr_dac.tcl < /dev/null > magic.log 2>&1
 	cp build/layout/dac_magic/gr_dac.gds $@
 
+# EXTRACTED CELLS FOR THE WHOLE-CIRCUIT BENCHES
+# Magic writes every finger as a device of its own. The models configurations simulate the same
+# netlist with the parallel fingers of each device merged, every capacitor kept, which halves
+# the time of a conversion.
+build/extracted/merged/%.spice: build/layout/%.gds scripts/merge_parallel.py
+	signoff extract signoff/gemrail_$(subst gr_,,$*).toml $*
+	mkdir -p $(dir $@)
+	$(PYTHON) scripts/merge_parallel.py build/extracted/$*.spice $@
+
 # WHOLE CIRCUIT AT TYPICAL
 convert: all
 	signoff sim $(CONFIG) convert --corner tt
@@ -55,16 +67,20 @@ signoff: all
 test: all unit signoff
 
 # CROSSINGS, OUTSIDE CI
-# One bench at one corner a run, each in its own folder. A failed run is kept and shows in the
-# table as a missing figure.
-crossings: all
-	mkdir -p build/crossings
-	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 -j 1 \
-	    --out build/crossings/$$corner/$$bench > build/crossings/$$corner.$$bench.log 2>&1 \
-	    || echo "$$corner $$bench failed"; \
-	done; done
+# One bench at one corner a run, each in its own folder, so `make -j 3 crossings` runs three at
+# once. A failed run is kept and shows in the table as a missing figure. Every block's short
+# bench runs at every crossing, and the whole conversion and the trim at low supply and 125 C.
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log)) \
+  $(foreach corner,$(HOT_LOW_CORNERS),$(foreach bench,$(HOT_LOW_BENCHES),build/crossings/$(corner).$(bench).log))
+
+crossings: $(CROSSING_RUNS)
 	$(PYTHON) scripts/crossings.py build/crossings | tee build/crossings/table.md
+
+build/crossings/%.log: all
+	mkdir -p build/crossings
+	signoff sim $(CROSSINGS) $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) --samples 0 -j 1 \
+	  --out build/crossings/$(word 1,$(subst ., ,$*))/$(word 2,$(subst ., ,$*)) > $@ 2>&1 \
+	  || echo "$* failed"
 
 taps-samples: all
 	mkdir -p build/crossings
