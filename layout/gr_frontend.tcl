@@ -137,11 +137,14 @@ place cn $capn_x $cap_y
 # WIRING
 
 # Metal4 trunks of the pair
-set vb_x 40.0
+set gl_x 37.0
+set gh_x 40.0
 set sh_x 100.0
 set sl_x 103.0
 
 # Pair
+# A takes its gates on the top pads (GH) and B on the bottom pads (GL), so both gate lines can
+# run the full row without meeting.
 foreach half {a1 b1 b2 a2} {
     dummy $half 0
     dummy $half 9
@@ -152,7 +155,6 @@ foreach {row y} [list top $pair_top bottom $pair_bottom] {
     set sl_y [expr {$y + 1.0}]
     set outp_y [expr {$y - 1.0}]
     set outn_y [expr {$y - 3.0}]
-    set vb_y [expr {$y + 5.22}]
     if {$row eq "top"} {
         set a a1
         set b b1
@@ -160,11 +162,15 @@ foreach {row y} [list top $pair_top bottom $pair_bottom] {
         set a a2
         set b b2
     }
+    set gh_y [pad $a 1]
+    set gl_y [pad $b -1]
     hwire metal3 $sh_y [strip $a 1] $sh_x
     hwire metal3 $sl_y [strip $b 1] $sl_x
     hwire metal3 $outp_y $outp_x [strip $a 8]
     hwire metal3 $outn_y [strip $b 2] $outn_x
-    hwire metal3 $vb_y $vb_x [expr {max([finger $a 8], [finger $b 8])}]
+    set gate_end [expr {max([finger $a 8], [finger $b 8])}]
+    hwire metal3 $gh_y $gh_x $gate_end
+    hwire metal3 $gl_y $gl_x $gate_end
     foreach k {1 3 5 7 9} {
         via2 [strip $a $k] $sh_y
         via2 [strip $b $k] $sl_y
@@ -174,16 +180,18 @@ foreach {row y} [list top $pair_top bottom $pair_bottom] {
         via2 [strip $b $k] $outn_y
     }
     foreach j {1 2 3 4 5 6 7 8} {
-        via2 [finger $a $j] $vb_y
-        via2 [finger $b $j] $vb_y
+        via2 [finger $a $j] $gh_y
+        via2 [finger $b $j] $gl_y
     }
     via3 $sh_x $sh_y
     via3 $sl_x $sl_y
     via3 $outp_x $outp_y
     via3 $outn_x $outn_y
-    via3 $vb_x $vb_y
+    via3 $gh_x $gh_y
+    via3 $gl_x $gl_y
 }
-vwire metal4 $vb_x [expr {$pair_bottom + 5.22}] [expr {$pair_top + 5.22}]
+vwire metal4 $gh_x [expr {$pair_bottom + 5.22}] [expr {$pair_top + 5.22}]
+vwire metal4 $gl_x [expr {$pair_bottom - 5.22}] [expr {$pair_top - 5.22}]
 
 # Loads
 # Each row has an OUTP and an OUTN bus in metal3, one above and one below it, and a VSS bus in
@@ -299,7 +307,8 @@ foreach {name layer x y} [list \
         TAPL metal3 $head_x(2) $taph_y \
         SH metal4 $sh_x [expr {$pair_top + 3.0}] \
         SL metal4 $sl_x [expr {$pair_top + 1.0}] \
-        VB metal4 $vb_x [expr {$pair_bottom + 12.0}] \
+        GH metal4 $gh_x [expr {$pair_bottom + 12.0}] \
+        GL metal4 $gl_x [expr {$pair_bottom + 5.0}] \
         OUTP metal4 $outp_x [expr {$pair_bottom + 5.0}] \
         OUTN metal4 $outn_x [expr {$pair_bottom + 5.0}] \
         VSS metal4 $vss_x [expr {$pair_bottom + 5.0}]] {
