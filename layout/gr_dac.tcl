@@ -92,6 +92,32 @@ proc dummy {name j} {
         [expr {$gate + $l / 2.0 - 0.11}] [expr {$cy + $padreach}]
 }
 
+# Metal1 from the last strip to the ring
+proc ring_strip_tie {name} {
+    lassign $::mos($name) cx cy w l nf
+    set reach [expr {min($w / 2.0 - 0.1, 1.0)}]
+    set ring [expr {$cx + $nf * ($l + 0.38) / 2.0 + 0.59}]
+    rect metal1 [expr {[strip $name $nf] - 0.15}] [expr {$cy - $reach}] $ring [expr {$cy + $reach}]
+}
+
+# Tab below the middle of the bottom ring, up to a metal3 line at y
+proc ring_tap {name y} {
+    lassign $::mos($name) cx cy w l nf
+    rect metal1 [expr {$cx - 0.2}] $y [expr {$cx + 0.2}] [expr {$cy - $w / 2.0 - 0.59}]
+    via via1 metal1 metal2 $cx $y
+    via2 $cx $y
+}
+
+# Every finger a dummy, tied to the ring
+proc dummy_device {name y} {
+    lassign $::mos($name) cx cy w l nf
+    for {set j 0} {$j < $nf} {incr j} {
+        dummy $name $j
+    }
+    ring_strip_tie $name
+    ring_tap $name $y
+}
+
 # PLACEMENT
 
 # Ladder rows
@@ -122,19 +148,105 @@ set row_pitch 15.0
 set device_gap 1.0
 set top_row_y 200.0
 
+# Bit 8 and bit 7 array
+# Three rows of seven devices hold the series, lower and upper elements of bits 8 and 7, and
+# the devices of every element have their centroid on the array centre. Bit 8 takes pairs of
+# slots mirrored through the centre, and each bit 7 element three slots that sum to it. Slots
+# are listed from column -3 to 3, and a ring of dummy devices surrounds the array.
+set column_pitch [expr {[outline_width $ladder_length 6] + $device_gap}]
+set end_width [outline_width $ladder_length 2]
+set array_cx [expr {$row_left + $end_width + $device_gap + 3.5 * $column_pitch - $device_gap / 2.0}]
+set end_offset [expr {3.5 * $column_pitch + $device_gap / 2.0 + $end_width / 2.0}]
+set array_right [expr {$array_cx + $end_offset + $end_width / 2.0}]
+set slots(1) {lower8_a upper8_b upper7_a series7_c lower7_c lower8_c upper8_a}
+set slots(0) {series8_a lower7_a series8_b series7_b series8_c upper7_c series8_d}
+set slots(-1) {upper8_c lower8_b upper7_b series7_a lower7_b upper8_d lower8_d}
+foreach bit {8 7} {
+    foreach kind {series lower upper} {
+        foreach entry [leg $kind $bit] {
+            lassign $entry name n w
+            set size($name) [list $n $w]
+        }
+    }
+}
+set dummies {}
+foreach r {2 1 0 -1 -2} {
+    set cy [expr {$top_row_y - (2 - $r) * $row_pitch}]
+    set array_y($r) $cy
+    set core [expr {max(-1, min(1, $r))}]
+    foreach c {-3 -2 -1 0 1 2 3} name $slots($core) {
+        lassign $size($name) n w
+        set x [expr {$array_cx + $c * $column_pitch}]
+        if {$core == $r} {
+            device sg13_lv_nmos $name $x $cy $w $ladder_length [expr {$n + 2}]
+            set slot($name) $r
+        } else {
+            set name dummy[expr {$r > 0 ? "top" : "bottom"}][expr {$c + 3}]
+            device sg13_lv_nmos $name $x $cy $leg_finger_width $ladder_length [expr {$n + 2}]
+            lappend dummies $name
+        }
+    }
+    foreach side {-1 1} {
+        set name dummy[expr {$side > 0 ? "right" : "left"}][expr {$r + 2}]
+        device sg13_lv_nmos $name [expr {$array_cx + $side * $end_offset}] $cy \
+            $leg_finger_width $ladder_length 2
+        lappend dummies $name
+    }
+}
+
+# Nets of the array
+# Each device has its left node on its odd strips and its right node on its even strips. Each
+# net gets a metal5 track of its own, ordered from the top by the mean height of its nodes, with
+# the two leg tops first and the two nets that leave downwards last.
+foreach bit {8 7} {
+    foreach kind {series lower upper} {
+        switch $kind {
+            series { set ends [list rung[expr {$bit - 1}] rung$bit] }
+            lower { set ends [list mid$bit rung$bit] }
+            upper { set ends [list top$bit mid$bit] }
+        }
+        set names [lmap entry [leg $kind $bit] {lindex $entry 0}]
+        set count [llength $names]
+        set net [lindex $ends 0]
+        for {set i 0} {$i < $count} {incr i} {
+            set name [lindex $names $i]
+            lappend terminals($net) [list $name 1]
+            set net [expr {$i == $count - 1 ? [lindex $ends 1] : "${kind}${bit}_[expr {$i + 1}]"}]
+            lappend terminals($net) [list $name -1]
+        }
+    }
+}
+set ranked {}
+foreach net [lsort [array names terminals]] {
+    if {$net in {top7 top8 rung6 rung8}} {
+        continue
+    }
+    set total 0.0
+    foreach terminal $terminals($net) {
+        lassign $terminal name side
+        set total [expr {$total + $array_y($slot($name)) + 2.0 * $side}]
+    }
+    lappend ranked [list [expr {$total / [llength $terminals($net)]}] $net]
+}
+set track_nets [concat {top7 top8} [lmap entry [lsort -real -decreasing -index 0 $ranked] {lindex $entry 1}] {rung6 rung8}]
+set index 0
+foreach net $track_nets {
+    set track_y($net) [expr {$array_y(1) + 6.0 - 2.0 * $index}]
+    incr index
+}
+
+# Ladder rows below the array
+set ladder_top_y [expr {$array_y(-2) - $row_pitch}]
 set rows {}
-lappend rows [list [lreverse [leg upper 7]] [lreverse [leg upper 8]]]
-lappend rows [list [leg lower 7] [leg lower 8]]
-lappend rows [list [concat [leg series 7] [leg series 8]]]
 foreach bit {6 5 4 3 2 1} {
     lappend rows [list [concat [leg series $bit] [lreverse [leg lower $bit]] [lreverse [leg upper $bit]]]]
 }
 lappend rows [list [concat [leg upper end] [leg lower end] [lreverse [leg lower 0]] [lreverse [leg upper 0]]]]
 
 set row_count [llength $rows]
-set row_right 0.0
+set row_right $array_right
 for {set r 0} {$r < $row_count} {incr r} {
-    set cy [expr {$top_row_y - $r * $row_pitch}]
+    set cy [expr {$ladder_top_y - $r * $row_pitch}]
     set row_y($r) $cy
     set x $row_left
     set block_index 0
@@ -156,16 +268,20 @@ for {set r 0} {$r < $row_count} {incr r} {
     set row_right [expr {max($row_right, $row_end($r))}]
 }
 
-
 # Switch pairs, one cell a bit to the right of the ladder
 # Strips that are even face the leg top. Odd strips below the middle go to OUT and the others
 # to DUMP; a one-finger pair puts the top between OUT and DUMP instead.
+# The bit 8 top line sits on the track of its leg top, and bit 7 one row pitch lower.
 set switch_x [expr {$row_right + 14.0}]
-set switch_band {8 0 7 1 6 3 5 4 4 5 3 6 2 7 1 8 0 9}
-foreach {bit r} $switch_band {
+set switch_bits {8 7 6 5 4 3 2 1 0}
+set switch_y(8) [expr {$track_y(top8) - 1.6}]
+set switch_y(7) [expr {$switch_y(8) - $row_pitch}]
+foreach bit {6 5 4 3 2 1 0} r {0 1 2 3 4 5 6} {
+    set switch_y($bit) [expr {$row_y($r) + 0.4}]
+}
+foreach bit $switch_bits {
     set nf [expr {2 * $switch_fingers($bit)}]
     set width [outline_width $switch_length($bit) $nf]
-    set switch_y($bit) [expr {$row_y($r) + 0.4}]
     device sg13_lv_pmos switch$bit [expr {$switch_x + $width / 2.0}] $switch_y($bit) \
         $switch_finger_width $switch_length($bit) $nf viagate 0
 }
@@ -179,7 +295,7 @@ device sg13_lv_pmos switchend [expr {$switch_x + $width / 2.0}] $switch_y(end) \
 set driver_x [expr {$switch_x + [outline_width 1 32] + 12.0}]
 set driver_pitch 5.0
 set logic_vias {viasrc 0 viadrn 0}
-foreach {bit r} $switch_band {
+foreach bit $switch_bits {
     set column 0
     foreach stage {invert drive_out drive_dump} {
         set sizes(p) [expr {$stage eq "invert" ? $invert_p : $drive_p}]
@@ -193,7 +309,7 @@ foreach {bit r} $switch_band {
 
 # Tail units and leakage mirror, below the bit 8 end of the ladder
 set tail_x [expr {$row_right - 40.0}]
-set tail_y [expr {$row_y(5) - 4.0}]
+set tail_y [expr {$row_y(2) - 4.0}]
 foreach {unit offset} {1 0.0 2 12.0} {
     set x [expr {$tail_x + $offset}]
     device sg13_lv_nmos tail$unit $x $tail_y {*}$tail_top 1
@@ -206,18 +322,75 @@ device sg13_lv_nmos leak_sink $leak_x [expr {$tail_y - 2.0}] {*}$leak_mirror 1
 
 # WIRING
 
-# Ladder
-# Node j of a block runs on a metal3 line 2 um above the row centre when j is even and 2 um
-# below it when j is odd, so neighbouring devices meet on one straight line. Gates take a via2
-# on each top pad and a metal3 line along the row. The ladder rings are not wired, so they reach
-# VSS through the substrate from the tail, mirror and driver rings, which are tied to their sources.
+# Ladder rails
+# Every row has a gate line on the top pads, which rises to the VDD trunk, and a VSS line under
+# its rings, which a metal4 trunk beside the VDD trunk joins.
 set vdd_x [expr {$row_left - 4.0}]
 set vss_x [expr {$row_left - 7.0}]
+set rail_lines {}
+foreach r {2 1 0 -1 -2} {
+    lappend rail_lines $array_y($r) $array_right [expr {abs($r) < 2}]
+}
+for {set r 0} {$r < $row_count} {incr r} {
+    lappend rail_lines $row_y($r) $row_end($r) 1
+}
+foreach {cy end gated} $rail_lines {
+    if {$gated} {
+        set gate_y [expr {$cy + $leg_finger_width / 2.0 + 0.22}]
+        hwire metal3 $gate_y $vdd_x $end
+        via3 $vdd_x $gate_y
+    }
+    hwire metal3 [expr {$cy - 5.3}] $vss_x $end
+    via3 $vss_x [expr {$cy - 5.3}]
+}
+vwire metal4 $vdd_x $row_y([expr {$row_count - 1}]) [expr {$top_row_y + 10.0}]
+vwire metal4 $vss_x [expr {$top_row_y - 5.3}] [expr {$row_y([expr {$row_count - 1}]) - 5.3}]
+
+# Array devices
+# The node lines of a device span all its strips, and each node rises in metal4 at an offset
+# of its own within the column to its track.
+set offsets {-12.5 -7.5 -2.5 2.5 7.5 12.5}
+foreach name $dummies {
+    dummy_device $name [expr {[lindex $mos($name) 1] - 5.3}]
+}
+foreach name [lsort [array names slot]] {
+    lassign $mos($name) cx cy w l nf
+    set n [expr {$nf - 2}]
+    dummy $name 0
+    dummy $name [expr {$n + 1}]
+    for {set k 1} {$k <= $n + 1} {incr k} {
+        via2 [strip $name $k] [expr {$cy + ($k % 2 == 1 ? 2.0 : -2.0)}]
+    }
+    foreach side {1 -1} {
+        hwire metal3 [expr {$cy + 2.0 * $side}] [strip $name 1] [strip $name [expr {$n + 1}]]
+    }
+    for {set k 1} {$k <= $n} {incr k} {
+        via2 [finger $name $k] [pad $name 1]
+        hwire metal3 [pad $name 1] [finger $name $k] [finger $name $k]
+    }
+    ring_tap $name [expr {$cy - 5.3}]
+}
+foreach net $track_nets {
+    set track_x($net) {}
+    foreach terminal $terminals($net) {
+        lassign $terminal name side
+        lassign $mos($name) cx cy
+        set r $slot($name)
+        set x [expr {$cx + [lindex $offsets [expr {2 * (1 - $r) + ($side > 0 ? 0 : 1)}]]}]
+        set y [expr {$cy + 2.0 * $side}]
+        via3 $x $y
+        vwire metal4 $x $y $track_y($net)
+        via4 $x $track_y($net)
+        lappend track_x($net) $x
+    }
+}
+
+# Ladder rows
+# Node j of a block runs on a metal3 line 2 um above the row centre when j is even and 2 um
+# below it when j is odd, so neighbouring devices meet on one straight line. Gates take a via2
+# on each top pad.
 for {set r 0} {$r < $row_count} {incr r} {
     set cy $row_y($r)
-    set gate_y [expr {$cy + $leg_finger_width / 2.0 + 0.22}]
-    hwire metal3 $gate_y $vdd_x $row_end($r)
-    via3 $vdd_x $gate_y
     for {set b 0} {$b < $block_count($r)} {incr b} {
         set members $block_devices($r,$b)
         set count [llength $members]
@@ -238,6 +411,7 @@ for {set r 0} {$r < $row_count} {incr r} {
                 via2 [finger $name $k] [pad $name 1]
                 hwire metal3 [pad $name 1] [finger $name $k] [finger $name $k]
             }
+            ring_tap $name [expr {$cy - 5.3}]
         }
         for {set j 0} {$j <= $count} {incr j} {
             set xs [lsort -real $node_strips($r,$b,$j)]
@@ -251,7 +425,6 @@ for {set r 0} {$r < $row_count} {incr r} {
         set block_nodes($r,$b) $count
     }
 }
-vwire metal4 $vdd_x $row_y([expr {$row_count - 1}]) $row_y(0)
 
 # Links between rows, in metal4 through the channel below the upper row
 proc link {upper b1 j1 b2 j2} {
@@ -268,11 +441,7 @@ proc link {upper b1 j1 b2 j2} {
     hwire metal4 $channel $x1 $x2
     vwire metal4 $x2 $channel $y2
 }
-link 0 0 0 0 0
-link 0 1 0 1 0
-link 1 0 3 0 3
-link 1 1 4 0 7
-for {set r 2} {$r < $row_count - 1} {incr r} {
+for {set r 0} {$r < $row_count - 1} {incr r} {
     link $r 0 0 0 [expr {$r == $row_count - 2 ? 4 : 2}]
 }
 
@@ -314,7 +483,7 @@ proc switch_wires {name tops outs dumps out_gate dump_gate} {
         lappend ::switch_gate($name) [gate_bar $name {*}$dump_gate -1]
     }
 }
-foreach {bit r} $switch_band {
+foreach bit $switch_bits {
     set f $switch_fingers($bit)
     set name switch$bit
     if {$f == 1} {
@@ -358,7 +527,7 @@ foreach {bit r} $switch_band {
 
 # Leg tops to their switches
 # The rows of bits 6 to 1 cross the tail in metal4.
-for {set r 3} {$r < $row_count} {incr r} {
+for {set r 0} {$r < $row_count} {incr r} {
     set b [expr {$block_count($r) - 1}]
     set j $block_nodes($r,$b)
     set y $node_y($r,$b,$j)
@@ -372,14 +541,31 @@ for {set r 3} {$r < $row_count} {incr r} {
         hwire metal3 $y $node_x($r,$b,$j) [expr {$switch_x - 1.0}]
     }
 }
-hwire metal3 $node_y(0,1,4) $node_x(0,1,4) [expr {$switch_x - 1.0}]
-set channel [expr {$row_y(0) + $row_pitch / 2.0}]
-via3 $node_x(0,0,3) $node_y(0,0,3)
-vwire metal4 $node_x(0,0,3) $node_y(0,0,3) $channel
-hwire metal4 $channel $node_x(0,0,3) $top_drop_x
-vwire metal4 $top_drop_x $channel $top_line(7)
+
+# Array nets that leave the array
+# The bit 8 top drops onto its switch line, and the bit 7 top crosses above the OUT and DUMP
+# trunks and drops to its own line in metal4. The bit 7 series input comes down from the bit 6
+# row, and the ladder input goes down to the tail in metal5.
+set x [expr {$switch_x - 1.0}]
+via4 $x $top_line(8)
+via3 $x $top_line(8)
+lappend track_x(top8) $x
+via4 $top_drop_x $track_y(top7)
+vwire metal4 $top_drop_x $track_y(top7) $top_line(7)
 via3 $top_drop_x $top_line(7)
 hwire metal3 $top_line(7) $top_drop_x [expr {$switch_x - 1.0}]
+lappend track_x(top7) $top_drop_x
+set x $node_x(0,0,2)
+via4 $x $track_y(rung6)
+vwire metal4 $x $track_y(rung6) $node_y(0,0,2)
+via3 $x $node_y(0,0,2)
+lappend track_x(rung6) $x
+set rung8_x [expr {([strip tail1 0] + [strip tail2 0]) / 2.0}]
+lappend track_x(rung8) $rung8_x
+foreach net $track_nets {
+    set xs [lsort -real $track_x($net)]
+    hwire metal5 $track_y($net) [lindex $xs 0] [lindex $xs end]
+}
 
 # End switch, always on
 set name switchend
@@ -422,7 +608,7 @@ proc ring_tab {name side} {
     rect metal1 [expr {min($ring, $end) - 0.15}] [expr {$cy - 0.2}] [expr {max($ring, $end) + 0.15}] [expr {$cy + 0.2}]
     return $end
 }
-foreach {bit r} $switch_band {
+foreach bit $switch_bits {
     set cy $switch_y($bit)
     set vdd_y [expr {$cy + 5.6}]
     set vss_y [expr {$cy - 5.8}]
@@ -487,7 +673,6 @@ foreach {bit r} $switch_band {
 }
 vwire metal4 $driver_vdd_x [expr {$switch_y(end) + 5.6}] [expr {$top_row_y + 10.0}]
 hwire metal4 [expr {$top_row_y + 10.0}] $vdd_x $driver_vdd_x
-vwire metal4 $vdd_x $row_y(0) [expr {$top_row_y + 10.0}]
 
 # Tail and leakage mirror
 proc ring_strip_tie {name} {
@@ -526,9 +711,7 @@ via3 $vss_trunk_x $feet_vss_y
 via4 $vss_trunk_x $feet_vss_y
 
 # Ladder input down to the tail in metal5
-set rung8_x $node_x(2,0,7)
-via4 $rung8_x $node_y(2,0,7)
-vwire metal5 $rung8_x $rung8_y $node_y(2,0,7)
+vwire metal5 $rung8_x $rung8_y $track_y(rung8)
 via4 $rung8_x $rung8_y
 via3 $rung8_x $rung8_y
 via2 [strip tail2 0] $sink_y
@@ -562,13 +745,13 @@ ring_strip_tie leak_diode
 ring_strip_tie leak_sink
 
 # Replica gate from the bit 6 row gate line
-set gate_line [expr {$row_y(3) + $leg_finger_width / 2.0 + 0.22}]
-hwire metal3 $gate_line $row_end(3) $leak_cx
+set gate_line [expr {$row_y(0) + $leg_finger_width / 2.0 + 0.22}]
+hwire metal3 $gate_line $row_end(0) $leak_cx
 via2 $leak_cx [pad leak 1]
 vwire metal3 $leak_cx [pad leak 1] $gate_line
 
 # Supply trunks
-foreach {bit r} $switch_band {
+foreach bit $switch_bits {
     set vss_y [expr {$switch_y($bit) - 5.8}]
     via3 $vss_trunk_x $vss_y
     via4 $vss_trunk_x $vss_y
@@ -579,6 +762,9 @@ hwire metal3 $end_gate_y $vss_trunk_x $x
 via3 $vss_trunk_x $end_gate_y
 via4 $vss_trunk_x $end_gate_y
 vwire metal5 $vss_trunk_x $end_gate_y [expr {$switch_y(8) - 5.8}]
+vwire metal4 $vss_x [expr {$row_y([expr {$row_count - 1}]) - 5.3}] $end_gate_y
+via4 $vss_x $end_gate_y
+hwire metal5 $end_gate_y $vss_x $vss_trunk_x
 set tab [ring_tab switchend 1]
 set cy $switch_y(end)
 rect via1 [expr {$tab - 0.1}] [expr {$cy - 0.1}] [expr {$tab + 0.1}] [expr {$cy + 0.1}]
@@ -594,7 +780,7 @@ set ports [list OUT metal5 $out_x $switch_y(4) DUMP metal5 $dump_x $switch_y(4)]
 foreach bit {8 7 6 5 4 3 2 1 0} {
     lappend ports D$bit metal3 [expr {($input_x($bit) + $driver_pitch / 2.0)}] $input_line($bit)
 }
-lappend ports NBIAS metal3 $nbias_x $tail_y VDD metal4 $vdd_x $row_y(4) VSS metal5 $vss_trunk_x $switch_y(4)
+lappend ports NBIAS metal3 $nbias_x $tail_y VDD metal4 $vdd_x $row_y(1) VSS metal5 $vss_trunk_x $switch_y(4)
 foreach {name layer x y} $ports {
     box [fmt [expr {$x - 0.2}]] [fmt [expr {$y - 0.2}]] [fmt [expr {$x + 0.2}]] [fmt [expr {$y + 0.2}]]
     label $name c $layer
