@@ -26,7 +26,7 @@ build/synth/gr_sar.spice: build/synth/gr_sar.json scripts/netlist.py
 
 # FRONT-END LAYOUT
 # Magic would load an old gr_frontend.mag and paint over it, so its folder starts empty
-build/layout/gr_frontend.gds: layout/gr_frontend.tcl scripts/mark_rppd.py
+build/layout/gr_frontend.gds: layout/gr_frontend.tcl layout/geometry.tcl scripts/mark_rppd.py
 	rm -rf build/layout/magic
 	mkdir -p build/layout/magic
 	cd build/layout/magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/gr_frontend.tcl < /dev/null > magic.log 2>&1
@@ -34,7 +34,7 @@ build/layout/gr_frontend.gds: layout/gr_frontend.tcl scripts/mark_rppd.py
 
 # DAC LAYOUT
 # Magic would load an old gr_dac.mag and paint over it, so its folder starts empty
-build/layout/gr_dac.gds: layout/gr_dac.tcl
+build/layout/gr_dac.gds: layout/gr_dac.tcl layout/geometry.tcl
 	rm -rf build/layout/dac_magic
 	mkdir -p build/layout/dac_magic
 	cd build/layout/dac_magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/gr_dac.tcl < /dev/null > magic.log 2>&1

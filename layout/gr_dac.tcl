@@ -1,4 +1,5 @@
 load gr_dac -silent
+source [file join [file dirname [info script]] geometry.tcl]
 
 # PARAMETERS
 # Widths in um. A series finger is the schematic's total width over the element size, rounded
@@ -18,79 +19,6 @@ set invert_p {1 0.13}
 set invert_n {0.5 0.13}
 set drive_p {0.5 0.13}
 set drive_n {2 0.13}
-
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2} {
-    rect $layer [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.3}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.3}]
-}
-
-proc vwire {layer x y1 y2} {
-    rect $layer [expr {$x - 0.25}] [expr {min($y1, $y2) - 0.25}] [expr {$x + 0.25}] [expr {max($y1, $y2) + 0.25}]
-}
-
-proc via {cut lower upper x y} {
-    rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect $upper [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc via2 {x y} { via via2 metal2 metal3 $x $y }
-proc via3 {x y} { via via3 metal3 metal4 $x $y }
-proc via4 {x y} { via via4 metal4 metal5 $x $y }
-
-# MOS GEOMETRY
-# The generator centres the device on its cell, with a finger pitch of l + 0.38 um, gate pads
-# 0.22 um beyond each end of the fingers and the ring centre 0.51 um beyond the end strips.
-proc device {type name cx cy w l nf args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 1 {*}$args
-    select cell $name
-    set b [box values]
-    set halfwidth [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
-    set halfheight [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
-    move to [fmt [expr {$cx - $halfwidth}]] [fmt [expr {$cy - $halfheight}]]
-    set ::mos($name) [list $cx $cy $w $l $nf]
-    return [expr {2.0 * $halfwidth}]
-}
-
-proc outline_width {l nf} {
-    return [expr {$nf * ($l + 0.38) + 1.94}]
-}
-
-proc strip {name k} {
-    lassign $::mos($name) cx cy w l nf
-    return [expr {$cx + ($k - $nf / 2.0) * ($l + 0.38)}]
-}
-
-proc finger {name j} {
-    lassign $::mos($name) cx cy w l nf
-    return [expr {$cx + ($j + 0.5 - $nf / 2.0) * ($l + 0.38)}]
-}
-
-proc pad {name side} {
-    lassign $::mos($name) cx cy w l nf
-    return [expr {$cy + $side * ($w / 2.0 + 0.22)}]
-}
-
-# Gate, both diffusions and the well of an end finger go to the neighbouring strip
-proc dummy {name j} {
-    lassign $::mos($name) cx cy w l nf
-    set reach [expr {$w / 2.0 - 0.03}]
-    set padreach [expr {$w / 2.0 + 0.365}]
-    set gate [finger $name $j]
-    rect metal2 [expr {[strip $name $j] - 0.1}] [expr {$cy - $reach}] \
-        [expr {[strip $name [expr {$j + 1}]] + 0.1}] [expr {$cy + $reach}]
-    rect metal2 [expr {$gate - $l / 2.0 + 0.11}] [expr {$cy - $padreach}] \
-        [expr {$gate + $l / 2.0 - 0.11}] [expr {$cy + $padreach}]
-}
 
 # Metal1 from the last strip to the ring
 proc ring_strip_tie {name} {
@@ -120,9 +48,8 @@ proc dummy_device {name y} {
 
 # PLACEMENT
 
-# Ladder rows
-# Each row is a chain of devices in series from left to right, broken where a block ends. A
-# device has a dummy finger at each end. Its odd strips face the node on its left and its even
+# Ladder elements
+# A device has a dummy finger at each end. Its odd strips face the node on its left and its even
 # strips the node on its right.
 proc finger_width {total n} {
     return [expr {round($total / $n / 0.01) * 0.01}]
@@ -195,9 +122,8 @@ foreach r {2 1 0 -1 -2} {
 }
 
 # Nets of the array
-# Each device has its left node on its odd strips and its right node on its even strips. Each
-# net gets a metal5 track of its own, ordered from the top by the mean height of its nodes, with
-# the two leg tops first and the two nets that leave downwards last.
+# Each net gets a metal5 track of its own, ordered from the top by the mean height of its
+# nodes, with the two leg tops first and the two nets that leave downwards last.
 foreach bit {8 7} {
     foreach kind {series lower upper} {
         switch $kind {
@@ -236,6 +162,7 @@ foreach net $track_nets {
 }
 
 # Ladder rows below the array
+# Each row is a chain of devices in series from left to right, broken where a block ends.
 set ladder_top_y [expr {$array_y(-2) - $row_pitch}]
 set rows {}
 foreach bit {6 5 4 3 2 1} {
@@ -675,12 +602,6 @@ vwire metal4 $driver_vdd_x [expr {$switch_y(end) + 5.6}] [expr {$top_row_y + 10.
 hwire metal4 [expr {$top_row_y + 10.0}] $vdd_x $driver_vdd_x
 
 # Tail and leakage mirror
-proc ring_strip_tie {name} {
-    lassign $::mos($name) cx cy w l nf
-    set reach [expr {min($w / 2.0 - 0.1, 1.0)}]
-    set ring [expr {$cx + $nf * ($l + 0.38) / 2.0 + 0.59}]
-    rect metal1 [expr {[strip $name $nf] - 0.15}] [expr {$cy - $reach}] $ring [expr {$cy + $reach}]
-}
 set tail_units {tail1 tail2}
 set feet {tail1_foot tail2_foot}
 set rung8_y [expr {$tail_y + 10.0}]

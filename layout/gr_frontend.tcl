@@ -1,75 +1,7 @@
 load gr_frontend -silent
+source [file join [file dirname [info script]] geometry.tcl]
 
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2} {
-    rect $layer [expr {$x1 - 0.3}] [expr {$y - 0.3}] [expr {$x2 + 0.3}] [expr {$y + 0.3}]
-}
-
-proc vwire {layer x y1 y2} {
-    rect $layer [expr {$x - 0.25}] [expr {$y1 - 0.25}] [expr {$x + 0.25}] [expr {$y2 + 0.25}]
-}
-
-proc via {cut lower upper x y} {
-    rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect $upper [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc via2 {x y} { via via2 metal2 metal3 $x $y }
-proc via3 {x y} { via via3 metal3 metal4 $x $y }
-
-proc place {name cx cy} {
-    select cell $name
-    set b [box values]
-    set halfwidth [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
-    set halfheight [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
-    move to [fmt [expr {$cx - $halfwidth}]] [fmt [expr {$cy - $halfheight}]]
-    select cell $name
-    return [box values]
-}
-
-# MOS GEOMETRY
-# The generator centres the device on its cell, with a finger pitch of l + 0.38 um, gate pads
-# 0.22 um beyond each end of the fingers and the ring 0.38 um inside the outline.
-proc mos {name cx cy w l nf} {
-    set ::mos($name) [list $cx $cy $w $l $nf]
-}
-
-proc strip {name k} {
-    lassign $::mos($name) cx cy w l nf
-    return [expr {$cx + ($k - $nf / 2.0) * ($l + 0.38)}]
-}
-
-proc finger {name j} {
-    lassign $::mos($name) cx cy w l nf
-    return [expr {$cx + ($j + 0.5 - $nf / 2.0) * ($l + 0.38)}]
-}
-
-proc pad {name side} {
-    lassign $::mos($name) cx cy w l nf
-    return [expr {$cy + $side * ($w / 2.0 + 0.22)}]
-}
-
-# Gate, both diffusions and the well of an end finger go to the neighbouring source
-proc dummy {name j} {
-    lassign $::mos($name) cx cy w l nf
-    set reach [expr {$w / 2.0 - 0.03}]
-    set padreach [expr {$w / 2.0 + 0.365}]
-    set gate [finger $name $j]
-    rect metal2 [expr {[strip $name $j] - 0.1}] [expr {$cy - $reach}] \
-        [expr {[strip $name [expr {$j + 1}]] + 0.1}] [expr {$cy + $reach}]
-    rect metal2 [expr {$gate - $l / 2.0 + 0.11}] [expr {$cy - $padreach}] \
-        [expr {$gate + $l / 2.0 - 0.11}] [expr {$cy + $padreach}]
-}
-
+# The ring sits 0.38 um inside the outline of the cell
 proc ringtie {name outline} {
     lassign $::mos($name) cx cy w l nf
     set reach [expr {min($w / 2.0 - 0.1, 1.0)}]
@@ -96,10 +28,7 @@ set pair_top 36.2
 set pair_bottom 21.1
 foreach {half x y} [list a1 $pair_left $pair_top b1 $pair_right $pair_top \
                          b2 $pair_left $pair_bottom a2 $pair_right $pair_bottom] {
-    box 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_pmos $half w 10 l 2 nf 10 guard 1
-    set outline($half) [place $half $x $y]
-    mos $half $x $y 10 2 10
+    set outline($half) [device sg13_lv_pmos $half $x $y 10 2 10]
 }
 
 # Loads in two rows, the lower one folded back under the upper one
@@ -114,10 +43,7 @@ set load_x 70.0
 set load_upper 10.4
 set load_lower 5.0
 foreach {row y} [list upper $load_upper lower $load_lower] {
-    box 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_nmos $row w 0.8 l 10 nf $load_nf guard 1
-    set outline($row) [place $row $load_x $y]
-    mos $row $load_x $y 0.8 10 $load_nf
+    set outline($row) [device sg13_lv_nmos $row $load_x $y 0.8 10 $load_nf]
 }
 
 # Pole capacitors, beside the pair

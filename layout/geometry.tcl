@@ -1,0 +1,82 @@
+proc fmt {value} {
+    return [format %.3f $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    paint $layer
+}
+
+# WIRES AND VIAS
+
+proc hwire {layer y x1 x2} {
+    rect $layer [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.3}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.3}]
+}
+
+proc vwire {layer x y1 y2} {
+    rect $layer [expr {$x - 0.25}] [expr {min($y1, $y2) - 0.25}] [expr {$x + 0.25}] [expr {max($y1, $y2) + 0.25}]
+}
+
+proc via {cut lower upper x y} {
+    rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $upper [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2 {x y} { via via2 metal2 metal3 $x $y }
+proc via3 {x y} { via via3 metal3 metal4 $x $y }
+proc via4 {x y} { via via4 metal4 metal5 $x $y }
+
+# PLACEMENT
+
+# Centre a generated cell on cx, cy and return its box
+proc place {name cx cy} {
+    select cell $name
+    set b [box values]
+    set halfwidth [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
+    set halfheight [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
+    move to [fmt [expr {$cx - $halfwidth}]] [fmt [expr {$cy - $halfheight}]]
+    select cell $name
+    return [box values]
+}
+
+proc device {type name cx cy w l nf args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 1 {*}$args
+    set ::mos($name) [list $cx $cy $w $l $nf]
+    return [place $name $cx $cy]
+}
+
+# MOS GEOMETRY
+# The generator centres the device on its cell, with a finger pitch of l + 0.38 um, gate pads
+# 0.22 um beyond each end of the fingers and the ring centre 0.51 um beyond the end strips.
+proc outline_width {l nf} {
+    return [expr {$nf * ($l + 0.38) + 1.94}]
+}
+
+proc strip {name k} {
+    lassign $::mos($name) cx cy w l nf
+    return [expr {$cx + ($k - $nf / 2.0) * ($l + 0.38)}]
+}
+
+proc finger {name j} {
+    lassign $::mos($name) cx cy w l nf
+    return [expr {$cx + ($j + 0.5 - $nf / 2.0) * ($l + 0.38)}]
+}
+
+proc pad {name side} {
+    lassign $::mos($name) cx cy w l nf
+    return [expr {$cy + $side * ($w / 2.0 + 0.22)}]
+}
+
+# Gate and both strips of finger j shorted in metal2
+proc dummy {name j} {
+    lassign $::mos($name) cx cy w l nf
+    set reach [expr {$w / 2.0 - 0.03}]
+    set padreach [expr {$w / 2.0 + 0.365}]
+    set gate [finger $name $j]
+    rect metal2 [expr {[strip $name $j] - 0.1}] [expr {$cy - $reach}] \
+        [expr {[strip $name [expr {$j + 1}]] + 0.1}] [expr {$cy + $reach}]
+    rect metal2 [expr {$gate - $l / 2.0 + 0.11}] [expr {$cy - $padreach}] \
+        [expr {$gate + $l / 2.0 - 0.11}] [expr {$cy + $padreach}]
+}
