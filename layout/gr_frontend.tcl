@@ -1,75 +1,7 @@
 load gr_frontend -silent
+source [file join [file dirname [info script]] geometry.tcl]
 
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2} {
-    rect $layer [expr {$x1 - 0.3}] [expr {$y - 0.3}] [expr {$x2 + 0.3}] [expr {$y + 0.3}]
-}
-
-proc vwire {layer x y1 y2} {
-    rect $layer [expr {$x - 0.25}] [expr {$y1 - 0.25}] [expr {$x + 0.25}] [expr {$y2 + 0.25}]
-}
-
-proc via {cut lower upper x y} {
-    rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect $upper [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc via2 {x y} { via via2 metal2 metal3 $x $y }
-proc via3 {x y} { via via3 metal3 metal4 $x $y }
-
-proc place {name cx cy} {
-    select cell $name
-    set b [box values]
-    set halfwidth [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
-    set halfheight [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
-    move to [fmt [expr {$cx - $halfwidth}]] [fmt [expr {$cy - $halfheight}]]
-    select cell $name
-    return [box values]
-}
-
-# MOS GEOMETRY
-# The generator centres the device on its cell, with a finger pitch of l + 0.38 um, gate pads
-# 0.22 um beyond each end of the fingers and the ring 0.38 um inside the outline.
-proc mos {name cx cy w l nf} {
-    set ::mos($name) [list $cx $cy $w $l $nf]
-}
-
-proc strip {name k} {
-    lassign $::mos($name) cx cy w l nf
-    return [expr {$cx + ($k - $nf / 2.0) * ($l + 0.38)}]
-}
-
-proc finger {name j} {
-    lassign $::mos($name) cx cy w l nf
-    return [expr {$cx + ($j + 0.5 - $nf / 2.0) * ($l + 0.38)}]
-}
-
-proc pad {name side} {
-    lassign $::mos($name) cx cy w l nf
-    return [expr {$cy + $side * ($w / 2.0 + 0.22)}]
-}
-
-# Gate, both diffusions and the well of an end finger go to the neighbouring source
-proc dummy {name j} {
-    lassign $::mos($name) cx cy w l nf
-    set reach [expr {$w / 2.0 - 0.03}]
-    set padreach [expr {$w / 2.0 + 0.365}]
-    set gate [finger $name $j]
-    rect metal2 [expr {[strip $name $j] - 0.1}] [expr {$cy - $reach}] \
-        [expr {[strip $name [expr {$j + 1}]] + 0.1}] [expr {$cy + $reach}]
-    rect metal2 [expr {$gate - $l / 2.0 + 0.11}] [expr {$cy - $padreach}] \
-        [expr {$gate + $l / 2.0 - 0.11}] [expr {$cy + $padreach}]
-}
-
+# The ring sits 0.38 um inside the outline of the cell
 proc ringtie {name outline} {
     lassign $::mos($name) cx cy w l nf
     set reach [expr {min($w / 2.0 - 0.1, 1.0)}]
@@ -96,10 +28,7 @@ set pair_top 36.2
 set pair_bottom 21.1
 foreach {half x y} [list a1 $pair_left $pair_top b1 $pair_right $pair_top \
                          b2 $pair_left $pair_bottom a2 $pair_right $pair_bottom] {
-    box 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_pmos $half w 10 l 2 nf 10 guard 1
-    set outline($half) [place $half $x $y]
-    mos $half $x $y 10 2 10
+    set outline($half) [device sg13_lv_pmos $half $x $y 10 2 10]
 }
 
 # Loads in two rows, the lower one folded back under the upper one
@@ -114,10 +43,7 @@ set load_x 70.0
 set load_upper 10.4
 set load_lower 5.0
 foreach {row y} [list upper $load_upper lower $load_lower] {
-    box 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_nmos $row w 0.8 l 10 nf $load_nf guard 1
-    set outline($row) [place $row $load_x $y]
-    mos $row $load_x $y 0.8 10 $load_nf
+    set outline($row) [device sg13_lv_nmos $row $load_x $y 0.8 10 $load_nf]
 }
 
 # Pole capacitors, beside the pair
@@ -137,11 +63,14 @@ place cn $capn_x $cap_y
 # WIRING
 
 # Metal4 trunks of the pair
-set vb_x 40.0
+set gl_x 37.0
+set gh_x 40.0
 set sh_x 100.0
 set sl_x 103.0
 
 # Pair
+# A takes its gates on the top pads (GH) and B on the bottom pads (GL), so both gate lines can
+# run the full row without meeting.
 foreach half {a1 b1 b2 a2} {
     dummy $half 0
     dummy $half 9
@@ -152,7 +81,6 @@ foreach {row y} [list top $pair_top bottom $pair_bottom] {
     set sl_y [expr {$y + 1.0}]
     set outp_y [expr {$y - 1.0}]
     set outn_y [expr {$y - 3.0}]
-    set vb_y [expr {$y + 5.22}]
     if {$row eq "top"} {
         set a a1
         set b b1
@@ -160,11 +88,15 @@ foreach {row y} [list top $pair_top bottom $pair_bottom] {
         set a a2
         set b b2
     }
+    set gh_y [pad $a 1]
+    set gl_y [pad $b -1]
     hwire metal3 $sh_y [strip $a 1] $sh_x
     hwire metal3 $sl_y [strip $b 1] $sl_x
     hwire metal3 $outp_y $outp_x [strip $a 8]
     hwire metal3 $outn_y [strip $b 2] $outn_x
-    hwire metal3 $vb_y $vb_x [expr {max([finger $a 8], [finger $b 8])}]
+    set gate_end [expr {max([finger $a 8], [finger $b 8])}]
+    hwire metal3 $gh_y $gh_x $gate_end
+    hwire metal3 $gl_y $gl_x $gate_end
     foreach k {1 3 5 7 9} {
         via2 [strip $a $k] $sh_y
         via2 [strip $b $k] $sl_y
@@ -174,16 +106,18 @@ foreach {row y} [list top $pair_top bottom $pair_bottom] {
         via2 [strip $b $k] $outn_y
     }
     foreach j {1 2 3 4 5 6 7 8} {
-        via2 [finger $a $j] $vb_y
-        via2 [finger $b $j] $vb_y
+        via2 [finger $a $j] $gh_y
+        via2 [finger $b $j] $gl_y
     }
     via3 $sh_x $sh_y
     via3 $sl_x $sl_y
     via3 $outp_x $outp_y
     via3 $outn_x $outn_y
-    via3 $vb_x $vb_y
+    via3 $gh_x $gh_y
+    via3 $gl_x $gl_y
 }
-vwire metal4 $vb_x [expr {$pair_bottom + 5.22}] [expr {$pair_top + 5.22}]
+vwire metal4 $gh_x [expr {$pair_bottom + 5.22}] [expr {$pair_top + 5.22}]
+vwire metal4 $gl_x [expr {$pair_bottom - 5.22}] [expr {$pair_top - 5.22}]
 
 # Loads
 # Each row has an OUTP and an OUTN bus in metal3, one above and one below it, and a VSS bus in
@@ -299,7 +233,8 @@ foreach {name layer x y} [list \
         TAPL metal3 $head_x(2) $taph_y \
         SH metal4 $sh_x [expr {$pair_top + 3.0}] \
         SL metal4 $sl_x [expr {$pair_top + 1.0}] \
-        VB metal4 $vb_x [expr {$pair_bottom + 12.0}] \
+        GH metal4 $gh_x [expr {$pair_bottom + 12.0}] \
+        GL metal4 $gl_x [expr {$pair_bottom + 5.0}] \
         OUTP metal4 $outp_x [expr {$pair_bottom + 5.0}] \
         OUTN metal4 $outn_x [expr {$pair_bottom + 5.0}] \
         VSS metal4 $vss_x [expr {$pair_bottom + 5.0}]] {
