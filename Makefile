@@ -76,7 +76,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING
 crossings: $(CROSSING_RUNS)
 	$(PYTHON) scripts/crossings.py build/crossings | tee build/crossings/table.md
 
-build/crossings/%.log: all
+build/crossings/%.log: | all
 	mkdir -p build/crossings
 	signoff sim $(CROSSINGS) $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) --samples 0 -j 1 \
 	  --out build/crossings/$(word 1,$(subst ., ,$*))/$(word 2,$(subst ., ,$*)) > $@ 2>&1 \

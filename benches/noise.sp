@@ -129,7 +129,7 @@ foreach dev xlatch.xmclkp xlatch.xmcpa xlatch.xmcpb xlatch.xmiap xlatch.xmibp xl
   end
 end
 let bias_sq = 0
-foreach dev xbias.xmcas xbias.xmcdb xbias.xmcdt xbias.xmdio xbias.xmdio_foot xbias.xmfa xbias.xmfb xbias.xmkic xbias.xmla xbias.xmlb xbias.xmsen xbias.xmsen_foot xbias.xmsnk xbias.xmsnk_foot
+foreach dev xbias.xmcas xbias.xmcdb xbias.xmcdt xbias.xmdio xbias.xmdio_foot xbias.xmfa xbias.xmfb xbias.xmkic xbias.xmla xbias.xmlb xbias.xmsen xbias.xmsen_foot xbias.xmsnk xbias.xmsnk_a xbias.xmsnk_b
   foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
     let bias_sq = bias_sq + onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}^2
   end
@@ -163,6 +163,20 @@ foreach dev xtrim.xdrive0_p xtrim.xdrive1_p xtrim.xdrive2_p xtrim.xdrive3_p xtri
   foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
     let trim_sq = trim_sq + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
   end
+end
+foreach dev xtrim.xrgh xtrim.xrgl
+  set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
+  let trim_sq = trim_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_body thermal noise"
+  let trim_sq = trim_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 1 parasitic shot noise"
+  let trim_sq = trim_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 1 resistance thermal noise"
+  let trim_sq = trim_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 2 parasitic shot noise"
+  let trim_sq = trim_sq + "$part"^2
+  set part = "onoise_total_n.{$dev}.nr1_end 2 resistance thermal noise"
+  let trim_sq = trim_sq + "$part"^2
 end
 let listed_sq = preamp_sq + latch_sq + bias_sq + trim_sq
 let frontend_dac_sq = onoise_total^2 - listed_sq

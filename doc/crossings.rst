@@ -23,10 +23,13 @@ name                  devices  passives   VDD     temp
 ``slow_cold`` is the locked slow corner. The corners live in a configuration
 of their own outside ``signoff/`` (crossings configuration), because
 ``signoff sim --at`` moves only supply, temperature and deck parameters, never
-the resistor and MIM corners. ``make crossings`` runs every listed bench at
-every crossing, one simulation at a time, each in its own folder under
-``build/crossings/``, and writes ``build/crossings/table.md``. The variables
-``CROSSING_CORNERS`` and ``CROSSING_BENCHES`` narrow a run.
+the resistor and MIM corners. ``make -j 3 crossings`` runs the short bench of
+every block (load, settle, taps, reference, startup, dac, noise) at every
+crossing, and the convert and trim benches at the two hot low-supply
+crossings. Each simulation runs on one thread in its own folder under
+``build/crossings/``, and the target writes ``build/crossings/table.md``. The
+variables ``CROSSING_CORNERS``, ``CROSSING_BENCHES``, ``HOT_LOW_CORNERS`` and
+``HOT_LOW_BENCHES`` narrow a run, and a run whose log exists is not repeated.
 
 Rows that CI holds
 ------------------
@@ -43,61 +46,54 @@ Rows that CI holds
 Results
 -------
 
-Block benches on the second circuit with the extracted front end, from
-``make crossings CROSSING_BENCHES="load taps reference startup"``. The DAC
-was still the switched ladder in this run. These benches see it only through
-its full scale and its tail current.
+All figures below come from one ``make -j 3 crossings`` on the circuit with
+the trim on the pair gates, the common-centroid DAC array and both blocks
+extracted (fingers merged), followed by ``make taps-samples``. The noise runs
+were repeated after the noise bench took the new device names.
 
 =======================  =========  =========  ============  ============  ========  ========
 row                      slow_cold  fast_cold  fast_hot_low  slow_hot_low  slow_bcs  fast_wcs
 =======================  =========  =========  ============  ============  ========  ========
-load_margin (>= 1.2)     1.553      1.553      1.569         1.562         1.555     1.566
-reference (>= 60 deg)    71.42      66.17      76.51         79.32         69.36     77.85
-startup (<= 20 us)       7.924      0.796      5.969         4.444         8.792     3.496
-tap_high (<= 40 uA)      33.06      **40.50**  39.15         32.04         39.97     32.58
-tap_low (<= 40 uA)       22.04      27.06      26.79         21.85         26.73     22.15
+load_margin (>= 1.2)     1.553      1.553      1.570         1.563         1.556     1.566
+settling (<= 0.5 LSB)    0.028      0.010      0.072         0.200         0.007     0.196
+tap_high (<= 40 uA)      29.65      36.32      34.58         28.32         35.79     28.82
+tap_low (<= 40 uA)       18.32      22.54      21.91         17.82         22.19     18.16
+reference (>= 60 deg)    71.36      66.13      76.46         79.30         69.29     77.80
+startup (<= 20 us)       8.231      0.597      6.172         4.462         9.081     3.918
+full_scale (<= 1%)       0.237      0.127      0.395         0.215         0.296     0.768
+dac dnl_lsb              0.251      0.104      0.356         0.324         0.174     0.353
+dac inl_lsb              0.258      0.203      0.339         0.321         0.233     0.387
+noise, stretch (0.6)     0.636      0.645      0.888         0.881         0.661     0.866
 =======================  =========  =========  ============  ============  ========  ========
 
-The DAC and settle benches on the steered ladder, one run each with
-``signoff sim signoff/gemrail.toml dac --corner slow`` (or ``fast``), which
-also runs the hot low-supply rows, ``signoff sim signoff/gemrail.toml settle
---corner slow --at temp=125 --at vdd=1.08`` (or ``fast``), and a scratch copy
-of the configuration with a corner of ss devices, bcs passives, 1.08 V and
-125 C. The settle figures at ff and at ss with bcs passives come from the
-review of the steered DAC, on the 3 um leakage replica (``signoff sim
-signoff/gemrail.toml settle --corner fast --at vdd=1.08``, and the
-``settling_passives`` row). The DAC figures were taken with the 6 um replica.
+At the two hot low-supply crossings the convert bench reads 64, 446 and 255
+for 2.5, 17.5 and 10.0 mV (2 LSB untrimmed, 80 clocks a conversion), and the
+trim bench finds c = 16 and reads 10 mV with 0 LSB of error.
 
-==========================  ==========  ==========  ==============  =============  ============
-case                        dnl (LSB)   inl (LSB)   full scale (%)  ladder input   settle (LSB)
-==========================  ==========  ==========  ==============  =============  ============
-ss, wcs, 1.08 V, 125 C      0.278       0.297       0.240           0.424 V        0.149
-ff, bcs, 1.08 V, 125 C      0.314       0.315       0.311           0.446 V        0.089
-ss, bcs, 1.08 V, 125 C      0.334       0.318       0.466           0.381 V        0.088
-==========================  ==========  ==========  ==============  =============  ============
+The taps bench over 40 mismatch samples at ``fast_cold`` (``make
+taps-samples``) reads TAPH from 35.04 to 37.17 uA in the over-range state
+(sigma 0.43 uA), so every sample keeps at least 2.8 uA of margin. TAPL reads
+21.51 to 23.28 uA.
 
-The convert bench in the passives configuration (``signoff run
-signoff/gemrail_passives.toml`` on a clean clone of revision f7ca521) reads
-1 and 0 LSB of untrimmed error with ss devices and bcs passives at -40 and
-125 C, and 4 and 8 LSB with ff devices and wcs passives. The 8 LSB at ff,
-wcs, 1.32 V, 125 C meets the function row (at most 8) with no margin.
+The convert bench in the passives configuration reads ``slow_bcs`` and
+``fast_wcs`` at -40 and 125 C in CI (``function_passives``).
 
 Misses
 ------
 
-- **Tap current at fast_cold.** ``taps.high_ua`` reads 40.50 uA in the
-  over-range state (30 mV at code 511 and c = 31), and 39.97 uA at
-  ``slow_bcs``. The first circuit gave 39.89 uA there. The 320 um2 pair of
-  the second circuit takes more current beyond full scale. Over 40 mismatch
-  samples of the first circuit (``make taps-samples``) 17 exceeded 40 uA. This
-  stands open in ``signoff/pending`` as ``tap_margin``.
-- The first circuit missed settling at ss, wcs, 1.08 V, 125 C (0.957 LSB)
-  because the DAC tail left saturation, and its reference loop kept 56.90 deg
-  at ``fast_cold`` before the compensation went to 4.5 pF. Both are mended.
+- The noise estimate misses the stretch row at every crossing, most at 125 C
+  (0.89 LSB rms at ``fast_hot_low``), where the pair's thermal noise and the
+  front-end bandwidth both rise. It is a stretch row and stays in
+  ``signoff/pending``.
+- Earlier circuits missed here and were mended: the first circuit's settling
+  at ss, wcs, 1.08 V, 125 C (0.957 LSB, DAC tail out of saturation), its
+  reference loop at ``fast_cold`` (56.90 deg before the compensation went to
+  4.5 pF), and TAPH at ``fast_cold`` (40.50 uA in the over-range state while
+  the trim current came from the high tap).
 
 Not run
 -------
 
-- ``make crossings`` in full on the final circuit: settle and dac at
-  ``fast_cold``, ``slow_bcs`` and ``fast_wcs``, trim at every crossing, and
-  offset, power and noise at any crossing.
+- The 40-sample offset run, the power bench and the whole trim at the cold
+  crossings and with mixed passives. The offset and power rows are held at
+  the corners the specification names for them.

@@ -283,11 +283,22 @@ Benches
 
 - **Over-range not covered.** The taps bench held no input beyond full
   scale. At ff, bcs, 1.32 V, -40 C an input of 30 mV at code 511 and c = 31
-  draws 39.89 uA at TAPH against 39.22 uA at balance, and in 17 of 40 mismatch
-  samples it exceeds 40 uA (up to 41.53 uA, sigma 0.58 uA; ``make
-  taps-samples``). The bench now holds the over-range state. The margin is
-  set by (10 + 19.96 + 4.96) uA times 1.12 for bcs resistors at -40 C, plus
-  0.126 uA per mV beyond full scale, plus the bias mismatch. It is not fixed.
+  drew 39.89 uA at TAPH against 39.22 uA at balance, and in 17 of 40 mismatch
+  samples it exceeded 40 uA (up to 41.53 uA, sigma 0.58 uA; ``make
+  taps-samples``). The bench now holds the over-range state.
+- **Trim current from the high tap.** With the over-range state the first
+  circuit's TAPH reached 40.50 uA at that crossing. The margin was set by
+  (10 + 19.96 + 4.96) uA times 1.12 for bcs resistors at -40 C, plus the
+  excess beyond full scale, and the trim's 4.96 uA at c = 31 came from the tap
+  itself. The trim now acts on the pair gates: each pair device has its own
+  gate line, an Rs unit from VB to each line carries the trim current, and the
+  replica sink in ``gr_bias`` is half a unit, so the replica still carries the
+  unit current. The drop across one Rs unit matches the old source current
+  step, so the host procedure is unchanged. TAPH at that crossing is now
+  36.32 uA and TAPL 22.54 uA (taps bench, crossing run). The trim step reads
+  about 3% smaller than on the source nodes (c = 8 gives 189 against 191 at
+  5 mV, trim bench at tt), and the gate resistors raise the noise estimate
+  from 0.711 to 0.743 LSB rms at tt.
 - **Kit-cell logic stops on a clock edge.** The power bench stopped with
   "timestep too small" at 6.8 us, and the logic as kit cells alone with a
   recorded CMP pattern stopped too, at 6.31 us on ``clk``. Every stop has a

@@ -138,10 +138,11 @@ into two halves of eight 10 um fingers placed crosswise, each half in its own
 n-well tied to its source, with dummy fingers at both ends. The loads are two
 rows of ten 0.8 um x 10 um fingers with dummies, whose x centroids lie on the
 centre line. The two Rs sit in one rppd row between dummies, and a MIM
-capacitor stands on each side of the pair. `scripts/mark_rppd.py` adds the pSD
+capacitor stands on each side of the pair. The gates of the two pair devices
+run on their own lines, GH and GL, because the offset trim acts on the gates. `scripts/mark_rppd.py` adds the pSD
 and EXTBlock layers that Magic leaves out over the resistor bodies. Magic
-extracts 398 fF of wiring (100 fF at OUTP, 95 fF at OUTN), and every
-whole-circuit row runs on that extracted netlist.
+extracts 408 fF of wiring, and every whole-circuit row runs on that extracted
+netlist.
 
 ![Front-end layout](doc/gr_frontend_layout.png)
 
@@ -150,16 +151,19 @@ build/layout/gr_frontend.gds doc/gr_frontend_layout.png` from the built GDS.
 
 ### DAC
 
-The DAC is drawn by `layout/gr_dac.tcl` in one cell of about 496 um x 162 um
-(80,196 um2). The ladder fills ten rows at a 15 um pitch, every device its own
-generator cell of 7.95 um x 9.45 um fingers with a shorted dummy finger at
-each end and a guard ring. Bits 8 and 7 share the first three rows, bits 6 to
-1 take a row each and the termination and bit 0 the last. The steering
-switches stand in a column beside the ladder, the drivers further out, and
-the tail and leakage mirror below the bit 8 end. The bit 8 and bit 7 arrays
-are not yet interleaved about a common centre, and the ladder rings reach VSS
-through the substrate only (both in `signoff/pending`). All device sizes are
-parameters at the top of the script.
+The DAC is drawn by `layout/gr_dac.tcl` in one cell of 573 um x 192 um
+(109,967 um2). Every ladder device is its own generator cell of 7.95 um x
+9.45 um fingers with a shorted dummy finger at each end and a guard ring. The
+bit 8 and bit 7 elements share one 3 x 7 array about a common centre. Each bit
+8 element takes pairs of slots mirrored through the centre and each bit 7
+element three slots whose positions add up to the centre, so the centroid of
+every element lies on the array centre. A ring of 24 dummy devices surrounds
+the array. Bits 6 to 1 take a row each and the termination and bit 0 the last,
+at a 15 um pitch. Every ring is tied to VSS in metal. The steering switches
+stand in a column beside the ladder, the drivers further out, and the tail and
+leakage mirror below the bit 8 end. All device sizes are parameters at the top
+of the script, and both layout scripts take their shared geometry procedures
+from `layout/geometry.tcl`.
 
 ![DAC layout](doc/gr_dac_layout.png)
 
