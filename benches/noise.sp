@@ -139,7 +139,7 @@ foreach dev xbias.xmcsr xbias.xmia xbias.xmib xbias.xmot xbias.xmpa xbias.xmpb x
     let bias_sq = bias_sq + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
   end
 end
-foreach dev xbias.xrr1 xbias.xrr2 xbias.xrr3 xbias.xrr4 xbias.xrr5 xbias.xrr6 xbias.xrr7 xbias.xrr8 xbias.xrr9 xbias.xrr10 xbias.xrr11 xbias.xrr12 xbias.xrr13 xbias.xrr14 xbias.xrr15 xbias.xrr16 xbias.xrr17 xbias.xrr18 xbias.xrr19 xbias.xrr20 xbias.xrr21 xbias.xrr22 xbias.xrr23 xbias.xrr24 xbias.xrr25 xbias.xrr26 xbias.xrr27 xbias.xrr28 xbias.xrr29 xbias.xrr30 xbias.xrr31 xbias.xrr32 xbias.xrr33 xbias.xrr34 xbias.xrr35 xbias.xrr36 xbias.xrr37 xbias.xrr38 xbias.xrr39 xbias.xrr40 xbias.xrrep
+foreach dev xbias.xrr1 xbias.xrr2 xbias.xrr3 xbias.xrr4 xbias.xrr5 xbias.xrr6 xbias.xrr7 xbias.xrr8 xbias.xrr9 xbias.xrr10 xbias.xrr11 xbias.xrr12 xbias.xrr13 xbias.xrr14 xbias.xrr15 xbias.xrr16 xbias.xrr17 xbias.xrr18 xbias.xrr19 xbias.xrr20 xbias.xrr21 xbias.xrr22 xbias.xrr23 xbias.xrr24 xbias.xrr25 xbias.xrr26 xbias.xrr27 xbias.xrr28 xbias.xrr29 xbias.xrr30 xbias.xrr31 xbias.xrr32 xbias.xrr33 xbias.xrr34 xbias.xrr35 xbias.xrr36 xbias.xrr37 xbias.xrr38 xbias.xrr39 xbias.xrr40 xbias.xrrep xbias.xrgate_a xbias.xrgate_b
   set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
   let bias_sq = bias_sq + "$part"^2
   set part = "onoise_total_n.{$dev}.nr1_body thermal noise"

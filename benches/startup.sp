@@ -19,7 +19,7 @@ xdut vdd 0 taph tapl vref vdd 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 cmp gr_analog
 .save @n.xdut.xbias.xmrep.nsg13_lv_pmos[ids] @n.xdut.xbias.xmot.nsg13_lv_pmos[ids]
 * The front end and the DAC are drawn, and their extracted devices carry other names, so the
 * branches are read from the drop across each Rs over its nominal 1 kohm. Their difference is the
-* DAC output at code 256, because the trim at c = 16 sinks the same at both sources.
+* DAC output at code 256, because the trim at c = 16 offsets both gates alike.
 .save @n.xdut.xbias.xmcsr.nsg13_lv_pmos[ids] v(taph) v(tapl) v(xdut.sh) v(xdut.sl)
 .save @n.xdut.xtrim.xtail_b.nsg13_lv_nmos[ids] @n.xdut.xpre.xmtail.nsg13_lv_pmos[ids]
 

@@ -3,24 +3,26 @@ gemrail taps: strap tap currents in the worst states
 .include $ROOT/cells/gr_analog.spice
 
 * SUPPLY, STRAP, REFERENCE
-* TAPH states: c = 31 and code 511 at the input that balances them (19.96 + 4.80 mV), and the
-* same code over 25 to 30 mV, where the DAC is full and the high PMOS takes the excess.
-* TAPL state: c = 0, code 0 and no input.
+* TAPH states, code 511: c = 31 at the input that balances it (19.96 + 4.80 mV), then c = 31 and
+* c = 0 over 25 to 30 mV, where the DAC is full and the high PMOS takes the excess. With the trim
+* on the gates, c = 0 lowers GH by the whole tail drop, so it draws the most beyond full scale.
+* TAPL states, code 0 and no input: c = 0 and c = 31, which lowers GL the most.
 vsup vdd 0 {vdd}
 vtaph taph_s 0 {vdd-2m}
-vdrop taph_s tapl_s {sel*24.76m}
+vdrop taph_s tapl_s 24.76m
 vih taph_s taph 0
 vil tapl_s tapl 0
 vref_src vref_src 0 {vref}
 rref vref_src vref 1k
 cref vref 0 1p
-.param sel=1
 
 * CONVERTER
-xdut vdd 0 taph tapl vref code code code code code code code code code code code code code code 0 cmp gr_analog
+xdut vdd 0 taph tapl vref dac dac dac dac dac dac dac dac dac trim trim trim trim trim 0 cmp gr_analog
 
-xcode code ctl vdd 0 sg13g2_buf_1
-vctl ctl 0 {sel*vdd}
+xdac dac dac_ctl vdd 0 sg13g2_buf_1
+xtrim trim trim_ctl vdd 0 sg13g2_buf_1
+vdac_ctl dac_ctl 0 {vdd}
+vtrim_ctl trim_ctl 0 {vdd}
 
 .control
 set num_threads=1
@@ -28,20 +30,40 @@ op
 let balanced_ua = i(vih) * 1e6
 print balanced_ua
 set balanced = "$&balanced_ua"
+set supply = "$&v(vdd)"
 
-* A let vector does not survive the next plot, so the balanced figure crosses as a variable.
+* A let vector does not survive the next plot, so each figure crosses as a variable.
 dc vdrop 25m 30m 1m
-let over_ua = vecmax(i(vih)) * 1e6
-print over_ua
-let high_ua = over_ua
-if $balanced > over_ua
+let over_c31_ua = vecmax(i(vih)) * 1e6
+print over_c31_ua
+set over_c31 = "$&over_c31_ua"
+alter vtrim_ctl dc=0
+dc vdrop 25m 30m 1m
+let over_c0_ua = vecmax(i(vih)) * 1e6
+print over_c0_ua
+let high_ua = over_c0_ua
+if $over_c31 > high_ua
+  let high_ua = $over_c31
+end
+if $balanced > high_ua
   let high_ua = $balanced
 end
 print high_ua
-alterparam sel=0
-reset
+
+alter vdac_ctl dc=0
+alter vdrop dc=0
 op
-let low_ua = i(vil) * 1e6
+let low_c0_ua = i(vil) * 1e6
+print low_c0_ua
+set low_c0 = "$&low_c0_ua"
+alter vtrim_ctl dc=$supply
+op
+let low_c31_ua = i(vil) * 1e6
+print low_c31_ua
+let low_ua = low_c31_ua
+if $low_c0 > low_ua
+  let low_ua = $low_c0
+end
 print low_ua
 .endc
 .end

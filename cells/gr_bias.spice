@@ -70,10 +70,13 @@ xmdio_foot DIODE_FOOT NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot
 * VB REPLICA
 * A copy of one front-end branch, so the pair carries the replica current at balance. The
 * trim tail draws its 5.0 uA from VB through the gate resistors, so the sink here is half a unit
-* and the replica still carries the unit current.
+* and the replica still carries the unit current. The sink's half unit passes through two Rs
+* units in parallel, so the replica gate sits as far below VB as the mean of the two pair gates.
 xrrep TAPL SOURCE VSS rppd w=2u l=7.47u                ; Rs unit
-xmrep VB VB SOURCE SOURCE sg13_lv_pmos w=160u l=2u ng=16 ; pair device
-xmcas VB CASCODE DRAIN VSS sg13_lv_nmos w=8u l=4u      ; unit size, drops under 0.1 V at slow
+xmrep VB REPLICA_GATE SOURCE SOURCE sg13_lv_pmos w=160u l=2u ng=16 ; pair device
+xrgate_a VB REPLICA_GATE VSS rppd w=2u l=7.47u         ; Rs unit, one of a parallel pair
+xrgate_b VB REPLICA_GATE VSS rppd w=2u l=7.47u         ; Rs unit, one of a parallel pair
+xmcas REPLICA_GATE CASCODE DRAIN VSS sg13_lv_nmos w=8u l=4u ; unit size, drops under 0.1 V at slow
 xmsnk DRAIN NBIAS SINK_MID VSS sg13_lv_nmos w=32u l=4u ng=1 ; two unit tops in series, as the trim tail
 xmsnk_a SINK_MID NBIAS SINK_FOOT VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot, series half
 xmsnk_b SINK_FOOT NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot, series half

@@ -9,16 +9,17 @@ xtail_a tail_mid NBIAS tail_foot VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit foo
 xtail_b tail_foot NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit foot, series half
 
 * DIVIDER
-* Every leg is one unit finger and one switch finger, all gates at VDD when on, so the
-* tail current splits by finger count and the units need no cascode. A group is one
-* device with one finger a unit. The kit scales mismatch with the total gate area,
-* so a group varies as its units would.
-xunit4 group4 VDD split VSS sg13_lv_nmos w=16u l=10u ng=16 ; 16 units, 10 um2 fingers, step matching
-xunit3 group3 VDD split VSS sg13_lv_nmos w=8u l=10u ng=8 ; 8 units, 10 um2 fingers, step matching
-xunit2 group2 VDD split VSS sg13_lv_nmos w=4u l=10u ng=4 ; 4 units, 10 um2 fingers, step matching
-xunit1 group1 VDD split VSS sg13_lv_nmos w=2u l=10u ng=2 ; 2 units, 10 um2 fingers, step matching
-xunit0 group0 VDD split VSS sg13_lv_nmos w=1u l=10u ng=1 ; 1 unit, 10 um2 fingers, step matching
-xunit_fixed fixed VDD split VSS sg13_lv_nmos w=1u l=10u ng=1 ; 1 unit, always to GH
+* Every unit has its gate on VB, so the units saturate and cascode the tail, and the tail current
+* splits by finger count whatever the two gate lines sit at. With the gates at VDD the units ran
+* in triode with about 20 mV across them, and the step varied by up to 9% with the drop between
+* GH and GL. A group is one device with one finger a unit. The kit scales mismatch with the
+* total gate area, so a group varies as its units would.
+xunit4 group4 VB split VSS sg13_lv_nmos w=16u l=10u ng=16 ; 16 units, 10 um2 fingers, step matching
+xunit3 group3 VB split VSS sg13_lv_nmos w=8u l=10u ng=8 ; 8 units, 10 um2 fingers, step matching
+xunit2 group2 VB split VSS sg13_lv_nmos w=4u l=10u ng=4 ; 4 units, 10 um2 fingers, step matching
+xunit1 group1 VB split VSS sg13_lv_nmos w=2u l=10u ng=2 ; 2 units, 10 um2 fingers, step matching
+xunit0 group0 VB split VSS sg13_lv_nmos w=1u l=10u ng=1 ; 1 unit, 10 um2 fingers, step matching
+xunit_fixed fixed VB split VSS sg13_lv_nmos w=1u l=10u ng=1 ; 1 unit, always to GH
 
 * STEERING
 xgl4 GL gate_gl4 group4 VSS sg13_lv_nmos w=16u l=10u ng=16 ; one finger a unit
@@ -57,9 +58,9 @@ xdrive0_n gate_gl0 gate_gh0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, 
 
 * GATE RESISTORS
 * The trim current reaches VB through the gate line of either pair device, so it offsets the
-* gates and never comes from a strap tap. A drop of one Rs unit times the current matches the
-* source current of the same size, so the steps stay a resistor ratio. The sides are crossed:
-* current on GL lowers the code as current on SH would.
+* gates and is never drawn from TAPH. At VB it takes the place of half the replica sink. A drop
+* of one Rs unit times the current matches a source current of the same size, so the steps stay
+* a resistor ratio. The sides are crossed: current on GL lowers the code as current on SH would.
 xrgh VB GH VSS rppd w=2u l=7.47u   ; Rs unit
 xrgl VB GL VSS rppd w=2u l=7.47u   ; Rs unit
 
