@@ -197,9 +197,9 @@ notes.
      - 0.78 uA of tap margin at ff, bcs, 1.32 V, -40 C, with no over-range
        state and no mismatch in the bench.
      - medium
-     - The taps bench holds an over-range sweep from 25 to 30 mV at code 511
-       and c = 31. The margin by design is not reached yet (pending
-       ``tap_margin``).
+     - The taps bench holds an over-range sweep from 25 to 30 mV at code 511,
+       at c = 31 and c = 0. The trim now acts on the pair gates, so its
+       current no longer comes from TAPH (review below).
      - Taps bench at every corner; ``make taps-samples`` (40 samples at that
        crossing, outside CI).
    * - R20
@@ -270,3 +270,83 @@ ladder gates, and the convert and trim benches were not part of it.
      - Kept as a row.
      - ``settling_passives`` in the passives configuration, at -40 and 125 C
        on both passives corners.
+
+Review of the trim on the pair gates
+------------------------------------
+
+Moving the offset trim from the source nodes to the pair gates changes the
+ports of ``gr_frontend`` and ``gr_trim`` and the VB replica, so it was
+reviewed against the specification and the plan by running the taps, load,
+settle, reference, start-up, noise and trim benches on the schematic, a DC
+balance deck over all 32 trim codes at eight corners and crossings, six
+mismatch seeds of that deck at slow, 40 mismatch samples of the tap states at
+``fast_cold``, and a transient of a trim code change. The convert bench and
+the 40-sample offset run were not part of it. Every figure below is from the
+schematic unless it says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R26
+     - The schematic had ports GH and GL while the drawn front end still
+       joined both pair gates on VB, so the extraction stopped on unlabelled
+       ports and every whole-circuit row had no figure.
+     - high
+     - The layout takes each pair device's gates on its own line, GH and GL.
+     - LVS in the front-end configuration; every whole-circuit row.
+   * - R27
+     - The noise bench named a replica sink device that the change had split
+       in two, so it gave no figure, and it counted the new gate resistors as
+       front end.
+     - medium
+     - Device names corrected, and the gate resistors counted with the trim.
+     - Noise bench at every corner.
+   * - R28
+     - The two gate resistors add as much noise as the two Rs: 0.734 to
+       0.763 LSB rms at tt, 0.885 to 0.911 at fast.
+     - low
+     - Accepted. The noise row is a stretch row and stays open with the
+       trim's share in its reason.
+     - Noise bench (stretch row).
+   * - R29
+     - With the trim on the gates, c = 0 lowers GH by the whole tail drop and
+       draws the most at TAPH beyond full scale (37.63 uA at ``fast_cold``,
+       38.92 uA worst over 40 samples), and c = 31 draws the most at TAPL.
+       The taps bench held only c = 31 for TAPH and c = 0 for TAPL.
+     - low
+     - The taps bench holds TAPH over range at c = 31 and c = 0, and TAPL at
+       c = 0 and c = 31, and takes the worst of each.
+     - Taps bench at every corner; ``make taps-samples``.
+   * - R30
+     - The trim units, with their gates at VDD and their tops near VB, ran in
+       triode with about 20 mV across them. Their drains differ by the trim
+       drop, so the split no longer followed the finger count: steps of
+       0.296 to 0.336 mV at slow, and a half step of 0.168 mV against the
+       0.16 mV that the static trim must reach.
+     - low
+     - The unit gates sit on VB, so the units saturate and cascode the tail.
+       The steps at slow are 0.307 to 0.308 mV over the whole code range (DC
+       balance deck).
+     - Trim bench at every corner.
+   * - R31
+     - The mean gate drop of 2.5 mV put the pair 0.5 uA above the replica at
+       c = 16 (10.53 against 9.93 uA at tt).
+     - low
+     - The replica sink's half unit passes through two Rs units in parallel,
+       so the replica gate sits at the mean pair gate: 10.03 against 9.90 uA
+       at tt. The branch current still moves by about 0.45 uA a side over
+       the trim range, because each side follows its own gate drop.
+     - Taps and load benches.
+   * - R32
+     - Stale text: the start-up bench and the trim cell described the old
+       trim, and the architecture's port table shows the old ports.
+     - low
+     - Bench and cell comments corrected, and the README's block table
+       shows the new ports. The architecture is a shared plan document, not a project file.
+     - None needed.

@@ -10,18 +10,30 @@ resistor Rs. A MOSFET-only R-2R current DAC sinks Idac from the high-side source
 node SH, and a successive-approximation search moves Idac until both branches
 carry the same current. Then Vdrop = Idac x Rs, whatever the PMOS law, and the
 gain is a resistor ratio, because the DAC reference is 0.4 V forced across 40
-copies of Rs.
+copies of Rs. The 5-bit offset trim steers a current between two Rs units that
+feed the pair gates from VB, so it offsets the gates and draws nothing from
+TAPH.
 
 ```
 TAPH --Rs--+ SH ----------------------------+ SL --Rs-- TAPL
            |  gr_frontend (CG pair, diode   |
            |  + cross-coupled NMOS load)    |
            +-- gr_dac (sinks Idac at SH)    |
-           +---------- gr_trim (steers 32 units between SH and SL)
+           |  gates GH, GL                  |
+           |  gr_trim (VB --Rs--> GH, VB --Rs--> GL, steers 32 units between them)
                         OUTP/OUTN --> gr_preamp --> gr_latch --> CMP
 VREF --> gr_bias (OTA, replica Rrep, start-up, mirrors) --> VB, NBIAS, PBIAS
 CLK, RST_N, T_IN[4:0] --> gr_sar (SystemVerilog) --> DAC[8:0], T[4:0], LATCH, CODE[8:0], DONE
 ```
+
+| block | ports |
+|---|---|
+| `gr_frontend` | TAPH TAPL SH SL GH GL OUTP OUTN VSS |
+| `gr_dac` | OUT DUMP D8 to D0 NBIAS VDD VSS (OUT on SH, DUMP on VDD) |
+| `gr_trim` | VB GH GL T4 to T0 NBIAS VDD VSS |
+| `gr_bias` | VREF TAPL VB NBIAS PBIAS VDD VSS |
+| `gr_preamp` | INP INN OUTP OUTN PBIAS VDD VSS |
+| `gr_latch` | INP INN LATCH CMP VDD VSS |
 
 ## Results
 
