@@ -47,33 +47,34 @@ Results
 -------
 
 All figures below come from one ``make -j 3 crossings`` on the circuit with
-the trim on the pair gates, the common-centroid DAC array and both blocks
-extracted (fingers merged), followed by ``make taps-samples``. The noise runs
-were repeated after the noise bench took the new device names.
+the trim on the pair gates (units on VB, replica gate at the mean pair gate),
+the common-centroid DAC array and both blocks extracted (fingers merged),
+followed by ``make taps-samples``.
 
 =======================  =========  =========  ============  ============  ========  ========
 row                      slow_cold  fast_cold  fast_hot_low  slow_hot_low  slow_bcs  fast_wcs
 =======================  =========  =========  ============  ============  ========  ========
-load_margin (>= 1.2)     1.553      1.553      1.570         1.563         1.556     1.566
-settling (<= 0.5 LSB)    0.028      0.010      0.072         0.200         0.007     0.196
-tap_high (<= 40 uA)      29.65      36.32      34.58         28.32         35.79     28.82
-tap_low (<= 40 uA)       18.32      22.54      21.91         17.82         22.19     18.16
-reference (>= 60 deg)    71.36      66.13      76.46         79.30         69.29     77.80
-startup (<= 20 us)       8.231      0.597      6.172         4.462         9.081     3.918
-full_scale (<= 1%)       0.237      0.127      0.395         0.215         0.296     0.768
-dac dnl_lsb              0.251      0.104      0.356         0.324         0.174     0.353
-dac inl_lsb              0.258      0.203      0.339         0.321         0.233     0.387
-noise, stretch (0.6)     0.636      0.645      0.888         0.881         0.661     0.866
+load_margin (>= 1.2)     1.553      1.553      1.569         1.562         1.555     1.566
+settling (<= 0.5 LSB)    0.034      0.011      0.080         0.227         0.008     0.221
+tap_high (<= 40 uA)      30.10      36.91      34.97         28.62         36.28     29.17
+tap_low (<= 40 uA)       18.69      23.05      22.25         18.07         22.60     18.47
+reference (>= 60 deg)    71.36      66.14      76.48         79.32         69.31     77.82
+startup (<= 20 us)       8.057      0.569      6.181         4.444         8.918     3.922
+full_scale (<= 1%)       0.237      0.127      0.395         0.215         0.296     0.769
+dac dnl_lsb              0.252      0.105      0.356         0.324         0.175     0.353
+dac inl_lsb              0.256      0.200      0.337         0.319         0.230     0.385
+noise, stretch (0.6)     0.637      0.646      0.890         0.883         0.662     0.869
 =======================  =========  =========  ============  ============  ========  ========
 
 At the two hot low-supply crossings the convert bench reads 64, 446 and 255
-for 2.5, 17.5 and 10.0 mV (2 LSB untrimmed, 80 clocks a conversion), and the
-trim bench finds c = 16 and reads 10 mV with 0 LSB of error.
+(``fast_hot_low``) and 63, 446 and 255 (``slow_hot_low``) for 2.5, 17.5 and
+10.0 mV, 2 LSB untrimmed with 80 clocks a conversion. The trim bench finds
+c = 16 at both and reads 10 mV with 0 and 0.501 LSB of error.
 
 The taps bench over 40 mismatch samples at ``fast_cold`` (``make
-taps-samples``) reads TAPH from 35.04 to 37.17 uA in the over-range state
-(sigma 0.43 uA), so every sample keeps at least 2.8 uA of margin. TAPL reads
-21.51 to 23.28 uA.
+taps-samples``) reads TAPH from 35.71 to 37.78 uA in its worst state, over
+range at c = 0 (sigma 0.44 uA), so every sample keeps at least 2.2 uA of
+margin. TAPL reads 22.19 to 23.80 uA at c = 31.
 
 The convert bench in the passives configuration reads ``slow_bcs`` and
 ``fast_wcs`` at -40 and 125 C in CI (``function_passives``).

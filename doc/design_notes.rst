@@ -294,11 +294,13 @@ Benches
   gate line, an Rs unit from VB to each line carries the trim current, and the
   replica sink in ``gr_bias`` is half a unit, so the replica still carries the
   unit current. The drop across one Rs unit matches the old source current
-  step, so the host procedure is unchanged. TAPH at that crossing is now
-  36.32 uA and TAPL 22.54 uA (taps bench, crossing run). The trim step reads
-  about 3% smaller than on the source nodes (c = 8 gives 189 against 191 at
-  5 mV, trim bench at tt), and the gate resistors raise the noise estimate
-  from 0.711 to 0.743 LSB rms at tt.
+  step, so the host procedure is unchanged. The trim units take their gates
+  from VB, so they stay saturated with their tops near VB, and the replica
+  gate sits at the mean pair gate. TAPH at that crossing is now 36.91 uA in
+  its worst state (over range at c = 0) and 37.78 uA at worst over 40
+  mismatch samples, and TAPL 23.05 uA (taps bench, crossing run and ``make
+  taps-samples``). The gate resistors raise the noise estimate from 0.711 to
+  0.743 LSB rms at tt.
 - **Kit-cell logic stops on a clock edge.** The power bench stopped with
   "timestep too small" at 6.8 us, and the logic as kit cells alone with a
   recorded CMP pattern stopped too, at 6.31 us on ``clk``. Every stop has a
