@@ -48,63 +48,64 @@ module gr_sar_tb;
   int  trim_zero;
   real weight[9];  // DAC bit weights in LSB
 
-  task automatic load_parameters(input string path, output bit ok);
+  function automatic bit load_parameters(input string path);
     int fd, fields;
-    string line, key;
+    reg [8*200-1:0] line;
+    string key;
     real value;
     bit known;
     bit [12:0] seen;
-    ok = 1'b0;
     seen = '0;
     fd = $fopen(path, "r");
     if (fd == 0) begin
       $display("error: cannot open %s", path);
-      return;
+      return 1'b0;
     end
     while ($fgets(line, fd)) begin
       fields = $sscanf(line, "%s %f", key, value);
-      if (fields < 1 || key.substr(0, 0) == "#") continue;
-      if (fields != 2) begin
-        $display("error: %s: no value in line '%s'", path, line);
-        $fclose(fd);
-        return;
-      end
-      known = 1'b1;
-      if (key == "lsb_uv") begin
-        lsb_uv = value;
-        seen[9] = 1'b1;
-      end else if (key == "offset_mv") begin
-        offset_mv = value;
-        seen[10] = 1'b1;
-      end else if (key == "trim_step_mv") begin
-        trim_step_mv = value;
-        seen[11] = 1'b1;
-      end else if (key == "trim_zero") begin
-        trim_zero = $rtoi(value);
-        seen[12] = 1'b1;
-      end else begin
-        known = 1'b0;
-        for (int i = 0; i < 9; i++) begin
-          if (key == $sformatf("weight_%0d", i)) begin
-            weight[i] = value;
-            seen[i] = 1'b1;
-            known = 1'b1;
+      if (fields >= 1 && key.substr(0, 0) != "#") begin
+        if (fields != 2) begin
+          $display("error: %s: no value in line '%0s'", path, line);
+          $fclose(fd);
+          return 1'b0;
+        end
+        known = 1'b1;
+        if (key == "lsb_uv") begin
+          lsb_uv = value;
+          seen[9] = 1'b1;
+        end else if (key == "offset_mv") begin
+          offset_mv = value;
+          seen[10] = 1'b1;
+        end else if (key == "trim_step_mv") begin
+          trim_step_mv = value;
+          seen[11] = 1'b1;
+        end else if (key == "trim_zero") begin
+          trim_zero = $rtoi(value);
+          seen[12] = 1'b1;
+        end else begin
+          known = 1'b0;
+          for (int i = 0; i < 9; i++) begin
+            if (key == $sformatf("weight_%0d", i)) begin
+              weight[i] = value;
+              seen[i] = 1'b1;
+              known = 1'b1;
+            end
           end
         end
-      end
-      if (!known) begin
-        $display("error: %s: unknown key %s", path, key);
-        $fclose(fd);
-        return;
+        if (!known) begin
+          $display("error: %s: unknown key %s", path, key);
+          $fclose(fd);
+          return 1'b0;
+        end
       end
     end
     $fclose(fd);
     if (seen != '1) begin
       $display("error: %s lacks a value (found %b of weight_0 to trim_zero)", path, seen);
-      return;
+      return 1'b0;
     end
-    ok = 1'b1;
-  endtask
+    return 1'b1;
+  endfunction
 
   // COMPARATOR MODEL
   real drop_mv = 0.0;  // input drop between the taps
@@ -274,7 +275,6 @@ module gr_sar_tb;
 
   // SCENARIO
   string parameter_file;
-  bit parameters_ok;
   int id, first, last, before_change, after_change, aborted, after_reset, after_second_change;
   int covered;
   bit seen_code[512];
@@ -283,8 +283,7 @@ module gr_sar_tb;
 
   initial begin
     if (!$value$plusargs("analog=%s", parameter_file)) parameter_file = "tb/analog_nominal.txt";
-    load_parameters(parameter_file, parameters_ok);
-    if (!parameters_ok) begin
+    if (!load_parameters(parameter_file)) begin
       $display("error: no analog parameters, no checks run");
       $finish;
     end
@@ -314,8 +313,12 @@ module gr_sar_tb;
 
     // Beyond the range, where the code must clip
     begin : clipping
-      below = '{-10.0, -5.0, -0.5};
-      above = '{25.0, 30.0, 40.0};
+      below[0] = -10.0;
+      below[1] = -5.0;
+      below[2] = -0.5;
+      above[0] = 25.0;
+      above[1] = 30.0;
+      above[2] = 40.0;
       foreach (below[i]) queue_conversion(below[i], trim_zero, below_id[i]);
       foreach (above[i]) queue_conversion(above[i], trim_zero, above_id[i]);
       queue_conversion(0.0, trim_zero, id);
