@@ -302,13 +302,31 @@ Benches
   taps-samples``). The gate resistors raise the noise estimate from 0.711 to
   0.743 LSB rms at tt.
 - **Kit-cell logic stops on a clock edge.** The power bench stopped with
-  "timestep too small" at 6.8 us, and the logic as kit cells alone with a
-  recorded CMP pattern stopped too, at 6.31 us on ``clk``. Every stop has a
-  step of 1.25e-20 s on a clock edge. A sine clock squared by kit buffers
-  stopped at 0.75 us, ``chgtol=1e-13`` at 1.94 us, and a ``sg13g2_buf_4``
-  clock buffer with ``trtol=1`` reached 8 us alone but stopped at 7.19 us
-  inside the power bench. The power bench now sums two runs of one
-  conversion, and the kit-cell run still stops. Not fixed.
+  "timestep too small" (step 1.25e-20 s) between 0.8 and 7.7 us, even with
+  the logic as kit cells alone and a recorded CMP pattern. The node that
+  ngspice names is stale: with debug output on, every retry reports a NaN,
+  and the NaN check does not update the node. A step of 0.4 ns across a 1 ns
+  clock ramp lets Newton run its 100 iterations through the switching of the
+  clock buffer and 33 flip-flops, the PSP devices have no voltage limiting,
+  and the iterate sometimes ends in NaN. Every retry starts from that
+  iterate, so the step falls to its minimum. The netlist had no floating
+  input and the tie cell was steady. The logic run now redraws the clock,
+  reset and CMP of the shared frame as PWL sources with a breakpoint every
+  tenth of each ramp, so the steps stay near 50 ps across the switching, and
+  it runs at reltol 1e-3 (21 to 15 minutes of CPU, 0.29 uW more). It runs the
+  whole conversion at tt and reaches the analog run's code (254). Note that
+  ngspice 45 raises an ``itl4`` below 100 to 100, so the earlier
+  ``itl4=100`` did nothing.
+- **Logic bench that checked too little.** The first self-checking bench ran
+  51 of its 562 conversions and still printed no failure, because every sweep
+  input was queued while the logic waited for its first clock after reset.
+  Each later input now waits for clock 79, and a sweep conversion that gives
+  no code is a failure. Icarus 12 (in ``/usr/bin``) lacks task returns and
+  whole-array assignment, so the bench avoids both.
+- **Flow clock target.** ABC first got a clock target of 0 ps, because the
+  platform reads the period from ``clk_period`` in the SDC. A single 0.25 ns
+  uncertainty on hold added 124 hold buffers, and 0.05 ns for hold (0.5 ns
+  for setup) needs 50.
 - **Vectors across plots.** A figure made by ``let`` in the taps bench was
   lost when the next sweep opened a plot. It now crosses as a variable
   (``set balanced = "$&balanced_ua"``). ``meas avg`` of an expression fails

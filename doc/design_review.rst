@@ -209,8 +209,9 @@ notes.
      - The logic as kit cells stops on a clock edge even with no analog in
        the deck, so the bench sums two runs of the same conversion: the
        analog with the logic in d_cosim, and the kit-cell logic driven by the
-       same clock and decisions. The kit-cell run still stops (pending
-       ``power``).
+       same clock and decisions. The kit-cell run takes the clock, reset and
+       CMP as PWL sources with a breakpoint every tenth of each ramp, and
+       runs the whole conversion.
      - Power bench at tt.
    * - R21
      - With only the system folders on PATH, CI stopped at ``pip install``.
