@@ -36,21 +36,29 @@ class Host:
 
     CONVERT(pins, input_mv) runs one conversion with the trim pins at PINS and returns its code.
     The converter takes the pins at the end of a conversion, so the first result after a
-    change of the pins still used the old code and is discarded.
+    change of the pins still used the old code and is discarded. Each trim point is the mean of
+    REPEATS conversions and the reading the mean of READING_REPEATS.
     """
 
-    def __init__(self, convert, pins):
+    def __init__(self, convert, pins, repeats=1, reading_repeats=1):
+        if repeats < 1 or reading_repeats < 1:
+            raise ValueError(f"repeat counts {repeats} and {reading_repeats}")
         self.convert = convert
         self.pins = pins
+        self.repeats = repeats
+        self.reading_repeats = reading_repeats
         self.log = []
 
-    def measure(self, c, input_mv):
+    def measure(self, c, input_mv, count=None):
+        count = self.repeats if count is None else count
         if c != self.pins:
             self.pins = c
             self.log.append((c, input_mv, self.convert(c, input_mv), "discarded"))
-        code = self.convert(c, input_mv)
-        self.log.append((c, input_mv, code, "kept"))
-        return code
+        codes = []
+        for _ in range(count):
+            codes.append(self.convert(c, input_mv))
+            self.log.append((c, input_mv, codes[-1], "kept"))
+        return codes[0] if count == 1 else sum(codes) / count
 
     def static_trim(self):
         c = START_CODE
@@ -68,7 +76,7 @@ class Host:
         """Full trim, then the corrected reading at INPUT_MV and its error in LSB."""
         c = self.static_trim()
         low, high = self.two_point(c)
-        code = self.measure(c, input_mv)
+        code = self.measure(c, input_mv, self.reading_repeats)
         reading = report(code, low, high)
         return {"c": c, "low": low, "high": high, "code": code,
                 "reading": reading, "error_lsb": reading - input_mv / LSB_MV}

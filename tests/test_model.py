@@ -1,0 +1,194 @@
+import math
+import os
+import random
+from dataclasses import replace
+
+import pytest
+
+from gemrail import model, trim
+from gemrail.measure import LSB_MV, MeasureError, read_columns
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
+
+
+def with_bit(p, bit, factor):
+    bits = list(p.bit_ua)
+    bits[bit] *= factor
+    return replace(p, bit_ua=tuple(bits))
+
+
+def linearity(p):
+    return model.linearity_lsb(model.transitions_mv(p))
+
+
+# KNOWN ANSWERS
+def test_ideal_dac_has_no_dnl_or_inl():
+    dnl, inl = linearity(model.ideal())
+    assert max(map(abs, dnl)) < 1e-9
+    assert max(map(abs, inl)) < 1e-9
+
+
+def test_bit8_one_percent_high_at_the_major_carry():
+    # Bit 8 carries 258.56 LSB, so transitions are k up to 255 and k + 2.56 from 256. The mean
+    # step is (513.56 - 1) / 510 = 1.005020 LSB and code 255 is 3.56 LSB wide:
+    # DNL = 3.56 / 1.005020 - 1 = 2.54222.
+    dnl, inl = linearity(with_bit(model.ideal(), 8, 1.01))
+    assert dnl[254] == pytest.approx(3.56 / (512.56 / 510) - 1, abs=1e-6)
+    assert dnl[254] == pytest.approx(2.54222, abs=1e-4)
+    assert model.largest(dnl) == dnl[254]
+    # Code 255 starts 254 LSB above code 1, which is 254 / 1.005020 mean steps
+    assert inl[254] == pytest.approx(254 * 510 / 512.56 - 254, abs=1e-6)
+
+
+def test_bit8_one_percent_low_loses_codes():
+    # Bit 8 at 253.44 LSB lies under code 255 and 254, so the search never returns them
+    dnl, _ = linearity(with_bit(model.ideal(), 8, 0.99))
+    assert dnl[253] == pytest.approx(-1.0)
+    assert dnl[254] == pytest.approx(-1.0)
+    assert model.largest(dnl) == pytest.approx(-1.0)
+
+
+def test_sar_search_of_a_known_input():
+    p = model.ideal()
+    trials = []
+
+    def decide(trial):
+        trials.append(trial)
+        return model.decision(model.front_end_output_mv(7.03, trial, 16, p), p)
+
+    # 7.03 mV is 179.97 LSB
+    assert model.sar_code(decide) == 179
+    assert trials == [256, 128, 192, 160, 176, 184, 180, 178, 179]
+
+
+@pytest.mark.parametrize("offset_mv, input_mv, code", [(0.5, 10.0, 268), (-1.0, 5.0, 102), (0.0, 10.01, 256)])
+def test_offset_moves_the_code(offset_mv, input_mv, code):
+    # A positive offset reads high: floor((10.0 + 0.5) / LSB) = 268, floor(4.0 / LSB) = 102
+    converter = model.Converter(model.ideal().with_offset(offset_mv))
+    assert converter(16, input_mv) == code
+
+
+def test_trim_above_16_reads_lower():
+    p = model.ideal()
+    assert model.trim_shift_mv(24, p) == pytest.approx(8 * 0.32)
+    assert model.trim_shift_mv(0, p) == pytest.approx(-16 * 0.32)
+    assert model.Converter(p)(24, 10.0) == math.floor((10.0 - 2.56) / LSB_MV)
+
+
+def test_tap_current_adds_to_the_strap_drop():
+    p = replace(model.ideal(), tap_low_ua=20.0)
+    assert model.input_drop_mv(20.0, p) == pytest.approx(10.01)
+
+
+def test_noise_is_seeded_and_centred():
+    p = model.ideal(noise_mv=0.1)
+    first = [model.conversion(10.02, 16, p, random.Random(7)) for _ in range(3)]
+    again = [model.conversion(10.02, 16, p, random.Random(7)) for _ in range(3)]
+    assert first == again
+    codes = [model.conversion(256.5 * LSB_MV, 16, p, random.Random(seed)) for seed in range(400)]
+    assert sum(codes) / len(codes) == pytest.approx(256.0, abs=0.5)
+    assert min(codes) < 256 < max(codes)
+
+
+@pytest.mark.parametrize("offset_mv", [-4.0, 4.0])
+def test_host_trims_the_model(offset_mv):
+    converter = model.Converter(model.ideal().with_offset(offset_mv))
+    result = trim.Host(converter, trim.START_CODE, 8, 8).trim_and_read(10.0)
+    assert abs(result["error_lsb"]) <= 1.0
+    assert (result["c"] - 16) * offset_mv > 0
+
+
+def test_host_counts_of_one_keep_integer_codes():
+    converter = model.Converter(model.ideal().with_offset(1.0))
+    host = trim.Host(converter, trim.START_CODE)
+    code = host.measure(8, 5.0)
+    assert isinstance(code, int)
+    assert [use for *_, use in host.log] == ["kept"]
+
+
+def test_host_repeats_average_each_point():
+    converter = model.Converter(model.ideal(noise_mv=0.05), random.Random(3))
+    host = trim.Host(converter, trim.START_CODE, repeats=8)
+    host.measure(12, 5.0)
+    assert [use for *_, use in host.log] == ["discarded"] + ["kept"] * 8
+    with pytest.raises(ValueError):
+        trim.Host(converter, trim.START_CODE, repeats=0)
+
+
+# DAC ELEMENTS FROM MEASURED CURRENTS
+@pytest.mark.parametrize("loss", [2e-3, -2e-3])
+def test_dac_elements_recover_bits_and_loss(loss):
+    p = replace(model.ideal(), zero_ua=0.002, sink_loss_per_ua=loss)
+    codes = [0, model.TOP_CODE] + [1 << k for k in range(model.BITS)]
+    currents = {code: model.dac_current_ua(code, p) for code in codes}
+    zero, bits, found = model.dac_elements(currents)
+    assert found == pytest.approx(loss, rel=1e-6)
+    assert zero == pytest.approx(0.002, rel=1e-6)
+    assert bits == pytest.approx(p.bit_ua, rel=1e-6)
+
+
+def test_dac_elements_need_every_bit():
+    currents = {0: 0.0, 511: 20.0, **{1 << k: LSB_MV * (1 << k) for k in range(8)}}
+    with pytest.raises(model.ModelError):
+        model.dac_elements(currents)
+    currents[256] = float("nan")
+    with pytest.raises(model.ModelError):
+        model.dac_elements(currents)
+
+
+# WORST VALUES, BOTH ORDERS
+@pytest.mark.parametrize("values, worst", [([0.3, -0.6], -0.6), ([-0.6, 0.3], -0.6),
+                                           ([0.6, -0.3], 0.6), ([-0.3, 0.6], 0.6)])
+def test_largest_keeps_sign(values, worst):
+    assert model.largest(values) == worst
+
+
+@pytest.mark.parametrize("bit1_lsb, bit8_lsb, where, worst", [(0.6, 0.2, 2, -0.6), (0.2, 0.8, 254, 0.6)])
+def test_worst_dnl_early_or_late(bit1_lsb, bit8_lsb, where, worst):
+    # Bit 1 too large by x LSB widens code 1 by x and narrows code 3 by x. Bit 8 too large by y
+    # widens code 255 by y less the excess of the bits below it.
+    p = with_bit(with_bit(model.ideal(), 1, 1 + bit1_lsb / 2), 8, 1 + bit8_lsb / 256)
+    dnl, _ = linearity(p)
+    assert dnl.index(model.largest(dnl)) == where
+    assert model.largest(dnl) == pytest.approx(worst, abs=0.01)
+
+
+# BALANCE POINT
+def test_balance_point_of_a_line():
+    drops = [x / 10 for x in range(-20, 21)]
+    outputs = [12.0 * (x - 0.37) for x in drops]
+    point, slope = model.balance_point(drops, outputs)
+    assert point == pytest.approx(0.37)
+    assert slope == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("outputs", [[1, 2, 3, 4], [-1, 1, -1, 1], [3, 1, -1, -3]])
+def test_balance_point_needs_one_rising_crossing(outputs):
+    with pytest.raises(model.ModelError):
+        model.balance_point([0.0, 0.1, 0.2, 0.3], outputs)
+
+
+def test_balance_point_of_a_recorded_sweep():
+    drops, (comparator, frontend, sink, tap) = read_columns(os.path.join(CASES, "balance_256_16.dat"), 4)
+    point, slope = model.balance_point([x * 1e3 for x in drops], [x * 1e3 for x in comparator])
+    assert -2.0 < point < 2.0
+    assert slope > 50
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(MeasureError):
+        read_columns(os.path.join(CASES, "balance_garbled.dat"), 4)
+    with pytest.raises(MeasureError):
+        read_columns(os.path.join(CASES, "no_such_sweep.dat"), 4)
+
+
+@pytest.mark.parametrize("change", [{"gain": -10.0}, {"rs_kohm": 0.0}, {"noise_mv": float("nan")},
+                                    {"bit_ua": (1.0,) * 8}, {"trim_mv": (0.32,) * 6}])
+def test_garbled_parameters_fail(change):
+    with pytest.raises(model.ModelError):
+        replace(model.ideal(), **change)
+
+
+def test_too_few_transitions_fail():
+    with pytest.raises(model.ModelError):
+        model.linearity_lsb([0.0, 1.0])
