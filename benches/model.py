@@ -34,10 +34,12 @@ TRIALS = 10
 # The datasheet takes the mean of 8 conversions at every trim point and for the reading.
 # A single reading carries about 0.8 LSB rms of noise and the two-point codes add half of theirs
 # each, so a single trimmed reading misses 2 LSB in a few percent of cases. Eight cut the noise
-# to a third at 80 us a point.
+# to a third at 80 us a point. The model draws the noise of the .noise estimate afresh for
+# every decision, although its flicker part is shared by neighbouring conversions, so the
+# share for the mean of 8 is an upper bound.
 DATASHEET_REPEATS = 8
 CHECK_MV = 10.00
-SEED = 20261223
+SEED = 1
 
 
 def pwl_points(states, bit):
