@@ -60,9 +60,10 @@ convert: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/ is run, and the make fails if any of them fails.
+# Every configuration in signoff/ is run, and the make fails if any of them fails. They run at
+# once, the converter's first.
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	bash scripts/signoff_all.sh $(CONFIG) $(filter-out $(CONFIG),$(CONFIGS))
 
 test: all unit signoff
 

@@ -1,0 +1,110 @@
+import os
+import re
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from gemrail import comparator, frame
+from gemrail.measure import CLOCK_NS, MeasureError, read_columns
+from gemrail.session import Spice, SpiceError
+
+ROOT = os.getcwd()
+RUN = os.environ["SIGNOFF_DIR"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+TRIM_CODE = 16
+
+# SEARCH
+# The sweep finds where the preamp output balances with the latch in reset, and the latch then
+# decides from that point on. Four halvings of a 0.16 mV window leave 10 uV, a quarter of an LSB.
+SWEEP_MV, SWEEP_STEP_MV = 6.0, 0.1
+HALF_WINDOW_MV, WIDENINGS, HALVINGS = 0.08, 5, 4
+
+# DECISION
+# LATCH rises through its kit buffer at 10 ns and CMP is read 125 ns later, one clock, when the
+# logic registers it.
+LATCH_RISE_S = 10e-9
+READ_S = LATCH_RISE_S + CLOCK_NS * 1e-9
+
+
+def deck_text():
+    supply = open(os.path.join(ROOT, "benches/supply.inc")).read()
+    supply = "\n".join(line for line in supply.splitlines()
+                       if not re.match(r"(vclk|rclk|cclk|vrst)\s", line, re.IGNORECASE))
+    strap = open(os.path.join(ROOT, "benches/strap.inc")).read()
+    analog = open(os.path.join(ROOT, "cells/gr_analog.spice")).read()
+    lines = [
+        "gemrail offset: trial at code 256, untrimmed, on the whole analog chain",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {KIT_CELLS}",
+        analog, supply, strap,
+        f"vrail_set rail_set 0 dc {frame.rail_amps(comparator.TRIAL_MV)}",
+        "",
+        "* DAC AT THE TRIAL CODE, TRIM PINS, LATCH",
+        "* Kit buffers drive every digital input, as the logic does.",
+    ]
+    for bit in range(8, -1, -1):
+        level = "{vdd}" if comparator.TRIAL_CODE >> bit & 1 else "0"
+        lines += [f"vd{bit} ld{bit} 0 {level}", f"xbd{bit} dac{bit} ld{bit} vdd_ip 0 sg13g2_buf_1"]
+    for bit in range(4, -1, -1):
+        level = "{vdd}" if TRIM_CODE >> bit & 1 else "0"
+        lines += [f"vt{bit} lt{bit} 0 {level}", f"xbt{bit} t{bit} lt{bit} vdd_ip 0 sg13g2_buf_1"]
+    lines += [
+        f"vlatch llatch 0 pwl(0 0 {LATCH_RISE_S - 0.5e-9:.4e} 0 {LATCH_RISE_S + 0.5e-9:.4e} {{vdd}})",
+        "xbl latch llatch vdd_ip 0 sg13g2_buf_1",
+        "xbc cmp_buf cmp vdd_ip 0 sg13g2_buf_1",
+        "xdut vdd_ip 0 taph tapl vref dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 t4 t3 t2 t1 t0 latch cmp gr_analog",
+        ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+class Trial:
+    """One ngspice process on the offset deck."""
+
+    def __init__(self, spice):
+        self.spice = spice
+        self.decisions = []
+
+    def preamp_balance_mv(self):
+        low = comparator.TRIAL_MV - SWEEP_MV
+        high = comparator.TRIAL_MV + SWEEP_MV
+        step = frame.rail_amps(SWEEP_STEP_MV)
+        self.spice.command(f"dc vrail_set {frame.rail_amps(low):.6e} {frame.rail_amps(high) + step / 2:.6e} {step:.6e}")
+        self.spice.command("let preamp = v(xdut.prep) - v(xdut.pren)")
+        self.spice.command("wrdata sweep.dat preamp")
+        amps, (preamp,) = read_columns(os.path.join(RUN, "sweep.dat"), 1)
+        drops_mv = [a * frame.STRAP_OHM * 1e3 for a in amps]
+        return comparator.balance_mv(drops_mv, preamp)
+
+    def decide(self, drop_mv):
+        """CMP after one latch decision from rest at DROP_MV."""
+        self.spice.alter("vrail_set", frame.rail_amps(drop_mv))
+        self.spice.command("destroy all")
+        self.spice.command(f"tran 0.5n {READ_S:.4e} 0 10n")
+        high = self.spice.value("v(cmp)") > VDD / 2
+        self.decisions.append((drop_mv, high))
+        return high
+
+
+deck = os.path.join(RUN, "offset.sp")
+with open(deck, "w") as handle:
+    handle.write(deck_text())
+
+spice = Spice(deck, RUN, os.path.join(RUN, "ngspice.log"))
+try:
+    trial = Trial(spice)
+    balance = trial.preamp_balance_mv()
+    flip = comparator.flip_mv(trial.decide, balance, HALF_WINDOW_MV, WIDENINGS, HALVINGS)
+except (SpiceError, MeasureError) as error:
+    print(f"offset: {error}", file=sys.stderr)
+    sys.exit(1)
+finally:
+    spice.close()
+
+for drop_mv, high in trial.decisions:
+    print(f"decision at {drop_mv:.4f} mV: CMP {'high' if high else 'low'}")
+print(f"preamp_balance_mv = {balance:.4f}")
+print(f"flip_mv = {flip:.4f}")
+print(f"offset_mv = {comparator.offset_mv(flip):.4f}")
