@@ -45,45 +45,29 @@ set num_threads=1
 
 * BALANCE POINT
 * Rs and the DAC full scale move with the corner, so the drop that balances code 256 is
-* found from a sweep
+* found from a sweep. The search sets the operating point only, and its result goes to a log
+* because the figures come from the written sweep.
 dc vdrop 5m 15m 0.1m
+wrdata load_sweep.dat v(outp) v(outn)
 let outdiff = v(outp)-v(outn)
 let balance_drop = 0
-meas dc balance_drop when outdiff=0
+meas dc balance_drop when outdiff=0 > search.log
 if balance_drop < 5.1m
   echo "no balance point found"
   quit 1
 end
-meas dc below find outdiff at=balance_drop-0.5m
-meas dc above find outdiff at=balance_drop+0.5m
-let balance_mv = balance_drop*1e3
-let drop_gain = (above-below)/1m
-print balance_mv drop_gain
 alter vdrop dc=$&balance_drop
 
 op
-let sh_v = v(sh)
-let sl_v = v(sl)
-let vb_v = v(vb)
-let outp_v = v(outp)
-let outn_v = v(outn)
-let taps_ua = -i(vtaph)*1e6
-print sh_v sl_v vb_v outp_v outn_v taps_ua
+wrdata load_op.dat v(sh) v(sl) v(vb) v(outp) v(outn) i(vtaph)
 
 * CONDUCTANCE AT ONE OUTPUT
 * Common-mode injection sees gm_d + gm_x and antiphase injection gm_d - gm_x, each plus the
-* output conductances, so the ratio below is (gm_d + g_out) / gm_x
+* output conductances, so their ratio gives (gm_d + g_out) / gm_x
 ac lin 1 10 10
-let vcommon = real(v(outp)+v(outn))
-set commonplot = $curplot
+wrdata load_common.dat v(outp) v(outn)
 alter iinjectn acmag=-1
 ac lin 1 10 10
-let vdifferential = real(v(outp)-v(outn))
-let gcm = 2/{$commonplot}.vcommon
-let gdm = 2/vdifferential
-let gcm_us = gcm*1e6
-let gdm_us = gdm*1e6
-let gm_ratio = (gcm+gdm)/(gcm-gdm)
-print gcm_us gdm_us gm_ratio
+wrdata load_differential.dat v(outp) v(outn)
 .endc
 .end

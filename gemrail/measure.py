@@ -10,10 +10,12 @@ class MeasureError(Exception):
 
 
 def read_columns(path, count):
-    """Read an ngspice wrdata file of COUNT vectors: one time axis and COUNT value columns."""
+    """Read an ngspice wrdata file of COUNT vectors: one time axis and COUNT value columns.
+
+    Lines that start with # are notes of a test case and are skipped."""
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
     if lines and not _is_number(lines[0][0]):
@@ -116,3 +118,102 @@ def clocks_per_conversion(edges):
 def offset_mv(code, input_mv):
     """Input-referred offset of one untrimmed conversion."""
     return (code - ideal_code(input_mv)) * LSB_MV
+
+
+# WAVEFORM FILES OF THE BLOCK BENCHES
+def read_vectors(path, count, minimum=1):
+    """The scale and COUNT real vectors of a wrdata file, with at least MINIMUM points."""
+    scale, values = _read_table(path, count, 2, minimum)
+    return scale, [[number[0] for number in column] for column in values]
+
+
+def read_complex(path, count, minimum=1):
+    """The scale and COUNT complex vectors of a wrdata file of an AC analysis."""
+    scale, values = _read_table(path, count, 3, minimum)
+    return scale, [[complex(*number) for number in column] for column in values]
+
+
+def _read_table(path, count, width, minimum):
+    # wrdata repeats the scale before every vector and writes a complex vector as two columns
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < minimum:
+        raise MeasureError(f"{path}: {len(lines)} points, expected at least {minimum}")
+    scale, values = [], [[] for _ in range(count)]
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != width * count:
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {width * count}")
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number}: {error}") from error
+        if not all(math.isfinite(x) for x in numbers):
+            raise MeasureError(f"{path} line {number}: not a finite number")
+        if any(numbers[width * column] != numbers[0] for column in range(count)):
+            raise MeasureError(f"{path} line {number}: the vectors disagree in their scale")
+        scale.append(numbers[0])
+        for column in range(count):
+            values[column].append(numbers[width * column + 1:width * column + width])
+    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+        raise MeasureError(f"{path}: the scale does not increase")
+    return scale, values
+
+
+def value_at(scale, signal, at):
+    """SIGNAL at AT, interpolated between the samples on either side, as ngspice's find at does."""
+    if not scale or not scale[0] <= at <= scale[-1]:
+        raise MeasureError(f"{at:.6g} lies outside the sweep")
+    for i in range(1, len(scale)):
+        if scale[i] >= at:
+            share = (at - scale[i - 1]) / (scale[i] - scale[i - 1])
+            return signal[i - 1] + share * (signal[i] - signal[i - 1])
+    return signal[0]
+
+
+def crossings(scale, signal, level, direction=0):
+    """Where SIGNAL passes LEVEL (direction 1 rising, -1 falling, 0 either), interpolated."""
+    found = []
+    for i in range(1, len(scale)):
+        before, after = signal[i - 1] - level, signal[i] - level
+        rising = before < 0 <= after
+        falling = before > 0 >= after
+        if (rising and direction >= 0) or (falling and direction <= 0):
+            share = before / (before - after)
+            found.append(scale[i - 1] + share * (scale[i] - scale[i - 1]))
+    return found
+
+
+def first_crossing(scale, signal, level, direction=0):
+    found = crossings(scale, signal, level, direction)
+    if not found:
+        raise MeasureError(f"no crossing of {level:.6g} found")
+    return found[0]
+
+
+def last_crossing(scale, signal, level):
+    found = crossings(scale, signal, level)
+    if not found:
+        raise MeasureError(f"no crossing of {level:.6g} found")
+    return found[-1]
+
+
+def unwrapped_phase_deg(values):
+    """Phase of complex VALUES in degrees, continuous from the first point, as ngspice's cph."""
+    if not values:
+        raise MeasureError("no points for a phase")
+    phases = [math.atan2(values[0].imag, values[0].real)]
+    for value in values[1:]:
+        step = math.atan2(value.imag, value.real) - phases[-1]
+        step -= 2 * math.pi * round(step / (2 * math.pi))
+        phases.append(phases[-1] + step)
+    return [math.degrees(phase) for phase in phases]
+
+
+def worst(values):
+    """The largest of VALUES; a missing value fails."""
+    if not values:
+        raise MeasureError("no values to take the worst of")
+    return max(values)

@@ -26,11 +26,62 @@ def figures(bench, path, vdd):
     return lines
 
 
+# BLOCK BENCHES
+def gm_ratio(folder):
+    """Load margin at the balance point, from the drop sweep, the operating point and two AC runs."""
+    drop, (outp, outn) = measure.read_vectors(os.path.join(folder, "load_sweep.dat"), 2, minimum=3)
+    outdiff = [p - n for p, n in zip(outp, outn)]
+    balance_drop = measure.first_crossing(drop, outdiff, 0.0)
+    below = measure.value_at(drop, outdiff, balance_drop - 0.5e-3)
+    above = measure.value_at(drop, outdiff, balance_drop + 0.5e-3)
+
+    _, point = measure.read_vectors(os.path.join(folder, "load_op.dat"), 6)
+    sh_v, sl_v, vb_v, outp_v, outn_v, taph_current = (column[0] for column in point)
+
+    # Each output takes 1 A of test current, so the conductance is the real part of 1/V
+    _, (common_p, common_n) = measure.read_complex(os.path.join(folder, "load_common.dat"), 2)
+    _, (differential_p, differential_n) = measure.read_complex(os.path.join(folder, "load_differential.dat"), 2)
+    gcm = _conductance(2, common_p[0] + common_n[0])
+    gdm = _conductance(2, differential_p[0] - differential_n[0])
+    if gcm == gdm:
+        raise measure.MeasureError("common and antiphase conductances are equal")
+    return [
+        ("balance_drop", balance_drop),
+        ("below", below),
+        ("above", above),
+        ("balance_mv", balance_drop * 1e3),
+        ("drop_gain", (above - below) / 1e-3),
+        ("sh_v", sh_v),
+        ("sl_v", sl_v),
+        ("vb_v", vb_v),
+        ("outp_v", outp_v),
+        ("outn_v", outn_v),
+        ("taps_ua", -taph_current * 1e6),
+        ("gcm_us", gcm * 1e6),
+        ("gdm_us", gdm * 1e6),
+        ("gm_ratio", (gcm + gdm) / (gcm - gdm)),
+    ]
+
+
+def _conductance(current, voltage):
+    if voltage == 0:
+        raise measure.MeasureError("no voltage at the injection node")
+    return (current / voltage).real
+
+
+BLOCK_BENCHES = {
+    "load": gm_ratio,
+}
+
+
 def main(argv):
     bench = argv[1]
-    path = os.path.join(os.environ["SIGNOFF_DIR"], f"{bench}.dat")
+    folder = os.environ["SIGNOFF_DIR"]
     try:
-        lines = figures(bench, path, float(os.environ["SIGNOFF_VDD"]))
+        if bench in BLOCK_BENCHES:
+            lines = [f"{name} = {value:.10e}" for name, value in BLOCK_BENCHES[bench](folder)]
+        else:
+            lines = figures(bench, os.path.join(folder, f"{bench}.dat"), float(os.environ["SIGNOFF_VDD"]))
     except measure.MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,113 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gemrail import post
+from gemrail.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases" / "decks"
+
+
+def case(tmp_path, bench):
+    folder = tmp_path / bench
+    shutil.copytree(CASES / bench, folder)
+    return folder
+
+
+def figures(function, folder):
+    return dict(function(str(folder)))
+
+
+def garble(path, line=0):
+    lines = path.read_text().splitlines()
+    fields = lines[line].split()
+    fields[1] = fields[1][:2] + "x" + fields[1][2:]
+    lines[line] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def drop_column(path):
+    lines = [" ".join(line.split()[:-1]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# LOAD
+def test_load_balance_and_gain_from_the_sweep(tmp_path):
+    result = figures(post.gm_ratio, case(tmp_path, "load"))
+    assert result["balance_mv"] == pytest.approx(8.25)
+    assert result["balance_drop"] == pytest.approx(8.25e-3)
+    assert result["below"] == pytest.approx(-6e-3)
+    assert result["above"] == pytest.approx(6e-3)
+    assert result["drop_gain"] == pytest.approx(12)
+
+
+def test_load_operating_point_and_tap_current_sign(tmp_path):
+    result = figures(post.gm_ratio, case(tmp_path, "load"))
+    assert (result["sh_v"], result["sl_v"], result["vb_v"]) == (1.17, 1.18, 0.81)
+    assert (result["outp_v"], result["outn_v"]) == (0.47, 0.48)
+    assert result["taps_ua"] == pytest.approx(32)
+
+
+def test_load_conductances_are_real_parts_of_the_admittance(tmp_path):
+    # 40 + 30j uS common and 10 + 20j uS antiphase at each output
+    result = figures(post.gm_ratio, case(tmp_path, "load"))
+    assert result["gcm_us"] == pytest.approx(40)
+    assert result["gdm_us"] == pytest.approx(10)
+    assert result["gm_ratio"] == pytest.approx(50 / 30)
+
+
+def test_load_swapped_injection_gives_a_negative_ratio(tmp_path):
+    folder = case(tmp_path, "load")
+    (folder / "load_common.dat").write_text("10 20000 -40000 10 20000 -40000\n")
+    (folder / "load_differential.dat").write_text("10 16000 -12000 10 -16000 12000\n")
+    result = figures(post.gm_ratio, folder)
+    assert (result["gcm_us"], result["gdm_us"]) == (pytest.approx(10), pytest.approx(40))
+    assert result["gm_ratio"] == pytest.approx(-50 / 30)
+
+
+def test_load_sweep_without_balance_fails(tmp_path):
+    folder = case(tmp_path, "load")
+    (folder / "load_sweep.dat").write_text("6e-3 0.43 6e-3 0.46\n7e-3 0.44 7e-3 0.46\n8e-3 0.45 8e-3 0.46\n")
+    with pytest.raises(MeasureError, match="no crossing"):
+        post.gm_ratio(str(folder))
+
+
+def test_load_balance_at_the_sweep_end_fails(tmp_path):
+    folder = case(tmp_path, "load")
+    lines = (folder / "load_sweep.dat").read_text().splitlines()
+    (folder / "load_sweep.dat").write_text("\n".join(lines[2:]) + "\n")
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        post.gm_ratio(str(folder))
+
+
+@pytest.mark.parametrize("name", ["load_sweep.dat", "load_op.dat", "load_common.dat", "load_differential.dat"])
+def test_load_missing_garbled_or_cut_file_fails(tmp_path, name):
+    for damage in (lambda path: path.unlink(), garble, drop_column):
+        folder = case(tmp_path / damage.__name__, "load")
+        damage(folder / name)
+        with pytest.raises(MeasureError):
+            post.gm_ratio(str(folder))
+
+
+def test_load_too_few_sweep_points_fail(tmp_path):
+    folder = case(tmp_path, "load")
+    lines = (folder / "load_sweep.dat").read_text().splitlines()
+    (folder / "load_sweep.dat").write_text("\n".join(lines[2:4]) + "\n")
+    with pytest.raises(MeasureError, match="points"):
+        post.gm_ratio(str(folder))
+
+
+def test_main_fails_on_stderr_without_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for bench in post.BLOCK_BENCHES:
+        assert post.main(["post", bench]) == 1
+        output = capsys.readouterr()
+        assert output.out == ""
+        assert bench in output.err
+
+
+def test_main_prints_named_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(case(tmp_path, "load")))
+    assert post.main(["post", "load"]) == 0
+    assert "gm_ratio = 1.6666666667e+00" in capsys.readouterr().out.splitlines()
