@@ -27,43 +27,21 @@ vtrim_ctl trim_ctl 0 {vdd}
 .control
 set num_threads=1
 op
-let balanced_ua = i(vih) * 1e6
-print balanced_ua
-set balanced = "$&balanced_ua"
+wrdata taps_balanced.dat i(vih)
 set supply = "$&v(vdd)"
 
-* A let vector does not survive the next plot, so each figure crosses as a variable.
 dc vdrop 25m 30m 1m
-let over_c31_ua = vecmax(i(vih)) * 1e6
-print over_c31_ua
-set over_c31 = "$&over_c31_ua"
+wrdata taps_over_c31.dat i(vih)
 alter vtrim_ctl dc=0
 dc vdrop 25m 30m 1m
-let over_c0_ua = vecmax(i(vih)) * 1e6
-print over_c0_ua
-let high_ua = over_c0_ua
-if $over_c31 > high_ua
-  let high_ua = $over_c31
-end
-if $balanced > high_ua
-  let high_ua = $balanced
-end
-print high_ua
+wrdata taps_over_c0.dat i(vih)
 
 alter vdac_ctl dc=0
 alter vdrop dc=0
 op
-let low_c0_ua = i(vil) * 1e6
-print low_c0_ua
-set low_c0 = "$&low_c0_ua"
+wrdata taps_low_c0.dat i(vil)
 alter vtrim_ctl dc=$supply
 op
-let low_c31_ua = i(vil) * 1e6
-print low_c31_ua
-let low_ua = low_c31_ua
-if $low_c0 > low_ua
-  let low_ua = $low_c0
-end
-print low_ua
+wrdata taps_low_c31.dat i(vil)
 .endc
 .end

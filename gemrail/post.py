@@ -69,8 +69,31 @@ def _conductance(current, voltage):
     return (current / voltage).real
 
 
+def tap_currents_ua(folder):
+    """Largest current into TAPH and TAPL over the worst trim and code states."""
+    def current_ua(name, minimum=1):
+        _, (current,) = measure.read_vectors(os.path.join(folder, f"taps_{name}.dat"), 1, minimum)
+        return measure.worst(current) * 1e6
+
+    balanced = current_ua("balanced")
+    over_c31 = current_ua("over_c31", minimum=6)
+    over_c0 = current_ua("over_c0", minimum=6)
+    low_c0 = current_ua("low_c0")
+    low_c31 = current_ua("low_c31")
+    return [
+        ("balanced_ua", balanced),
+        ("over_c31_ua", over_c31),
+        ("over_c0_ua", over_c0),
+        ("high_ua", measure.worst([balanced, over_c31, over_c0])),
+        ("low_c0_ua", low_c0),
+        ("low_c31_ua", low_c31),
+        ("low_ua", measure.worst([low_c0, low_c31])),
+    ]
+
+
 BLOCK_BENCHES = {
     "load": gm_ratio,
+    "taps": tap_currents_ua,
 }
 
 

@@ -19,6 +19,10 @@ def figures(function, folder):
     return dict(function(str(folder)))
 
 
+def remove(path):
+    path.unlink()
+
+
 def garble(path, line=0):
     lines = path.read_text().splitlines()
     fields = lines[line].split()
@@ -83,7 +87,7 @@ def test_load_balance_at_the_sweep_end_fails(tmp_path):
 
 @pytest.mark.parametrize("name", ["load_sweep.dat", "load_op.dat", "load_common.dat", "load_differential.dat"])
 def test_load_missing_garbled_or_cut_file_fails(tmp_path, name):
-    for damage in (lambda path: path.unlink(), garble, drop_column):
+    for damage in (remove, garble, drop_column):
         folder = case(tmp_path / damage.__name__, "load")
         damage(folder / name)
         with pytest.raises(MeasureError):
@@ -111,3 +115,57 @@ def test_main_prints_named_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(case(tmp_path, "load")))
     assert post.main(["post", "load"]) == 0
     assert "gm_ratio = 1.6666666667e+00" in capsys.readouterr().out.splitlines()
+
+
+# TAPS
+def write_current(path, *currents_ua):
+    lines = [f"{25e-3 + 1e-3 * n:.3e} {current * 1e-6:.6e}" for n, current in enumerate(currents_ua)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_taps_known_currents_and_worst_states(tmp_path):
+    result = figures(post.tap_currents_ua, case(tmp_path, "taps"))
+    assert result["balanced_ua"] == pytest.approx(30.5)
+    assert result["over_c31_ua"] == pytest.approx(31.6)
+    assert result["over_c0_ua"] == pytest.approx(32.7)
+    assert result["high_ua"] == pytest.approx(32.7)
+    assert (result["low_c0_ua"], result["low_c31_ua"]) == (pytest.approx(19.5), pytest.approx(20.4))
+    assert result["low_ua"] == pytest.approx(20.4)
+
+
+@pytest.mark.parametrize("balanced, c31, c0, high", [
+    (36.0, 31.0, 32.0, 36.0),
+    (30.0, 34.0, 32.0, 34.0),
+    (30.0, 32.0, 34.0, 34.0),
+])
+def test_taps_high_is_the_worst_of_three_states_in_every_order(tmp_path, balanced, c31, c0, high):
+    folder = case(tmp_path, "taps")
+    write_current(folder / "taps_balanced.dat", balanced)
+    write_current(folder / "taps_over_c31.dat", *[c31 - 0.5] * 5, c31)
+    write_current(folder / "taps_over_c0.dat", c0, *[c0 - 0.5] * 5)
+    assert figures(post.tap_currents_ua, folder)["high_ua"] == pytest.approx(high)
+
+
+@pytest.mark.parametrize("c0, c31", [(21.0, 19.0), (19.0, 21.0)])
+def test_taps_low_is_the_worst_of_both_trim_ends(tmp_path, c0, c31):
+    folder = case(tmp_path, "taps")
+    write_current(folder / "taps_low_c0.dat", c0)
+    write_current(folder / "taps_low_c31.dat", c31)
+    assert figures(post.tap_currents_ua, folder)["low_ua"] == pytest.approx(21.0)
+
+
+def test_taps_short_sweep_fails(tmp_path):
+    folder = case(tmp_path, "taps")
+    write_current(folder / "taps_over_c0.dat", 32.0, 32.5, 33.0, 33.5, 34.0)
+    with pytest.raises(MeasureError, match="points"):
+        post.tap_currents_ua(str(folder))
+
+
+@pytest.mark.parametrize("name", ["taps_balanced.dat", "taps_over_c31.dat", "taps_over_c0.dat",
+                                  "taps_low_c0.dat", "taps_low_c31.dat"])
+def test_taps_missing_garbled_or_cut_file_fails(tmp_path, name):
+    for damage in (remove, garble, drop_column):
+        folder = case(tmp_path / damage.__name__, "taps")
+        damage(folder / name)
+        with pytest.raises(MeasureError):
+            post.tap_currents_ua(str(folder))
