@@ -58,42 +58,6 @@ xbl latch llatch vdd 0 sg13g2_buf_1
 set num_threads=1
 save v(xdut.prep) v(xdut.pren)
 tran 1n 45u 0 10n
-let vd = v(xdut.prep) - v(xdut.pren)
-meas tran msb_up find vd at=4.875u
-meas tran msb_down find vd at=13.875u
-meas tran bit_up find vd at=21.875u
-meas tran bit_down find vd at=30.875u
-meas tran settled_a find vd at=8.9u
-meas tran settled_b find vd at=17.9u
-meas tran settled_c find vd at=26.9u
-meas tran settled_d find vd at=35.9u
-meas tran step4 find vd at=38.9u
-meas tran step8 find vd at=41.9u
-meas tran below find vd at=44.9u
-
-* LSB FROM THE INPUT STEPS
-* The 8 LSB step must read twice the 4 LSB step, and a lower DAC code must move the output
-* the same way as a higher drop, or the unit is wrong and the bench fails.
-let lsb = (step4 - settled_d) / 4
-let step_ratio = (step8 - settled_d) / (step4 - settled_d)
-let dac_step_lsb = (below - settled_d) / lsb
-print lsb step_ratio dac_step_lsb
-if abs(step_ratio - 2) > 0.2
-  echo "input steps disagree"
-  quit 1
-end
-if dac_step_lsb < 0.3
-  echo "DAC step and input step disagree in sign"
-  quit 1
-end
-
-let e1 = abs(msb_up - settled_a) / abs(lsb)
-let e2 = abs(msb_down - settled_b) / abs(lsb)
-let e3 = abs(bit_up - settled_c) / abs(lsb)
-let e4 = abs(bit_down - settled_d) / abs(lsb)
-let error_lsb = max(max(e1, e2), max(e3, e4))
-echo "unit: one LSB = 39.0625 uV of drop, from the 4 LSB input step"
-print e1 e2 e3 e4
-print error_lsb
+wrdata settle.dat v(xdut.prep) v(xdut.pren)
 .endc
 .end

@@ -91,7 +91,50 @@ def tap_currents_ua(folder):
     ]
 
 
+# Decision instants of the settle deck, each with the instant that reads the same code settled
+SETTLE_DECISIONS_US = {
+    "msb_up": (4.875, "settled_a", 8.9),
+    "msb_down": (13.875, "settled_b", 17.9),
+    "bit_up": (21.875, "settled_c", 26.9),
+    "bit_down": (30.875, "settled_d", 35.9),
+}
+SETTLE_STEPS_US = {"step4": 38.9, "step8": 41.9, "below": 44.9}
+
+
+def settle_error_lsb(folder):
+    """Front-end error at each decision instant against its settled value, in LSB of input."""
+    time, (prep, pren) = measure.read_vectors(os.path.join(folder, "settle.dat"), 2, minimum=100)
+    difference = [p - n for p, n in zip(prep, pren)]
+    at = {}
+    for decision, (decision_us, settled, settled_us) in SETTLE_DECISIONS_US.items():
+        at[decision] = measure.value_at(time, difference, decision_us * 1e-6)
+        at[settled] = measure.value_at(time, difference, settled_us * 1e-6)
+    for step, step_us in SETTLE_STEPS_US.items():
+        at[step] = measure.value_at(time, difference, step_us * 1e-6)
+
+    # The 8 LSB input step must read twice the 4 LSB step, and a lower DAC code must move the
+    # output the same way as a higher drop, or the unit is wrong
+    lsb = (at["step4"] - at["settled_d"]) / 4
+    if lsb == 0:
+        raise measure.MeasureError("the 4 LSB input step does not move the output")
+    step_ratio = (at["step8"] - at["settled_d"]) / (at["step4"] - at["settled_d"])
+    dac_step_lsb = (at["below"] - at["settled_d"]) / lsb
+    if abs(step_ratio - 2) > 0.2:
+        raise measure.MeasureError(f"input steps disagree: the 8 LSB step reads {step_ratio:.3f} times the 4 LSB step")
+    if dac_step_lsb < 0.3:
+        raise measure.MeasureError(f"DAC step and input step disagree: one code down reads {dac_step_lsb:.3f} LSB")
+
+    errors = [abs(at[decision] - at[settled]) / abs(lsb)
+              for decision, (_, settled, _) in SETTLE_DECISIONS_US.items()]
+    names = list(SETTLE_DECISIONS_US) + [settled for _, settled, _ in SETTLE_DECISIONS_US.values()]
+    return ([(name, at[name]) for name in names + list(SETTLE_STEPS_US)]
+            + [("lsb", lsb), ("step_ratio", step_ratio), ("dac_step_lsb", dac_step_lsb)]
+            + [(f"e{number}", error) for number, error in enumerate(errors, 1)]
+            + [("error_lsb", measure.worst(errors))])
+
+
 BLOCK_BENCHES = {
+    "settle": settle_error_lsb,
     "load": gm_ratio,
     "taps": tap_currents_ua,
 }

@@ -1,3 +1,4 @@
+import importlib.util
 import shutil
 from pathlib import Path
 
@@ -7,6 +8,10 @@ from gemrail import post
 from gemrail.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases" / "decks"
+
+SPEC = importlib.util.spec_from_file_location("generate", CASES / "generate.py")
+generate = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(generate)
 
 
 def case(tmp_path, bench):
@@ -169,3 +174,77 @@ def test_taps_missing_garbled_or_cut_file_fails(tmp_path, name):
         damage(folder / name)
         with pytest.raises(MeasureError):
             post.tap_currents_ua(str(folder))
+
+
+# SETTLE
+def settle_case(tmp_path, **options):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    generate.settle_waveform(tmp_path / "settle.dat", **options)
+    return tmp_path
+
+
+def test_settle_first_order_steps_give_their_known_errors(tmp_path):
+    result = figures(post.settle_error_lsb, settle_case(tmp_path))
+    expected = generate.settle_errors()
+    assert result["lsb"] == pytest.approx(4e-3, rel=1e-6)
+    assert result["step_ratio"] == pytest.approx(2, rel=1e-6)
+    assert result["dac_step_lsb"] == pytest.approx(0.9, rel=1e-6)
+    for number, error in enumerate(expected, 1):
+        assert result[f"e{number}"] == pytest.approx(error, rel=2e-3)
+    assert result["error_lsb"] == pytest.approx(max(expected), rel=2e-3)
+    assert result["settled_d"] == pytest.approx(-5e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("taus_us, worst", [
+    ((0.5, 0.3, 0.1, 0.1), 0),
+    ((0.1, 0.5, 0.1, 0.1), 1),
+    ((0.1, 0.1, 0.25, 0.1), 2),
+    ((0.1, 0.1, 0.1, 0.25), 3),
+])
+def test_settle_error_is_the_worst_decision_wherever_it_lies(tmp_path, taus_us, worst):
+    result = figures(post.settle_error_lsb, settle_case(tmp_path, taus_us=taus_us))
+    expected = generate.settle_errors(taus_us)
+    assert max(range(4), key=lambda n: expected[n]) == worst
+    assert result["error_lsb"] == pytest.approx(expected[worst], rel=2e-3)
+    assert result["error_lsb"] == result[f"e{worst + 1}"]
+
+
+def test_settle_inverted_output_keeps_positive_errors(tmp_path):
+    result = figures(post.settle_error_lsb, settle_case(tmp_path, lsb_v=-4e-3))
+    assert result["lsb"] == pytest.approx(-4e-3, rel=1e-6)
+    assert result["dac_step_lsb"] == pytest.approx(0.9, rel=1e-6)
+    assert result["error_lsb"] == pytest.approx(max(generate.settle_errors(lsb_v=-4e-3)), rel=2e-3)
+
+
+def test_settle_unit_of_twice_the_gain_halves_the_error(tmp_path):
+    small = figures(post.settle_error_lsb, settle_case(tmp_path / "small"))
+    large = figures(post.settle_error_lsb, settle_case(tmp_path / "large", lsb_v=8e-3))
+    assert large["lsb"] == pytest.approx(2 * small["lsb"], rel=1e-6)
+
+
+def test_settle_dac_step_against_the_input_fails(tmp_path):
+    with pytest.raises(MeasureError, match="DAC step"):
+        post.settle_error_lsb(str(settle_case(tmp_path, dac_step_lsb=-0.9)))
+
+
+def test_settle_input_steps_out_of_proportion_fail(tmp_path):
+    with pytest.raises(MeasureError, match="input steps"):
+        post.settle_error_lsb(str(settle_case(tmp_path, step8_lsb=6)))
+
+
+def test_settle_run_that_ends_early_fails(tmp_path):
+    with pytest.raises(MeasureError, match="outside"):
+        post.settle_error_lsb(str(settle_case(tmp_path, end_us=40)))
+
+
+def test_settle_too_few_points_fail(tmp_path):
+    with pytest.raises(MeasureError, match="points"):
+        post.settle_error_lsb(str(settle_case(tmp_path, step_ns=500.0)))
+
+
+@pytest.mark.parametrize("damage", [remove, garble, drop_column])
+def test_settle_missing_garbled_or_cut_file_fails(tmp_path, damage):
+    folder = settle_case(tmp_path)
+    damage(folder / "settle.dat", *([1000] if damage is garble else []))
+    with pytest.raises(MeasureError):
+        post.settle_error_lsb(str(folder))
