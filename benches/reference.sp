@@ -25,41 +25,10 @@ chold xdut.pbias vdd 1e-18 ; raised to 1 F for the second run
 set num_threads=1
 
 ac dec 40 1 1g
-let admittance = -i(vforce)/v(xdut.xbias.sense)
-set closedplot = $curplot
+wrdata reference_closed.dat i(vforce) v(xdut.xbias.sense)
 
 alter chold capacitance=1
 ac dec 40 1 1g
-let admittance = -i(vforce)/v(xdut.xbias.sense)
-
-let loop_gain = {$closedplot}.admittance/admittance - 1
-let gain_db = db(loop_gain)
-let phase_deg = 180/pi*cph(loop_gain)
-let dc_gain_db = gain_db[0]
-let dc_phase_deg = phase_deg[0]
-
-* A failed measure keeps the value set here, so the checks below catch it
-let unity_hz = 0
-let phase_at_unity = 0
-meas ac unity_hz when gain_db=0 fall=1
-meas ac phase_at_unity find phase_deg at=unity_hz
-
-if dc_gain_db < 20
-  echo Error: loop gain at 1 Hz below 20 dB
-else
-  if abs(dc_phase_deg) > 30
-    echo Error: loop phase at 1 Hz is not near 0 deg and the feedback is not negative
-  else
-    if unity_hz <= 0
-      echo Error: loop gain never crosses 0 dB
-    else
-      let phase_margin_deg = 180 + phase_at_unity
-      let unity_mhz = unity_hz/1e6
-      print dc_gain_db
-      print unity_mhz
-      print phase_margin_deg
-    end
-  end
-end
+wrdata reference_open.dat i(vforce) v(xdut.xbias.sense)
 .endc
 .end

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -133,7 +134,43 @@ def settle_error_lsb(folder):
             + [("error_lsb", measure.worst(errors))])
 
 
+def phase_margin_deg(folder):
+    """Phase margin of the reference loop, from the admittance at SENSE with the loop closed and open."""
+    def admittance(name):
+        frequency, (current, voltage) = measure.read_complex(os.path.join(folder, f"reference_{name}.dat"), 2, minimum=10)
+        if any(v == 0 for v in voltage):
+            raise measure.MeasureError(f"no voltage at SENSE in the {name} run")
+        return frequency, [-i / v for i, v in zip(current, voltage)]
+
+    frequency, closed = admittance("closed")
+    open_frequency, opened = admittance("open")
+    if open_frequency != frequency:
+        raise measure.MeasureError("the closed and open runs differ in frequency")
+    if any(y == 0 for y in opened):
+        raise measure.MeasureError("no admittance at SENSE in the open run")
+    loop_gain = [c / o - 1 for c, o in zip(closed, opened)]
+    if any(gain == 0 for gain in loop_gain):
+        raise measure.MeasureError("no loop gain")
+    gain_db = [20 * math.log10(abs(gain)) for gain in loop_gain]
+    phase_deg = measure.unwrapped_phase_deg(loop_gain)
+
+    if gain_db[0] < 20:
+        raise measure.MeasureError(f"loop gain at {frequency[0]:.3g} Hz is {gain_db[0]:.1f} dB, below 20 dB")
+    if abs(phase_deg[0]) > 30:
+        raise measure.MeasureError(f"loop phase at {frequency[0]:.3g} Hz is {phase_deg[0]:.1f} deg, so the feedback is not negative")
+    unity_hz = measure.first_crossing(frequency, gain_db, 0.0, direction=-1)
+    phase_at_unity = measure.value_at(frequency, phase_deg, unity_hz)
+    return [
+        ("unity_hz", unity_hz),
+        ("phase_at_unity", phase_at_unity),
+        ("dc_gain_db", gain_db[0]),
+        ("unity_mhz", unity_hz / 1e6),
+        ("phase_margin_deg", 180 + phase_at_unity),
+    ]
+
+
 BLOCK_BENCHES = {
+    "reference": phase_margin_deg,
     "settle": settle_error_lsb,
     "load": gm_ratio,
     "taps": tap_currents_ua,

@@ -216,10 +216,10 @@ def test_settle_inverted_output_keeps_positive_errors(tmp_path):
     assert result["error_lsb"] == pytest.approx(max(generate.settle_errors(lsb_v=-4e-3)), rel=2e-3)
 
 
-def test_settle_unit_of_twice_the_gain_halves_the_error(tmp_path):
-    small = figures(post.settle_error_lsb, settle_case(tmp_path / "small"))
-    large = figures(post.settle_error_lsb, settle_case(tmp_path / "large", lsb_v=8e-3))
-    assert large["lsb"] == pytest.approx(2 * small["lsb"], rel=1e-6)
+def test_settle_twice_the_gain_reads_twice_the_lsb(tmp_path):
+    result = figures(post.settle_error_lsb, settle_case(tmp_path, lsb_v=8e-3))
+    assert result["lsb"] == pytest.approx(8e-3, rel=1e-6)
+    assert result["error_lsb"] == pytest.approx(max(generate.settle_errors(lsb_v=8e-3)), rel=2e-3)
 
 
 def test_settle_dac_step_against_the_input_fails(tmp_path):
@@ -248,3 +248,66 @@ def test_settle_missing_garbled_or_cut_file_fails(tmp_path, damage):
     damage(folder / "settle.dat", *([1000] if damage is garble else []))
     with pytest.raises(MeasureError):
         post.settle_error_lsb(str(folder))
+
+
+# REFERENCE
+def reference_case(tmp_path, **options):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    generate.reference_case(tmp_path, **options)
+    return tmp_path
+
+
+@pytest.mark.parametrize("poles_hz", [(1e3, 1e6), (1e3, 1e7), (100.0, 2e5)])
+def test_reference_two_pole_loop_gives_its_margin(tmp_path, poles_hz):
+    result = figures(post.phase_margin_deg, reference_case(tmp_path, poles_hz=poles_hz))
+    unity_hz, margin = generate.reference_answer(poles_hz=poles_hz)
+    assert result["dc_gain_db"] == pytest.approx(60, abs=0.01)
+    assert result["unity_hz"] == pytest.approx(unity_hz, rel=2e-3)
+    assert result["unity_mhz"] == pytest.approx(unity_hz / 1e6, rel=2e-3)
+    assert result["phase_margin_deg"] == pytest.approx(margin, abs=0.1)
+    assert result["phase_at_unity"] == pytest.approx(margin - 180, abs=0.1)
+
+
+def test_reference_third_pole_past_180_degrees_reads_a_negative_margin(tmp_path):
+    poles_hz = (1e3, 2e5, 3e5)
+    result = figures(post.phase_margin_deg, reference_case(tmp_path, poles_hz=poles_hz))
+    unity_hz, margin = generate.reference_answer(poles_hz=poles_hz)
+    assert margin < 0
+    assert result["phase_margin_deg"] == pytest.approx(margin, abs=0.2)
+
+
+def test_reference_positive_feedback_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not negative"):
+        post.phase_margin_deg(str(reference_case(tmp_path, a0=-1000.0)))
+
+
+def test_reference_closed_and_open_runs_swapped_fail(tmp_path):
+    folder = reference_case(tmp_path)
+    (folder / "reference_closed.dat").rename(folder / "closed.dat")
+    (folder / "reference_open.dat").rename(folder / "reference_closed.dat")
+    (folder / "closed.dat").rename(folder / "reference_open.dat")
+    with pytest.raises(MeasureError, match="below 20 dB"):
+        post.phase_margin_deg(str(folder))
+
+
+def test_reference_loop_without_unity_crossing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no crossing"):
+        post.phase_margin_deg(str(reference_case(tmp_path, a0=1e9, poles_hz=(10.0,))))
+
+
+def test_reference_too_few_points_fail(tmp_path):
+    folder = reference_case(tmp_path, points_per_decade=1)
+    lines = (folder / "reference_open.dat").read_text().splitlines()
+    (folder / "reference_open.dat").write_text("\n".join(lines[:6]) + "\n")
+    (folder / "reference_closed.dat").write_text("\n".join(lines[:6]) + "\n")
+    with pytest.raises(MeasureError, match="points"):
+        post.phase_margin_deg(str(folder))
+
+
+@pytest.mark.parametrize("name", ["reference_closed.dat", "reference_open.dat"])
+def test_reference_missing_garbled_or_cut_file_fails(tmp_path, name):
+    for damage in (remove, garble, drop_column):
+        folder = reference_case(tmp_path / damage.__name__)
+        damage(folder / name, *([100] if damage is garble else []))
+        with pytest.raises(MeasureError):
+            post.phase_margin_deg(str(folder))

@@ -57,3 +57,46 @@ def settle_errors(taus_us=(0.3, 0.3, 0.2, 0.2), lsb_v=4e-3):
     spans = [(4.875 - 3, 8.9 - 3), (13.875 - 12, 17.9 - 12), (21.875 - 21, 26.9 - 21), (30.875 - 30, 35.9 - 30)]
     return [abs(level - SETTLE_LEVEL) * (math.exp(-early / tau) - math.exp(-late / tau)) / abs(lsb_v)
             for level, (early, late), tau in zip(previous, spans, taus_us)]
+
+
+def write_complex(path, scale, *vectors):
+    """A wrdata file of an AC analysis: the scale, then the real and imaginary part of each vector."""
+    lines = [" ".join(f"{x:.10e} {vector[i].real:.10e} {vector[i].imag:.10e}" for vector in vectors)
+             for i, x in enumerate(scale)]
+    with open(path, "w") as handle:
+        handle.write(HEADER + "\n".join(lines) + "\n")
+
+
+# REFERENCE
+# A loop gain of A0 over poles at POLES_HZ. The open run sees the node admittance alone and the
+# closed run that admittance times one plus the loop gain.
+def loop_gain(frequency, a0, poles_hz):
+    gain = complex(a0)
+    for pole in poles_hz:
+        gain /= 1 + 1j * frequency / pole
+    return gain
+
+
+def reference_case(folder, a0=1000.0, poles_hz=(1e3, 1e6), points_per_decade=40):
+    frequency = [10 ** (n / points_per_decade) for n in range(9 * points_per_decade + 1)]
+    node = [2e-6 + 2j * math.pi * f * 1e-12 for f in frequency]
+    voltage = [complex(0.5, 0.1)] * len(frequency)
+    opened = [-y * v for y, v in zip(node, voltage)]
+    closed = [-y * (1 + loop_gain(f, a0, poles_hz)) * v for y, v, f in zip(node, voltage, frequency)]
+    write_complex(folder / "reference_closed.dat", frequency, closed, voltage)
+    write_complex(folder / "reference_open.dat", frequency, opened, voltage)
+
+
+def reference_answer(a0=1000.0, poles_hz=(1e3, 1e6)):
+    """Unity-gain frequency by bisection on a log scale, and the phase margin there."""
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop_gain(middle, a0, poles_hz)) > 1:
+            low = middle
+        else:
+            high = middle
+    phase = -sum(math.degrees(math.atan(low / pole)) for pole in poles_hz)
+    if a0 < 0:
+        phase -= 180
+    return low, 180 + phase
