@@ -169,7 +169,48 @@ def phase_margin_deg(folder):
     ]
 
 
+# Currents of the startup deck, in the order of its columns after VDD
+STARTUP_CURRENTS = ["rrep", "nbias_diode", "vb_replica", "ota_tail", "cascode_bias"]
+RS_OHM = 1e3
+
+
+def startup_run(path):
+    """Settling time of one supply ramp: from VDD at 90% to the last time a bias current is 1% off."""
+    time, columns = measure.read_vectors(path, 12, minimum=100)
+    vdd, *first, taph, sh, tapl, sl, trim_tail, preamp_tail = columns
+    currents = dict(zip(STARTUP_CURRENTS, first))
+    currents["branch_high"] = [(tap - source) / RS_OHM for tap, source in zip(taph, sh)]
+    currents["branch_low"] = [(tap - source) / RS_OHM for tap, source in zip(tapl, sl)]
+    currents["dac_output"] = [high - low for high, low in zip(currents["branch_high"], currents["branch_low"])]
+    currents["trim_tail"] = trim_tail
+    currents["preamp_tail"] = preamp_tail
+
+    # A block that never started ends at a few nA, where the ratio to the final value means nothing
+    for name, current in currents.items():
+        if abs(current[-1]) < 0.5e-6:
+            raise measure.MeasureError(f"{path}: {name} ends at {current[-1]:.3g} A, below 0.5 uA")
+    errors = [[abs(value / current[-1] - 1) for value in current] for current in currents.values()]
+    worst = [max(at_time) for at_time in zip(*errors)]
+
+    t90 = measure.first_crossing(time, vdd, 0.9 * vdd[-1], direction=1)
+    t_out = measure.last_crossing(time, worst, 0.01)
+    if time[-1] - t_out < 10e-6:
+        raise measure.MeasureError(f"{path}: a bias current still moves in the last 10 us")
+    return t90, t_out
+
+
+def settle_us(folder):
+    """Start-up time after the 1 us and the 100 us supply ramp, and the longer of the two."""
+    lines, settle = [], {}
+    for kind in ("fast", "slow"):
+        t90, t_out = startup_run(os.path.join(folder, f"startup_{kind}.dat"))
+        settle[kind] = (t_out - t90) * 1e6
+        lines += [("t90", t90), ("t_out", t_out), (f"settle_{kind}_ramp_us", settle[kind])]
+    return lines + [("settle_us", measure.worst(list(settle.values())))]
+
+
 BLOCK_BENCHES = {
+    "startup": settle_us,
     "reference": phase_margin_deg,
     "settle": settle_error_lsb,
     "load": gm_ratio,

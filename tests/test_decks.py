@@ -311,3 +311,95 @@ def test_reference_missing_garbled_or_cut_file_fails(tmp_path, name):
         damage(folder / name, *([100] if damage is garble else []))
         with pytest.raises(MeasureError):
             post.phase_margin_deg(str(folder))
+
+
+# STARTUP
+SLOW_RAMP = {"ramp_us": 100.0, "end_us": 130.0, "step_ns": 250.0}
+
+
+def startup_case(tmp_path, fast=None, slow=None):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    generate.startup_case(tmp_path / "startup_fast.dat", **(fast or {}))
+    generate.startup_case(tmp_path / "startup_slow.dat", **{**SLOW_RAMP, **(slow or {})})
+    return tmp_path
+
+
+def test_startup_known_rise_and_ramp_times(tmp_path):
+    fast = {"rises": {"rrep": (0.2, 0.5)}}
+    slow = {"following": ("cascode_bias",)}
+    result = figures(post.settle_us, startup_case(tmp_path, fast, slow))
+    assert result["settle_fast_ramp_us"] == pytest.approx(generate.startup_answer(**fast), abs=0.005)
+    assert result["settle_fast_ramp_us"] == pytest.approx(0.2 + 0.5 * 4.60517 - 0.91, abs=0.005)
+    assert result["settle_slow_ramp_us"] == pytest.approx(9.0, abs=0.01)
+    assert result["settle_us"] == result["settle_slow_ramp_us"]
+
+
+def test_startup_times_are_those_of_the_last_run(tmp_path):
+    lines = post.settle_us(str(startup_case(tmp_path)))
+    assert [name for name, _ in lines] == ["t90", "t_out", "settle_fast_ramp_us", "t90", "t_out",
+                                           "settle_slow_ramp_us", "settle_us"]
+    assert lines[0][1] == pytest.approx(0.91e-6, abs=1e-9)
+    assert lines[3][1] == pytest.approx(90.01e-6, abs=1e-8)
+
+
+@pytest.mark.parametrize("fast_tau_us, slow_tau_us", [(3.0, 0.1), (0.1, 3.0)])
+def test_startup_figure_is_the_longer_ramp_in_both_orders(tmp_path, fast_tau_us, slow_tau_us):
+    fast = {"rises": {"ota_tail": (0.2, fast_tau_us)}}
+    slow = {"rises": {"ota_tail": (80.0, slow_tau_us)}}
+    result = figures(post.settle_us, startup_case(tmp_path, fast, slow))
+    longer = max(generate.startup_answer(**fast), generate.startup_answer(ramp_us=100.0, **slow))
+    assert result["settle_us"] == pytest.approx(longer, abs=0.01)
+
+
+@pytest.mark.parametrize("slowest", ["rrep", "branch_low", "preamp_tail"])
+def test_startup_takes_the_slowest_current_wherever_it_lies(tmp_path, slowest):
+    fast = {"rises": {"rrep": (0.2, 0.6), "branch_low": (0.2, 0.6), "preamp_tail": (0.2, 0.6), slowest: (0.3, 0.8)}}
+    result = figures(post.settle_us, startup_case(tmp_path, fast))
+    assert result["settle_fast_ramp_us"] == pytest.approx(0.3 + 0.8 * 4.60517 - 0.91, abs=0.005)
+
+
+def test_startup_overshoot_counts_at_its_last_crossing(tmp_path):
+    folder = startup_case(tmp_path)
+    # rrep overshoots by 50% and decays with 1 us from 2 us, within 1% at 2 + ln 50 us
+    lines = (folder / "startup_fast.dat").read_text().splitlines()
+    for number, line in enumerate(lines[1:], 1):
+        fields = line.split()
+        t_us = float(fields[0]) * 1e6
+        overshoot = 0.5 * generate.math.exp(-(t_us - 2.0)) if t_us > 2.0 else 0.5 * (t_us > 0.5)
+        fields[3] = f"{10e-6 * (1 + overshoot) if t_us > 0.5 else 0.0:.10e}"
+        lines[number] = " ".join(fields)
+    (folder / "startup_fast.dat").write_text("\n".join(lines) + "\n")
+    result = figures(post.settle_us, folder)
+    assert result["settle_fast_ramp_us"] == pytest.approx(2.0 + generate.math.log(50) - 0.91, abs=0.005)
+
+
+@pytest.mark.parametrize("final", [{"trim_tail": 0.3e-6}, {"branch_low": 0.4e-6}])
+def test_startup_block_that_never_started_fails(tmp_path, final):
+    with pytest.raises(MeasureError, match="below 0.5 uA"):
+        post.settle_us(str(startup_case(tmp_path, slow={"final": final})))
+
+
+def test_startup_current_still_moving_at_the_end_fails(tmp_path):
+    with pytest.raises(MeasureError, match="last 10 us"):
+        post.settle_us(str(startup_case(tmp_path, fast={"rises": {"vb_replica": (1.0, 7.0)}})))
+
+
+def test_startup_supply_that_never_reaches_90_percent_fails(tmp_path):
+    folder = startup_case(tmp_path)
+    lines = (folder / "startup_fast.dat").read_text().splitlines()
+    lines = lines[:1] + [line for line in lines[1:] if float(line.split()[0]) < 0.5e-6]
+    (folder / "startup_fast.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.settle_us(str(folder))
+
+
+@pytest.mark.parametrize("name", ["startup_fast.dat", "startup_slow.dat"])
+def test_startup_missing_garbled_cut_or_short_file_fails(tmp_path, name):
+    def shorten(path):
+        path.write_text("\n".join(path.read_text().splitlines()[:50]) + "\n")
+
+    for damage in (remove, garble, drop_column, shorten):
+        folder = startup_case(tmp_path / damage.__name__)
+        damage(folder / name, *([500] if damage is garble else []))
+        with pytest.raises(MeasureError):
+            post.settle_us(str(folder))

@@ -100,3 +100,53 @@ def reference_answer(a0=1000.0, poles_hz=(1e3, 1e6)):
     if a0 < 0:
         phase -= 180
     return low, 180 + phase
+
+
+# STARTUP
+# Each current rises as 1 - exp(-(t - t0) / tau) from its own t0 to its final value, so it comes
+# within 1% at t0 + tau ln 100. A current that follows VDD comes within 1% when VDD reaches 99%.
+STARTUP_COLUMNS = ["rrep", "nbias_diode", "vb_replica", "ota_tail", "cascode_bias", "branch_high",
+                   "branch_low", "trim_tail", "preamp_tail"]
+STARTUP_FINAL = {"rrep": 10e-6, "nbias_diode": 10e-6, "vb_replica": -10e-6, "ota_tail": -4e-6,
+                 "cascode_bias": -2e-6, "branch_high": 30e-6, "branch_low": 10e-6, "trim_tail": 5e-6,
+                 "preamp_tail": -20e-6}
+STARTUP_VDD = 1.2
+
+
+def startup_current(t_us, start_us, tau_us):
+    return 0.0 if t_us <= start_us else 1 - math.exp(-(t_us - start_us) / tau_us)
+
+
+def startup_case(path, ramp_us=1.0, end_us=41.0, step_ns=50.0, rises=None, following=(), final=None):
+    """One supply ramp. RISES maps a current to (t0, tau) in us, the rest rise at (0.1, 0.1)."""
+    rises = rises or {}
+    final = {**STARTUP_FINAL, **(final or {})}
+    time, columns = [], [[] for _ in range(12)]
+    t_ns = 0.0
+    while t_ns <= end_us * 1e3 + 1e-6:
+        t_us = t_ns / 1e3
+        vdd = STARTUP_VDD * min(max((t_us - 0.01) / ramp_us, 0.0), 1.0)
+        level = {}
+        for name in STARTUP_COLUMNS:
+            share = vdd / STARTUP_VDD if name in following else startup_current(t_us, *rises.get(name, (0.1, 0.1)))
+            level[name] = final[name] * share
+        taph = vdd - 2e-3
+        tapl = taph - 10e-3
+        row = [vdd] + [level[name] for name in STARTUP_COLUMNS[:5]]
+        row += [taph, taph - 1e3 * level["branch_high"], tapl, tapl - 1e3 * level["branch_low"]]
+        row += [level["trim_tail"], level["preamp_tail"]]
+        time.append(t_ns * 1e-9)
+        for column, value in zip(columns, row):
+            column.append(value)
+        t_ns += step_ns
+    write(path, time, *columns)
+
+
+def startup_answer(ramp_us=1.0, rises=None, following=()):
+    """Settling time in us: the last current within 1% less the time VDD reaches 90%."""
+    rises = rises or {}
+    done = [start + tau * math.log(100) for start, tau in
+            (rises.get(name, (0.1, 0.1)) for name in STARTUP_COLUMNS if name not in following)]
+    if following:
+        done.append(0.01 + 0.99 * ramp_us)
+    return max(done) - (0.01 + 0.9 * ramp_us)
