@@ -52,150 +52,121 @@ xrcheck RCHECK 0 0 rppd w=2u l=7.47u
 set num_threads=1
 
 * BALANCE POINT
+* The search sets the operating point only, and its result goes to a log because the figures
+* come from the written sweep.
 dc vdrop 5m 15m 0.1m
+wrdata noise_sweep.dat v(prep) v(pren)
 let outdiff = v(prep)-v(pren)
 let balance_drop = 0
-meas dc balance_drop when outdiff=0
+meas dc balance_drop when outdiff=0 > search.log
 if balance_drop < 5.1m
   echo "no balance point found"
   quit 1
 end
-let balance_mv = balance_drop*1e3
-print balance_mv
 alter vdrop dc=$&balance_drop
 
 op
-let frontend_cm = (v(outp)+v(outn))/2
-let preamp_cm = (v(prep)+v(pren))/2
-let preamp_tail_vsd = v(vdd)-v(xpreamp.tail)
-let rs_kohm = v(rcheck)/1u/1k
-print frontend_cm preamp_cm preamp_tail_vsd rs_kohm
+wrdata noise_op.dat v(outp) v(outn) v(prep) v(pren) v(vdd) v(xpreamp.tail) v(rcheck)
 
 * GAIN AT 1 kHz
 ac lin 1 1k 1k
-let gain_lf = mag(v(prep)-v(pren))
-let frontend_gain = mag(v(outp)-v(outn))
-print gain_lf frontend_gain
-set gainplot = $curplot
+wrdata noise_gain.dat v(prep) v(pren) v(outp) v(outn)
 
 * FRONT-END POLE
 ac dec 40 10k 100meg
-let frontend_db = db(v(outp)-v(outn))
-meas ac frontend_3db when frontend_db=db({$gainplot}.frontend_gain)-3 fall=1
-let frontend_tau_ns = 1/(2*pi*frontend_3db)*1e9
-print frontend_tau_ns
+wrdata noise_frontend.dat v(outp) v(outn)
 
 * INTEGRATED NOISE
 * The band runs from 0.1 Hz, a reading taken within 10 s of the trim, to well past the front-end pole
 noise v(prep,pren) vdrop dec 10 0.1 1g 1
-let gain = {$gainplot}.gain_lf
-let lsb = 39.0625u
-let input_uv_rms = onoise_total/gain*1e6
-let input_lsb_rms = onoise_total/gain/lsb
+wrdata noise_total.dat onoise_total
 
 * CONTRIBUTION BY BLOCK
 * ngspice names every noise part of a device. The device totals of the OSDI models are wrong,
 * so the parts are summed. Each block is named by its devices. The front end and the DAC are
 * what remains, together, because their extracted devices carry the names the layouts give them.
-let preamp_sq = 0
+set appendwrite
 foreach dev xpreamp.xminp xpreamp.xminn xpreamp.xmtail
   foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    let preamp_sq = preamp_sq + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
+    wrdata noise_preamp.dat onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}
   end
 end
 foreach dev xpreamp.xrloadp xpreamp.xrloadn
   set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
-  let preamp_sq = preamp_sq + "$part"^2
+  wrdata noise_preamp.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_body thermal noise"
-  let preamp_sq = preamp_sq + "$part"^2
+  wrdata noise_preamp.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_end 1 parasitic shot noise"
-  let preamp_sq = preamp_sq + "$part"^2
+  wrdata noise_preamp.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_end 1 resistance thermal noise"
-  let preamp_sq = preamp_sq + "$part"^2
+  wrdata noise_preamp.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_end 2 parasitic shot noise"
-  let preamp_sq = preamp_sq + "$part"^2
+  wrdata noise_preamp.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_end 2 resistance thermal noise"
-  let preamp_sq = preamp_sq + "$part"^2
+  wrdata noise_preamp.dat "$part"
 end
-let latch_sq = 0
 foreach dev xlatch.xmclkn xlatch.xmcna xlatch.xmcnb xlatch.xmian xlatch.xmibn xlatch.xmon xlatch.xmq3 xlatch.xmq4 xlatch.xmqb3 xlatch.xmqb4 xlatch.xmroa xlatch.xmrob xlatch.xmrxa xlatch.xmrxb xlatchbuf.xn0 xlatchbuf.xn1 xcmp.xn0 xcmp.xn1
   foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    let latch_sq = latch_sq + onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}^2
+    wrdata noise_latch.dat onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}
   end
 end
 foreach dev xlatch.xmclkp xlatch.xmcpa xlatch.xmcpb xlatch.xmiap xlatch.xmibp xlatch.xminn xlatch.xminp xlatch.xmop xlatch.xmq1 xlatch.xmq2 xlatch.xmqb1 xlatch.xmqb2 xlatch.xmtail xlatchbuf.xp0 xlatchbuf.xp1 xcmp.xp0 xcmp.xp1
   foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    let latch_sq = latch_sq + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
+    wrdata noise_latch.dat onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}
   end
 end
-let bias_sq = 0
 foreach dev xbias.xmcas xbias.xmcdb xbias.xmcdt xbias.xmdio xbias.xmdio_foot xbias.xmfa xbias.xmfb xbias.xmkic xbias.xmla xbias.xmlb xbias.xmsen xbias.xmsen_foot xbias.xmsnk xbias.xmsnk_a xbias.xmsnk_b
   foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    let bias_sq = bias_sq + onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}^2
+    wrdata noise_bias.dat onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}
   end
 end
 foreach dev xbias.xmcsr xbias.xmia xbias.xmib xbias.xmot xbias.xmpa xbias.xmpb xbias.xmpua xbias.xmpub xbias.xmref xbias.xmrep xbias.xmsrc
   foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    let bias_sq = bias_sq + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
+    wrdata noise_bias.dat onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}
   end
 end
 foreach dev xbias.xrr1 xbias.xrr2 xbias.xrr3 xbias.xrr4 xbias.xrr5 xbias.xrr6 xbias.xrr7 xbias.xrr8 xbias.xrr9 xbias.xrr10 xbias.xrr11 xbias.xrr12 xbias.xrr13 xbias.xrr14 xbias.xrr15 xbias.xrr16 xbias.xrr17 xbias.xrr18 xbias.xrr19 xbias.xrr20 xbias.xrr21 xbias.xrr22 xbias.xrr23 xbias.xrr24 xbias.xrr25 xbias.xrr26 xbias.xrr27 xbias.xrr28 xbias.xrr29 xbias.xrr30 xbias.xrr31 xbias.xrr32 xbias.xrr33 xbias.xrr34 xbias.xrr35 xbias.xrr36 xbias.xrr37 xbias.xrr38 xbias.xrr39 xbias.xrr40 xbias.xrrep xbias.xrgate_a xbias.xrgate_b
   set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
-  let bias_sq = bias_sq + "$part"^2
+  wrdata noise_bias.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_body thermal noise"
-  let bias_sq = bias_sq + "$part"^2
+  wrdata noise_bias.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_end 1 parasitic shot noise"
-  let bias_sq = bias_sq + "$part"^2
+  wrdata noise_bias.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_end 1 resistance thermal noise"
-  let bias_sq = bias_sq + "$part"^2
+  wrdata noise_bias.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_end 2 parasitic shot noise"
-  let bias_sq = bias_sq + "$part"^2
+  wrdata noise_bias.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_end 2 resistance thermal noise"
-  let bias_sq = bias_sq + "$part"^2
+  wrdata noise_bias.dat "$part"
 end
-let trim_sq = 0
 foreach dev xtrim.xdrive0_n xtrim.xdrive1_n xtrim.xdrive2_n xtrim.xdrive3_n xtrim.xdrive4_n xtrim.xinvert0_n xtrim.xinvert1_n xtrim.xinvert2_n xtrim.xinvert3_n xtrim.xinvert4_n xtrim.xgl0 xtrim.xgl1 xtrim.xgl2 xtrim.xgl3 xtrim.xgl4 xtrim.xgh0 xtrim.xgh1 xtrim.xgh2 xtrim.xgh3 xtrim.xgh4 xtrim.xgh_fixed xtrim.xtail_a xtrim.xtail_b xtrim.xtail_top xtrim.xunit0 xtrim.xunit1 xtrim.xunit2 xtrim.xunit3 xtrim.xunit4 xtrim.xunit_fixed xt4.xn0 xt4.xn1 xt3.xn0 xt3.xn1 xt2.xn0 xt2.xn1 xt1.xn0 xt1.xn1 xt0.xn0 xt0.xn1
   foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    let trim_sq = trim_sq + onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}^2
+    wrdata noise_trim.dat onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}
   end
 end
 foreach dev xtrim.xdrive0_p xtrim.xdrive1_p xtrim.xdrive2_p xtrim.xdrive3_p xtrim.xdrive4_p xtrim.xinvert0_p xtrim.xinvert1_p xtrim.xinvert2_p xtrim.xinvert3_p xtrim.xinvert4_p xt4.xp0 xt4.xp1 xt3.xp0 xt3.xp1 xt2.xp0 xt2.xp1 xt1.xp0 xt1.xp1 xt0.xp0 xt0.xp1
   foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    let trim_sq = trim_sq + onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}^2
+    wrdata noise_trim.dat onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}
   end
 end
 foreach dev xtrim.xrgh xtrim.xrgl
   set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
-  let trim_sq = trim_sq + "$part"^2
+  wrdata noise_trim.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_body thermal noise"
-  let trim_sq = trim_sq + "$part"^2
+  wrdata noise_trim.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_end 1 parasitic shot noise"
-  let trim_sq = trim_sq + "$part"^2
+  wrdata noise_trim.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_end 1 resistance thermal noise"
-  let trim_sq = trim_sq + "$part"^2
+  wrdata noise_trim.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_end 2 parasitic shot noise"
-  let trim_sq = trim_sq + "$part"^2
+  wrdata noise_trim.dat "$part"
   set part = "onoise_total_n.{$dev}.nr1_end 2 resistance thermal noise"
-  let trim_sq = trim_sq + "$part"^2
+  wrdata noise_trim.dat "$part"
 end
-let listed_sq = preamp_sq + latch_sq + bias_sq + trim_sq
-let frontend_dac_sq = onoise_total^2 - listed_sq
-if frontend_dac_sq < 0
-  echo "block contributions exceed the total"
-  quit 1
-end
+unset appendwrite
 
-let frontend_dac_lsb = sqrt(frontend_dac_sq)/gain/lsb
-let trim_lsb = sqrt(trim_sq)/gain/lsb
-let bias_lsb = sqrt(bias_sq)/gain/lsb
-let preamp_lsb = sqrt(preamp_sq)/gain/lsb
-let latch_lsb = sqrt(latch_sq)/gain/lsb
-print frontend_dac_lsb trim_lsb bias_lsb preamp_lsb latch_lsb
-print input_uv_rms input_lsb_rms
-
-* ONE Rs UNIT, SCALED TO THE PAIR
+* ONE Rs UNIT
 noise v(rcheck) icheck lin 1 100k 100k
-let rs_pair_nv = sqrt(2)*onoise_spectrum*1e9
-print rs_pair_nv
+wrdata noise_rs.dat onoise_spectrum
 .endc
 .end

@@ -121,19 +121,21 @@ def offset_mv(code, input_mv):
 
 
 # WAVEFORM FILES OF THE BLOCK BENCHES
-def read_vectors(path, count, minimum=1):
-    """The scale and COUNT real vectors of a wrdata file, with at least MINIMUM points."""
-    scale, values = _read_table(path, count, 2, minimum)
+def read_vectors(path, count, minimum=1, increasing=True):
+    """The scale and COUNT real vectors of a wrdata file, with at least MINIMUM points.
+
+    INCREASING is false for a file appended by one wrdata a line, whose scale stands still."""
+    scale, values = _read_table(path, count, 2, minimum, increasing)
     return scale, [[number[0] for number in column] for column in values]
 
 
 def read_complex(path, count, minimum=1):
     """The scale and COUNT complex vectors of a wrdata file of an AC analysis."""
-    scale, values = _read_table(path, count, 3, minimum)
+    scale, values = _read_table(path, count, 3, minimum, True)
     return scale, [[complex(*number) for number in column] for column in values]
 
 
-def _read_table(path, count, width, minimum):
+def _read_table(path, count, width, minimum, increasing):
     # wrdata repeats the scale before every vector and writes a complex vector as two columns
     try:
         with open(path) as handle:
@@ -157,7 +159,7 @@ def _read_table(path, count, width, minimum):
         scale.append(numbers[0])
         for column in range(count):
             values[column].append(numbers[width * column + 1:width * column + width])
-    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+    if increasing and any(later <= earlier for earlier, later in zip(scale, scale[1:])):
         raise MeasureError(f"{path}: the scale does not increase")
     return scale, values
 

@@ -209,7 +209,67 @@ def settle_us(folder):
     return lines + [("settle_us", measure.worst(list(settle.values())))]
 
 
+# Noise parts that the noise deck writes for each block, one a line
+NOISE_PARTS = {"trim": 912, "bias": 648, "preamp": 57, "latch": 525}
+CHECK_CURRENT_A = 1e-6
+
+
+def input_lsb_rms(folder):
+    """Input-referred noise at balance, with each block's share, from the integrated noise of ngspice."""
+    def path(name):
+        return os.path.join(folder, f"noise_{name}.dat")
+
+    def single(name, count):
+        return [column[0] for column in measure.read_vectors(path(name), count)[1]]
+
+    drop, (prep, pren) = measure.read_vectors(path("sweep"), 2, minimum=3)
+    balance_drop = measure.first_crossing(drop, [p - n for p, n in zip(prep, pren)], 0.0)
+    outp, outn, prep_op, pren_op, vdd, tail, rcheck = single("op", 7)
+
+    _, (gain_p, gain_n, front_p, front_n) = measure.read_complex(path("gain"), 4)
+    gain_lf = abs(gain_p[0] - gain_n[0])
+    frontend_gain = abs(front_p[0] - front_n[0])
+    if gain_lf == 0 or frontend_gain == 0:
+        raise measure.MeasureError("no gain at 1 kHz")
+    frequency, (pole_p, pole_n) = measure.read_complex(path("frontend"), 2, minimum=10)
+    frontend_db = [20 * math.log10(abs(p - n)) if p != n else -math.inf for p, n in zip(pole_p, pole_n)]
+    frontend_3db = measure.first_crossing(frequency, frontend_db, 20 * math.log10(frontend_gain) - 3, direction=-1)
+
+    # The front end and the DAC are what remains, because their extracted devices carry the names of the layout
+    (total,) = single("total", 1)
+    squares = {}
+    for block, parts in NOISE_PARTS.items():
+        _, (values,) = measure.read_vectors(path(block), 1, increasing=False)
+        if len(values) != parts:
+            raise measure.MeasureError(f"{path(block)}: {len(values)} noise parts, expected {parts}")
+        squares[block] = sum(value * value for value in values)
+    squares["frontend_dac"] = total * total - sum(squares.values())
+    if squares["frontend_dac"] < 0:
+        raise measure.MeasureError("block contributions exceed the total")
+
+    (rs_spectrum,) = single("rs", 1)
+    referred = gain_lf * measure.LSB_MV * 1e-3
+    shares = [(f"{block}_lsb", math.sqrt(squares[block]) / referred) for block in ["frontend_dac", *NOISE_PARTS]]
+    return [
+        ("balance_drop", balance_drop),
+        ("balance_mv", balance_drop * 1e3),
+        ("frontend_cm", (outp + outn) / 2),
+        ("preamp_cm", (prep_op + pren_op) / 2),
+        ("preamp_tail_vsd", vdd - tail),
+        ("rs_kohm", rcheck / CHECK_CURRENT_A / 1e3),
+        ("gain_lf", gain_lf),
+        ("frontend_gain", frontend_gain),
+        ("frontend_3db", frontend_3db),
+        ("frontend_tau_ns", 1 / (2 * math.pi * frontend_3db) * 1e9),
+        *shares,
+        ("input_uv_rms", total / gain_lf * 1e6),
+        ("input_lsb_rms", total / referred),
+        ("rs_pair_nv", math.sqrt(2) * rs_spectrum * 1e9),
+    ]
+
+
 BLOCK_BENCHES = {
+    "noise": input_lsb_rms,
     "startup": settle_us,
     "reference": phase_margin_deg,
     "settle": settle_error_lsb,

@@ -403,3 +403,71 @@ def test_startup_missing_garbled_cut_or_short_file_fails(tmp_path, name):
         damage(folder / name, *([500] if damage is garble else []))
         with pytest.raises(MeasureError):
             post.settle_us(str(folder))
+
+
+# NOISE
+LSB_V = 39.0625e-6
+
+
+def noise_case(tmp_path, **options):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    generate.noise_case(tmp_path, **options)
+    return tmp_path
+
+
+def test_noise_operating_point_gain_and_pole(tmp_path):
+    result = figures(post.input_lsb_rms, noise_case(tmp_path))
+    assert result["balance_mv"] == pytest.approx(10.2)
+    assert result["balance_drop"] == pytest.approx(10.2e-3)
+    assert (result["frontend_cm"], result["preamp_cm"]) == (pytest.approx(0.475), pytest.approx(0.35))
+    assert result["preamp_tail_vsd"] == pytest.approx(0.4)
+    assert result["rs_kohm"] == pytest.approx(1.002)
+    assert (result["gain_lf"], result["frontend_gain"]) == (pytest.approx(100), pytest.approx(10))
+    # 17 dB on a one-pole roll-off from 20 dB lies at 0.9976 of the pole
+    pole = 1e6 * ((10 / 10 ** (17 / 20)) ** 2 - 1) ** 0.5
+    assert result["frontend_3db"] == pytest.approx(pole, rel=2e-3)
+    assert result["frontend_tau_ns"] == pytest.approx(1e9 / (2 * 3.14159265 * pole), rel=2e-3)
+    assert result["rs_pair_nv"] == pytest.approx(2 ** 0.5 * 4.07)
+
+
+def test_noise_input_referred_total_and_block_shares(tmp_path):
+    result = figures(post.input_lsb_rms, noise_case(tmp_path))
+    referred = 100 * LSB_V
+    assert result["input_uv_rms"] == pytest.approx(10)
+    assert result["input_lsb_rms"] == pytest.approx(1e-3 / referred)
+    assert result["trim_lsb"] == pytest.approx(5e-4 / referred)
+    assert result["bias_lsb"] == pytest.approx(2e-4 / referred)
+    assert result["preamp_lsb"] == pytest.approx(1e-4 / referred)
+    assert result["latch_lsb"] == 0
+    assert result["frontend_dac_lsb"] == pytest.approx((1e-6 - 3e-7) ** 0.5 / referred)
+
+
+def test_noise_slower_pole_reads_a_longer_time_constant(tmp_path):
+    fast = figures(post.input_lsb_rms, noise_case(tmp_path / "fast"))
+    slow = figures(post.input_lsb_rms, noise_case(tmp_path / "slow", pole_hz=5e5))
+    assert slow["frontend_tau_ns"] == pytest.approx(2 * fast["frontend_tau_ns"], rel=3e-3)
+
+
+def test_noise_blocks_above_the_total_fail(tmp_path):
+    with pytest.raises(MeasureError, match="exceed the total"):
+        post.input_lsb_rms(str(noise_case(tmp_path, total=5e-4)))
+
+
+def test_noise_block_with_a_part_missing_fails(tmp_path):
+    parts = {**generate.NOISE_PARTS, "bias": (647, [2e-4])}
+    with pytest.raises(MeasureError, match="noise parts"):
+        post.input_lsb_rms(str(noise_case(tmp_path, parts=parts)))
+
+
+def test_noise_pole_outside_the_sweep_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no crossing"):
+        post.input_lsb_rms(str(noise_case(tmp_path, pole_hz=1e9)))
+
+
+@pytest.mark.parametrize("name", ["sweep", "op", "gain", "frontend", "total", "trim", "bias", "preamp", "latch", "rs"])
+def test_noise_missing_garbled_or_cut_file_fails(tmp_path, name):
+    for damage in (remove, garble, drop_column):
+        folder = noise_case(tmp_path / damage.__name__)
+        damage(folder / f"noise_{name}.dat", *([1] if damage is garble else []))
+        with pytest.raises(MeasureError):
+            post.input_lsb_rms(str(folder))

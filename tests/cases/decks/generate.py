@@ -150,3 +150,28 @@ def startup_answer(ramp_us=1.0, rises=None, following=()):
     if following:
         done.append(0.01 + 0.99 * ramp_us)
     return max(done) - (0.01 + 0.9 * ramp_us)
+
+
+# NOISE
+# Gain of 100 from the drop to the preamplifier and 10 to the front end, a front-end pole at
+# 1 MHz, 1 mV rms of output noise, and a few nonzero parts in each block.
+NOISE_PARTS = {"trim": (912, [3e-4, 4e-4]), "bias": (648, [2e-4]), "preamp": (57, [1e-4]), "latch": (525, [])}
+
+
+def noise_case(folder, total=1e-3, parts=None, pole_hz=1e6):
+    parts = parts or NOISE_PARTS
+    drop = [9.9e-3, 10.0e-3, 10.1e-3, 10.3e-3]
+    difference = [100 * (d - 10.2e-3) for d in drop]
+    write(folder / "noise_sweep.dat", drop, [0.35 + x / 2 for x in difference], [0.35 - x / 2 for x in difference])
+    write(folder / "noise_op.dat", [0.47], [0.47], [0.48], [0.34], [0.36], [1.2], [0.8], [1.002e-3])
+    write_complex(folder / "noise_gain.dat", [1e3], [30 + 40j], [-30 - 40j], [3 + 4j], [-3 - 4j])
+    frequency = [1e4 * 10 ** (n / 40) for n in range(161)]
+    response = [10 / (1 + 1j * f / pole_hz) for f in frequency]
+    write_complex(folder / "noise_frontend.dat", frequency, [0.5 + r / 2 for r in response],
+                  [0.5 - r / 2 for r in response])
+    write(folder / "noise_total.dat", [total], [total])
+    for block, (count, nonzero) in parts.items():
+        values = (nonzero + [0.0] * count)[:count]
+        lines = [f"{total:.10e} {value:.10e}" for value in values]
+        (folder / f"noise_{block}.dat").write_text(HEADER + "\n".join(lines) + "\n")
+    write(folder / "noise_rs.dat", [1e5], [4.07e-9])
