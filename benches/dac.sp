@@ -48,63 +48,15 @@ set num_threads=1
 
 * TAIL AND REFERENCE AT MID CODE
 * The reference is the drain current of the NBIAS diode in gr_bias, 0.4 V over the replica string.
-alter vindex dc = 511
-op
-let ladder_input_v = v(xdac.rung8)
 * The DAC is drawn, and its extracted netlist keeps only the labelled nets, so the tail headroom
 * shows as the ladder input and as full_scale_error_pct when the tail leaves saturation.
-let reference_ua = @n.xbias.xmdio.nsg13_lv_nmos[ids] * 1e6
-let sh_v = v(sh)
-let dac_code = (256 * v(d8) + 128 * v(d7) + 64 * v(d6) + 32 * v(d5) + 16 * v(d4) + 8 * v(d3) + 4 * v(d2) + 2 * v(d1) + v(d0)) / v(vdd)
-print ladder_input_v reference_ua sh_v dac_code
-set reference = "$&reference_ua"
+alter vindex dc = 511
+op
+wrdata dac_op.dat v(xdac.rung8) @n.xbias.xmdio.nsg13_lv_nmos[ids] v(sh) v(vdd) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 
 * CODE SWEEP
 * Eight steps a code; every eighth point is a settled code.
 dc vindex 0 511 0.125
-let weight = (256 * v(d8) + 128 * v(d7) + 64 * v(d6) + 32 * v(d5) + 16 * v(d4) + 8 * v(d3) + 4 * v(d2) + 2 * v(d1) + v(d0)) / v(vdd)
-let sink = vector(512)
-let total = vector(512)
-let code = vector(512)
-let k = 0
-while k < 512
-let point = 8 * k
-let c = floor(weight[point] + 0.5)
-let sink[c] = vout#branch[point]
-let total[c] = vout#branch[point] + vdump#branch[point]
-let k = k + 1
-end
-let full_scale_ua = sink[511] * 1e6
-let gain_error_pct = (sink[511] / (20u * 511 / 512) - 1) * 100
-let first_split_error_pct = (2 * sink[256] / total[256] - 1) * 100
-let lsb = (sink[511] - sink[0]) / 511
-let inl = (sink - sink[0]) / lsb - code
-let dnl = (sink[1,511] - sink[0,510]) / lsb - 1
-let dnl_lsb = vecmax(abs(dnl))
-let inl_lsb = vecmax(abs(inl))
-let mid_dnl_lsb = dnl[255]
-let trim_line = sink[64] + (code - 64) * (sink[448] - sink[64]) / 384
-let mid_error = (sink[255,256] - trim_line[255,256]) / lsb
-let mid_error_lsb = vecmax(abs(mid_error))
-let zero_code_na = sink[0] * 1e9
-print full_scale_ua gain_error_pct first_split_error_pct dnl_lsb inl_lsb mid_dnl_lsb mid_error_lsb zero_code_na
-
-* FULL SCALE AGAINST THE REFERENCE
-* The typical ratio of full scale to the NBIAS diode current is this deck's own full_scale_ratio
-* at tt (2.0029309), and the error is the magnitude of the departure from it.
-let typical_ratio = 2.00293
-let full_scale_ratio = full_scale_ua / $reference
-let full_scale_error_pct = abs(full_scale_ratio / typical_ratio - 1) * 100
-print full_scale_ratio full_scale_error_pct
-
-* BIT TRANSITIONS
-let dnl_bit1 = dnl[1]
-let dnl_bit2 = dnl[3]
-let dnl_bit3 = dnl[7]
-let dnl_bit4 = dnl[15]
-let dnl_bit5 = dnl[31]
-let dnl_bit6 = dnl[63]
-let dnl_bit7 = dnl[127]
-print dnl_bit1 dnl_bit2 dnl_bit3 dnl_bit4 dnl_bit5 dnl_bit6 dnl_bit7
+wrdata dac_sweep.dat vout#branch vdump#branch v(vdd) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

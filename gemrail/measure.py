@@ -126,7 +126,7 @@ def read_vectors(path, count, minimum=1, increasing=True):
 
     INCREASING is false for a file appended by one wrdata a line, whose scale stands still."""
     scale, values = _read_table(path, count, 2, minimum, increasing)
-    return scale, [[number[0] for number in column] for column in values]
+    return scale, [[number for number, in column] for column in values]
 
 
 def read_complex(path, count, minimum=1):
@@ -149,12 +149,12 @@ def _read_table(path, count, width, minimum, increasing):
         if len(fields) != width * count:
             raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {width * count}")
         try:
-            numbers = [float(field) for field in fields]
+            numbers = list(map(float, fields))
         except ValueError as error:
             raise MeasureError(f"{path} line {number}: {error}") from error
-        if not all(math.isfinite(x) for x in numbers):
+        if not all(map(math.isfinite, numbers)):
             raise MeasureError(f"{path} line {number}: not a finite number")
-        if any(numbers[width * column] != numbers[0] for column in range(count)):
+        if numbers[::width].count(numbers[0]) != count:
             raise MeasureError(f"{path} line {number}: the vectors disagree in their scale")
         scale.append(numbers[0])
         for column in range(count):

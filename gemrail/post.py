@@ -268,7 +268,63 @@ def input_lsb_rms(folder):
     ]
 
 
+# The typical ratio of full scale to the NBIAS diode current is the dac deck's own
+# full_scale_ratio at tt (2.0029309), and the error is the magnitude of the departure from it.
+TYPICAL_FULL_SCALE_RATIO = 2.00293
+DAC_WEIGHTS = [256, 128, 64, 32, 16, 8, 4, 2, 1]
+DAC_IDEAL_FULL_SCALE_A = 20e-6 * 511 / 512
+
+
+def dac_code(vdd, bits):
+    return sum(weight * bit for weight, bit in zip(DAC_WEIGHTS, bits)) / vdd
+
+
+def full_scale_error_pct(folder):
+    """Full scale, gain error, DNL and INL of the DAC from a sweep of every code."""
+    _, (ladder_input, reference, sh, vdd, *bits) = measure.read_vectors(os.path.join(folder, "dac_op.dat"), 13)
+    reference_ua = reference[0] * 1e6
+    if reference_ua <= 0:
+        raise measure.MeasureError("no reference current in the NBIAS diode")
+
+    # Eight steps a code, so every eighth point is a settled code
+    index, (out, dump, sweep_vdd, *sweep_bits) = measure.read_vectors(os.path.join(folder, "dac_sweep.dat"), 12, minimum=8 * 511 + 1)
+    sink, total = [None] * 512, [None] * 512
+    for point in range(0, 8 * 511 + 1, 8):
+        code = math.floor(dac_code(sweep_vdd[point], [bit[point] for bit in sweep_bits]) + 0.5)
+        if not 0 <= code <= 511 or sink[code] is not None:
+            raise measure.MeasureError(f"sweep point {point} (index {index[point]:g}) reads code {code} twice or out of range")
+        sink[code] = out[point]
+        total[code] = out[point] + dump[point]
+
+    lsb = (sink[511] - sink[0]) / 511
+    if lsb <= 0:
+        raise measure.MeasureError("full scale does not exceed the zero-code current")
+    inl = [(current - sink[0]) / lsb - code for code, current in enumerate(sink)]
+    dnl = [(later - earlier) / lsb - 1 for earlier, later in zip(sink, sink[1:])]
+    trim_slope = (sink[448] - sink[64]) / 384
+    mid_error = [(sink[code] - sink[64] - (code - 64) * trim_slope) / lsb for code in (255, 256)]
+    full_scale_ua = sink[511] * 1e6
+    full_scale_ratio = full_scale_ua / reference_ua
+    return [
+        ("ladder_input_v", ladder_input[0]),
+        ("reference_ua", reference_ua),
+        ("sh_v", sh[0]),
+        ("dac_code", dac_code(vdd[0], [bit[0] for bit in bits])),
+        ("full_scale_ua", full_scale_ua),
+        ("gain_error_pct", (sink[511] / DAC_IDEAL_FULL_SCALE_A - 1) * 100),
+        ("first_split_error_pct", (2 * sink[256] / total[256] - 1) * 100),
+        ("dnl_lsb", max(abs(value) for value in dnl)),
+        ("inl_lsb", max(abs(value) for value in inl)),
+        ("mid_dnl_lsb", dnl[255]),
+        ("mid_error_lsb", max(abs(value) for value in mid_error)),
+        ("zero_code_na", sink[0] * 1e9),
+        ("full_scale_ratio", full_scale_ratio),
+        ("full_scale_error_pct", abs(full_scale_ratio / TYPICAL_FULL_SCALE_RATIO - 1) * 100),
+    ] + [(f"dnl_bit{bit}", dnl[2 ** bit - 1]) for bit in range(1, 8)]
+
+
 BLOCK_BENCHES = {
+    "dac": full_scale_error_pct,
     "noise": input_lsb_rms,
     "startup": settle_us,
     "reference": phase_margin_deg,

@@ -28,17 +28,33 @@ def remove(path):
     path.unlink()
 
 
-def garble(path, line=0):
+def garble(path):
     lines = path.read_text().splitlines()
-    fields = lines[line].split()
+    middle = len(lines) // 2
+    fields = lines[middle].split()
     fields[1] = fields[1][:2] + "x" + fields[1][2:]
-    lines[line] = " ".join(fields)
+    lines[middle] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
 
 
 def drop_column(path):
     lines = [" ".join(line.split()[:-1]) for line in path.read_text().splitlines()]
     path.write_text("\n".join(lines) + "\n")
+
+
+def shorten(path):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 10]) + "\n")
+
+
+DAMAGES = [remove, garble, drop_column, shorten]
+
+
+def damaged(tmp_path, base, name, damage):
+    folder = tmp_path / "damaged"
+    shutil.copytree(base, folder)
+    damage(folder / name)
+    return str(folder)
 
 
 # LOAD
@@ -90,13 +106,11 @@ def test_load_balance_at_the_sweep_end_fails(tmp_path):
         post.gm_ratio(str(folder))
 
 
+@pytest.mark.parametrize("damage", DAMAGES)
 @pytest.mark.parametrize("name", ["load_sweep.dat", "load_op.dat", "load_common.dat", "load_differential.dat"])
-def test_load_missing_garbled_or_cut_file_fails(tmp_path, name):
-    for damage in (remove, garble, drop_column):
-        folder = case(tmp_path / damage.__name__, "load")
-        damage(folder / name)
-        with pytest.raises(MeasureError):
-            post.gm_ratio(str(folder))
+def test_load_damaged_file_fails(tmp_path, name, damage):
+    with pytest.raises(MeasureError):
+        post.gm_ratio(damaged(tmp_path, CASES / "load", name, damage))
 
 
 def test_load_too_few_sweep_points_fail(tmp_path):
@@ -166,14 +180,12 @@ def test_taps_short_sweep_fails(tmp_path):
         post.tap_currents_ua(str(folder))
 
 
+@pytest.mark.parametrize("damage", DAMAGES)
 @pytest.mark.parametrize("name", ["taps_balanced.dat", "taps_over_c31.dat", "taps_over_c0.dat",
                                   "taps_low_c0.dat", "taps_low_c31.dat"])
-def test_taps_missing_garbled_or_cut_file_fails(tmp_path, name):
-    for damage in (remove, garble, drop_column):
-        folder = case(tmp_path / damage.__name__, "taps")
-        damage(folder / name)
-        with pytest.raises(MeasureError):
-            post.tap_currents_ua(str(folder))
+def test_taps_damaged_file_fails(tmp_path, name, damage):
+    with pytest.raises(MeasureError):
+        post.tap_currents_ua(damaged(tmp_path, CASES / "taps", name, damage))
 
 
 # SETTLE
@@ -242,12 +254,15 @@ def test_settle_too_few_points_fail(tmp_path):
         post.settle_error_lsb(str(settle_case(tmp_path, step_ns=500.0)))
 
 
-@pytest.mark.parametrize("damage", [remove, garble, drop_column])
-def test_settle_missing_garbled_or_cut_file_fails(tmp_path, damage):
-    folder = settle_case(tmp_path)
-    damage(folder / "settle.dat", *([1000] if damage is garble else []))
+@pytest.fixture(scope="module")
+def settle_base(tmp_path_factory):
+    return settle_case(tmp_path_factory.mktemp("settle"))
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
+def test_settle_damaged_file_fails(tmp_path, settle_base, damage):
     with pytest.raises(MeasureError):
-        post.settle_error_lsb(str(folder))
+        post.settle_error_lsb(damaged(tmp_path, settle_base, "settle.dat", damage))
 
 
 # REFERENCE
@@ -304,13 +319,16 @@ def test_reference_too_few_points_fail(tmp_path):
         post.phase_margin_deg(str(folder))
 
 
+@pytest.fixture(scope="module")
+def reference_base(tmp_path_factory):
+    return reference_case(tmp_path_factory.mktemp("reference"))
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
 @pytest.mark.parametrize("name", ["reference_closed.dat", "reference_open.dat"])
-def test_reference_missing_garbled_or_cut_file_fails(tmp_path, name):
-    for damage in (remove, garble, drop_column):
-        folder = reference_case(tmp_path / damage.__name__)
-        damage(folder / name, *([100] if damage is garble else []))
-        with pytest.raises(MeasureError):
-            post.phase_margin_deg(str(folder))
+def test_reference_damaged_file_fails(tmp_path, reference_base, name, damage):
+    with pytest.raises(MeasureError):
+        post.phase_margin_deg(damaged(tmp_path, reference_base, name, damage))
 
 
 # STARTUP
@@ -393,16 +411,16 @@ def test_startup_supply_that_never_reaches_90_percent_fails(tmp_path):
         post.settle_us(str(folder))
 
 
-@pytest.mark.parametrize("name", ["startup_fast.dat", "startup_slow.dat"])
-def test_startup_missing_garbled_cut_or_short_file_fails(tmp_path, name):
-    def shorten(path):
-        path.write_text("\n".join(path.read_text().splitlines()[:50]) + "\n")
+@pytest.fixture(scope="module")
+def startup_base(tmp_path_factory):
+    return startup_case(tmp_path_factory.mktemp("startup"))
 
-    for damage in (remove, garble, drop_column, shorten):
-        folder = startup_case(tmp_path / damage.__name__)
-        damage(folder / name, *([500] if damage is garble else []))
-        with pytest.raises(MeasureError):
-            post.settle_us(str(folder))
+
+@pytest.mark.parametrize("damage", DAMAGES)
+@pytest.mark.parametrize("name", ["startup_fast.dat", "startup_slow.dat"])
+def test_startup_damaged_file_fails(tmp_path, startup_base, name, damage):
+    with pytest.raises(MeasureError):
+        post.settle_us(damaged(tmp_path, startup_base, name, damage))
 
 
 # NOISE
@@ -464,10 +482,94 @@ def test_noise_pole_outside_the_sweep_fails(tmp_path):
         post.input_lsb_rms(str(noise_case(tmp_path, pole_hz=1e9)))
 
 
+@pytest.fixture(scope="module")
+def noise_base(tmp_path_factory):
+    return noise_case(tmp_path_factory.mktemp("noise"))
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
 @pytest.mark.parametrize("name", ["sweep", "op", "gain", "frontend", "total", "trim", "bias", "preamp", "latch", "rs"])
-def test_noise_missing_garbled_or_cut_file_fails(tmp_path, name):
-    for damage in (remove, garble, drop_column):
-        folder = noise_case(tmp_path / damage.__name__)
-        damage(folder / f"noise_{name}.dat", *([1] if damage is garble else []))
-        with pytest.raises(MeasureError):
-            post.input_lsb_rms(str(folder))
+def test_noise_damaged_file_fails(tmp_path, noise_base, name, damage):
+    with pytest.raises(MeasureError):
+        post.input_lsb_rms(damaged(tmp_path, noise_base, f"noise_{name}.dat", damage))
+
+
+# DAC
+def dac_case(tmp_path, **options):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    generate.dac_case(tmp_path, **options)
+    return tmp_path
+
+
+def test_dac_ideal_ladder_reads_no_error(tmp_path):
+    result = figures(post.full_scale_error_pct, dac_case(tmp_path, reference_a=20e-6 * 511 / 512 / 2.00293))
+    assert result["dac_code"] == 256
+    assert result["full_scale_ua"] == pytest.approx(20 * 511 / 512)
+    assert result["reference_ua"] == pytest.approx(20 * 511 / 512 / 2.00293)
+    assert (result["ladder_input_v"], result["sh_v"]) == (0.59, 1.18)
+    for name in ("gain_error_pct", "first_split_error_pct", "dnl_lsb", "inl_lsb", "mid_dnl_lsb",
+                 "mid_error_lsb", "zero_code_na", "full_scale_error_pct"):
+        assert result[name] == pytest.approx(0, abs=1e-6), name
+
+
+def test_dac_gain_zero_code_and_reference_ratio(tmp_path):
+    result = figures(post.full_scale_error_pct, dac_case(tmp_path, gain=1.01, zero_a=2e-9, reference_a=9.9e-6))
+    full_scale_ua = 20 * 511 / 512 * 1.01 + 0.002
+    assert result["full_scale_ua"] == pytest.approx(full_scale_ua)
+    assert result["gain_error_pct"] == pytest.approx((full_scale_ua / (20 * 511 / 512) - 1) * 100)
+    assert result["zero_code_na"] == pytest.approx(2)
+    assert result["full_scale_ratio"] == pytest.approx(full_scale_ua / 9.9)
+    assert result["full_scale_error_pct"] == pytest.approx(abs(full_scale_ua / 9.9 / 2.00293 - 1) * 100)
+    assert result["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+def test_dac_heavy_msb_element_gives_known_dnl_inl_and_split(tmp_path):
+    result = figures(post.full_scale_error_pct, dac_case(tmp_path, errors={256: 0.511}))
+    scale = 511.511 / 511
+    assert result["mid_dnl_lsb"] == pytest.approx(1.511 / scale - 1)
+    assert result["dnl_lsb"] == pytest.approx(1.511 / scale - 1)
+    assert result["inl_lsb"] == pytest.approx(256.511 / scale - 256)
+    assert result["first_split_error_pct"] == pytest.approx((2 * 256.511 / 512 - 1) * 100)
+    slope = 384.511 / 384
+    assert result["mid_error_lsb"] == pytest.approx((256.511 - 64 - 192 * slope) / scale)
+    assert result["dnl_bit7"] == pytest.approx(1 / scale - 1)
+
+
+@pytest.mark.parametrize("errors, bit", [({128: 0.3, 64: -0.1}, 7), ({64: 0.3, 128: -0.1}, 6)])
+def test_dac_bit_transitions_read_their_own_element(tmp_path, errors, bit):
+    result = figures(post.full_scale_error_pct, dac_case(tmp_path, errors=errors))
+    scale = (511 + sum(errors.values())) / 511
+    weight = 2 ** bit
+    below = sum(error for element, error in errors.items() if element < weight)
+    assert result[f"dnl_bit{bit}"] == pytest.approx((1 + errors[weight] - below) / scale - 1)
+
+
+@pytest.mark.parametrize("errors", [{256: -0.6, 128: 0.25}, {256: 0.25, 128: -0.6}])
+def test_dac_dnl_is_the_largest_magnitude_in_both_orders(tmp_path, errors):
+    result = figures(post.full_scale_error_pct, dac_case(tmp_path, errors=errors))
+    scale = (511 + errors[256] + errors[128]) / 511
+    steps = [1 + errors[256] - errors[128], 1 + errors[128]]
+    assert result["dnl_lsb"] == pytest.approx(max(abs(step / scale - 1) for step in steps))
+    assert result["dnl_lsb"] > 0.5
+
+
+def test_dac_sweep_that_repeats_a_code_fails(tmp_path):
+    with pytest.raises(MeasureError, match="twice"):
+        post.full_scale_error_pct(str(dac_case(tmp_path, codes=lambda n: n // 2)))
+
+
+def test_dac_without_reference_current_fails(tmp_path):
+    with pytest.raises(MeasureError, match="reference"):
+        post.full_scale_error_pct(str(dac_case(tmp_path, reference_a=0.0)))
+
+
+@pytest.fixture(scope="module")
+def dac_base(tmp_path_factory):
+    return dac_case(tmp_path_factory.mktemp("dac"))
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
+@pytest.mark.parametrize("name", ["dac_op.dat", "dac_sweep.dat"])
+def test_dac_damaged_file_fails(tmp_path, dac_base, name, damage):
+    with pytest.raises(MeasureError):
+        post.full_scale_error_pct(damaged(tmp_path, dac_base, name, damage))

@@ -32,7 +32,7 @@ def settle_levels(lsb_v, dac_step_lsb, step8_lsb):
 
 
 def settle_waveform(path, taus_us=(0.3, 0.3, 0.2, 0.2), lsb_v=4e-3, dac_step_lsb=0.9, step8_lsb=8,
-                    step_ns=7.0, end_us=45.0):
+                    step_ns=11.0, end_us=45.0):
     events = settle_levels(lsb_v, dac_step_lsb, step8_lsb)
     slow = {3: taus_us[0], 12: taus_us[1], 21: taus_us[2], 30: taus_us[3]}
     time, prep, pren = [], [], []
@@ -175,3 +175,34 @@ def noise_case(folder, total=1e-3, parts=None, pole_hz=1e6):
         lines = [f"{total:.10e} {value:.10e}" for value in values]
         (folder / f"noise_{block}.dat").write_text(HEADER + "\n".join(lines) + "\n")
     write(folder / "noise_rs.dat", [1e5], [4.07e-9])
+
+
+# DAC
+# Sweep index n sets code n xor n / 2 (Gray order), eight points a code. Each element sinks its
+# weight in units of UNIT_A, plus its own error in the same units, and the rest of the ladder
+# current goes to DUMP.
+DAC_WEIGHTS = [256, 128, 64, 32, 16, 8, 4, 2, 1]
+DAC_UNIT_A = 20e-6 / 512
+
+
+def dac_sink(code, gain=1.0, errors=None, zero_a=0.0):
+    errors = errors or {}
+    units = sum((weight + errors.get(weight, 0.0)) * (code & weight != 0) for weight in DAC_WEIGHTS)
+    return zero_a + DAC_UNIT_A * gain * units
+
+
+def dac_case(folder, gain=1.0, errors=None, zero_a=0.0, reference_a=10e-6, vdd=1.2, codes=None):
+    def bits(code):
+        return [vdd * (code & weight != 0) for weight in DAC_WEIGHTS]
+
+    write(folder / "dac_op.dat", [0.59], [0.59], [reference_a], [1.18], [vdd], *[[bit] for bit in bits(256)])
+    ladder_a = DAC_UNIT_A * gain * 512
+    lines = []
+    for n in range(512):
+        code = codes(n) if codes else n ^ (n >> 1)
+        sink = dac_sink(code, gain, errors, zero_a)
+        values = [f"{value:.12e}" for value in [sink, ladder_a - sink, vdd] + bits(code)]
+        for point in range(8 * n, min(8 * n + 8, 8 * 511 + 1)):
+            index = f"{point / 8:.4f}"
+            lines.append(" ".join(f"{index} {value}" for value in values))
+    (folder / "dac_sweep.dat").write_text(HEADER + "\n".join(lines) + "\n")
