@@ -125,43 +125,50 @@ def read_vectors(path, count, minimum=1, increasing=True):
     """The scale and COUNT real vectors of a wrdata file, with at least MINIMUM points.
 
     INCREASING is false for a file appended by one wrdata a line, whose scale stands still."""
-    scale, values = _read_table(path, count, 2, minimum, increasing)
-    return scale, [[number for number, in column] for column in values]
+    scale, columns = _read_table(path, count, 2, minimum, increasing)
+    return scale, [real for real, in columns]
 
 
 def read_complex(path, count, minimum=1):
     """The scale and COUNT complex vectors of a wrdata file of an AC analysis."""
-    scale, values = _read_table(path, count, 3, minimum, True)
-    return scale, [[complex(*number) for number in column] for column in values]
+    scale, columns = _read_table(path, count, 3, minimum, True)
+    return scale, [[complex(re, im) for re, im in zip(real, imaginary)] for real, imaginary in columns]
 
 
 def _read_table(path, count, width, minimum, increasing):
     # wrdata repeats the scale before every vector and writes a complex vector as two columns
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+            lines = [line for line in handle if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
     if len(lines) < minimum:
         raise MeasureError(f"{path}: {len(lines)} points, expected at least {minimum}")
-    scale, values = [], [[] for _ in range(count)]
-    for number, fields in enumerate(lines, 1):
-        if len(fields) != width * count:
-            raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {width * count}")
-        try:
-            numbers = list(map(float, fields))
-        except ValueError as error:
-            raise MeasureError(f"{path} line {number}: {error}") from error
-        if not all(map(math.isfinite, numbers)):
-            raise MeasureError(f"{path} line {number}: not a finite number")
-        if numbers[::width].count(numbers[0]) != count:
-            raise MeasureError(f"{path} line {number}: the vectors disagree in their scale")
-        scale.append(numbers[0])
-        for column in range(count):
-            values[column].append(numbers[width * column + 1:width * column + width])
+    stride = width * count
+    for number, line in enumerate(lines, 1):
+        fields = len(line.split())
+        if fields != stride:
+            raise MeasureError(f"{path} line {number}: {fields} fields, expected {stride}")
+    try:
+        numbers = list(map(float, " ".join(lines).split()))
+    except ValueError:
+        numbers = None
+    if numbers is None or not all(map(math.isfinite, numbers)):
+        for number, fields in enumerate((line.split() for line in lines), 1):
+            try:
+                finite = all(math.isfinite(float(field)) for field in fields)
+            except ValueError as error:
+                raise MeasureError(f"{path} line {number}: {error}") from error
+            if not finite:
+                raise MeasureError(f"{path} line {number}: not a finite number")
+    scale = numbers[::stride]
+    for column in range(1, count):
+        if numbers[width * column::stride] != scale:
+            raise MeasureError(f"{path}: the vectors disagree in their scale")
     if increasing and any(later <= earlier for earlier, later in zip(scale, scale[1:])):
         raise MeasureError(f"{path}: the scale does not increase")
-    return scale, values
+    columns = [[numbers[width * column + part::stride] for part in range(1, width)] for column in range(count)]
+    return scale, columns
 
 
 def value_at(scale, signal, at):

@@ -121,7 +121,7 @@ def settle_error_lsb(folder):
     step_ratio = (at["step8"] - at["settled_d"]) / (at["step4"] - at["settled_d"])
     dac_step_lsb = (at["below"] - at["settled_d"]) / lsb
     if abs(step_ratio - 2) > 0.2:
-        raise measure.MeasureError(f"input steps disagree: the 8 LSB step reads {step_ratio:.3f} times the 4 LSB step")
+        raise measure.MeasureError(f"input steps disagree: the 8 LSB step reads {step_ratio:.3f} times the 4 LSB one")
     if dac_step_lsb < 0.3:
         raise measure.MeasureError(f"DAC step and input step disagree: one code down reads {dac_step_lsb:.3f} LSB")
 
@@ -137,7 +137,8 @@ def settle_error_lsb(folder):
 def phase_margin_deg(folder):
     """Phase margin of the reference loop, from the admittance at SENSE with the loop closed and open."""
     def admittance(name):
-        frequency, (current, voltage) = measure.read_complex(os.path.join(folder, f"reference_{name}.dat"), 2, minimum=10)
+        path = os.path.join(folder, f"reference_{name}.dat")
+        frequency, (current, voltage) = measure.read_complex(path, 2, minimum=10)
         if any(v == 0 for v in voltage):
             raise measure.MeasureError(f"no voltage at SENSE in the {name} run")
         return frequency, [-i / v for i, v in zip(current, voltage)]
@@ -157,7 +158,8 @@ def phase_margin_deg(folder):
     if gain_db[0] < 20:
         raise measure.MeasureError(f"loop gain at {frequency[0]:.3g} Hz is {gain_db[0]:.1f} dB, below 20 dB")
     if abs(phase_deg[0]) > 30:
-        raise measure.MeasureError(f"loop phase at {frequency[0]:.3g} Hz is {phase_deg[0]:.1f} deg, so the feedback is not negative")
+        raise measure.MeasureError(
+            f"loop phase at {frequency[0]:.3g} Hz is {phase_deg[0]:.1f} deg, so the feedback is not negative")
     unity_hz = measure.first_crossing(frequency, gain_db, 0.0, direction=-1)
     phase_at_unity = measure.value_at(frequency, phase_deg, unity_hz)
     return [
@@ -201,6 +203,8 @@ def startup_run(path):
 
 def settle_us(folder):
     """Start-up time after the 1 us and the 100 us supply ramp, and the longer of the two."""
+    # The slow ramp still climbs for 10 us after 90%, so currents that follow VDD (the DAC tail)
+    # set its figure rather than the start-up circuit
     lines, settle = [], {}
     for kind in ("fast", "slow"):
         t90, t_out = startup_run(os.path.join(folder, f"startup_{kind}.dat"))
@@ -233,9 +237,11 @@ def input_lsb_rms(folder):
         raise measure.MeasureError("no gain at 1 kHz")
     frequency, (pole_p, pole_n) = measure.read_complex(path("frontend"), 2, minimum=10)
     frontend_db = [20 * math.log10(abs(p - n)) if p != n else -math.inf for p, n in zip(pole_p, pole_n)]
-    frontend_3db = measure.first_crossing(frequency, frontend_db, 20 * math.log10(frontend_gain) - 3, direction=-1)
+    corner_db = 20 * math.log10(frontend_gain) - 3
+    frontend_3db = measure.first_crossing(frequency, frontend_db, corner_db, direction=-1)
 
-    # The front end and the DAC are what remains, because their extracted devices carry the names of the layout
+    # The front end and the DAC are what remains, because their extracted devices carry the
+    # names of the layout
     (total,) = single("total", 1)
     squares = {}
     for block, parts in NOISE_PARTS.items():
@@ -287,12 +293,13 @@ def full_scale_error_pct(folder):
         raise measure.MeasureError("no reference current in the NBIAS diode")
 
     # Eight steps a code, so every eighth point is a settled code
-    index, (out, dump, sweep_vdd, *sweep_bits) = measure.read_vectors(os.path.join(folder, "dac_sweep.dat"), 12, minimum=8 * 511 + 1)
+    sweep = os.path.join(folder, "dac_sweep.dat")
+    index, (out, dump, sweep_vdd, *sweep_bits) = measure.read_vectors(sweep, 12, minimum=8 * 511 + 1)
     sink, total = [None] * 512, [None] * 512
     for point in range(0, 8 * 511 + 1, 8):
         code = math.floor(dac_code(sweep_vdd[point], [bit[point] for bit in sweep_bits]) + 0.5)
         if not 0 <= code <= 511 or sink[code] is not None:
-            raise measure.MeasureError(f"sweep point {point} (index {index[point]:g}) reads code {code} twice or out of range")
+            raise measure.MeasureError(f"{sweep}: index {index[point]:g} reads code {code} twice or out of range")
         sink[code] = out[point]
         total[code] = out[point] + dump[point]
 

@@ -117,7 +117,7 @@ def startup_current(t_us, start_us, tau_us):
     return 0.0 if t_us <= start_us else 1 - math.exp(-(t_us - start_us) / tau_us)
 
 
-def startup_case(path, ramp_us=1.0, end_us=41.0, step_ns=50.0, rises=None, following=(), final=None):
+def startup_case(path, ramp_us=1.0, end_us=41.0, step_ns=100.0, rises=None, following=(), final=None):
     """One supply ramp. RISES maps a current to (t0, tau) in us, the rest rise at (0.1, 0.1)."""
     rises = rises or {}
     final = {**STARTUP_FINAL, **(final or {})}
