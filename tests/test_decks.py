@@ -1,10 +1,12 @@
+import cmath
 import importlib.util
+import math
 import shutil
 from pathlib import Path
 
 import pytest
 
-from gemrail import post
+from gemrail import measure, post
 from gemrail.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases" / "decks"
@@ -55,6 +57,28 @@ def damaged(tmp_path, base, name, damage):
     shutil.copytree(base, folder)
     damage(folder / name)
     return str(folder)
+
+
+# SHARED HELPERS
+def test_crossings_by_direction_and_last():
+    scale, signal = [0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 0.0, 2.0]
+    assert measure.crossings(scale, signal, 1.0, direction=1) == [0.5, 2.5]
+    assert measure.crossings(scale, signal, 1.0, direction=-1) == [1.5]
+    assert measure.first_crossing(scale, signal, 1.0, direction=-1) == 1.5
+    assert measure.last_crossing(scale, signal, 1.0) == 2.5
+    with pytest.raises(MeasureError, match="no crossing"):
+        measure.first_crossing(scale, signal, 3.0)
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    assert measure.value_at([0.0, 2.0, 4.0], [1.0, 5.0, -3.0], 3.0) == 1.0
+    with pytest.raises(MeasureError, match="outside"):
+        measure.value_at([0.0, 2.0], [1.0, 5.0], 2.5)
+
+
+def test_unwrapped_phase_runs_past_180_degrees():
+    values = [cmath.rect(2.0, math.radians(-100 * step)) for step in range(5)]
+    assert measure.unwrapped_phase_deg(values) == pytest.approx([0, -100, -200, -300, -400])
 
 
 # LOAD
@@ -383,12 +407,12 @@ def test_startup_overshoot_counts_at_its_last_crossing(tmp_path):
     for number, line in enumerate(lines[1:], 1):
         fields = line.split()
         t_us = float(fields[0]) * 1e6
-        overshoot = 0.5 * generate.math.exp(-(t_us - 2.0)) if t_us > 2.0 else 0.5 * (t_us > 0.5)
+        overshoot = 0.5 * math.exp(-(t_us - 2.0)) if t_us > 2.0 else 0.5 * (t_us > 0.5)
         fields[3] = f"{10e-6 * (1 + overshoot) if t_us > 0.5 else 0.0:.10e}"
         lines[number] = " ".join(fields)
     (folder / "startup_fast.dat").write_text("\n".join(lines) + "\n")
     result = figures(post.settle_us, folder)
-    assert result["settle_fast_ramp_us"] == pytest.approx(2.0 + generate.math.log(50) - 0.91, abs=0.005)
+    assert result["settle_fast_ramp_us"] == pytest.approx(2.0 + math.log(50) - 0.91, abs=0.005)
 
 
 @pytest.mark.parametrize("final", [{"trim_tail": 0.3e-6}, {"branch_low": 0.4e-6}])
