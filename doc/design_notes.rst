@@ -327,10 +327,13 @@ Benches
   platform reads the period from ``clk_period`` in the SDC. A single 0.25 ns
   uncertainty on hold added 124 hold buffers, and 0.05 ns for hold (0.5 ns
   for setup) needs 50.
-- **Vectors across plots.** A figure made by ``let`` in the taps bench was
-  lost when the next sweep opened a plot. It now crosses as a variable
-  (``set balanced = "$&balanced_ua"``). ``meas avg`` of an expression fails
-  with "no such vector", so the power is formed with ``let`` first.
+- **Figures rounded inside the decks.** ngspice keeps a ``meas`` result to 7
+  significant digits and a ``set x = "$&vec"`` to 6, so the DAC bench divided
+  by a full scale rounded to 10.0175 uA (10.017488) and printed a full-scale
+  error of 0.00074% for 0.00062% at tt. Every block deck now writes its raw
+  vectors with ``wrdata``, and ``gemrail/post.py`` computes the figures, with
+  known-answer tests. ``meas avg`` of an expression fails with "no such
+  vector", so the power bench forms the power with ``let`` first.
 - **Two conditions at once.** ``signoff sim --at temp=125,vdd=1.08`` is taken
   as one sweep and refused. Two flags, ``--at temp=125 --at vdd=1.08``, set
   both.

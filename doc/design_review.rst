@@ -159,10 +159,13 @@ notes.
        at fast, so 0.329 LSB read about 0.84 LSB.
      - high
      - The unit is the response to a known input step of 4 LSB at code 256,
-       checked against an 8 LSB step (ratio 2 within 10%, or the deck
-       fails).
+       checked against an 8 LSB step (ratio 2 within 10%, or the
+       measurement fails).
      - Settle bench at every corner. It now reads the true error, which
-       exposed R16 at fast.
+       exposed R16 at fast. The unit and the decision errors are computed
+       in ``gemrail/post.py``, with known-answer tests in
+       ``tests/test_decks.py`` (first-order steps of known time constant,
+       inverted polarity, twice the gain).
    * - R16
      - The bit 7 slot left 0.41 LSB at tt after 875 ns, an effective time
        constant of 150 to 200 ns against the 92 ns front-end pole.

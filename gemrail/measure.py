@@ -115,11 +115,6 @@ def clocks_per_conversion(edges):
     return round(max(spacings))
 
 
-def offset_mv(code, input_mv):
-    """Input-referred offset of one untrimmed conversion."""
-    return (code - ideal_code(input_mv)) * LSB_MV
-
-
 # WAVEFORM FILES OF THE BLOCK BENCHES
 def read_vectors(path, count, minimum=1, increasing=True):
     """The scale and COUNT real vectors of a wrdata file, with at least MINIMUM points.

@@ -4,10 +4,9 @@ import sys
 
 from . import measure
 
-# Inputs of the whole-circuit decks, in conversion order.
+# Inputs of the whole-circuit deck, in conversion order.
 INPUTS_MV = {
     "convert": [2.5, 17.5, 10.0],
-    "offset": [10.0],
 }
 
 
@@ -19,11 +18,8 @@ def figures(bench, path, vdd):
         raise measure.MeasureError(f"{len(results)} results, expected {len(inputs)}")
     codes = [value for _, value in results]
     lines = [f"code_{number} = {value}" for number, value in enumerate(codes)]
-    if bench == "convert":
-        lines.append(f"error_lsb = {abs(measure.largest_error(codes, inputs)):.3f}")
-        lines.append(f"clocks_per_conversion = {measure.clocks_per_conversion([t for t, _ in results])}")
-    else:
-        lines.append(f"offset_mv = {measure.offset_mv(codes[0], inputs[0]):.4f}")
+    lines.append(f"error_lsb = {abs(measure.largest_error(codes, inputs)):.3f}")
+    lines.append(f"clocks_per_conversion = {measure.clocks_per_conversion([t for t, _ in results])}")
     return lines
 
 

@@ -51,17 +51,6 @@ def test_spacing_off_the_clock_edges_fails():
     assert measure.clocks_per_conversion([10.3125e-6, 20.31262e-6]) == 80
 
 
-def test_offset_sign_and_scale():
-    assert measure.offset_mv(250, 10.0) == pytest.approx(-6 * LSB_MV)
-    assert measure.offset_mv(262, 10.0) == pytest.approx(6 * LSB_MV)
-    assert measure.offset_mv(256, 10.0) == 0
-
-
-def test_offset_bench_reads_its_one_code(tmp_path):
-    path = waveform(tmp_path / "o.dat", [259], edges_us=[10.3125], end_us=10.45)
-    assert f"offset_mv = {3 * LSB_MV:.4f}" in post.figures("offset", path, VDD)
-
-
 # BAD INPUT
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
