@@ -204,12 +204,25 @@ circuit in one transient, pausing ngspice between conversions.
 ## Simulation time
 
 On the first circuit, one whole conversion of the whole circuit (2.5 mV,
-logic in d_cosim, gear) took 37 s of CPU at reltol 1e-4 and 62 s at reltol 1e-5, on one thread of this
-machine, and both gave code 64. The benches run at reltol 1e-4. A convert run
-(three conversions) takes about 110 s a corner, a trim run (six conversions)
-about 4 minutes, and the 40-sample offset run about 5 minutes on eight cores.
+logic in d_cosim, gear) took 37 s of CPU at reltol 1e-4 and 62 s at reltol
+1e-5, on one thread of this machine, and both gave code 64. The benches run at
+reltol 1e-4. With the extracted front end and DAC a conversion takes about
+100 s, a convert run (three conversions) about 340 s a corner and a trim run
+(six conversions) about 10 minutes. Nearly all of it is spent in the PSP
+model's evaluation.
 
-The extracted front end and DAC and the larger ladder make every run slower.
-In the CI run of the results table the convert and trim benches and the
-40-sample offset run had all finished 40 minutes after the start, and the power
-bench, which starts late and whose kit-cell run is slow, set the wall time.
+signoff starts the rows in the order of the locked limits, so the power bench
+starts only after the 40 offset samples and the 40 model samples. Three
+changes keep CI near its 30-minute aim:
+
+- The offset bench decides the trial at code 256 from rest, in place of a
+  whole conversion (about 35 s a sample against 120 s). Run with `signoff
+  sim` on revision 33de525, it reads -0.043 mV at tt, and 0.395, 0.084 and
+  -0.203 mV for the first three samples at slow. The conversions of the CI
+  run of revision 3aff8c5 read code 254 (-0.078 mV) at tt, and 0.391, 0.078
+  and -0.195 mV for the same samples.
+- The power bench's kit-cell logic run breaks each clock, reset and CMP ramp
+  into two pieces in place of ten.
+- `make signoff` runs the four configurations at once, the converter's first
+  and the others at a lower priority, so that they take the cores it leaves
+  idle.
