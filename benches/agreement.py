@@ -52,7 +52,7 @@ def whole_conversion():
 
 
 try:
-    p, figures = blocks.measure_blocks(RUN, HEADER, NETLIST, VDD)
+    p, figures = blocks.measure_blocks(RUN, HEADER, NETLIST)
     transistor_code = whole_conversion()
 except (SpiceError, measure.MeasureError, model.ModelError) as error:
     print(f"agreement: {error}", file=sys.stderr)

@@ -29,7 +29,7 @@ converters = {}
 try:
     for temp in (TRIM_TEMP, *READ_TEMPS):
         p, figures = blocks.measure_blocks(RUN, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                           VDD, temp=temp, name=f"blocks_{label(temp)}")
+                                           temp=temp, name=f"blocks_{label(temp)}")
         converters[temp] = model.Converter(p)
         for name in ("full_scale_ua", "rs_kohm", "frontend_offset_mv", "trim_step_mv"):
             print(f"{name}_{label(temp)} = {figures[name]:.6g}")

@@ -1,3 +1,4 @@
+import math
 import os
 import random
 import re
@@ -14,15 +15,23 @@ KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 BIT_NAMES = [f"d{k}" for k in range(8, -1, -1)]
 TRIM_NAMES = [f"t{k}" for k in range(4, -1, -1)]
 
-# DAC states of the code sweep: code 0, each bit alone, full scale, then the balance codes
-SEQUENCE = [0] + [1 << k for k in range(model.BITS)] + [model.TOP_CODE, 448, 64]
-POINTS_PER_STATE = 4
-
-# Balance sweeps: DAC code and trim code. The trim pins move one at a time from c = 16.
+# BLOCK RUN STATES
+# Every point of the block run is one state of DAC code, trim code and extra drop, and one DC
+# sweep of an index walks through all of them. Each new analysis in ngspice starts with gmin
+# stepping, about 2.5 s on these blocks, while a step of the sweep starts from the point before.
+# The sweep jumps from state to state in whole steps, because points in the middle of a bit's
+# ramp would leave the driving buffers half way and fail to converge.
+DAC_CODES = (0, *(1 << k for k in range(model.BITS)), model.TOP_CODE)
 GAIN_CODES = (64, 448)
 OFFSET_CODE = 256
 TRIM_CODES = (17, 18, 20, 24, 0)
-WINDOW_MV, SWEEP_STEP_MV = 2.0, 0.1
+BALANCES = ((OFFSET_CODE, 24), (GAIN_CODES[0], model.TRIM_ZERO), (GAIN_CODES[1], model.TRIM_ZERO),
+            (OFFSET_CODE, model.TRIM_ZERO), *((OFFSET_CODE, c) for c in TRIM_CODES if c != 24))
+# The comparator input is linear within a few mV of balance, so nine points 0.5 mV apart place
+# the crossing and its slope. The window holds more than 5 sigma of the offset at slow.
+WINDOW_MV, BALANCE_POINTS = 2.0, 9
+JUMP_MV = 2.56
+NOISE_BAND = "dec 5 0.1 1g"
 
 # HOST TRIM WITH NOISE
 # The offset samples are drawn with the mean and sigma of the offset bench over 40 mismatch
@@ -42,15 +51,88 @@ CHECK_MV = 10.00
 SEED = 1
 
 
-def pwl_points(states, bit):
-    """PWL table of one DAC bit over the sweep index, ramped over the middle of each step."""
+def balance_offsets(c):
+    """Extra drops of one balance sweep, about where trim code C should balance."""
+    centre = (c - model.TRIM_ZERO) * trim.STEP_MV
+    step = 2 * WINDOW_MV / (BALANCE_POINTS - 1)
+    return [centre - WINDOW_MV + k * step for k in range(BALANCE_POINTS)]
+
+
+def approach(last, code, c, extra_mv):
+    """Bridge states from the state LAST to the state (CODE, C, EXTRA_MV), that one left out.
+
+    Sweep steps that change the trim often fail to converge and fall back to gmin stepping. We
+    met it when one pin turned off and another on in one step, when T3 turned on, and when T4
+    turned off while the drop jumped by its shift. So the sweep starts at c = 24, the pins that
+    clear turn off one at a time before the others turn on, and before T3 or T4 turns off the
+    drop moves to its next balance in steps of at most JUMP_MV. A step that still fails costs one
+    gmin stepping and gives the same operating point.
+    """
+    last_code, last_c, last_mv = last
+    bridges = []
+    distance_mv = extra_mv - (c - model.TRIM_ZERO) * trim.STEP_MV
+    for k in range(model.TRIM_BITS):
+        if not (last_c >> k & 1 and not c >> k & 1):
+            continue
+        last_c &= ~(1 << k)
+        next_mv = (last_c - model.TRIM_ZERO) * trim.STEP_MV + distance_mv
+        if (1 << k) * trim.STEP_MV >= JUMP_MV:
+            _, from_c, from_mv = bridges[-1] if bridges else last
+            steps = math.ceil(abs(next_mv - from_mv) / JUMP_MV)
+            bridges += [(last_code, from_c, from_mv + (next_mv - from_mv) * j / steps) for j in range(1, steps + 1)]
+        bridges.append((last_code, last_c, next_mv))
+    return [state for state in bridges if state != (code, c, extra_mv)]
+
+
+def balance_walk():
+    """Order in which a balance sweep visits its points: from the centre down to the low end,
+    part way back, up to the high end and back to the centre. No step crosses balance by more
+    than 1.5 mV, and every trim change starts at balance."""
+    half = BALANCE_POINTS // 2
+    return [*range(half, -1, -1), half // 2, *range(half + 1, BALANCE_POINTS), half + half // 2, half]
+
+
+def sweep_states():
+    """States of the block run as (DAC code, trim code, extra drop in mV), the index of each DAC
+    state, and the indices of each balance sweep's points in rising order of the drop."""
+    walk = balance_walk()
+    groups = [BALANCES[0], *((code, None) for code in DAC_CODES), *BALANCES[1:]]
+    states, dac, sweeps = [], {}, {}
+    for code, c in groups:
+        if c is None:
+            targets = [(code, model.TRIM_ZERO, 0.0)]
+        else:
+            offsets = balance_offsets(c)
+            targets = [(code, c, offsets[k]) for k in walk]
+        if states:
+            states += approach(states[-1], *targets[0])
+        if c is None:
+            dac[code] = len(states)
+        else:
+            sweeps[(code, c)] = [len(states) + walk.index(k) for k in range(BALANCE_POINTS)]
+        states += targets
+    return states, dac, sweeps
+
+
+STATES, DAC_STATES, SWEEPS = sweep_states()
+
+
+def pwl_points(levels):
+    """PWL table over the sweep index that holds each level from one index to the next."""
     points = []
-    for index, code in enumerate(states):
-        level = code >> bit & 1
+    for index, level in enumerate(levels):
         points += [index - 0.2, level, index + 0.2, level]
     points[0] = -1.0
-    points[-2] = len(states) + 1.0
-    return ", ".join(f"{x:g}" for x in points)
+    points[-2] = len(levels) + 1.0
+    return ", ".join(f"{x:.6g}" for x in points)
+
+
+def pin_lines(name, bits, buffered=True):
+    """Pin NAME driven over the sweep index with BITS, one level a state, through a kit buffer."""
+    source = f"pwl(v(index), {pwl_points(bits)})"
+    if not buffered:
+        return [f"b{name} {name} 0 v = {{vdd}} * {source}"]
+    return [f"bpin_{name} pin_{name} 0 v = {{vdd}} * {source}", f"x{name} {name} pin_{name} vdd 0 sg13g2_buf_1"]
 
 
 def block_deck(header, netlist, temp=None):
@@ -67,12 +149,13 @@ def block_deck(header, netlist, temp=None):
     lines += [
         "",
         "* SUPPLY, TAPS AND REFERENCE",
-        "* The tap drop follows the code, so the front end stays near balance, and vdrop adds the",
-        "* input of the balance sweeps.",
+        "* The tap drop follows the code, so the front end stays near balance. The sweep source",
+        "* adds the extra drop of each state and vdrop is the input of the noise run.",
         "vsupply vdd 0 {vdd}",
         "vtaph taph 0 {vdd-2m}",
         f"bfollow taph drop v = {LSB_MV * 1e-3:.7g} * ({code_sum}) / {{vdd}}",
-        "vdrop drop tapl dc 0 ac 1",
+        "vdrop drop sweep dc 0 ac 1",
+        f"bsweep sweep tapl v = 1e-3 * pwl(v(index), {pwl_points([extra for *_, extra in STATES])})",
         "vreference refin 0 {vref}",
         "rreference refin vref 1k",
         "creference vref 0 1p",
@@ -91,16 +174,17 @@ def block_deck(header, netlist, temp=None):
         "* LOGIC DRIVERS, LATCH IN RESET",
         "* Kit buffers drive every digital input, as the logic does.",
         "xlatchbuf latch 0 vdd 0 sg13g2_buf_1",
+        "vindex index 0 0",
     ]
+    lines += ["", "* TRIM PINS",
+              "* A sweep step in which a kit buffer on a trim pin switches does not converge and falls",
+              "* back to gmin stepping, so the trim pins are driven at the rails with no buffer. The",
+              "* buffers feed only the static trim inverters, and their noise is negligible there."]
     for name in TRIM_NAMES:
-        level = "{vdd}" if (model.TRIM_ZERO >> int(name[1:])) & 1 else "0"
-        lines += [f"v{name} pin_{name} 0 {level}", f"x{name} {name} pin_{name} vdd 0 sg13g2_buf_1"]
-    lines += ["", "* DAC CODE", "* The index steps through SEQUENCE, and every bit that changes ramps",
-              "* over the middle of the step, so no point needs gmin stepping.", "vindex index 0 0"]
+        lines += pin_lines(name, [c >> int(name[1:]) & 1 for _, c, _ in STATES], buffered=False)
+    lines += ["", "* DAC CODE"]
     for name in BIT_NAMES:
-        bit = int(name[1:])
-        lines += [f"bpin_{name} pin_{name} 0 v = {{vdd}} * pwl(v(index), {pwl_points(SEQUENCE, bit)})",
-                  f"x{name} {name} pin_{name} vdd 0 sg13g2_buf_1"]
+        lines += pin_lines(name, [code >> int(name[1:]) & 1 for code, _, _ in STATES])
     lines += ["", ".end", ""]
     return "\n".join(lines)
 
@@ -108,53 +192,36 @@ def block_deck(header, netlist, temp=None):
 class Blocks:
     """One ngspice process on the block deck, so every figure comes from one mismatch draw."""
 
-    def __init__(self, spice, run, vdd):
+    def __init__(self, spice, run):
         self.spice = spice
         self.run = run
-        self.vdd = vdd
-        self.figures = {}
 
-    def dac_sweep(self):
-        last = len(SEQUENCE) - 1
-        self.spice.command(f"dc vindex 0 {last} {1 / POINTS_PER_STATE:g}")
-        self.spice.command("wrdata dac_sweep.dat i(vout) i(vdump)")
-        index, (sink, dump) = read_columns(os.path.join(self.run, "dac_sweep.dat"), 2)
-        if len(index) != last * POINTS_PER_STATE + 1:
-            raise MeasureError(f"code sweep has {len(index)} points")
-        settled = {}
-        for state, code in enumerate(SEQUENCE):
-            point = state * POINTS_PER_STATE
-            if abs(index[point] - state) > 1e-9:
-                raise MeasureError(f"code sweep point {point} at index {index[point]}")
-            settled[code] = sink[point] * 1e6
-        return settled
-
-    def set_code(self, code):
-        self.spice.command(f"alter vindex dc={SEQUENCE.index(code)}")
-
-    def set_trim(self, c):
-        for name in TRIM_NAMES:
-            level = self.vdd if (c >> int(name[1:])) & 1 else 0.0
-            self.spice.alter(f"v{name}", level)
-
-    def balance(self, code, c):
-        """Extra drop beyond the code's own at which the comparator input balances, in mV."""
-        self.set_code(code)
-        self.set_trim(c)
-        centre = (c - model.TRIM_ZERO) * trim.STEP_MV
-        low, high = centre - WINDOW_MV, centre + WINDOW_MV
-        self.spice.command(f"dc vdrop {low:.4f}m {high:.4f}m {SWEEP_STEP_MV:g}m")
+    def sweep(self):
+        """DAC currents of DAC_CODES and the balance of each of BALANCES, from one DC sweep."""
+        last = len(STATES) - 1
+        self.spice.command(f"dc vindex 0 {last} 1")
         self.spice.command("let comparator = v(prep) - v(pren)")
         self.spice.command("let frontend = v(outp) - v(outn)")
-        self.spice.command(f"wrdata balance_{code}_{c}.dat comparator frontend i(vout) i(vdrop)")
-        path = os.path.join(self.run, f"balance_{code}_{c}.dat")
-        drops, (comparator, frontend, sink, tap) = read_columns(path, 4)
-        drops_mv = [x * 1e3 for x in drops]
-        extra_mv, _ = model.balance_point(drops_mv, [x * 1e3 for x in comparator])
-        _, frontend_gain = model.balance_point(drops_mv, [x * 1e3 for x in frontend])
-        nearest = min(range(len(drops_mv)), key=lambda i: abs(drops_mv[i] - extra_mv))
-        return {"extra_mv": extra_mv, "sink_ua": sink[nearest] * 1e6, "gain": frontend_gain,
-                "tap_low_ua": abs(tap[nearest]) * 1e6}
+        self.spice.command("wrdata sweep.dat comparator frontend i(vout) i(vdrop)")
+        index, (comparator, frontend, sink, tap) = read_columns(os.path.join(self.run, "sweep.dat"), 4)
+        if len(index) != len(STATES) or any(abs(x - i) > 1e-9 for i, x in enumerate(index)):
+            raise MeasureError(f"block sweep has {len(index)} points, expected {len(STATES)} at whole indices")
+        currents = {code: sink[i] * 1e6 for code, i in DAC_STATES.items()}
+        points = {}
+        for code, c in BALANCES:
+            span = SWEEPS[(code, c)]
+            extras = [STATES[i][2] for i in span]
+
+            def column(values, scale):
+                return [values[i] * scale for i in span]
+
+            extra_mv, comparator_gain = model.balance_point(extras, column(comparator, 1e3))
+            _, frontend_gain = model.balance_point(extras, column(frontend, 1e3))
+            points[(code, c)] = {
+                "extra_mv": extra_mv, "gain": frontend_gain, "comparator_gain": comparator_gain,
+                "sink_ua": model.interpolate(extras, column(sink, 1e6), extra_mv),
+                "tap_low_ua": abs(model.interpolate(extras, column(tap, 1e6), extra_mv))}
+        return currents, points
 
     def scalar(self, name):
         output = self.spice.command(f"print {name}")
@@ -163,34 +230,36 @@ class Blocks:
             raise MeasureError(f"no value for {name}: {output.strip()}")
         return float(match.group(1))
 
-    def noise(self, extra_mv):
-        """Input-referred rms noise at balance, as the noise bench integrates it."""
-        self.spice.command(f"alter vdrop dc={extra_mv * 1e-3:.6e}")
-        self.spice.command("ac lin 1 1k 1k")
-        self.spice.command("let gain_lf = mag(v(prep) - v(pren))")
-        gain = self.scalar("gain_lf")
-        self.spice.command("noise v(prep,pren) vdrop dec 10 0.1 1g 1")
+    def noise(self, point):
+        """Input-referred rms noise at the balance of code 256 and c = 16, in mV.
+
+        The state and band are those of the noise bench. The run must return to c = 16 first,
+        since the sweep ends at another trim code, and a noise run left there read about 8% high at
+        slow. The comparator slope of the sweep stands in for the bench's gain at 1 kHz (0.2%
+        apart at slow), because an AC run would cost another operating point. Five points a
+        decade read 0.4% below ten at slow.
+        """
+        centre = SWEEPS[(OFFSET_CODE, model.TRIM_ZERO)][BALANCE_POINTS // 2]
+        self.spice.command(f"alter vindex dc={centre}")
+        self.spice.command(f"alter vdrop dc={(point['extra_mv'] - STATES[centre][2]) * 1e-3:.6e}")
+        self.spice.command(f"noise v(prep,pren) vdrop {NOISE_BAND} 1")
         total = self.scalar("onoise_total")
+        gain = point["comparator_gain"]
         if not gain > 0 or not total > 0:
             raise MeasureError(f"noise run gave gain {gain} and output noise {total}")
         return total / gain * 1e3
 
 
-def measure_blocks(run, header, netlist, vdd, temp=None, name="blocks"):
+def measure_blocks(run, header, netlist, temp=None, name="blocks"):
     """Block figures and model parameters from one ngspice run."""
     deck = os.path.join(run, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(block_deck(header, netlist, temp))
     spice = Spice(deck, run, os.path.join(run, f"{name}.log"))
     try:
-        blocks = Blocks(spice, run, vdd)
-        currents = blocks.dac_sweep()
-        points = {(code, model.TRIM_ZERO): blocks.balance(code, model.TRIM_ZERO)
-                  for code in (*GAIN_CODES, OFFSET_CODE)}
-        for c in TRIM_CODES:
-            points[(OFFSET_CODE, c)] = blocks.balance(OFFSET_CODE, c)
-        centre = points[(OFFSET_CODE, model.TRIM_ZERO)]
-        noise_mv = blocks.noise(centre["extra_mv"])
+        blocks = Blocks(spice, run)
+        currents, points = blocks.sweep()
+        noise_mv = blocks.noise(points[(OFFSET_CODE, model.TRIM_ZERO)])
     finally:
         spice.close()
     return parameters(currents, points, noise_mv)
@@ -252,14 +321,18 @@ def print_figures(figures):
 
 def main():
     run = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        p, figures = measure_blocks(run, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
-        dnl, inl = model.linearity_lsb(model.transitions_mv(p))
+        p, figures = measure_blocks(run, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        transitions = model.transitions_mv(p)
+        dnl, inl = model.linearity_lsb(transitions)
     except (SpiceError, MeasureError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
     print_figures(figures)
+
+    # DATASHEET FILES
+    model.write_transitions(os.path.join(run, "transitions.csv"), transitions)
+    model.write_parameters(os.path.join(run, "parameters.json"), p)
 
     # LINEARITY
     figures = {"mid_dnl_lsb": dnl[254], "signed_dnl_lsb": model.largest(dnl),

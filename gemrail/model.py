@@ -1,5 +1,6 @@
+import json
 import math
-from dataclasses import dataclass, replace
+from dataclasses import asdict, dataclass, replace
 
 from .frame import STRAP_OHM
 from .measure import LSB_MV
@@ -145,10 +146,13 @@ class Converter:
     def __init__(self, p, random=None):
         self.p = p
         self.random = random
+        self.levels_mv = [p.rs_kohm * dac_current_ua(code, p) for code in range(TOP_CODE + 1)]
 
     def __call__(self, c, input_mv):
-        drop_mv = input_drop_mv(input_mv / STRAP_OHM, self.p)
-        return conversion(drop_mv, c, self.p, self.random)
+        p = self.p
+        drop_mv = input_drop_mv(input_mv / STRAP_OHM, p)
+        balance_mv = drop_mv + p.offset_mv - trim_shift_mv(c, p)
+        return sar_code(lambda trial: decision(p.gain * (balance_mv - self.levels_mv[trial]), p, self.random))
 
 
 # TRANSFER AND LINEARITY
@@ -223,3 +227,34 @@ def balance_point(drops, outputs):
     if slope <= 0:
         raise ModelError(f"the output falls through balance ({slope:.4g} per unit input)")
     return drops[i - 1] - outputs[i - 1] / slope, slope
+
+
+def interpolate(xs, ys, x):
+    """YS at X, on the straight line between the two points of XS that hold X."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise ModelError(f"{len(xs)} points for {len(ys)} values")
+    if any(later <= earlier for earlier, later in zip(xs, xs[1:])):
+        raise ModelError("interpolation points do not rise")
+    if not xs[0] <= x <= xs[-1]:
+        raise ModelError(f"{x:.6g} lies outside {xs[0]:.6g} to {xs[-1]:.6g}")
+    i = next(i for i in range(1, len(xs)) if x <= xs[i])
+    share = (x - xs[i - 1]) / (xs[i] - xs[i - 1])
+    return ys[i - 1] + share * (ys[i] - ys[i - 1])
+
+
+# DATASHEET FILES
+
+def write_transitions(path, transitions):
+    """Drop between the taps at which the noise-free code steps to each of 1 to 511, in mV."""
+    if len(transitions) != TOP_CODE:
+        raise ModelError(f"{len(transitions)} transitions, expected {TOP_CODE}")
+    with open(path, "w") as handle:
+        handle.write("code,transition_mv\n")
+        for code, level in enumerate(transitions, 1):
+            handle.write(f"{code},{level:.6f}\n")
+
+
+def write_parameters(path, p):
+    with open(path, "w") as handle:
+        json.dump(asdict(p), handle, indent=2)
+        handle.write("\n")

@@ -1,3 +1,5 @@
+import importlib.util
+import json
 import math
 import os
 import random
@@ -8,6 +10,7 @@ import pytest
 from gemrail import model, trim
 from gemrail.measure import LSB_MV, MeasureError, read_columns
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
 
 
@@ -192,3 +195,90 @@ def test_garbled_parameters_fail(change):
 def test_too_few_transitions_fail():
     with pytest.raises(model.ModelError):
         model.linearity_lsb([0.0, 1.0])
+
+
+# INTERPOLATION
+@pytest.mark.parametrize("x, y", [(0.0, 1.0), (0.25, 1.5), (1.5, 2.5), (2.0, 2.0)])
+def test_interpolate_known_points(x, y):
+    assert model.interpolate([0.0, 1.0, 2.0], [1.0, 3.0, 2.0], x) == pytest.approx(y)
+
+
+@pytest.mark.parametrize("xs, ys, x", [([0.0, 1.0], [1.0, 2.0], 1.5), ([1.0, 0.0], [1.0, 2.0], 0.5),
+                                       ([0.0], [1.0], 0.0), ([0.0, 1.0], [1.0], 0.5)])
+def test_interpolate_refuses_bad_input(xs, ys, x):
+    with pytest.raises(model.ModelError):
+        model.interpolate(xs, ys, x)
+
+
+# DATASHEET FILES
+def test_transitions_file_of_the_ideal_converter(tmp_path):
+    path = tmp_path / "transitions.csv"
+    model.write_transitions(path, model.transitions_mv(model.ideal()))
+    lines = path.read_text().splitlines()
+    assert lines[0] == "code,transition_mv"
+    assert len(lines) == 512
+    # Code k starts at k LSB: code 1 at 0.039063 mV, code 256 at 10 mV, code 511 at 19.960938 mV
+    assert lines[1] == "1,0.039062"
+    assert lines[256] == "256,10.000000"
+    assert lines[511] == "511,19.960938"
+
+
+def test_transitions_file_needs_every_code(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.write_transitions(tmp_path / "transitions.csv", [0.0] * 510)
+
+
+def test_parameters_file_reads_back(tmp_path):
+    path = tmp_path / "parameters.json"
+    p = replace(model.ideal(noise_mv=0.02), offset_mv=-0.7, rs_kohm=1.089)
+    model.write_parameters(path, p)
+    record = json.loads(path.read_text())
+    assert record["offset_mv"] == -0.7
+    assert record["rs_kohm"] == 1.089
+    assert record["bit_ua"][8] == pytest.approx(256 * LSB_MV)
+    assert model.Parameters(**{key: tuple(value) if isinstance(value, list) else value
+                               for key, value in record.items()}) == p
+
+
+def test_converter_reads_as_the_search_does():
+    p = with_bit(replace(model.ideal(noise_mv=0.0), offset_mv=0.3, zero_ua=0.01, sink_loss_per_ua=1e-3), 7, 1.004)
+    converter = model.Converter(p)
+    for input_mv in (0.0, 2.5, 7.03, 10.0, 17.5, 19.9):
+        drop_mv = model.input_drop_mv(input_mv / 0.5, p)
+        assert converter(16, input_mv) == model.conversion(drop_mv, 16, p)
+        assert converter(9, input_mv) == model.conversion(drop_mv, 9, p)
+
+
+# BLOCK RUN STATES
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bridge_from_c20_to_c0():
+    # T2 turns off with the drop, then the drop walks to the balance of c = 0 before T4 turns off
+    bridges = bench().approach((256, 20, 1.28), 256, 0, -5.12)
+    assert [(code, c) for code, c, _ in bridges] == [(256, 16), (256, 16), (256, 16)]
+    assert [extra for *_, extra in bridges] == pytest.approx([0.0, -2.56, -5.12])
+
+
+def test_bridge_turns_pins_off_before_on():
+    bridges = bench().approach((256, 17, 0.32), 256, 18, 0.64)
+    assert bridges == [(256, 16, pytest.approx(0.0))]
+    assert bench().approach((256, 16, 0.0), 256, 17, 0.32) == []
+
+
+def test_block_run_states():
+    module = bench()
+    states = module.STATES
+    for code, index in module.DAC_STATES.items():
+        assert states[index] == (code, 16, 0.0)
+    for (code, c), indices in module.SWEEPS.items():
+        extras = [states[i][2] for i in indices]
+        assert [states[i][:2] for i in indices] == [(code, c)] * module.BALANCE_POINTS
+        assert extras == pytest.approx(module.balance_offsets(c))
+    for (_, before, _), (_, after, _) in zip(states, states[1:]):
+        assert not (before & ~after and after & ~before), f"trim {before} to {after} in one step"
+        assert not (after & 8 and not before & 8), "T3 turns on within the sweep"
