@@ -9,7 +9,6 @@ from gemrail.session import SpiceError
 
 ROOT = os.getcwd()
 RUN = os.environ["SIGNOFF_DIR"]
-VDD = float(os.environ["SIGNOFF_VDD"])
 TRIM_TEMP = 27
 READ_TEMPS = (-40, 125)
 INPUT_MV = 10.00
