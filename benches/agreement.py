@@ -23,7 +23,7 @@ spec.loader.exec_module(blocks)
 
 
 def whole_conversion():
-    """One untrimmed conversion of the whole circuit, as the offset bench makes it."""
+    """One untrimmed conversion of the whole circuit at the check input."""
     body = "\n".join([
         f"vrail_set rail_set 0 dc {frame.rail_amps(INPUT_MV)}",
         frame.pin_sources(model.TRIM_ZERO),
