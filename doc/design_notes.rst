@@ -169,6 +169,32 @@ Logic and benches
   and ``$name[index]`` does not substitute. The benches print each figure
   within its own plot.
 
+Model
+-----
+
+- **Noise read in the wrong trim state.** The model bench's .noise run
+  inherited c = 0 from its last balance sweep and read 0.688 LSB rms at slow
+  where c = 16 gives 0.639. It now returns to code 256 and c = 16 first, and
+  reads 0.7425 LSB at tt against 0.7446 from the noise bench.
+- **Operating points from scratch.** Every new analysis on the block deck
+  first solves its operating point, and gmin stepping alone takes about 2.5 s
+  at slow. The first model bench ran 11 analyses, and its DAC sweep ramped the
+  bits over quarter steps, which fell back to gmin stepping 11 times in 45
+  points (96 s of CPU a run). One DC sweep of an index now walks through 114
+  states in whole steps, with the trim pins driven at the rails, and the noise
+  run follows it (about 15 s at slow).
+- **Trim steps that do not converge.** A step that turns one trim pin off and
+  another on failed, and so did every step that turned T3 on, or turned T4 off
+  while the drop jumped 5.12 mV. The sweep starts at c = 24, clears pins
+  before it sets others, and moves the drop to its next balance in steps of at
+  most 2.56 mV. Two steps a run at slow still fall back to gmin stepping.
+- **CI over its aim.** The CI run of revision 3aff8c5 took 2,344 s. The 40
+  offset samples (a whole conversion each, 120 s) and the 40 model samples
+  come before the power bench in the order of the locked rows, so the power
+  bench started after 16 minutes and its kit-cell run set the wall time. The
+  offset bench now decides the trial at code 256 from rest, the kit-cell run
+  breaks each ramp into two pieces, and the four configurations run at once.
+
 Corners and crossings
 ---------------------
 
