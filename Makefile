@@ -94,3 +94,28 @@ dac-samples: all
 
 clean:
 	rm -rf build
+
+# DATASHEET, OUTSIDE CI
+# The datasheet benches run under a scratch configuration that adds them to the project's, so
+# they see the same cells, models and corners as CI while CI never runs them. SHEET_OUT moves
+# the run folders, and a run whose log exists is not repeated.
+SHEET_CONFIG := build/scratch/sheet.toml
+SHEET_OUT ?= build/sheet
+SHEET_REVISION ?= $(shell git rev-parse --short HEAD)
+TAPS_SWEEP_RUNS ?= tt slow fast fast_cold
+TAPS_ARGS_fast_cold := --corner fast --at temp=-40 --at vdd=1.32
+
+.PHONY: taps-sweep power-blocks sheet-noise results-table
+
+$(SHEET_CONFIG): scripts/sheet.toml.in
+	mkdir -p $(dir $@)
+	cp $< $@
+
+taps-sweep: $(foreach run,$(TAPS_SWEEP_RUNS),$(SHEET_OUT)/taps_$(run).log)
+	$(PYTHON) scripts/plot_taps.py --revision $(SHEET_REVISION) \
+	  $(foreach run,$(TAPS_SWEEP_RUNS),$(run)=$(SHEET_OUT)/taps_$(run)) doc/taps.png
+
+$(SHEET_OUT)/taps_%.log: benches/taps_sweep.sp $(SHEET_CONFIG) | all
+	mkdir -p $(SHEET_OUT)
+	signoff sim $(SHEET_CONFIG) taps_sweep $(or $(TAPS_ARGS_$*),--corner $*) -j 1 \
+	  --out $(SHEET_OUT)/taps_$* > $@ 2>&1 || (cat $@; rm -f $@; exit 1)
