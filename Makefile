@@ -101,21 +101,60 @@ clean:
 # the run folders, and a run whose log exists is not repeated.
 SHEET_CONFIG := build/scratch/sheet.toml
 SHEET_OUT ?= build/sheet
+PLOT_PYTHON ?= /usr/bin/python3
 SHEET_REVISION ?= $(shell git rev-parse --short HEAD)
 TAPS_SWEEP_RUNS ?= tt slow fast fast_cold
 TAPS_ARGS_fast_cold := --corner fast --at temp=-40 --at vdd=1.32
 
-.PHONY: taps-sweep power-blocks sheet-noise results-table
+.PHONY: taps-sweep power-blocks sheet-noise model-plots results-table
 
 $(SHEET_CONFIG): scripts/sheet.toml.in
 	mkdir -p $(dir $@)
 	cp $< $@
 
 taps-sweep: $(foreach run,$(TAPS_SWEEP_RUNS),$(SHEET_OUT)/taps_$(run).log)
-	$(PYTHON) scripts/plot_taps.py --revision $(SHEET_REVISION) \
+	$(PLOT_PYTHON) scripts/plot_taps.py --revision $(SHEET_REVISION) \
 	  $(foreach run,$(TAPS_SWEEP_RUNS),$(run)=$(SHEET_OUT)/taps_$(run)) doc/taps.png
 
 $(SHEET_OUT)/taps_%.log: benches/taps_sweep.sp $(SHEET_CONFIG) | all
 	mkdir -p $(SHEET_OUT)
 	signoff sim $(SHEET_CONFIG) taps_sweep $(or $(TAPS_ARGS_$*),--corner $*) -j 1 \
 	  --out $(SHEET_OUT)/taps_$* > $@ 2>&1 || (cat $@; rm -f $@; exit 1)
+
+# The logic share of the power comes from a power bench run, named by LOGIC_RUN and LOGIC_REVISION.
+LOGIC_RUN ?= build/signoff/gemrail/spec/power/tt/command.log
+LOGIC_REVISION ?= $(SHEET_REVISION)
+
+power-blocks: $(SHEET_OUT)/power_blocks_tt.log
+	$(PLOT_PYTHON) scripts/plot_blocks.py power --revision $(SHEET_REVISION) --logic-revision $(LOGIC_REVISION) \
+	  --logic-run $(LOGIC_RUN) $(SHEET_OUT)/power_blocks_tt/spec/power_blocks/tt/run.log doc/power_tt.png
+
+$(SHEET_OUT)/power_blocks_tt.log: benches/power_blocks.sp $(SHEET_CONFIG) | all
+	mkdir -p $(SHEET_OUT)
+	signoff sim $(SHEET_CONFIG) power_blocks --corner tt -j 1 --out $(SHEET_OUT)/power_blocks_tt > $@ 2>&1 \
+	  || (cat $@; rm -f $@; exit 1)
+
+sheet-noise: all
+	mkdir -p $(SHEET_OUT)
+	signoff sim $(CONFIG) noise --corner tt -j 1 --out $(SHEET_OUT)/noise_tt | tee $(SHEET_OUT)/noise_tt.log
+	$(PLOT_PYTHON) scripts/plot_blocks.py noise --revision $(SHEET_REVISION) \
+	  $(SHEET_OUT)/noise_tt/spec/noise/tt/run.log doc/noise_tt.png
+
+# Transfer at tt and linearity over 40 DAC mismatch samples at slow, from the model bench's
+# transitions.csv in each run folder.
+model-plots: all
+	mkdir -p $(SHEET_OUT)
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(SHEET_OUT)/model_tt | tee $(SHEET_OUT)/model_tt.log
+	$(PLOT_PYTHON) scripts/plot_model.py transfer --revision $(SHEET_REVISION) \
+	  $(SHEET_OUT)/model_tt/spec/model/tt/transitions.csv doc/model_transfer_tt.png
+	signoff sim $(CONFIG) model --corner slow --samples 40 -j 2 --out $(SHEET_OUT)/model_slow_samples \
+	  | tee $(SHEET_OUT)/model_slow_samples.log
+	$(PLOT_PYTHON) scripts/plot_model.py linearity --revision $(SHEET_REVISION) \
+	  $(SHEET_OUT)/model_slow_samples doc/model_linearity_slow.png
+
+# RESULTS_BUILD is the build folder of a finished signoff run, RESULTS_REVISION its revision.
+RESULTS_BUILD ?= build
+RESULTS_REVISION ?= $(SHEET_REVISION)
+
+results-table:
+	$(PYTHON) scripts/results_table.py $(RESULTS_BUILD) $(RESULTS_REVISION) --rst doc/results.rst
