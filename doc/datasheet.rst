@@ -1,0 +1,215 @@
+gemrail datasheet
+=================
+
+gemrail measures the current in a core supply strap of IHP SG13G2 from the IR
+drop between two taps on it, with no shunt in the rail and no instrumentation
+amplifier. It converts the drop into a 9-bit code every 10 us (100 kS/s) at
+39.0625 uV per LSB, so full scale is 19.96 mV. The monitored range is 0 to
+18 mV, and a drop of 10 mV, which reads code 256, marks the electromigration
+threshold of the strap.
+
+Each tap reaches the source of a common-gate lv PMOS through a 1 kohm rppd
+resistor Rs. A MOSFET-only R-2R current DAC sinks Idac from the high-side
+source node, and a successive-approximation search sets Idac until both
+branches carry the same 10 uA. The drop is then Idac x Rs whatever the PMOS
+law. The DAC full scale is a 0.4 V reference forced across 40 copies of Rs, so
+the gain is a resistor ratio. A 5-bit static trim on the pair gates removes
+the offset, and the host applies a two-point gain and offset correction.
+
+Pins
+----
+
+The converter is ``gr_analog`` (front end, DAC, trim, bias, preamplifier and
+latch) with ``gr_sar`` beside it. DAC[8:0], T[4:0], LATCH and CMP run between
+the two and are not brought out.
+
+==========  =========  =========================================================
+pin         direction  function
+==========  =========  =========================================================
+VDD, VSS    supply     1.08 to 1.32 V, the same supply as the strap
+TAPH        input      high strap tap, upstream in the rail current
+TAPL        input      low strap tap
+VREF        input      0.4 V reference, forced across 40 Rs for the DAC full scale
+CLK         input      8 MHz clock (125 ns)
+RST_N       input      asynchronous reset, active low
+T_IN[4:0]   input      static trim code c, taken at the start of a conversion
+CODE[8:0]   output     result of the last conversion
+DONE        output     high for one clock when CODE is new
+==========  =========  =========================================================
+
+The taps draw current from the strap itself (see Tap current). The bench
+drives CLK with 1 ns edges through 100 ohm and VREF through 1 kohm with 1 pF.
+
+Timing
+------
+
+A conversion takes 80 clocks, numbered 0 to 79. While RST_N is low the logic
+holds CODE at 0, DONE low and the trim at c = 16. The first rising edge after
+reset takes T_IN[4:0], sets the MSB trial and starts conversion 0.
+
+Every bit has a slot. The trial bit is set on the edge that starts the slot,
+LATCH is high during the last clock of the slot, and the edge that ends it
+registers the decision. CMP high keeps the bit.
+
+=====  ============================  =====================
+bit    clocks                        settling before LATCH
+=====  ============================  =====================
+8      0 to 15                       15 clocks (1.875 us)
+7      16 to 23                      7 clocks (875 ns)
+k      16 + 8(7-k) to 23 + 8(7-k)    7 clocks
+0      72 to 79                      7 clocks
+=====  ============================  =====================
+
+The edge that ends clock 79 registers CODE, raises DONE for one clock and
+sets the next MSB trial. CODE is valid from that edge until the same edge of
+the next conversion, 10 us later. The same edge takes T_IN[4:0] again, so a
+change of the trim pins acts one conversion later, and the host must discard
+the first result after a change. The front end follows the drop throughout the
+frame and has no sample-and-hold, so a drop that moves during a conversion
+gives a code between its values.
+
+Trim
+----
+
+The reading is Vdrop + Vos - (c - 16) x 0.32 mV, where Vos is the untrimmed
+offset. Code c = 16 adds nothing, and the trim spans -5.12 to +4.80 mV in
+steps of 0.32 mV (8.19 LSB). The host trims each part once, at the
+temperature of use, in four steps:
+
+1. It sets c = 8 and converts a drop of 5.00 mV.
+2. It sets c = 8 + round((code x LSB - 5.00 mV) / 0.32 mV), clamped to 0 to 31.
+3. It converts 5.00 mV again and accepts c when the code lies within 5 LSB of
+   128. Otherwise it corrects c once more from that code.
+4. It converts 2.5 and 17.5 mV (codes c1 and c2) and from then on reports
+   64 + (code - c1) x 384 / (c2 - c1).
+
+Starting from c = 8 keeps the 5.00 mV reading between 2.4 and 12.4 mV for
+every offset that the trim can remove, so no trim point clips. We recommend
+the mean of 8 conversions at every trim point and for each reading, because a
+single conversion carries about 0.75 LSB rms of noise (see Noise). Eight
+conversions take 80 us, and every change of the trim pins costs one more.
+``gemrail/trim.py`` holds the procedure.
+
+Operating range
+---------------
+
+- Supply 1.08 to 1.32 V, shared with the strap, and -40 to 125 C.
+- Drop 0 to 18 mV monitored, 19.96 mV full scale. Larger drops read 511.
+- The strap model of every bench is 0.5 ohm (100 um of TopMetal1, 4 um wide)
+  between TAPH and TAPL, fed from VDD through 0.1 ohm, with the rail current
+  drawn at TAPL and stepped with 100 ns edges. The IP's own VDD joins upstream
+  of TAPH.
+
+Results
+-------
+
+Each row holds at the corners that the specification names for it: tt (1.2 V,
+27 C), slow (ss, wcs passives, 1.08 V, -40 C) and fast (ff, bcs passives,
+1.32 V, 125 C). Extracted figures come from the drawn front end and DAC as
+extracted, with the other blocks as schematics, and model figures come from
+the behavioural model with parameters from block runs at the same corner. The
+table is generated by ``make results-table`` (``scripts/results_table.py``)
+from the signoff run that its first line names, and rows on the pending list
+show their reason.
+
+.. include:: results.rst
+
+Tap current
+-----------
+
+The high tap draws the most at code 511 with the DAC full, in the taps bench's
+two trim states (c = 31 draws the most at balance, c = 0 beyond full scale).
+Beyond the largest balanced input the high PMOS takes the excess. The sweep
+holds code 511 in both states over drops of 0 to 40 mV on the front end, DAC,
+trim and bias, and takes the larger current at each input. TAPH stays below
+40 uA over the whole sweep at every corner, so no crossing lies within twice
+the full scale.
+
+=======================  ============  =============  =============
+corner                   TAPH at 0 mV  TAPH at 40 mV  40 uA reached
+=======================  ============  =============  =============
+tt, 1.2 V, 27 C          27.21 uA      34.66 uA       no
+slow, 1.08 V, -40 C      24.41 uA      32.46 uA       no
+fast, 1.32 V, 125 C      30.44 uA      37.10 uA       no
+ff, bcs, 1.32 V, -40 C   30.05 uA      39.73 uA       no
+=======================  ============  =============  =============
+
+The figures come from ``make taps-sweep`` at revision 3045f73 (extracted).
+The deck ``benches/taps_sweep.sp`` runs under ``signoff sim`` with a scratch
+configuration that the target writes from ``scripts/sheet.toml.in``. It
+includes the project's configuration, so the sweep uses the same cells,
+models and corners of signoff, and the crossing ff, bcs, 1.32 V, -40 C is the
+fast corner with ``--at temp=-40 --at vdd=1.32``. Note that the margin at that
+crossing is 0.27 uA at a 40 mV drop, and the 40 mismatch samples of the taps
+bench there (corner crossings note) spread TAPH by a sigma of 0.44 uA, so
+mismatch can bring the crossing inside 40 mV on some parts.
+
+.. image:: taps.png
+
+TAPH (solid) and TAPL (dashed) at code 511, worst of the two trim states,
+against the drop, made by ``scripts/plot_taps.py`` in ``make taps-sweep``.
+
+Power
+-----
+
+One conversion at 10 mV at tt draws 110.1 uW from the supply and both taps.
+Each analog block takes its supply and tap pins through 0 V sources in
+``benches/power_blocks.sp``, which runs the whole circuit with the logic in
+d_cosim as the power bench's analog run does. The trim units sink their
+current from VB, so it shows in the bias block.
+
+=======================  =========
+block                    power
+=======================  =========
+front end                24.16 uW
+DAC                      24.23 uW
+bias, with trim units    41.41 uW
+preamplifier             11.60 uW
+latch                    0.35 uW
+trim switches, drivers   0.06 uW
+logic as kit cells       8.30 uW
+total                    110.1 uW
+=======================  =========
+
+The analog blocks come from ``make power-blocks`` at revision 67c7278
+(extracted, 101.82 uW in all, equal to the power bench's analog run). The
+logic figure is the power bench's ``logic_uw`` from the CI run of revision
+3aff8c5.
+
+.. image:: power_tt.png
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise is an estimate from
+``.noise`` on the front end, DAC, trim, bias, preamplifier and latch at the
+balance point near 10 mV, integrated from 0.1 Hz. The groups add in
+quadrature.
+
+======================  ===============
+group                   input noise
+======================  ===============
+front end and DAC       0.672 LSB rms
+trim                    0.222 LSB rms
+preamplifier            0.187 LSB rms
+bias                    0.137 LSB rms
+latch                   0.007 LSB rms
+total                   0.745 LSB rms
+======================  ===============
+
+The figures come from the noise bench at tt (``make sheet-noise``) at
+revision 67c7278 (extracted), with a front-end gain of 11.7 and a front-end
+time constant of 103 ns. The total misses the specification's stretch row of
+0.6 LSB rms.
+
+.. image:: noise_tt.png
+
+Layout
+------
+
+The front end and the DAC are drawn from the kit's device generators. The
+pictures are made by ``scripts/layout_png.py`` from the built GDS.
+
+.. image:: gr_frontend_layout.png
+
+.. image:: gr_dac_layout.png
