@@ -106,7 +106,7 @@ SHEET_REVISION ?= $(shell git rev-parse --short HEAD)
 TAPS_SWEEP_RUNS ?= tt slow fast fast_cold
 TAPS_ARGS_fast_cold := --corner fast --at temp=-40 --at vdd=1.32
 
-.PHONY: taps-sweep power-blocks sheet-noise model-plots results-table
+.PHONY: taps-sweep taps-sweep-samples power-blocks sheet-noise model-plots results-table
 
 $(SHEET_CONFIG): scripts/sheet.toml.in
 	mkdir -p $(dir $@)
@@ -120,6 +120,13 @@ $(SHEET_OUT)/taps_%.log: benches/taps_sweep.sp $(SHEET_CONFIG) | all
 	mkdir -p $(SHEET_OUT)
 	signoff sim $(SHEET_CONFIG) taps_sweep $(or $(TAPS_ARGS_$*),--corner $*) -j 1 \
 	  --out $(SHEET_OUT)/taps_$* > $@ 2>&1 || (cat $@; rm -f $@; exit 1)
+
+# The sweep over 40 mismatch samples at ff, bcs, 1.32 V, -40 C, where the bias currents peak
+taps-sweep-samples: $(SHEET_CONFIG) | all
+	mkdir -p $(SHEET_OUT)
+	signoff sim $(SHEET_CONFIG) taps_sweep $(TAPS_ARGS_fast_cold) --samples 40 -j 2 \
+	  --out $(SHEET_OUT)/taps_samples | tee $(SHEET_OUT)/taps_samples.log
+	$(PLOT_PYTHON) scripts/plot_taps.py --revision $(SHEET_REVISION) --samples $(SHEET_OUT)/taps_samples
 
 # The logic share of the power comes from a power bench run, named by LOGIC_RUN and LOGIC_REVISION.
 LOGIC_RUN ?= build/signoff/gemrail/spec/power/tt/command.log

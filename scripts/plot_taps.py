@@ -67,20 +67,53 @@ def corner_label(folder):
     return ", ".join(match.groups())
 
 
+def load_folder(folder):
+    curves = [read_sweep(os.path.join(folder, f"taps_sweep_{state}.dat")) for state in STATES]
+    return corner_label(folder), worst(curves)
+
+
 def load_run(run):
     folders = sorted(glob.glob(os.path.join(run, "spec", "taps_sweep", "*")))
     if len(folders) != 1:
         raise SweepError(f"{run}: {len(folders)} taps sweep folders, expected 1")
-    folder = folders[0]
-    curves = [read_sweep(os.path.join(folder, f"taps_sweep_{state}.dat")) for state in STATES]
-    return corner_label(folder), worst(curves)
+    return load_folder(folders[0])
+
+
+def sample_summary(sweeps):
+    """Largest TAPH, the earliest 40 uA crossing and the count of samples that cross."""
+    if not sweeps:
+        raise SweepError("no samples")
+    peaks = [max(high) for drops, high, _ in sweeps]
+    crossings = [crossing(drops, high) for drops, high, _ in sweeps]
+    reached = [value for value in crossings if value is not None]
+    return {"samples": len(sweeps), "largest_ua": max(peaks), "smallest_ua": min(peaks),
+            "crossing": len(reached), "earliest_mv": min(reached) if reached else None}
+
+
+def samples_main(run):
+    folders = sorted(glob.glob(os.path.join(run, "spec", "taps_sweep", "*")))
+    try:
+        loaded = [load_folder(folder) for folder in folders]
+        summary = sample_summary([sweep for _, sweep in loaded])
+    except (SweepError, OSError) as error:
+        print(f"plot_taps: {error}", file=sys.stderr)
+        return 1
+    earliest = f"{summary['earliest_mv']:.2f} mV" if summary["earliest_mv"] is not None else "none"
+    print(f"{loaded[0][0]}: {summary['samples']} samples, largest TAPH from {summary['smallest_ua']:.2f} to "
+          f"{summary['largest_ua']:.2f} uA, {summary['crossing']} reach 40 uA, earliest at {earliest}")
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tap currents against the strap drop")
     parser.add_argument("--revision", required=True)
-    parser.add_argument("runs", nargs="+", help="NAME=RUN folders of signoff sim, then the PNG")
+    parser.add_argument("--samples", help="summarise the mismatch samples of one run folder and plot nothing")
+    parser.add_argument("runs", nargs="*", help="NAME=RUN folders of signoff sim, then the PNG")
     args = parser.parse_args(argv)
+    if args.samples:
+        return samples_main(args.samples)
+    if len(args.runs) < 2:
+        parser.error("give at least one NAME=RUN and the PNG")
     *runs, output = args.runs
     try:
         loaded = [(name, *load_run(folder)) for name, folder in (run.split("=", 1) for run in runs)]

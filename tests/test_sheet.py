@@ -208,3 +208,16 @@ def test_missing_or_garbled_figure_fails(tmp_path):
     path.write_text(text.replace("bias_lsb = 0.0000000000e+00", "bias_lsb = 0.0.0"))
     with pytest.raises(plot_blocks.FigureError, match="no number"):
         plot_blocks.noise_parts(str(path))
+
+
+def test_sample_summary_finds_the_earliest_crossing_in_both_orders():
+    early = ([0.0, 10.0, 20.0], [30.0, 40.0, 42.0], [20.0, 20.0, 20.0])
+    late = ([0.0, 10.0, 20.0], [30.0, 35.0, 41.0], [20.0, 20.0, 20.0])
+    never = ([0.0, 10.0, 20.0], [30.0, 35.0, 39.0], [20.0, 20.0, 20.0])
+    for sweeps in ([early, late, never], [never, late, early]):
+        summary = plot_taps.sample_summary(sweeps)
+        assert summary["crossing"] == 2
+        assert summary["earliest_mv"] == pytest.approx(10.0)
+        assert summary["largest_ua"] == 42.0
+        assert summary["smallest_ua"] == 39.0
+    assert plot_taps.sample_summary([never])["earliest_mv"] is None
