@@ -117,13 +117,12 @@ show their reason.
 Tap current
 -----------
 
-The high tap draws the most at code 511 with the DAC full, in the taps bench's
-two trim states (c = 31 draws the most at balance, c = 0 beyond full scale).
-Beyond the largest balanced input the high PMOS takes the excess. The sweep
+The high tap draws the most when the DAC is full (code 511). The taps bench
+holds two trim states there. c = 31 draws the most at balance, and c = 0 draws
+the most beyond full scale, where the high PMOS takes the excess. The sweep
 holds code 511 in both states over drops of 0 to 40 mV on the front end, DAC,
-trim and bias, and takes the larger current at each input. TAPH stays below
-40 uA over the whole sweep at every corner, so no crossing lies within twice
-the full scale.
+trim and bias, and takes the larger current at each input. Without mismatch,
+TAPH stays below 40 uA over the whole sweep at every corner.
 
 =======================  ============  =============  =============
 corner                   TAPH at 0 mV  TAPH at 40 mV  40 uA reached
@@ -138,11 +137,14 @@ The figures come from ``make taps-sweep`` at revision 3045f73 (extracted).
 The deck ``benches/taps_sweep.sp`` runs under ``signoff sim`` with a scratch
 configuration that the target writes from ``scripts/sheet.toml.in``. It
 includes the project's configuration, so the sweep uses the same cells,
-models and corners of signoff, and the crossing ff, bcs, 1.32 V, -40 C is the
-fast corner with ``--at temp=-40 --at vdd=1.32``. Note that the margin at that
-crossing is 0.27 uA at a 40 mV drop, and the 40 mismatch samples of the taps
-bench there (corner crossings note) spread TAPH by a sigma of 0.44 uA, so
-mismatch can bring the crossing inside 40 mV on some parts.
+models and corners as signoff, and the crossing ff, bcs, 1.32 V, -40 C is the
+fast corner with ``--at temp=-40 --at vdd=1.32``.
+
+Mismatch narrows the margin at that crossing. Over 40 mismatch samples
+(``make taps-sweep-samples``, revision a2b7e51, extracted) TAPH at 40 mV lies
+between 38.49 and 40.61 uA (sigma 0.44 uA), and 5 samples reach 40 uA within
+the sweep, the earliest at a drop of 37.93 mV. Every sample stays below
+40 uA up to 37.9 mV, almost twice the full scale.
 
 .. image:: taps.png
 
