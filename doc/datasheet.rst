@@ -103,7 +103,7 @@ Operating range
 Results
 -------
 
-Each row holds at the corners that the specification names for it: tt (1.2 V,
+Each row is judged at the corners that the specification names for it: tt (1.2 V,
 27 C), slow (ss, wcs passives, 1.08 V, -40 C) and fast (ff, bcs passives,
 1.32 V, 125 C). Extracted figures come from the drawn front end and DAC as
 extracted, with the other blocks as schematics, and model figures come from

@@ -212,7 +212,9 @@ def line_cells(row, used):
 
 def rst(corners, rows, revision, config, extracted):
     names, used = columns(corners, rows)
-    lines = [f".. {heading(revision, config, extracted)}", "", ".. list-table::", "   :header-rows: 1", ""]
+    lines = [f".. {heading(revision, config, extracted)}", "",
+             f"Figures of the signoff run of ``{config}`` at revision {revision}.", "",
+             ".. list-table::", "   :header-rows: 1", ""]
     for cells in [names] + [line_cells(row, used) for row in rows]:
         lines.append(f"   * - {cells[0] or ' '}")
         lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
