@@ -116,13 +116,13 @@ taps-sweep: $(foreach run,$(TAPS_SWEEP_RUNS),$(SHEET_OUT)/taps_$(run).log)
 	$(PLOT_PYTHON) scripts/plot_taps.py --revision $(SHEET_REVISION) \
 	  $(foreach run,$(TAPS_SWEEP_RUNS),$(run)=$(SHEET_OUT)/taps_$(run)) doc/taps.png
 
-$(SHEET_OUT)/taps_%.log: benches/taps_sweep.sp $(SHEET_CONFIG) | all
+$(SHEET_OUT)/taps_%.log: benches/taps_sweep.sp | $(SHEET_CONFIG) all
 	mkdir -p $(SHEET_OUT)
 	signoff sim $(SHEET_CONFIG) taps_sweep $(or $(TAPS_ARGS_$*),--corner $*) -j 1 \
 	  --out $(SHEET_OUT)/taps_$* > $@ 2>&1 || (cat $@; rm -f $@; exit 1)
 
 # The sweep over 40 mismatch samples at ff, bcs, 1.32 V, -40 C, where the bias currents peak
-taps-sweep-samples: $(SHEET_CONFIG) | all
+taps-sweep-samples: | $(SHEET_CONFIG) all
 	mkdir -p $(SHEET_OUT)
 	signoff sim $(SHEET_CONFIG) taps_sweep $(TAPS_ARGS_fast_cold) --samples 40 -j 2 \
 	  --out $(SHEET_OUT)/taps_samples | tee $(SHEET_OUT)/taps_samples.log
@@ -136,7 +136,7 @@ power-blocks: $(SHEET_OUT)/power_blocks_tt.log
 	$(PLOT_PYTHON) scripts/plot_blocks.py power --revision $(SHEET_REVISION) --logic-revision $(LOGIC_REVISION) \
 	  --logic-run $(LOGIC_RUN) $(SHEET_OUT)/power_blocks_tt/spec/power_blocks/tt/run.log doc/power_tt.png
 
-$(SHEET_OUT)/power_blocks_tt.log: benches/power_blocks.sp $(SHEET_CONFIG) | all
+$(SHEET_OUT)/power_blocks_tt.log: benches/power_blocks.sp | $(SHEET_CONFIG) all
 	mkdir -p $(SHEET_OUT)
 	signoff sim $(SHEET_CONFIG) power_blocks --corner tt -j 1 --out $(SHEET_OUT)/power_blocks_tt > $@ 2>&1 \
 	  || (cat $@; rm -f $@; exit 1)
