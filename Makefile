@@ -151,7 +151,7 @@ sheet-noise: all
 # transitions.csv in each run folder.
 model-plots: all
 	mkdir -p $(SHEET_OUT)
-	signoff sim $(CONFIG) model --corner tt -j 1 --out $(SHEET_OUT)/model_tt | tee $(SHEET_OUT)/model_tt.log
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(SHEET_OUT)/model_tt | tee $(SHEET_OUT)/model_tt.log
 	$(PLOT_PYTHON) scripts/plot_model.py transfer --revision $(SHEET_REVISION) \
 	  $(SHEET_OUT)/model_tt/spec/model/tt/transitions.csv doc/model_transfer_tt.png
 	signoff sim $(CONFIG) model --corner slow --samples 40 -j 2 --out $(SHEET_OUT)/model_slow_samples \
