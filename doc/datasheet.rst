@@ -114,6 +114,22 @@ show their reason.
 
 .. include:: results.rst
 
+Transfer
+--------
+
+The behavioural model takes its gain, offset, DAC bit currents, trim steps and
+noise from block runs at the same corner. At tt its untrimmed transfer rises
+to 2.8 LSB of gain error at full scale. After the two-point correction from
+the codes at 2.5 and 17.5 mV (63 and 445) the error at the lower edge of every
+code lies between 0.53 and 0.75 LSB. Its mean comes from where 2.5 and
+17.5 mV fall within their codes, and its spread from the DAC's INL.
+
+.. image:: model_transfer_tt.png
+
+The plot is made by ``make model-plots`` (``scripts/plot_model.py transfer``)
+from the model bench's ``transitions.csv`` at tt, revision 8a0556b, with
+parameters from the extracted front end and DAC.
+
 Tap current
 -----------
 
