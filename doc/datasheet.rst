@@ -130,6 +130,16 @@ The plot is made by ``make model-plots`` (``scripts/plot_model.py transfer``)
 from the model bench's ``transitions.csv`` at tt, revision 8a0556b, with
 parameters from the extracted front end and DAC.
 
+Over 40 DAC mismatch samples at slow the model gives a DNL of 0.904 LSB and an
+INL of 0.692 LSB (mean + 3 sigma of the largest magnitude of each sample,
+limits 1 and 1.5 LSB). The DNL peaks at the carries into bits 5 and above.
+
+.. image:: model_linearity_slow.png
+
+The plot is made by ``make model-plots`` (``scripts/plot_model.py
+linearity``) from the 40 ``transitions.csv`` files of ``signoff sim
+signoff/gemrail.toml model --corner slow --samples 40`` at revision 8a0556b.
+
 Tap current
 -----------
 

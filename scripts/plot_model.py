@@ -132,7 +132,10 @@ def plot_linearity(result, count, revision, output):
                       fontsize=9)
     axes[1].set_xlabel("code")
     figure.tight_layout()
+    # A palette of few colours keeps the plot of 511 codes under 100 kB.
+    from PIL import Image
     figure.savefig(output)
+    Image.open(output).convert("RGB").quantize(64).save(output, optimize=True)
 
 
 def main(argv=None):
