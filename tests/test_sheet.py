@@ -2,6 +2,7 @@ import os
 import shutil
 import sys
 
+import docutils.core
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
@@ -70,10 +71,9 @@ def _stdout_table(root, tmp_path):
 
 
 def test_rst_table_parses_cleanly(tmp_path):
-    docutils_core = pytest.importorskip("docutils.core")
     corners, rows, extracted = table_of(known_copy(tmp_path))
     text = results_table.rst(corners, list(rows.values()), "abc1234", "config/mini.toml", extracted)
-    html = docutils_core.publish_string(text, writer_name="html", settings_overrides={"report_level": 2,
+    html = docutils.core.publish_string(text, writer_name="html", settings_overrides={"report_level": 2,
                                                                                        "halt_level": 2})
     assert b"35.25" in html
 
