@@ -113,6 +113,9 @@ Runs outside CI, with results recorded in the notes under `doc/`:
 | `make crossings` | every block's shortest bench plus convert and trim at six crossings of the ranges |
 | `make taps-samples` | the taps bench over 40 mismatch samples at ff, bcs, 1.32 V, -40 C |
 | `make dac-samples` | the DAC bench over 40 mismatch samples at slow |
+| `make taps-sweep`, `make taps-sweep-samples` | tap currents at code 511 over drops of 0 to 40 mV at the corners and at ff, bcs, 1.32 V, -40 C, and the input at which TAPH reaches 40 uA |
+| `make power-blocks`, `make sheet-noise`, `make model-plots` | power by block, noise by block and the model's transfer and linearity, with their plots for the datasheet |
+| `make results-table` | the results table of the datasheet and of this page, from a finished signoff run |
 
 The project needs the `signoff` command of this machine. It runs every bench at
 the corners of the specification, compares each figure with its locked limit
@@ -122,8 +125,10 @@ sign-off.
 
 Other tools used as they lie on the machine: ngspice 45 with d_cosim, Icarus
 Verilog, Yosys with read_slang, Magic, KLayout with its Python module, netgen
-(through `signoff`), and the IHP SG13G2 kit under `$PDK_ROOT`. pytest comes
-from the distribution's `python3-pytest` package.
+(through `signoff`), OpenROAD with its stock flow, and the IHP SG13G2 kit under
+`$PDK_ROOT`. pytest and docutils come from the distribution's `python3-pytest`
+and `python3-docutils` packages. The plot scripts, which CI does not run, need
+`python3-matplotlib`.
 
 ## Layout of the repository
 
@@ -132,13 +137,15 @@ from the distribution's `python3-pytest` package.
 | `cells/` | one SPICE subcircuit a block; `gr_analog` wires them |
 | `layout/` | Magic scripts of the drawn blocks (`gr_frontend`, `gr_dac`) |
 | `rtl/` | `gr_sar.sv`, the conversion frame and trim register |
-| `benches/` | ngspice decks, the strap and logic frames they include, the trim and power command benches |
-| `gemrail/` | code measurement, host trim procedure, ngspice session |
-| `scripts/` | synthesis of the logic to kit cells, the rppd marker layers, layout and conversion plots, the crossings table |
+| `tb/` | the self-checking logic bench and the reset test |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for `gr_sar` |
+| `benches/` | ngspice decks, the strap and logic frames they include, and the command benches (offset, trim, power, model, agreement, drift, logic, flow) |
+| `gemrail/` | behavioural model, host trim procedure, figures of the decks, ngspice session |
+| `scripts/` | synthesis of the logic to kit cells, the rppd marker layers, netlist merging, plots, the crossings and results tables, the signoff runner of `make signoff` |
 | `signoff/` | configurations, locked limits, pending rows |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `tests/` | short tests; `tests/cases/faults/` holds the planted faults |
-| `doc/` | design review table, design notes, corner crossings, plots |
+| `doc/` | datasheet, design review table, design notes, corner crossings, plots |
 
 ## Layouts
 
