@@ -77,7 +77,13 @@ range at c = 0 (sigma 0.44 uA), so every sample keeps at least 2.2 uA of
 margin. TAPL reads 22.19 to 23.80 uA at c = 31.
 
 The convert bench in the passives configuration reads ``slow_bcs`` and
-``fast_wcs`` at -40 and 125 C in CI (``function_passives``).
+``fast_wcs`` at -40 and 125 C in CI (``function_passives``). In the CI run of
+revision 733b87d it gave 1, 0, 4 and 8 LSB of untrimmed error. The last,
+``fast_wcs`` at 125 C (codes 62, 440 and 252), meets the 8 LSB limit with no
+margin. The DAC full scale, 0.769% high there, accounts for about 3.4 LSB at
+17.5 mV. The remaining 4.6 LSB have not been split between the front end and
+the bias yet. The two-point trim removes the error (``code_10mv`` reads 0 LSB
+at every corner), but the untrimmed row has no margin at this crossing.
 
 Misses
 ------

@@ -180,7 +180,7 @@ against the drop, made by ``scripts/plot_taps.py`` in ``make taps-sweep``.
 Power
 -----
 
-One conversion at 10 mV at tt draws 110.1 uW from the supply and both taps.
+One conversion at 10 mV at tt draws 110.5 uW from the supply and both taps.
 Each analog block takes its supply and tap pins through 0 V sources in
 ``benches/power_blocks.sp``, which runs the whole circuit with the logic in
 d_cosim as the power bench's analog run does. The trim units sink their
@@ -195,14 +195,14 @@ bias, with trim units    41.41 uW
 preamplifier             11.60 uW
 latch                    0.35 uW
 trim switches, drivers   0.06 uW
-logic as kit cells       8.30 uW
-total                    110.1 uW
+logic as kit cells       8.66 uW
+total                    110.5 uW
 =======================  =========
 
 The analog blocks come from ``make power-blocks`` at revision 67c7278
 (extracted, 101.82 uW in all, equal to the power bench's analog run). The
 logic figure is the power bench's ``logic_uw`` from the CI run of revision
-3aff8c5.
+733b87d, whose ``total_uw`` is 110.47 uW.
 
 .. image:: power_tt.png
 
