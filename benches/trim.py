@@ -48,6 +48,9 @@ try:
 except SpiceError as error:
     print(f"trim: simulation failed: {error}", file=sys.stderr)
     sys.exit(1)
+except trim.TrimError as error:
+    print(f"trim: {error}", file=sys.stderr)
+    sys.exit(1)
 finally:
     spice.close()
 

@@ -356,3 +356,59 @@ schematic unless it says extracted.
      - Bench and cell comments corrected, and the README's block table
        shows the new ports. The architecture is a shared plan document, not a project file.
      - None needed.
+
+Review of the repeat counts of the host trim
+--------------------------------------------
+
+The host trim procedure gained a repeat count for each trim point and for the
+reading. It was reviewed against the specification's trim paragraph by
+running the short tests, the procedure on the behavioural model with noise
+(2100 runs at 0.75 LSB rms, and 200 runs at each edge of the trim range),
+and the old procedure against the new one with a count of 1 (800 cases, no
+difference in result or log). No ngspice run was part of it. A count of 8
+brings every trimmed reading at 10 mV within 2 LSB (0.308 LSB rms), where a
+count of 1 leaves 2.4% outside.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R33
+     - No test checked the averaging. Returning the last code, the largest
+       code or a floored mean, or taking the reading with a count of 1,
+       still passed every test, because the model converter in the tests
+       was noiseless.
+     - medium
+     - Tests with a scripted converter that returns known unequal codes in
+       both orders (129, 130, 131 and 131 give 130.25), and a whole trim
+       that checks every count.
+     - ``tests/test_trim.py``.
+   * - R34
+     - A count of 2.5, a boolean, 0 or -1 was accepted, or failed only
+       after a conversion had changed the pins, and -1 returned -0.0 as if
+       it were a code.
+     - low
+     - Every count is checked to be a whole number of at least 1 before
+       any conversion.
+     - ``tests/test_trim.py``.
+   * - R35
+     - An offset beyond the trim range clamped c without a sign and read
+       33 LSB off at +9.5 mV, and clipped or swapped two-point codes gave a
+       reading with no error (code 511 at 17.5 mV, 448 and 64 swapped).
+     - low
+     - The procedure stops when the wanted trim code lies more than a step
+       past 0 or 31, when a two-point code clips, and when the two-point
+       span is more than 10% off 384.
+     - ``tests/test_trim.py``; the trim bench keeps reading 63 and 445 at
+       tt.
+   * - R36
+     - ``Host(convert, pins, 8)`` took one conversion for the reading,
+       though the datasheet asks for 8 for each reading.
+     - low
+     - The reading count defaults to the trim point count.
+     - ``tests/test_trim.py``.

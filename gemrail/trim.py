@@ -1,4 +1,5 @@
 import math
+import operator
 
 from .measure import LSB_MV
 
@@ -9,6 +10,12 @@ TRIM_TARGET = 128
 ACCEPT_LSB = 5
 LOW_MV, HIGH_MV = 2.5, 17.5
 LOW_CODE, HIGH_CODE = 64, 448
+SPAN_TOLERANCE = 0.10
+FULL_CODE = 511
+
+
+class TrimError(ValueError):
+    """A trim that cannot give a true reading: an offset beyond the trim range or a clipped point."""
 
 
 def nearest(x):
@@ -24,6 +31,21 @@ def corrected_step(c, code):
     return clamp(c + nearest((code * LSB_MV - TRIM_INPUT_MV) / STEP_MV))
 
 
+def wanted_step(c, code):
+    """The same trim code before clamping, which shows an offset beyond the trim range."""
+    return c + nearest((code * LSB_MV - TRIM_INPUT_MV) / STEP_MV)
+
+
+def count_of(value):
+    """A repeat count: a whole number of at least 1."""
+    if isinstance(value, bool):
+        raise TypeError(f"repeat count {value!r}")
+    count = operator.index(value)
+    if count < 1:
+        raise ValueError(f"repeat count {count}")
+    return count
+
+
 def report(code, low, high):
     """Two-point corrected reading, in LSB."""
     if high == low:
@@ -37,20 +59,18 @@ class Host:
     CONVERT(pins, input_mv) runs one conversion with the trim pins at PINS and returns its code.
     The converter takes the pins at the end of a conversion, so the first result after a
     change of the pins still used the old code and is discarded. Each trim point is the mean of
-    REPEATS conversions and the reading the mean of READING_REPEATS.
+    REPEATS conversions and the reading the mean of READING_REPEATS, which defaults to REPEATS.
     """
 
-    def __init__(self, convert, pins, repeats=1, reading_repeats=1):
-        if repeats < 1 or reading_repeats < 1:
-            raise ValueError(f"repeat counts {repeats} and {reading_repeats}")
+    def __init__(self, convert, pins, repeats=1, reading_repeats=None):
         self.convert = convert
         self.pins = pins
-        self.repeats = repeats
-        self.reading_repeats = reading_repeats
+        self.repeats = count_of(repeats)
+        self.reading_repeats = self.repeats if reading_repeats is None else count_of(reading_repeats)
         self.log = []
 
     def measure(self, c, input_mv, count=None):
-        count = self.repeats if count is None else count
+        count = self.repeats if count is None else count_of(count)
         if c != self.pins:
             self.pins = c
             self.log.append((c, input_mv, self.convert(c, input_mv), "discarded"))
@@ -63,14 +83,28 @@ class Host:
     def static_trim(self):
         c = START_CODE
         code = self.measure(c, TRIM_INPUT_MV)
-        c = corrected_step(c, code)
+        c = self.step(c, code)
         code = self.measure(c, TRIM_INPUT_MV)
         if abs(code - TRIM_TARGET) > ACCEPT_LSB:
-            c = corrected_step(c, code)
+            c = self.step(c, code)
         return c
 
+    def step(self, c, code):
+        # Half a step past either end still trims to within a step; more is an offset the trim
+        # cannot remove, and a clamped code would read wrong without a sign.
+        wanted = wanted_step(c, code)
+        if not -1 <= wanted <= 32:
+            raise TrimError(f"trim code {wanted} wanted from code {code} at c = {c}")
+        return clamp(wanted)
+
     def two_point(self, c):
-        return self.measure(c, LOW_MV), self.measure(c, HIGH_MV)
+        low, high = self.measure(c, LOW_MV), self.measure(c, HIGH_MV)
+        span = HIGH_CODE - LOW_CODE
+        if not (0 < low and high < FULL_CODE):
+            raise TrimError(f"two-point codes {low} and {high} clip")
+        if abs((high - low) - span) > SPAN_TOLERANCE * span:
+            raise TrimError(f"two-point codes {low} and {high} span {high - low}, expected {span}")
+        return low, high
 
     def trim_and_read(self, input_mv):
         """Full trim, then the corrected reading at INPUT_MV and its error in LSB."""

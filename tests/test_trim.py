@@ -69,9 +69,70 @@ def test_equal_two_point_codes_fail():
 
 
 def test_trim_of_the_wrong_sign_fails_at_zero_offset():
-    result = trim.Host(Ideal(0.0, sign=-1), trim.START_CODE).trim_and_read(10.0)
-    assert result["c"] != 16
-    assert abs(result["error_lsb"]) > 2
+    # The wrong sign walks c to the end of its range, where the procedure stops.
+    with pytest.raises(trim.TrimError):
+        trim.Host(Ideal(0.0, sign=-1), trim.START_CODE).trim_and_read(10.0)
+
+
+# REPEAT COUNTS
+class Scripted:
+    """A converter that returns the given codes in turn, whatever its input."""
+
+    def __init__(self, codes):
+        self.codes = list(codes)
+        self.calls = []
+
+    def __call__(self, pins, input_mv):
+        self.calls.append((pins, input_mv))
+        return self.codes.pop(0)
+
+
+@pytest.mark.parametrize("codes, mean", [([129, 130, 131, 131], 130.25), ([131, 131, 130, 129], 130.25),
+                                         ([100, 200], 150.0), ([200, 100], 150.0)])
+def test_a_point_is_the_mean_of_its_conversions(codes, mean):
+    converter = Scripted(codes)
+    host = trim.Host(converter, 8, repeats=len(codes))
+    assert host.measure(8, 5.0) == mean
+    assert [code for _, _, code, _ in host.log] == codes
+
+
+def test_the_reading_takes_its_own_count():
+    converter = Scripted([64] * 4 + [448] * 4 + [255, 258])
+    host = trim.Host(converter, 16, repeats=4, reading_repeats=2)
+    low, high = host.two_point(16)
+    code = host.measure(16, 10.0, host.reading_repeats)
+    assert (low, high, code) == (64, 448, 256.5)
+    assert [mv for _, mv in converter.calls] == [2.5] * 4 + [17.5] * 4 + [10.0] * 2
+
+
+def test_the_reading_count_follows_the_point_count():
+    assert trim.Host(Scripted([]), 8, repeats=8).reading_repeats == 8
+    assert trim.Host(Scripted([]), 8).reading_repeats == 1
+
+
+@pytest.mark.parametrize("count", [0, -1, 2.5, True, float("nan")])
+def test_a_bad_count_fails_before_any_conversion(count):
+    converter = Scripted([128] * 4)
+    with pytest.raises((TypeError, ValueError)):
+        trim.Host(converter, 8, repeats=count)
+    host = trim.Host(converter, 8)
+    with pytest.raises((TypeError, ValueError)):
+        host.measure(12, 5.0, count)
+    assert converter.calls == [] and host.pins == 8
+
+
+# RANGE OF THE TRIM
+@pytest.mark.parametrize("offset_mv", [-6.0, 6.0])
+def test_an_offset_beyond_the_trim_range_fails(offset_mv):
+    with pytest.raises(trim.TrimError):
+        trim.Host(Ideal(offset_mv), trim.START_CODE).trim_and_read(10.0)
+
+
+@pytest.mark.parametrize("low, high", [(0, 384), (64, 511), (64, 300), (448, 64)])
+def test_clipped_or_wrong_two_point_codes_fail(low, high):
+    host = trim.Host(Scripted([low, high]), 16)
+    with pytest.raises(trim.TrimError):
+        host.two_point(16)
 
 
 def test_a_pin_change_discards_one_conversion():
@@ -82,3 +143,11 @@ def test_a_pin_change_discards_one_conversion():
     host.measure(12, 2.5)
     assert [use for *_, use in host.log] == ["kept", "discarded", "kept", "kept"]
     assert converter.count == 4
+
+
+def test_trim_and_read_takes_every_count():
+    converter = Scripted([128, 128, 128, 128, 64, 64, 448, 448, 255, 256, 258])
+    result = trim.Host(converter, trim.START_CODE, repeats=2, reading_repeats=3).trim_and_read(10.0)
+    assert result["c"] == trim.START_CODE
+    assert result["code"] == pytest.approx(769 / 3)
+    assert [mv for _, mv in converter.calls] == [5.0] * 4 + [2.5] * 2 + [17.5] * 2 + [10.0] * 3
