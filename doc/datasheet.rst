@@ -88,7 +88,10 @@ every offset that the trim can remove, so no trim point clips. We recommend
 the mean of 8 conversions at every trim point and for each reading, because a
 single conversion carries about 0.75 LSB rms of noise (see Noise). Eight
 conversions take 80 us, and every change of the trim pins costs one more.
-``gemrail/trim.py`` holds the procedure.
+``gemrail/trim.py`` holds the procedure. It stops with an error when the trim
+code it wants lies more than one step beyond 0 or 31, when a two-point code
+clips at 0 or 511, or when the two-point codes lie more than 10% off their
+ideal span of 384.
 
 Operating range
 ---------------
