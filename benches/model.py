@@ -308,9 +308,13 @@ def trimmed_share(p, offsets_mv, trials, repeats, seed):
         converter = model.Converter(p.with_offset(offset_mv), random_source)
         for _ in range(trials):
             host = trim.Host(converter, trim.START_CODE, repeats, repeats)
-            result = host.trim_and_read(CHECK_MV)
-            within += abs(result["error_lsb"]) <= 2
             total += 1
+            # A trim that stops gives no reading, so it counts as a miss.
+            try:
+                result = host.trim_and_read(CHECK_MV)
+            except trim.TrimError:
+                continue
+            within += abs(result["error_lsb"]) <= 2
     return 100.0 * within / total
 
 

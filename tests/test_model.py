@@ -282,3 +282,12 @@ def test_block_run_states():
     for (_, before, _), (_, after, _) in zip(states, states[1:]):
         assert not (before & ~after and after & ~before), f"trim {before} to {after} in one step"
         assert not (after & 8 and not before & 8), "T3 turns on within the sweep"
+
+
+# TRIMMED SHARE
+def test_trimmed_share_counts_a_stopped_trim_as_a_miss():
+    # 9 mV lies beyond the trim range, so that trim stops; 0 mV trims and reads within 2 LSB.
+    p = model.ideal()
+    assert bench().trimmed_share(p, [0.0], 2, 1, 1) == 100.0
+    assert bench().trimmed_share(p, [0.0, 9.0], 2, 1, 1) == 50.0
+    assert bench().trimmed_share(p, [9.0, 0.0], 2, 1, 1) == 50.0
