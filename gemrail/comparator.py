@@ -1,4 +1,4 @@
-from .measure import LSB_MV, MeasureError
+from .measure import LSB_MV, MeasureError, crossings
 
 # Code whose trial the offset bench decides, and the drop at which an ideal converter flips it
 TRIAL_CODE = 256
@@ -11,17 +11,10 @@ def balance_mv(drops_mv, difference):
         raise MeasureError(f"{len(drops_mv)} drops for {len(difference)} values")
     if any(later <= earlier for earlier, later in zip(drops_mv, drops_mv[1:])):
         raise MeasureError("drops do not increase")
-    crossings = []
-    for i in range(1, len(drops_mv)):
-        low, high = difference[i - 1], difference[i]
-        if low == 0 or (low < 0) != (high < 0):
-            share = 0.0 if low == 0 else low / (low - high)
-            crossings.append(drops_mv[i - 1] + share * (drops_mv[i] - drops_mv[i - 1]))
-    if difference[-1] == 0:
-        crossings.append(drops_mv[-1])
-    if len(crossings) != 1:
-        raise MeasureError(f"{len(crossings)} balance points between {drops_mv[0]} and {drops_mv[-1]} mV")
-    return crossings[0]
+    found = crossings(drops_mv, difference, 0.0)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} balance points between {drops_mv[0]} and {drops_mv[-1]} mV")
+    return found[0]
 
 
 def flip_mv(decide, centre_mv, half_window_mv, widenings, halvings):

@@ -50,12 +50,7 @@ def _is_number(text):
 
 def rising_edges(time, signal, level):
     """Times at which SIGNAL rises through LEVEL, interpolated."""
-    edges = []
-    for i in range(1, len(time)):
-        if signal[i - 1] < level <= signal[i]:
-            share = (level - signal[i - 1]) / (signal[i] - signal[i - 1])
-            edges.append(time[i - 1] + share * (time[i] - time[i - 1]))
-    return edges
+    return crossings(time, signal, level, direction=1)
 
 
 def logic_edges(time, signal, level, high, edge_s=1e-9):

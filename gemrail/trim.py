@@ -26,14 +26,14 @@ def clamp(c):
     return min(31, max(0, c))
 
 
-def corrected_step(c, code):
-    """Trim code that brings the 5.00 mV reading back to its ideal."""
-    return clamp(c + nearest((code * LSB_MV - TRIM_INPUT_MV) / STEP_MV))
-
-
 def wanted_step(c, code):
-    """The same trim code before clamping, which shows an offset beyond the trim range."""
+    """Trim code that brings the 5.00 mV reading back to its ideal, before clamping."""
     return c + nearest((code * LSB_MV - TRIM_INPUT_MV) / STEP_MV)
+
+
+def corrected_step(c, code):
+    """The same trim code within 0 to 31."""
+    return clamp(wanted_step(c, code))
 
 
 def count_of(value):

@@ -17,6 +17,10 @@ def test_balance_of_a_falling_line():
     assert comparator.balance_mv(drops, difference) == pytest.approx(9.47, abs=1e-9)
 
 
+def test_balance_on_a_sample_counts_once():
+    assert comparator.balance_mv([1.0, 2.0, 3.0], [-1.0, 0.0, 1.0]) == 2.0
+
+
 def test_balance_without_crossing_fails():
     with pytest.raises(MeasureError):
         comparator.balance_mv([1.0, 2.0, 3.0], [0.1, 0.2, 0.3])
