@@ -222,10 +222,11 @@ circuit in one transient, pausing ngspice between conversions.
 On the first circuit, one whole conversion of the whole circuit (2.5 mV,
 logic in d_cosim, gear) took 37 s of CPU at reltol 1e-4 and 62 s at reltol
 1e-5, on one thread of this machine, and both gave code 64. The benches run at
-reltol 1e-4. With the extracted front end and DAC a conversion takes about
-100 s, a convert run (three conversions) about 340 s a corner and a trim run
-(six conversions) about 10 minutes. Nearly all of it is spent in the PSP
-model's evaluation.
+reltol 1e-4. With the extracted front end and DAC, in the CI run of revision
+3aff8c5, an offset sample (one conversion) took about 120 s, a convert run
+(three conversions) about 340 s a corner and a trim run (six conversions)
+about 630 s. A profile of an offset run (perf, 3 us at tt) put about 70% of
+the time in the PSP model's evaluation.
 
 signoff starts the rows in the order of the locked limits, so the power bench
 starts only after the 40 offset samples and the 40 model samples. Three
