@@ -225,7 +225,7 @@ logic in d_cosim, gear) took 37 s of CPU at reltol 1e-4 and 62 s at reltol
 reltol 1e-4. With the extracted front end and DAC, in the CI run of revision
 3aff8c5, an offset sample (one conversion) took about 120 s, a convert run
 (three conversions) about 340 s a corner and a trim run (six conversions)
-about 630 s. A profile of an offset run (perf, 3 us at tt) put about 70% of
+about 630 s. A profile of an offset run (perf, the first 3 us at tt, on a scratch copy at reltol 1e-3) put about 70% of
 the time in the PSP model's evaluation.
 
 signoff starts the rows in the order of the locked limits, so the power bench
