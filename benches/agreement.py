@@ -1,13 +1,11 @@
 import importlib.util
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
 
 from gemrail import frame, measure, model
-from gemrail.session import SpiceError, whole_deck
+from gemrail.session import SpiceError, batch_failures, run_batch, whole_deck
 
 ROOT = os.getcwd()
 RUN = os.environ["SIGNOFF_DIR"]
@@ -15,7 +13,6 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 INPUT_MV = 10.00
-FAILURE = re.compile(r"timestep too small|^\s*error|simulation interrupted|failed", re.IGNORECASE)
 
 spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
 blocks = importlib.util.module_from_spec(spec)
@@ -36,14 +33,11 @@ def whole_conversion():
     ])
     deck = os.path.join(RUN, "whole.sp")
     with open(deck, "w") as handle:
-        handle.write(whole_deck("gemrail agreement: one conversion of the whole circuit", HEADER, NETLIST, ROOT, body))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=RUN, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(RUN, "whole.log"), "w") as handle:
-        handle.write(output)
-    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        raise SpiceError(f"whole circuit run failed: {failures[:1] or result.returncode}")
+        handle.write(whole_deck("gemrail agreement: one conversion of the whole circuit", HEADER, NETLIST, ROOT, RUN, body))
+    output, status = run_batch(deck, RUN, os.path.join(RUN, "whole.log"))
+    failures = batch_failures(output)
+    if status != 0 or failures:
+        raise SpiceError(f"whole circuit run failed: {failures[:1] or status}")
     time, (code, done) = measure.read_columns(os.path.join(RUN, "whole.dat"), 2)
     results = measure.conversions(time, done, code, VDD / 2)
     if len(results) != 1:

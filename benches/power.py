@@ -1,17 +1,15 @@
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
 
 from gemrail import frame, measure
-from gemrail.session import whole_deck
+from gemrail.session import SpiceError, batch_failures, run_batch, whole_deck
 
 INPUT_MV = 10.00
 CONVERSIONS = 1
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-FAILURE = re.compile(r"timestep too small|^\s*error|simulation interrupted|failed", re.IGNORECASE)
 STOPPED = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 OUTPUTS = ("dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 t4 t3 t2 t1 t0 latch "
            "code8 code7 code6 code5 code4 code3 code2 code1 code0 done").split()
@@ -125,16 +123,16 @@ def run(folder, name, text):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(output)
+    try:
+        output, status = run_batch(deck, folder, os.path.join(folder, f"{name}.log"))
+        failures = batch_failures(output)
+    except SpiceError as error:
+        raise SystemExit(f"power: {name} run: {error}")
     stopped = stop_time(output)
     if stopped is not None:
         raise SystemExit(f"power: {name} run stopped at {stopped * 1e6:.4f} us with timestep too small")
-    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        raise SystemExit(f"power: {name} run failed: {failures[:1] or result.returncode}")
+    if status != 0 or failures:
+        raise SystemExit(f"power: {name} run failed: {failures[:1] or status}")
     figures = dict(match.groups() for match in map(FIGURE.match, output.splitlines()) if match)
     if "power_uw" not in figures:
         raise SystemExit(f"power: {name} run printed no power")
@@ -162,8 +160,11 @@ def main():
         average_lines("v(vdd)*i(vip)+v(taph)*i(vtaph)+v(tapl)*i(vtapl)"),
         ".endc",
     ])
-    analog_uw = run(folder, "analog", whole_deck("gemrail power: analog with the logic in d_cosim",
-                                                 header, netlist, root, analog_body))
+    try:
+        analog_text = whole_deck("gemrail power: analog with the logic in d_cosim", header, netlist, root, folder, analog_body)
+    except SpiceError as error:
+        raise SystemExit(f"power: {error}")
+    analog_uw = run(folder, "analog", analog_text)
 
     try:
         time, (code, done) = measure.read_columns(os.path.join(folder, "code.dat"), 2)

@@ -37,9 +37,14 @@ body = "\n".join([
     ".save v(code) v(done)",
 ])
 deck = os.path.join(RUN, "trim.sp")
+try:
+    text = whole_deck("gemrail trim: host trim procedure on the whole circuit",
+                      os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT, RUN, body)
+except SpiceError as error:
+    print(f"trim: {error}", file=sys.stderr)
+    sys.exit(1)
 with open(deck, "w") as handle:
-    handle.write(whole_deck("gemrail trim: host trim procedure on the whole circuit",
-                            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT, body))
+    handle.write(text)
 
 spice = Spice(deck, RUN, os.path.join(RUN, "ngspice.log"))
 try:

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 
 ERROR_PATTERNS = (
@@ -8,6 +9,13 @@ ERROR_PATTERNS = (
     re.compile(r"simulation interrupted due to error", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
 )
+# ngspice lowercases the whole deck, quoted d_cosim paths included, and only warns when it cannot
+# open the logic, which then holds its outputs low. Each deck takes its own copy of the logic under
+# a lowercase name in its run folder, and either warning stops the bench.
+LOGIC = "gr_sar.vvp"
+LOGIC_SOURCE = "$ROOT/build/rtl/gr_sar.vvp"
+LOGIC_FAILURE = re.compile(r"unable to open input file|mismatched xspice/co-simulator", re.IGNORECASE)
+BATCH_FAILURE = re.compile(r"timestep too small|^\s*error|simulation interrupted|failed", re.IGNORECASE)
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -43,6 +51,7 @@ class Spice:
         output = "".join(lines)
         self.log.write(output)
         self.log.flush()
+        check_logic(output)
         for line in lines:
             if any(pattern.search(line) for pattern in ERROR_PATTERNS) and "echo" not in line:
                 raise SpiceError(f"'{text}': {line.strip()}")
@@ -80,11 +89,56 @@ class Spice:
         self.log.close()
 
 
-def whole_deck(title, header, netlist, root, body):
-    """Deck text of the whole converter around gr_analog, for command benches."""
+def check_logic(output):
+    """Stop when ngspice could not load the logic model."""
+    for line in output.splitlines():
+        if LOGIC_FAILURE.search(line):
+            raise SpiceError(f"logic model {LOGIC} did not load: {line.strip()}")
+
+
+def batch_failures(output):
+    """Lines of a batch run's output that void it, the logic load first."""
+    check_logic(output)
+    return [line.strip() for line in output.splitlines() if BATCH_FAILURE.search(line)]
+
+
+def run_batch(deck, folder, log):
+    """Output and exit status of ngspice -b DECK in FOLDER, written to LOG as it comes.
+
+    A logic that fails to load can leave ngspice stalled after the operating point, so the run
+    is stopped at the first warning of it.
+    """
+    lines = []
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        for line in process.stdout:
+            handle.write(line)
+            lines.append(line)
+            if LOGIC_FAILURE.search(line):
+                process.kill()
+                process.wait()
+                raise SpiceError(f"logic model {LOGIC} did not load: {line.strip()}")
+        status = process.wait()
+    return "".join(lines), status
+
+
+def place_logic(text, root, folder):
+    """TEXT with the logic model copied into FOLDER, where ngspice runs, and named there."""
+    source = os.path.join(root, "build", "rtl", LOGIC)
+    if not os.path.isfile(source):
+        raise SpiceError(f"logic model {source} is missing; build it with make")
+    if LOGIC_SOURCE not in text:
+        raise SpiceError(f"no d_cosim model names {LOGIC_SOURCE}")
+    shutil.copyfile(source, os.path.join(folder, LOGIC))
+    return text.replace(LOGIC_SOURCE, LOGIC)
+
+
+def whole_deck(title, header, netlist, root, folder, body):
+    """Deck text of the whole converter around gr_analog, for command benches run in FOLDER."""
     kit_cells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     frame = "".join(open(os.path.join(root, "benches", name)).read() for name in ("supply.inc", "strap.inc", "cosim.inc"))
-    frame = frame.replace("$ROOT", root)
+    frame = place_logic(frame, root, folder).replace("$ROOT", root)
     analog = open(os.path.join(root, "cells", "gr_analog.spice")).read()
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {kit_cells}",
                       analog, frame, body, ".end", ""])
