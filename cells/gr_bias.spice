@@ -83,10 +83,11 @@ xmsnk_b SINK_FOOT NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot, series
 
 * CASCODE BIAS
 * Two stacked diodes hold the sink drain near NBIAS, where the sink copies the diode best. Without
-* the cascode the sink drain is VB, up to 0.57 V above NBIAS.
+* the cascode the sink drain is VB, up to 0.57 V above NBIAS. The two Vgs leave the slice 48 mV
+* above saturation at slow, 1.08 V, -40 C (Vds 0.175 V, Vdsat 0.127 V).
 xmcsr CASCODE PBIAS VDD VDD sg13_lv_pmos w=2u l=1u     ; 1.4 uA slice of the PBIAS unit
-xmcdt CASCODE CASCODE STACK VSS sg13_lv_nmos w=1.2u l=4u ; 0.67 of unit density, sets the sink drain near NBIAS
-xmcdb STACK STACK VSS VSS sg13_lv_nmos w=1.2u l=4u     ; 0.67 of unit density, sets the sink drain near NBIAS
+xmcdt CASCODE CASCODE STACK VSS sg13_lv_nmos w=1.2u l=4u ; 0.93 of unit density at 1.4 uA, sets the sink drain near NBIAS
+xmcdb STACK STACK VSS VSS sg13_lv_nmos w=1.2u l=4u     ; 0.93 of unit density at 1.4 uA, sets the sink drain near NBIAS
 
 * START-UP
 * The stacked pull-up holds KICK high until NBIAS conducts. Its 0.3 uA returns through xmsen

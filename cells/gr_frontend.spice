@@ -3,7 +3,7 @@
 * SOURCE RESISTORS
 * Both use the rppd unit of the replica string in gr_bias, so the code gain is a resistor ratio
 xrsh TAPH SH VSS rppd w=2u l=7.47u   ; 1 kohm, w=2u holds Rs mismatch near 0.1 mV
-xrsl TAPL SL VSS rppd w=2u l=7.47u   ; 1 kohm, interleaved with xrsh
+xrsl TAPL SL VSS rppd w=2u l=7.47u   ; 1 kohm, beside xrsh between end dummies
 
 * COMMON-GATE PAIR
 * Each well sits on its own source, so no well current flows in the strap. The pair runs deep in

@@ -71,9 +71,9 @@ gives a code between its values.
 Trim
 ----
 
-The reading is Vdrop + Vos - (c - 16) x 0.32 mV, where Vos is the untrimmed
-offset. Code c = 16 adds nothing, and the trim spans -5.12 to +4.80 mV in
-steps of 0.32 mV (8.19 LSB). The host trims each part once, at the
+The reading is Vdrop + Vos - (c - 16) x 0.3125 mV, where Vos is the untrimmed
+offset. Code c = 16 adds nothing, and the trim removes offsets from -5.00 to
++4.69 mV in steps of 0.3125 mV (8 LSB). The host trims each part once, at the
 temperature of use, in four steps:
 
 1. It sets c = 8 and converts a drop of 5.00 mV.
@@ -82,6 +82,10 @@ temperature of use, in four steps:
    128. Otherwise it corrects c once more from that code.
 4. It converts 2.5 and 17.5 mV (codes c1 and c2) and from then on reports
    64 + (code - c1) x 384 / (c2 - c1).
+
+The host divides by 0.32 mV, 2.4% more than the step. Near the ends of the
+range this leaves c one code short after step 2, and step 3 takes it the rest
+of the way (an offset of +4.69 mV gives c = 30, then 31).
 
 Starting from c = 8 keeps the 5.00 mV reading between 2.4 and 12.4 mV for
 every offset that the trim can remove, so no trim point clips. We recommend

@@ -246,7 +246,7 @@ DAC
   side of the first split only, so the mid-code DNL was 1.54 LSB. The higher
   node cuts the leakage to 0.28 uA, two thirds of it at the bit 8 elements
   beside the input node, which load both halves alike, and the mid-code DNL
-  at fast is 0.08 LSB. The leakage replica went from 24 um to 6 um, because
+  at fast is 0.08 LSB. The leakage replica went from 24 um to 3 um, because
   the old one now set the full scale 1.8% high at fast.
 - **Switched ladder arrays.** The settle bench with its true unit read 0.86
   LSB at fast. A block transient (the DAC output current through a 0 V probe,

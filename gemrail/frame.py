@@ -25,3 +25,25 @@ def pin_volts(c, vdd):
 def pin_sources(c):
     """Deck lines for the trim pins, set to code C."""
     return "\n".join(f"vtin{bit} tin{bit} 0 dc {{vdd*{(c >> bit) & 1}}}" for bit in range(4, -1, -1))
+
+
+def held_pwl(levels, lead=0, edge_s=1e-9):
+    """PWL points holding LEVELS[k] for conversion k.
+
+    A level changes READ_DELAY_S after the edge that registers conversion k - 1 - LEAD. Trim
+    pins are taken at the end of a conversion, so they take LEAD = 1.
+    """
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        change = end_of(k - 1 - lead) + READ_DELAY_S
+        points += [(change, levels[k - 1]), (change + edge_s, levels[k])]
+    return " ".join(f"{time:.6e} {level:.9g}" for time, level in points)
+
+
+def pin_steps(codes, vdd):
+    """Deck lines for the trim pins, at CODES[k] for conversion k."""
+    lines = []
+    for position, bit in enumerate(range(4, -1, -1)):
+        levels = [pin_volts(c, vdd)[position] for c in codes]
+        lines.append(f"vtin{bit} tin{bit} 0 pwl({held_pwl(levels, lead=1)})")
+    return "\n".join(lines)

@@ -291,3 +291,17 @@ def test_trimmed_share_counts_a_stopped_trim_as_a_miss():
     assert bench().trimmed_share(p, [0.0], 2, 1, 1) == 100.0
     assert bench().trimmed_share(p, [0.0, 9.0], 2, 1, 1) == 50.0
     assert bench().trimmed_share(p, [9.0, 0.0], 2, 1, 1) == 50.0
+
+
+# AGREEMENT INPUTS
+def test_agreement_inputs_see_a_gain_error():
+    """A model with twice the Rs, refitted at code 256, agrees at 10 mV only."""
+    p = model.ideal()
+    doubled = replace(p, rs_kohm=2 * p.rs_kohm)
+    shift_mv = model.dac_level_mv(256, model.TRIM_ZERO, doubled) - model.dac_level_mv(256, model.TRIM_ZERO, p)
+    refitted = replace(doubled, offset_mv=doubled.offset_mv + shift_mv)
+    codes = {input_mv: (model.Converter(p)(model.TRIM_ZERO, input_mv), model.Converter(refitted)(model.TRIM_ZERO, input_mv))
+             for input_mv in (10.00, 5.00, 15.00)}
+    assert abs(codes[10.00][0] - codes[10.00][1]) <= 1
+    assert abs(codes[5.00][0] - codes[5.00][1]) > 2
+    assert abs(codes[15.00][0] - codes[15.00][1]) > 2
