@@ -326,6 +326,62 @@ def full_scale_error_pct(folder):
     ] + [(f"dnl_bit{bit}", dnl[2 ** bit - 1]) for bit in range(1, 8)]
 
 
+# Supply paths of the supply deck, each fed through its own 0 V source, and the codes it balances
+SUPPLY_PATHS = ["taps", "dac", "dump", "trim", "bias", "preamp", "logic"]
+SUPPLY_CODES = [64, 256, 448]
+RIPPLE_V = 20e-3
+
+
+def supply_ripple_lsb(folder):
+    """Input-referred ripple for 20 mV on the supply, worst over frequency, by code and by path."""
+    def response(name, code):
+        path = os.path.join(folder, f"supply_{name}_{code}.dat")
+        frequency, (prep, pren) = measure.read_complex(path, 2, minimum=10)
+        return frequency, [p - n for p, n in zip(prep, pren)]
+
+    lines, worst_codes = [], []
+    for code in SUPPLY_CODES:
+        frequency, gain = response("gain", code)
+        if any(g == 0 for g in gain):
+            raise measure.MeasureError(f"no gain from the drop at code {code}")
+
+        def referred_lsb(name):
+            path_frequency, output = response(name, code)
+            if path_frequency != frequency:
+                raise measure.MeasureError(f"the {name} and gain runs at code {code} differ in frequency")
+            return [abs(o / g) * RIPPLE_V / (measure.LSB_MV * 1e-3) for o, g in zip(output, gain)]
+
+        # The paths add as phasors, so their sum must give the run with the ripple on every path
+        total = referred_lsb("all")
+        summed = [0j] * len(frequency)
+        for name in SUPPLY_PATHS:
+            path_frequency, output = response(name, code)
+            summed = [s + o for s, o in zip(summed, output)]
+            share = referred_lsb(name)
+            lines.append((f"{name}_{code}_lsb", max(share)))
+        _, output = response("all", code)
+        if all(o == 0 for o in output):
+            raise measure.MeasureError(f"no response to the supply at code {code}")
+        mismatch = max(abs(s - o) / abs(o) for s, o in zip(summed, output) if o != 0)
+        if mismatch > 0.01:
+            raise measure.MeasureError(f"paths at code {code} sum to {mismatch:.1%} off the whole supply")
+
+        # The DAC pin current with the ripple on every path, referred through the gain from SH
+        _, (current_gain_p, current_gain_n) = measure.read_complex(
+            os.path.join(folder, f"supply_current_{code}.dat"), 2, minimum=10)
+        _, (dac_current,) = measure.read_complex(os.path.join(folder, f"supply_dac_current_{code}.dat"), 1, minimum=10)
+        through_dac = [abs(i * (p - n) / g) * RIPPLE_V / (measure.LSB_MV * 1e-3)
+                       for i, p, n, g in zip(dac_current, current_gain_p, current_gain_n, gain)]
+        lines.append((f"dac_output_{code}_lsb", max(through_dac)))
+
+        worst = max(range(len(frequency)), key=lambda index: total[index])
+        for hertz in (1e4, 1e5, 1e6, 1e7):
+            lines.append((f"all_{code}_{hertz:.0e}_lsb".replace("+0", ""), measure.value_at(frequency, total, hertz)))
+        lines += [(f"worst_hz_{code}", frequency[worst]), (f"ripple_{code}_lsb", total[worst])]
+        worst_codes.append(total[worst])
+    return lines + [("ripple_lsb", max(worst_codes))]
+
+
 BLOCK_BENCHES = {
     "dac": full_scale_error_pct,
     "noise": input_lsb_rms,
@@ -334,6 +390,7 @@ BLOCK_BENCHES = {
     "settle": settle_error_lsb,
     "load": gm_ratio,
     "taps": tap_currents_ua,
+    "supply": supply_ripple_lsb,
 }
 
 

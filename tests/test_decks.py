@@ -597,3 +597,50 @@ def dac_base(tmp_path_factory):
 def test_dac_damaged_file_fails(tmp_path, dac_base, name, damage):
     with pytest.raises(MeasureError):
         post.full_scale_error_pct(damaged(tmp_path, dac_base, name, damage))
+
+
+# SUPPLY
+def supply_case(tmp_path, **options):
+    generate.supply_case(tmp_path, **options)
+    return tmp_path
+
+
+def test_supply_worst_code_and_path_at_the_top_frequency(tmp_path):
+    shares = {("taps", 64): 0.01, ("dac", 256): 0.02, ("taps", 448): 0.03, ("trim", 448): 0.01}
+    result = figures(post.supply_ripple_lsb, supply_case(tmp_path, shares=shares))
+    assert result["ripple_64_lsb"] == pytest.approx(generate.supply_answer_lsb(0.01), rel=1e-6)
+    assert result["ripple_256_lsb"] == pytest.approx(generate.supply_answer_lsb(0.02), rel=1e-6)
+    assert result["ripple_lsb"] == pytest.approx(generate.supply_answer_lsb(0.04), rel=1e-6)
+    assert result["taps_448_lsb"] == pytest.approx(generate.supply_answer_lsb(0.03), rel=1e-6)
+    assert result["worst_hz_448"] == pytest.approx(1e7)
+    assert result["all_448_1e6_lsb"] == pytest.approx(generate.supply_answer_lsb(0.004), rel=1e-3)
+    assert result["dac_output_448_lsb"] == pytest.approx(result["ripple_448_lsb"], rel=1e-6)
+
+
+def test_supply_paths_that_miss_the_whole_supply_fail(tmp_path):
+    with pytest.raises(MeasureError, match="sum to"):
+        post.supply_ripple_lsb(str(supply_case(tmp_path, shares={("dac", 64): 0.01}, whole_error=0.05)))
+
+
+def test_supply_without_response_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no response"):
+        post.supply_ripple_lsb(str(supply_case(tmp_path)))
+
+
+def test_supply_without_gain_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no gain"):
+        post.supply_ripple_lsb(str(supply_case(tmp_path, gain=0.0, shares={("dac", 64): 0.01})))
+
+
+@pytest.fixture(scope="module")
+def supply_base(tmp_path_factory):
+    shares = {("taps", code): 0.01 for code in (64, 256, 448)}
+    return generate.supply_case(tmp_path_factory.mktemp("supply"), shares=shares)
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
+@pytest.mark.parametrize("name", ["supply_gain_256.dat", "supply_taps_448.dat", "supply_all_64.dat",
+                                  "supply_dac_current_256.dat"])
+def test_supply_damaged_file_fails(tmp_path, supply_base, name, damage):
+    with pytest.raises(MeasureError):
+        post.supply_ripple_lsb(damaged(tmp_path, supply_base, name, damage))

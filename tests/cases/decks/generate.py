@@ -206,3 +206,40 @@ def dac_case(folder, gain=1.0, errors=None, zero_a=0.0, reference_a=10e-6, vdd=1
             index = f"{point / 8:.4f}"
             lines.append(" ".join(f"{index} {value}" for value in values))
     (folder / "dac_sweep.dat").write_text(HEADER + "\n".join(lines) + "\n")
+
+
+# SUPPLY
+# The preamplifier gains GAIN from the drop at every frequency. Each path answers 1 V of ripple
+# with its own share of the output, rising as the frequency, and the whole supply with their sum.
+# Ten points a decade from 10 kHz to 10 MHz.
+SUPPLY_PATHS = ["taps", "dac", "dump", "trim", "bias", "preamp", "logic"]
+SUPPLY_FREQUENCIES = [10 ** (4 + k / 10) for k in range(31)]
+
+
+def supply_case(folder, gain=50.0, shares=None, codes=(64, 256, 448), whole_error=0.0):
+    """Files of the supply deck; SHARES gives each path's output at 10 MHz for 1 V, per code."""
+    shares = shares or {}
+    for code in codes:
+        def output(name):
+            at_top = shares.get((name, code), 0.0)
+            return [complex(0, at_top * f / SUPPLY_FREQUENCIES[-1]) for f in SUPPLY_FREQUENCIES]
+
+        half = [complex(gain / 2, 0)] * len(SUPPLY_FREQUENCIES)
+        write_complex(folder / f"supply_gain_{code}.dat", SUPPLY_FREQUENCIES, half, [-g for g in half])
+        write_complex(folder / f"supply_current_{code}.dat", SUPPLY_FREQUENCIES, half, [-g for g in half])
+        whole = [0j] * len(SUPPLY_FREQUENCIES)
+        for name in SUPPLY_PATHS:
+            values = output(name)
+            whole = [w + v for w, v in zip(whole, values)]
+            write_complex(folder / f"supply_{name}_{code}.dat", SUPPLY_FREQUENCIES, values,
+                          [0j] * len(values))
+        whole = [w * (1 + whole_error) for w in whole]
+        write_complex(folder / f"supply_all_{code}.dat", SUPPLY_FREQUENCIES, whole, [0j] * len(whole))
+        write_complex(folder / f"supply_dac_current_{code}.dat", SUPPLY_FREQUENCIES,
+                      [w / gain if gain else w for w in whole])
+    return folder
+
+
+def supply_answer_lsb(output_v, gain=50.0):
+    """Input-referred ripple in LSB for an output of OUTPUT_V from 1 V of ripple."""
+    return output_v / gain * 20e-3 / (20e-3 / 512)

@@ -1,0 +1,97 @@
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from gemrail import frame, measure, model
+from gemrail.session import SpiceError, batch_failures, whole_deck
+
+ROOT = os.getcwd()
+RUN = os.environ["SIGNOFF_DIR"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+
+# CASES
+# Each run converts at 10.00 and then 17.50 mV, the input stepping 50 ns after the first result.
+# The ripple sits on the supply source, so the strap and the IP move alike while the clock,
+# reset, reference and trim pins stay clean. At 1.4 MHz the ripple repeats every conversion.
+INPUTS_MV = [10.00, 17.50]
+RIPPLE_V = 20e-3
+RIPPLES_HZ = {"clean": None, "ripple_1m37": 1.37e6, "ripple_1m4": 1.4e6}
+SUPPLY_LINE = "vsup vdd 0 {vdd}"
+STEP_DELAY_S = 50e-9
+
+
+def rail_source():
+    points = [(0.0, frame.rail_amps(INPUTS_MV[0]))]
+    for index, (before, after) in enumerate(zip(INPUTS_MV, INPUTS_MV[1:])):
+        step = frame.end_of(index) + STEP_DELAY_S
+        points += [(step, frame.rail_amps(before)), (step + 1e-9, frame.rail_amps(after))]
+    return "vrail_set rail_set 0 pwl(" + " ".join(f"{t:.6e} {a:.6e}" for t, a in points) + ")"
+
+
+def deck(name, ripple_hz):
+    folder = os.path.join(RUN, name)
+    os.makedirs(folder, exist_ok=True)
+    body = "\n".join([
+        rail_source(),
+        frame.pin_sources(model.TRIM_ZERO),
+        ".control",
+        "set num_threads=1",
+        "save v(code) v(done)",
+        f"tran 1n {frame.end_of(len(INPUTS_MV) - 1) + frame.READ_DELAY_S:.6e} 0 10n",
+        "wrdata conversions.dat v(code) v(done)",
+        ".endc",
+    ])
+    text = whole_deck(f"gemrail supply transient: {name}", HEADER, NETLIST, ROOT, folder, body)
+    if text.count(SUPPLY_LINE) != 1:
+        raise SpiceError(f"the frame holds {text.count(SUPPLY_LINE)} lines '{SUPPLY_LINE}', expected 1")
+    if ripple_hz is not None:
+        text = text.replace(SUPPLY_LINE, f"vsup vdd 0 dc {{vdd}} sin({{vdd}} {RIPPLE_V} {ripple_hz:.6e} 0 0 0)")
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return folder, path
+
+
+def codes(folder, process, log):
+    """Codes of one finished run, in conversion order."""
+    status = process.wait()
+    log.close()
+    output = open(os.path.join(folder, "run.log")).read()
+    failures = batch_failures(output)
+    if status != 0 or failures:
+        raise SpiceError(f"{folder}: run failed: {failures[:1] or status}")
+    time, (code, done) = measure.read_columns(os.path.join(folder, "conversions.dat"), 2)
+    results = measure.conversions(time, done, code, VDD / 2)
+    if len(results) != len(INPUTS_MV):
+        raise measure.MeasureError(f"{folder}: {len(results)} conversions, expected {len(INPUTS_MV)}")
+    return [value for _, value in results]
+
+
+# RUNS
+# Every case runs at once as its own ngspice process on one thread.
+started = {}
+try:
+    for name, ripple_hz in RIPPLES_HZ.items():
+        folder, path = deck(name, ripple_hz)
+        log = open(os.path.join(folder, "run.log"), "w")
+        started[name] = (folder, subprocess.Popen(["ngspice", "-b", path], cwd=folder, text=True,
+                                                  stdout=log, stderr=subprocess.STDOUT), log)
+    results = {name: codes(folder, process, log) for name, (folder, process, log) in started.items()}
+except (SpiceError, measure.MeasureError, OSError) as error:
+    for _, process, _ in started.values():
+        if process.poll() is None:
+            process.kill()
+    print(f"supply_transient: {error}", file=sys.stderr)
+    sys.exit(1)
+
+for name, values in results.items():
+    for number, (input_mv, value) in enumerate(zip(INPUTS_MV, values)):
+        print(f"{name}_code_{number} = {value}")
+clean = results["clean"]
+shifts = [abs(value - reference) for name, values in results.items() if name != "clean"
+          for value, reference in zip(values, clean)]
+print(f"code_shift_lsb = {max(shifts)}")
