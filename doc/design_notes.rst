@@ -195,6 +195,85 @@ Model
   offset bench now decides the trial at code 256 from rest, the kit-cell run
   breaks each ramp into two pieces, and the four configurations run at once.
 
+Supply rejection
+----------------
+
+The supply bench (``benches/supply.sp``) balances the converter at codes 64,
+256 and 448 with c = 16 and the latch in reset, puts an AC source on the
+shared supply, and divides the preamplifier's differential response by its
+gain from the drop at the same frequency. Every block's supply pin, DUMP and
+the taps take the supply through their own 0 V sources, so the same run
+splits the ripple by path, and the paths must add up to the whole supply
+within 1%. A test current at SH refers the DAC pin current to the input as
+well. The supply_transient bench converts the whole circuit at 10.00 and
+17.50 mV with 20 mV of ripple at 1.37 and 1.4 MHz and without it, the three
+runs at once. It takes 6.2 CPU minutes at tt (two conversions a run), which
+is twice the time that we aimed at for the new rows.
+
+- **Supply ripple through the DAC output (open).** With 20 mV of ripple the
+  balance moves by these amounts at tt (supply bench, run
+  ``build/supply/tt1``, extracted front end and DAC):
+
+  ====  ========  =========  =======  ========  ==============
+  code  10 kHz    100 kHz    1 MHz    10 MHz    DAC pin alone
+  ====  ========  =========  =======  ========  ==============
+  64    0.05      0.45       1.77     3.19      3.48
+  256   0.11      0.81       3.23     11.1      10.8
+  448   0.24      1.89       7.47     19.4      19.2
+  ====  ========  =========  =======  ========  ==============
+
+  The worst figure is 22.8 LSB at slow, 16.3 at fast, 20.2 and 16.9 at the
+  hot low-supply crossings and 17.2 to 22.0 at the passives corners, always
+  at code 448 and 10 MHz (runs ``build/supply/slow``, ``fast`` and
+  ``passives``). The supply_transient bench reads 254 and 445 without ripple,
+  251 and 445 at 1.37 MHz and 250 and 450 at 1.4 MHz, a shift of 5 LSB (run
+  ``build/supply/transient_tt``).
+
+  Nearly all of it is current that the DAC draws from SH. The ladder gates sit
+  at VDD, and the ladder nodes follow them with about 0.85 of the ripple
+  because of the body effect (0.85 at the ladder input at 1 MHz). The leg tops
+  follow SH through the on switches. The junction and gate capacitance that
+  moves with them is charged through OUT in proportion to the code, as the
+  signal current is, so the error grows with the code. The schematic DAC reads
+  only 0.72 LSB at 1 MHz and code 448 where the extracted one reads 7.47,
+  because its devices carry no junction areas, so the figure must come from the
+  extracted DAC. For 0.5 LSB the ripple current into SH must stay below
+  19.5 nA, which at 10 MHz is 16 fF of unmatched capacitance at SH and at
+  1 MHz 160 fF.
+
+  We tried these on scratch copies of the extracted netlist at tt and code 448
+  (nothing of it is committed):
+
+  - VB's MIM returned to TAPL in place of VSS: 19.42 against 19.43 LSB, so VB
+    lagging the taps is not the path.
+  - The ladder gates and the leakage replica gate on an ideal quiet line at
+    the DC value of VDD: 0.07, 0.50, 2.53 and 20.0 LSB at 10 kHz, 100 kHz,
+    1 MHz and 10 MHz. The gate path sets the figure below 1 MHz, but SH then
+    drives the DAC's capacitance alone.
+  - The gate line moving with 0.7, 0.85, 1.0 and 1.15 of the ripple: 5.9, 6.7,
+    7.5 and 8.3 LSB at 1 MHz. No tracking ratio cancels the tap path.
+  - The gate line fed from VDD through 100 kohm with 20 pF to VSS: 0.24, 0.90,
+    2.37 and 19.9 LSB.
+  - Quiet gates, and the wire capacitance and dummy diffusion of the leg tops
+    and OUT removed: the tap path falls from 20.1 to 8.3 LSB at 10 MHz. The
+    switches and the top devices' own junctions hold the rest.
+
+  A cascode between the switches and SH with its gate on a quiet line would
+  hold the leg tops still. By our estimate, with its gate no higher than VDD it
+  sets the tops one gate-source voltage below the ladder gates, which takes the
+  top devices out of saturation at 1.08 V. The fix needs a change of the DAC and its layout, in which the
+  charge that the code moves onto SH is kept far below 16 fF or is matched at
+  SL, and the ladder gates sit on a line that does not carry the ripple.
+- **Bias and trim paths.** With the ripple on gr_bias alone the balance moves
+  0.75 LSB at code 448 and 1 MHz, through NBIAS and the DAC tail, so the share
+  grows with the code (0.08 LSB at code 64). With the ripple on gr_trim alone
+  it moves 2.98 LSB at 10 MHz, where the steering gates at VDD couple into GH
+  and GL. Both stay above 0.5 LSB once the DAC is fixed.
+- **Schematic blocks of the same row.** Moving the NBIAS MIM of gr_bias to VDD
+  (the planted fault) raises the gr_bias path at code 448 and 1 MHz from 0.75
+  to 3.43 LSB, but the whole figure only from 19.43 to 19.71 LSB, so the fault
+  can be caught only after the DAC is fixed.
+
 Corners and crossings
 ---------------------
 
