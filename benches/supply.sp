@@ -14,7 +14,7 @@ vpath_preamp VDD_PREAMP VDD dc 0 ac 0
 vpath_logic VDD_LOGIC VDD dc 0 ac 0
 
 * STRAP AND REFERENCE
-* The taps sit 2 mV and 2 mV plus the drop below the supply, as 20 mA through the strap puts them
+* TAPH sits 2 mV below the supply, where 20 mA through the feed puts it
 vtaph VDD_TAPS TAPH dc 2m
 vdrop TAPH TAPL dc 10m ac 0
 vreference REFIN 0 {vref}

@@ -341,6 +341,8 @@ def supply_ripple_lsb(folder):
 
     lines, worst_codes = [], []
     for code in SUPPLY_CODES:
+        drop, (prep, pren) = measure.read_vectors(os.path.join(folder, f"supply_sweep_{code}.dat"), 2, minimum=3)
+        lines.append((f"balance_{code}_mv", measure.first_crossing(drop, [p - n for p, n in zip(prep, pren)], 0.0) * 1e3))
         frequency, gain = response("gain", code)
         if any(g == 0 for g in gain):
             raise measure.MeasureError(f"no gain from the drop at code {code}")

@@ -615,6 +615,7 @@ def test_supply_worst_code_and_path_at_the_top_frequency(tmp_path):
     assert result["worst_hz_448"] == pytest.approx(1e7)
     assert result["all_448_1e6_lsb"] == pytest.approx(generate.supply_answer_lsb(0.004), rel=1e-3)
     assert result["dac_output_448_lsb"] == pytest.approx(result["ripple_448_lsb"], rel=1e-6)
+    assert result["balance_256_mv"] == pytest.approx(10.0, abs=1e-6)
 
 
 def test_supply_paths_that_miss_the_whole_supply_fail(tmp_path):
@@ -639,8 +640,8 @@ def supply_base(tmp_path_factory):
 
 
 @pytest.mark.parametrize("damage", DAMAGES)
-@pytest.mark.parametrize("name", ["supply_gain_256.dat", "supply_taps_448.dat", "supply_all_64.dat",
-                                  "supply_dac_current_256.dat"])
+@pytest.mark.parametrize("name", ["supply_sweep_448.dat", "supply_gain_256.dat", "supply_taps_448.dat",
+                                  "supply_all_64.dat", "supply_dac_current_256.dat"])
 def test_supply_damaged_file_fails(tmp_path, supply_base, name, damage):
     with pytest.raises(MeasureError):
         post.supply_ripple_lsb(damaged(tmp_path, supply_base, name, damage))

@@ -224,6 +224,8 @@ def supply_case(folder, gain=50.0, shares=None, codes=(64, 256, 448), whole_erro
             at_top = shares.get((name, code), 0.0)
             return [complex(0, at_top * f / SUPPLY_FREQUENCIES[-1]) for f in SUPPLY_FREQUENCIES]
 
+        drops = [code * 20e-3 / 512 + step * 1e-4 for step in range(-40, 41)]
+        write(folder / f"supply_sweep_{code}.dat", drops, [0.4 + 10 * (d - drops[40]) for d in drops], [0.4] * len(drops))
         half = [complex(gain / 2, 0)] * len(SUPPLY_FREQUENCIES)
         write_complex(folder / f"supply_gain_{code}.dat", SUPPLY_FREQUENCIES, half, [-g for g in half])
         write_complex(folder / f"supply_current_{code}.dat", SUPPLY_FREQUENCIES, half, [-g for g in half])
