@@ -1,11 +1,12 @@
 import os
 import subprocess
 import sys
+import time
 
 sys.path.insert(0, os.getcwd())
 
 from gemrail import frame, measure, model
-from gemrail.session import SpiceError, batch_failures, whole_deck
+from gemrail.session import SpiceError, batch_failures, check_logic, whole_deck
 
 ROOT = os.getcwd()
 RUN = os.environ["SIGNOFF_DIR"]
@@ -56,16 +57,29 @@ def deck(name, ripple_hz):
     return folder, path
 
 
-def codes(folder, process, log):
+def wait(started):
+    """Wait for every run, and stop them all at the first that cannot load the logic.
+
+    A logic that fails to load can leave ngspice stalled after the operating point, so each log
+    is read while the runs go on."""
+    running = dict(started)
+    while running:
+        for name, (folder, process, log) in list(running.items()):
+            check_logic(open(os.path.join(folder, "run.log")).read())
+            if process.poll() is not None:
+                log.close()
+                del running[name]
+        time.sleep(1)
+
+
+def codes(folder, process):
     """Codes of one finished run, in conversion order."""
-    status = process.wait()
-    log.close()
     output = open(os.path.join(folder, "run.log")).read()
     failures = batch_failures(output)
-    if status != 0 or failures:
-        raise SpiceError(f"{folder}: run failed: {failures[:1] or status}")
-    time, (code, done) = measure.read_columns(os.path.join(folder, "conversions.dat"), 2)
-    results = measure.conversions(time, done, code, VDD / 2)
+    if process.returncode != 0 or failures:
+        raise SpiceError(f"{folder}: run failed: {failures[:1] or process.returncode}")
+    scale, (code, done) = measure.read_columns(os.path.join(folder, "conversions.dat"), 2)
+    results = measure.conversions(scale, done, code, VDD / 2)
     if len(results) != len(INPUTS_MV):
         raise measure.MeasureError(f"{folder}: {len(results)} conversions, expected {len(INPUTS_MV)}")
     return [value for _, value in results]
@@ -78,9 +92,10 @@ try:
     for name, ripple_hz in RIPPLES_HZ.items():
         folder, path = deck(name, ripple_hz)
         log = open(os.path.join(folder, "run.log"), "w")
-        started[name] = (folder, subprocess.Popen(["ngspice", "-b", path], cwd=folder, text=True,
+        started[name] = (folder, subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path], cwd=folder, text=True,
                                                   stdout=log, stderr=subprocess.STDOUT), log)
-    results = {name: codes(folder, process, log) for name, (folder, process, log) in started.items()}
+    wait(started)
+    results = {name: codes(folder, process) for name, (folder, process, _) in started.items()}
 except (SpiceError, measure.MeasureError, OSError) as error:
     for _, process, _ in started.values():
         if process.poll() is None:
@@ -89,7 +104,7 @@ except (SpiceError, measure.MeasureError, OSError) as error:
     sys.exit(1)
 
 for name, values in results.items():
-    for number, (input_mv, value) in enumerate(zip(INPUTS_MV, values)):
+    for number, value in enumerate(values):
         print(f"{name}_code_{number} = {value}")
 clean = results["clean"]
 shifts = [abs(value - reference) for name, values in results.items() if name != "clean"

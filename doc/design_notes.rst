@@ -207,8 +207,9 @@ splits the ripple by path, and the paths must add up to the whole supply
 within 1%. A test current at SH refers the DAC pin current to the input as
 well. The supply_transient bench converts the whole circuit at 10.00 and
 17.50 mV with 20 mV of ripple at 1.37 and 1.4 MHz and without it, the three
-runs at once. It takes 6.2 CPU minutes at tt (two conversions a run), which
-is twice the time that we aimed at for the new rows.
+runs at once. It takes 5.1 CPU minutes at tt (two conversions a run, run
+``build/supply/transient_tt2``), about twice what we aimed at for the new
+rows.
 
 - **Supply ripple through the DAC output (open).** With 20 mV of ripple the
   balance moves by these amounts at tt (supply bench, run
@@ -227,7 +228,7 @@ is twice the time that we aimed at for the new rows.
   at code 448 and 10 MHz (runs ``build/supply/slow``, ``fast`` and
   ``passives``). The supply_transient bench reads 254 and 445 without ripple,
   251 and 445 at 1.37 MHz and 250 and 450 at 1.4 MHz, a shift of 5 LSB (run
-  ``build/supply/transient_tt``).
+  ``build/supply/transient_tt2``).
 
   Nearly all of it is current that the DAC draws from SH. The ladder gates sit
   at VDD, and the ladder nodes follow them with about 0.85 of the ripple
