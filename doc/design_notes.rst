@@ -225,8 +225,8 @@ rows.
 
   The worst figure is 22.8 LSB at slow, 16.3 at fast, 20.2 and 16.9 at the
   hot low-supply crossings and 17.2 to 22.0 at the passives corners, always
-  at code 448 and 10 MHz (runs ``build/supply/slow``, ``fast`` and
-  ``passives``). The supply_transient bench reads 254 and 445 without ripple,
+  at code 448 and 10 MHz (runs ``build/supply/final`` and
+  ``build/supply/passives_final``). The supply_transient bench reads 254 and 445 without ripple,
   251 and 445 at 1.37 MHz and 250 and 450 at 1.4 MHz, a shift of 5 LSB (run
   ``build/supply/transient_tt2``).
 
@@ -258,6 +258,11 @@ rows.
   - Quiet gates, and the wire capacitance and dummy diffusion of the leg tops
     and OUT removed: the tap path falls from 20.1 to 8.3 LSB at 10 MHz. The
     switches and the top devices' own junctions hold the rest.
+  - The OUT pin held at its DC level by a source whose current is copied into
+    SH, an ideal isolation from SH, with quiet gates: the DAC current still
+    moves by 0.50 LSB at 1 MHz and 1.9 LSB at 10 MHz (referred through Rs),
+    from DUMP and the switch wells at VDD. With the gates at VDD it moves by
+    5.5 and 10.9 LSB.
 
   A cascode between the switches and SH with its gate on a quiet line would
   hold the leg tops still. By our estimate, with its gate no higher than VDD it
