@@ -231,9 +231,10 @@ rows.
   ``build/supply/transient_tt2``).
 
   Nearly all of it is current that the DAC draws from SH. The ladder gates sit
-  at VDD, and the ladder nodes follow them with about 0.85 of the ripple
-  because of the body effect (0.85 at the ladder input at 1 MHz). The leg tops
-  follow SH through the on switches. The junction and gate capacitance that
+  at VDD, and the ladder nodes follow them as source followers with the body
+  effect, with 0.90 of the ripple at the ladder input at 10 kHz and 0.85 at
+  1 MHz, also when only the DAC's supply pin moves. The leg tops follow SH
+  through the on switches. The junction and gate capacitance that
   moves with them is charged through OUT in proportion to the code, as the
   signal current is, so the error grows with the code. The schematic DAC reads
   only 0.72 LSB at 1 MHz and code 448 where the extracted one reads 7.47,
