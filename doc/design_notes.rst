@@ -230,6 +230,11 @@ rows.
   251 and 445 at 1.37 MHz and 250 and 450 at 1.4 MHz, a shift of 5 LSB (run
   ``build/supply/transient_tt2``).
 
+  The row divides by the gain from the drop at the same frequency, which falls
+  from 103 at 10 kHz to 13.7 at 10 MHz past the front-end pole. Referred
+  through the gain at 10 kHz, as the decision on a slow input sees it
+  (``decision_lsb``), the worst is 6.3 LSB at code 448 near 0.8 MHz.
+
   Nearly all of it is current that the DAC draws from SH. The ladder gates sit
   at VDD, and the ladder nodes follow them as source followers with the body
   effect, with 0.90 of the ripple at the ladder input at 10 kHz and 0.85 at

@@ -339,7 +339,7 @@ def supply_ripple_lsb(folder):
         frequency, (prep, pren) = measure.read_complex(path, 2, minimum=10)
         return frequency, [p - n for p, n in zip(prep, pren)]
 
-    lines, worst_codes = [], []
+    lines, worst_codes, decision_codes = [], [], []
     for code in SUPPLY_CODES:
         drop, (prep, pren) = measure.read_vectors(os.path.join(folder, f"supply_sweep_{code}.dat"), 2, minimum=3)
         lines.append((f"balance_{code}_mv", measure.first_crossing(drop, [p - n for p, n in zip(prep, pren)], 0.0) * 1e3))
@@ -376,12 +376,19 @@ def supply_ripple_lsb(folder):
                        for i, p, n, g in zip(dac_current, current_gain_p, current_gain_n, gain)]
         lines.append((f"dac_output_{code}_lsb", max(through_dac)))
 
+        # The same output referred through the gain at the lowest frequency, as the decision of a
+        # slow input sees it
+        _, output = response("all", code)
+        at_decision = [abs(o / gain[0]) * RIPPLE_V / (measure.LSB_MV * 1e-3) for o in output]
+        lines.append((f"decision_{code}_lsb", max(at_decision)))
+        decision_codes.append(max(at_decision))
+
         worst = max(range(len(frequency)), key=lambda index: total[index])
         for hertz in (1e4, 1e5, 1e6, 1e7):
             lines.append((f"all_{code}_{hertz:.0e}_lsb".replace("+0", ""), measure.value_at(frequency, total, hertz)))
         lines += [(f"worst_hz_{code}", frequency[worst]), (f"ripple_{code}_lsb", total[worst])]
         worst_codes.append(total[worst])
-    return lines + [("ripple_lsb", max(worst_codes))]
+    return lines + [("decision_lsb", max(decision_codes)), ("ripple_lsb", max(worst_codes))]
 
 
 BLOCK_BENCHES = {

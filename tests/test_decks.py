@@ -616,6 +616,20 @@ def test_supply_worst_code_and_path_at_the_top_frequency(tmp_path):
     assert result["all_448_1e6_lsb"] == pytest.approx(generate.supply_answer_lsb(0.004), rel=1e-3)
     assert result["dac_output_448_lsb"] == pytest.approx(result["ripple_448_lsb"], rel=1e-6)
     assert result["balance_256_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert result["decision_lsb"] == pytest.approx(result["ripple_lsb"], rel=1e-6)
+
+
+def test_supply_decision_refers_through_the_lowest_frequency_gain(tmp_path):
+    folder = supply_case(tmp_path, shares={("dac", code): 0.01 for code in (64, 256, 448)})
+    for code in (64, 256, 448):
+        path = folder / f"supply_gain_{code}.dat"
+        lines = path.read_text().splitlines()
+        last = lines[-1].split()
+        last[1], last[4] = f"{12.5:.10e}", f"{-12.5:.10e}"
+        path.write_text("\n".join(lines[:-1] + [" ".join(last)]) + "\n")
+    result = figures(post.supply_ripple_lsb, folder)
+    assert result["decision_lsb"] == pytest.approx(generate.supply_answer_lsb(0.01), rel=1e-6)
+    assert result["ripple_lsb"] == pytest.approx(generate.supply_answer_lsb(0.01, gain=25.0), rel=1e-6)
 
 
 def test_supply_paths_that_miss_the_whole_supply_fail(tmp_path):
