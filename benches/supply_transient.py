@@ -15,29 +15,20 @@ HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 
 # CASES
-# Each run converts at 10.00 and then 17.50 mV, the input stepping 50 ns after the first result.
+# Each run converts at 10.00 and then 17.50 mV, the input stepping just after the first result.
 # The ripple sits on the supply source, so the strap and the IP move alike while the clock,
 # reset, reference and trim pins stay clean. At 1.4 MHz the ripple repeats every conversion.
 INPUTS_MV = [10.00, 17.50]
 RIPPLE_V = 20e-3
 RIPPLES_HZ = {"clean": None, "ripple_1m37": 1.37e6, "ripple_1m4": 1.4e6}
 SUPPLY_LINE = "vsup vdd 0 {vdd}"
-STEP_DELAY_S = 50e-9
-
-
-def rail_source():
-    points = [(0.0, frame.rail_amps(INPUTS_MV[0]))]
-    for index, (before, after) in enumerate(zip(INPUTS_MV, INPUTS_MV[1:])):
-        step = frame.end_of(index) + STEP_DELAY_S
-        points += [(step, frame.rail_amps(before)), (step + 1e-9, frame.rail_amps(after))]
-    return "vrail_set rail_set 0 pwl(" + " ".join(f"{t:.6e} {a:.6e}" for t, a in points) + ")"
 
 
 def deck(name, ripple_hz):
     folder = os.path.join(RUN, name)
     os.makedirs(folder, exist_ok=True)
     body = "\n".join([
-        rail_source(),
+        f"vrail_set rail_set 0 pwl({frame.held_pwl([frame.rail_amps(mv) for mv in INPUTS_MV])})",
         frame.pin_sources(model.TRIM_ZERO),
         ".control",
         "set num_threads=1",
