@@ -107,7 +107,7 @@ SHEET_REVISION ?= $(shell git rev-parse --short HEAD)
 TAPS_SWEEP_RUNS ?= tt slow fast fast_cold
 TAPS_ARGS_fast_cold := --corner fast --at temp=-40 --at vdd=1.32
 
-.PHONY: taps-sweep taps-sweep-samples power-blocks sheet-noise model-plots results-table
+.PHONY: taps-sweep taps-sweep-samples power-blocks sheet-noise model-plots supply-plot results-table
 
 $(SHEET_CONFIG): scripts/sheet.toml.in
 	mkdir -p $(dir $@)
@@ -159,6 +159,18 @@ model-plots: all
 	  | tee $(SHEET_OUT)/model_slow_samples.log
 	$(PLOT_PYTHON) scripts/plot_model.py linearity --revision $(SHEET_REVISION) \
 	  $(SHEET_OUT)/model_slow_samples doc/model_linearity_slow.png
+
+# Input-referred ripple against frequency at tt, slow and fast, from the supply bench
+SUPPLY_RUNS ?= tt slow fast
+
+supply-plot: $(foreach run,$(SUPPLY_RUNS),$(SHEET_OUT)/supply_$(run).log)
+	$(PLOT_PYTHON) scripts/plot_supply.py --revision $(SHEET_REVISION) \
+	  $(foreach run,$(SUPPLY_RUNS),$(run)=$(SHEET_OUT)/supply_$(run)) doc/supply.png
+
+$(SHEET_OUT)/supply_%.log: benches/supply.sp | all
+	mkdir -p $(SHEET_OUT)
+	signoff sim $(CONFIG) supply --corner $* -j 1 --out $(SHEET_OUT)/supply_$* > $@ 2>&1 \
+	  || (cat $@; rm -f $@; exit 1)
 
 # RESULTS_BUILD is the build folder of a finished signoff run, RESULTS_REVISION its revision.
 RESULTS_BUILD ?= build

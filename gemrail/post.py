@@ -332,26 +332,37 @@ SUPPLY_CODES = [64, 256, 448]
 RIPPLE_V = 20e-3
 
 
+def supply_response(folder, name, code):
+    """Frequency and the preamplifier's differential AC output of one supply bench run."""
+    path = os.path.join(folder, f"supply_{name}_{code}.dat")
+    frequency, (prep, pren) = measure.read_complex(path, 2, minimum=10)
+    return frequency, [p - n for p, n in zip(prep, pren)]
+
+
+def supply_referred_lsb(folder, name, code):
+    """Frequency and the ripple of run NAME at CODE referred to the drop, in LSB for RIPPLE_V."""
+    frequency, gain = supply_response(folder, "gain", code)
+    if any(g == 0 for g in gain):
+        raise measure.MeasureError(f"no gain from the drop at code {code}")
+    path_frequency, output = supply_response(folder, name, code)
+    if path_frequency != frequency:
+        raise measure.MeasureError(f"the {name} and gain runs at code {code} differ in frequency")
+    return frequency, [abs(o / g) * RIPPLE_V / (measure.LSB_MV * 1e-3) for o, g in zip(output, gain)]
+
+
 def supply_ripple_lsb(folder):
     """Input-referred ripple for 20 mV on the supply, worst over frequency, by code and by path."""
     def response(name, code):
-        path = os.path.join(folder, f"supply_{name}_{code}.dat")
-        frequency, (prep, pren) = measure.read_complex(path, 2, minimum=10)
-        return frequency, [p - n for p, n in zip(prep, pren)]
+        return supply_response(folder, name, code)
 
     lines, worst_codes, decision_codes = [], [], []
     for code in SUPPLY_CODES:
         drop, (prep, pren) = measure.read_vectors(os.path.join(folder, f"supply_sweep_{code}.dat"), 2, minimum=3)
         lines.append((f"balance_{code}_mv", measure.first_crossing(drop, [p - n for p, n in zip(prep, pren)], 0.0) * 1e3))
         frequency, gain = response("gain", code)
-        if any(g == 0 for g in gain):
-            raise measure.MeasureError(f"no gain from the drop at code {code}")
 
         def referred_lsb(name):
-            path_frequency, output = response(name, code)
-            if path_frequency != frequency:
-                raise measure.MeasureError(f"the {name} and gain runs at code {code} differ in frequency")
-            return [abs(o / g) * RIPPLE_V / (measure.LSB_MV * 1e-3) for o, g in zip(output, gain)]
+            return supply_referred_lsb(folder, name, code)[1]
 
         # The paths add as phasors, so their sum must give the run with the ripple on every path
         total = referred_lsb("all")
