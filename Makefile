@@ -160,7 +160,8 @@ model-plots: all
 	$(PLOT_PYTHON) scripts/plot_model.py linearity --revision $(SHEET_REVISION) \
 	  $(SHEET_OUT)/model_slow_samples doc/model_linearity_slow.png
 
-# Input-referred ripple against frequency at tt, slow and fast, from the supply bench
+# Input-referred ripple against frequency at tt, slow and fast, from the supply bench. Its rows
+# are pending, so signoff sim ends in a failure; a run counts when it judged the row.
 SUPPLY_RUNS ?= tt slow fast
 
 supply-plot: $(foreach run,$(SUPPLY_RUNS),$(SHEET_OUT)/supply_$(run).log)
@@ -169,8 +170,8 @@ supply-plot: $(foreach run,$(SUPPLY_RUNS),$(SHEET_OUT)/supply_$(run).log)
 
 $(SHEET_OUT)/supply_%.log: benches/supply.sp | all
 	mkdir -p $(SHEET_OUT)
-	signoff sim $(CONFIG) supply --corner $* -j 1 --out $(SHEET_OUT)/supply_$* > $@ 2>&1 \
-	  || (cat $@; rm -f $@; exit 1)
+	signoff sim $(CONFIG) supply --corner $* -j 1 --out $(SHEET_OUT)/supply_$* > $@ 2>&1; \
+	  grep -q '^row supply_ac,' $@ || (cat $@; rm -f $@; exit 1)
 
 # RESULTS_BUILD is the build folder of a finished signoff run, RESULTS_REVISION its revision.
 RESULTS_BUILD ?= build

@@ -1,5 +1,4 @@
 import argparse
-import glob
 import os
 import re
 import sys
@@ -20,25 +19,27 @@ def corner_label(folder):
     return ", ".join(match.groups())
 
 
-def load_run(run):
-    """Corner label and, for each code, the input-referred ripple against frequency."""
-    folders = sorted(glob.glob(os.path.join(run, "spec", "supply", "*")))
-    if len(folders) != 1:
-        raise measure.MeasureError(f"{run}: {len(folders)} supply folders, expected 1")
-    folder = folders[0]
+def load_run(run, corner):
+    """Corner label and, for each code, the input-referred ripple against frequency.
+
+    signoff sim also runs the hot low-supply crossing of the corner, in a folder of its own.
+    """
+    folder = os.path.join(run, "spec", "supply", corner)
+    if not os.path.isdir(folder):
+        raise measure.MeasureError(f"{run}: no supply run at {corner}")
     return corner_label(folder), {code: post.supply_referred_lsb(folder, "all", code) for code in post.SUPPLY_CODES}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Input-referred supply ripple against frequency")
     parser.add_argument("--revision", required=True)
-    parser.add_argument("runs", nargs="+", help="NAME=RUN folders of signoff sim, then the PNG")
+    parser.add_argument("runs", nargs="+", help="CORNER=RUN folders of signoff sim, then the PNG")
     args = parser.parse_args(argv)
     if len(args.runs) < 2:
-        parser.error("give at least one NAME=RUN and the PNG")
+        parser.error("give at least one CORNER=RUN and the PNG")
     *runs, output = args.runs
     try:
-        loaded = [(name, *load_run(folder)) for name, folder in (run.split("=", 1) for run in runs)]
+        loaded = [(name, *load_run(folder, name)) for name, folder in (run.split("=", 1) for run in runs)]
     except (measure.MeasureError, ValueError, OSError) as error:
         print(f"plot_supply: {error}", file=sys.stderr)
         return 1
