@@ -47,12 +47,14 @@ bd0 d0 0 v = {vdd} * level(v(index), 0)
 set num_threads=1
 
 * TAIL AND REFERENCE AT MID CODE
-* The reference is the drain current of the NBIAS diode in gr_bias, 0.4 V over the replica string.
-* The DAC is drawn, and its extracted netlist keeps only the labelled nets, so the tail headroom
-* shows as the ladder input and as full_scale_error_pct when the tail leaves saturation.
+* The full scale is judged against twice the replica-string current that VREF alone would drive,
+* so the string current and SENSE are read beside the PBIAS copy and the NBIAS diode. The DAC is
+* drawn, and its extracted netlist keeps only the labelled nets, so the tail headroom shows as
+* the ladder input and as full_scale_error_pct when the tail leaves saturation.
 alter vindex dc = 511
 op
 wrdata dac_op.dat v(xdac.rung8) @n.xbias.xmdio.nsg13_lv_nmos[ids] v(sh) v(vdd) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+wrdata dac_reference.dat v(vref) v(xbias.sense) @n.xbias.xmref.nsg13_lv_pmos[ids] @n.xbias.xmsrc.nsg13_lv_pmos[ids]
 
 * CODE SWEEP
 * Eight steps a code; every eighth point is a settled code.

@@ -115,7 +115,7 @@ foreach dev xlatch.xmclkp xlatch.xmcpa xlatch.xmcpb xlatch.xmiap xlatch.xmibp xl
     wrdata noise_latch.dat onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}
   end
 end
-foreach dev xbias.xmcas xbias.xmcdb xbias.xmcdt xbias.xmdio xbias.xmdio_foot xbias.xmfa xbias.xmfb xbias.xmkic xbias.xmla xbias.xmlb xbias.xmsen xbias.xmsen_foot xbias.xmsnk xbias.xmsnk_a xbias.xmsnk_b
+foreach dev xbias.xmcas xbias.xmcdb xbias.xmcdt xbias.xmdio xbias.xmdio_foot xbias.xmfa xbias.xmfb xbias.xmkic xbias.xmkic_foot xbias.xmla xbias.xmlb xbias.xmsen xbias.xmsen_foot xbias.xmsnk xbias.xmsnk_a xbias.xmsnk_b
   foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
     wrdata noise_bias.dat onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}
   end

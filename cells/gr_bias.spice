@@ -63,8 +63,12 @@ xrr40 CHAIN39 VSS VSS rppd w=2u l=7.47u                ; Rs unit
 * up to 0.6 V. A plain unit gains 9% from 0.3 to 0.6 V at slow. The top must stay one
 * finger, because four 16 um fingers lower the foot drain by 28 mV and nearly triple the
 * error at the DAC tail.
+* The diode's own top is nine times the foot. Its drain is its gate, so it runs with 0.09 to
+* 0.19 V across it while the top of every copy has 0.3 to 0.5 V, and with the unit top the DAC
+* tail read 1.2% above twice the diode at ff, wcs, 125 C. The wider top lifts the diode's foot
+* drain by about 5 mV, toward the copies'.
 xmsrc NBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=1u      ; PBIAS unit
-xmdio NBIAS NBIAS DIODE_FOOT VSS sg13_lv_nmos w=64u l=4u ng=1 ; NBIAS unit top, eight times the foot
+xmdio NBIAS NBIAS DIODE_FOOT VSS sg13_lv_nmos w=72u l=4u ng=1 ; nine times the foot, see above
 xmdio_foot DIODE_FOOT NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot
 
 * VB REPLICA
@@ -95,7 +99,10 @@ xmpua PULL VSS VDD VDD sg13_lv_pmos w=0.15u l=10u      ; minimum width and long 
 xmpub KICK VSS PULL VDD sg13_lv_pmos w=0.15u l=10u     ; minimum width and long channel for 0.3 uA
 xmsen KICK NBIAS SENSE_FOOT VSS sg13_lv_nmos w=64u l=4u ng=1 ; NBIAS unit top, outruns the pull-up 30 times
 xmsen_foot SENSE_FOOT NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot
-xmkic PBIAS KICK VSS VSS sg13_lv_nmos w=0.5u l=4u      ; long channel keeps hot leakage at PBIAS near 10 nA
+* The kicker's leakage from PBIAS acts as an offset of the OTA. One device leaked 9.9 nA at ff,
+* wcs, 125 C and set SENSE 0.97 mV high. Two in series leak 4.1 nA and leave 0.48 mV.
+xmkic PBIAS KICK KICK_MID VSS sg13_lv_nmos w=0.5u l=4u ; upper of the stacked kicker
+xmkic_foot KICK_MID KICK VSS VSS sg13_lv_nmos w=0.5u l=4u ; lower of the stacked kicker
 
 * COMPENSATION AND DECOUPLING
 xccmp PBIAS VDD cap_cmim w=60u l=50u   ; 4.5 pF dominant pole, phase margin 66 deg at ff, 1.32 V, -40 C

@@ -210,7 +210,7 @@ def settle_us(folder):
 
 
 # Noise parts that the noise deck writes for each block, one a line
-NOISE_PARTS = {"trim": 912, "bias": 648, "preamp": 57, "latch": 525}
+NOISE_PARTS = {"trim": 912, "bias": 664, "preamp": 57, "latch": 525}
 CHECK_CURRENT_A = 1e-6
 
 
@@ -270,9 +270,6 @@ def input_lsb_rms(folder):
     ]
 
 
-# The typical ratio of full scale to the NBIAS diode current is the dac deck's own
-# full_scale_ratio at tt (2.0029309), and the error is the magnitude of the departure from it.
-TYPICAL_FULL_SCALE_RATIO = 2.00293
 DAC_WEIGHTS = [256, 128, 64, 32, 16, 8, 4, 2, 1]
 DAC_IDEAL_FULL_SCALE_A = 20e-6 * 511 / 512
 
@@ -287,6 +284,14 @@ def full_scale_error_pct(folder):
     reference_ua = reference[0] * 1e6
     if reference_ua <= 0:
         raise measure.MeasureError("no reference current in the NBIAS diode")
+
+    # VREF over the string's own resistance, so an offset at SENSE counts against the full scale
+    _, columns = measure.read_vectors(os.path.join(folder, "dac_reference.dat"), 4)
+    vref, sense, string, copy = (column[0] for column in columns)
+    if vref <= 0 or sense <= 0 or string <= 0 or copy <= 0:
+        raise measure.MeasureError("no reference voltage or no current in the replica string or its copy")
+    string_ohm = sense / string
+    ideal_full_scale = 2 * 511 / 512 * vref / string_ohm
 
     # Eight steps a code, so every eighth point is a settled code
     sweep = os.path.join(folder, "dac_sweep.dat")
@@ -308,9 +313,18 @@ def full_scale_error_pct(folder):
     mid_error = [(sink[code] - sink[64] - (code - 64) * trim_slope) / lsb for code in (255, 256)]
     full_scale_ua = sink[511] * 1e6
     full_scale_ratio = full_scale_ua / reference_ua
+    deviation_pct = (sink[511] / ideal_full_scale - 1) * 100
     return [
         ("ladder_input_v", ladder_input[0]),
         ("reference_ua", reference_ua),
+        ("string_ua", string * 1e6),
+        ("string_kohm", string_ohm / 1e3),
+        ("sense_offset_mv", (sense - vref) * 1e3),
+        ("pbias_copy_ratio", copy / string),
+        ("nbias_diode_ratio", reference_ua / (copy * 1e6)),
+        ("tail_ratio", total[511] / (2 * reference_ua * 1e-6)),
+        ("ladder_ratio", sink[511] / total[511] * 512 / 511),
+        ("ideal_full_scale_ua", ideal_full_scale * 1e6),
         ("sh_v", sh[0]),
         ("dac_code", dac_code(vdd[0], [bit[0] for bit in bits])),
         ("full_scale_ua", full_scale_ua),
@@ -322,7 +336,8 @@ def full_scale_error_pct(folder):
         ("mid_error_lsb", max(abs(value) for value in mid_error)),
         ("zero_code_na", sink[0] * 1e9),
         ("full_scale_ratio", full_scale_ratio),
-        ("full_scale_error_pct", abs(full_scale_ratio / TYPICAL_FULL_SCALE_RATIO - 1) * 100),
+        ("full_scale_deviation_pct", deviation_pct),
+        ("full_scale_error_pct", abs(deviation_pct)),
     ] + [(f"dnl_bit{bit}", dnl[2 ** bit - 1]) for bit in range(1, 8)]
 
 

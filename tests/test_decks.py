@@ -496,7 +496,7 @@ def test_noise_blocks_above_the_total_fail(tmp_path):
 
 
 def test_noise_block_with_a_part_missing_fails(tmp_path):
-    parts = {**generate.NOISE_PARTS, "bias": (647, [2e-4])}
+    parts = {**generate.NOISE_PARTS, "bias": (663, [2e-4])}
     with pytest.raises(MeasureError, match="noise parts"):
         post.input_lsb_rms(str(noise_case(tmp_path, parts=parts)))
 
@@ -526,13 +526,17 @@ def dac_case(tmp_path, **options):
 
 
 def test_dac_ideal_ladder_reads_no_error(tmp_path):
-    result = figures(post.full_scale_error_pct, dac_case(tmp_path, reference_a=20e-6 * 511 / 512 / 2.00293))
+    result = figures(post.full_scale_error_pct, dac_case(tmp_path))
     assert result["dac_code"] == 256
     assert result["full_scale_ua"] == pytest.approx(20 * 511 / 512)
-    assert result["reference_ua"] == pytest.approx(20 * 511 / 512 / 2.00293)
+    assert result["ideal_full_scale_ua"] == pytest.approx(20 * 511 / 512)
+    assert result["reference_ua"] == pytest.approx(10)
     assert (result["ladder_input_v"], result["sh_v"]) == (0.59, 1.18)
+    assert result["string_kohm"] == pytest.approx(40)
+    for name in ("pbias_copy_ratio", "nbias_diode_ratio", "tail_ratio", "ladder_ratio"):
+        assert result[name] == pytest.approx(1), name
     for name in ("gain_error_pct", "first_split_error_pct", "dnl_lsb", "inl_lsb", "mid_dnl_lsb",
-                 "mid_error_lsb", "zero_code_na", "full_scale_error_pct"):
+                 "mid_error_lsb", "zero_code_na", "sense_offset_mv", "full_scale_error_pct"):
         assert result[name] == pytest.approx(0, abs=1e-6), name
 
 
@@ -543,8 +547,27 @@ def test_dac_gain_zero_code_and_reference_ratio(tmp_path):
     assert result["gain_error_pct"] == pytest.approx((full_scale_ua / (20 * 511 / 512) - 1) * 100)
     assert result["zero_code_na"] == pytest.approx(2)
     assert result["full_scale_ratio"] == pytest.approx(full_scale_ua / 9.9)
-    assert result["full_scale_error_pct"] == pytest.approx(abs(full_scale_ua / 9.9 / 2.00293 - 1) * 100)
+    assert result["nbias_diode_ratio"] == pytest.approx(0.99)
+    assert result["full_scale_error_pct"] == pytest.approx((full_scale_ua / (20 * 511 / 512) - 1) * 100)
     assert result["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("gain", [0.99, 1.01])
+def test_dac_full_scale_error_is_a_magnitude_in_both_directions(tmp_path, gain):
+    result = figures(post.full_scale_error_pct, dac_case(tmp_path, gain=gain))
+    assert result["full_scale_deviation_pct"] == pytest.approx((gain - 1) * 100)
+    assert result["full_scale_error_pct"] == pytest.approx(1)
+
+
+def test_dac_offset_at_sense_counts_against_the_full_scale(tmp_path):
+    # SENSE 1 mV high with the same string current: the string is 0.25% longer than VREF implies
+    result = figures(post.full_scale_error_pct, dac_case(tmp_path, sense=0.401, copy_a=10.2e-6))
+    assert result["sense_offset_mv"] == pytest.approx(1)
+    assert result["string_kohm"] == pytest.approx(40.1)
+    assert result["ideal_full_scale_ua"] == pytest.approx(20 * 511 / 512 * 0.4 / 0.401)
+    assert result["full_scale_deviation_pct"] == pytest.approx((0.401 / 0.4 - 1) * 100)
+    assert result["pbias_copy_ratio"] == pytest.approx(1.02)
+    assert result["nbias_diode_ratio"] == pytest.approx(1 / 1.02)
 
 
 def test_dac_heavy_msb_element_gives_known_dnl_inl_and_split(tmp_path):
@@ -587,13 +610,19 @@ def test_dac_without_reference_current_fails(tmp_path):
         post.full_scale_error_pct(str(dac_case(tmp_path, reference_a=0.0)))
 
 
+@pytest.mark.parametrize("option", ["vref", "sense", "string_a", "copy_a"])
+def test_dac_without_string_current_or_reference_voltage_fails(tmp_path, option):
+    with pytest.raises(MeasureError, match="replica string"):
+        post.full_scale_error_pct(str(dac_case(tmp_path, **{option: 0.0})))
+
+
 @pytest.fixture(scope="module")
 def dac_base(tmp_path_factory):
     return dac_case(tmp_path_factory.mktemp("dac"))
 
 
 @pytest.mark.parametrize("damage", DAMAGES)
-@pytest.mark.parametrize("name", ["dac_op.dat", "dac_sweep.dat"])
+@pytest.mark.parametrize("name", ["dac_op.dat", "dac_reference.dat", "dac_sweep.dat"])
 def test_dac_damaged_file_fails(tmp_path, dac_base, name, damage):
     with pytest.raises(MeasureError):
         post.full_scale_error_pct(damaged(tmp_path, dac_base, name, damage))

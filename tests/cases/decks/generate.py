@@ -155,7 +155,7 @@ def startup_answer(ramp_us=1.0, rises=None, following=()):
 # NOISE
 # Gain of 100 from the drop to the preamplifier and 10 to the front end, a front-end pole at
 # 1 MHz, 1 mV rms of output noise, and a few nonzero parts in each block.
-NOISE_PARTS = {"trim": (912, [3e-4, 4e-4]), "bias": (648, [2e-4]), "preamp": (57, [1e-4]), "latch": (525, [])}
+NOISE_PARTS = {"trim": (912, [3e-4, 4e-4]), "bias": (664, [2e-4]), "preamp": (57, [1e-4]), "latch": (525, [])}
 
 
 def noise_case(folder, total=1e-3, parts=None, pole_hz=1e6):
@@ -191,11 +191,13 @@ def dac_sink(code, gain=1.0, errors=None, zero_a=0.0):
     return zero_a + DAC_UNIT_A * gain * units
 
 
-def dac_case(folder, gain=1.0, errors=None, zero_a=0.0, reference_a=10e-6, vdd=1.2, codes=None):
+def dac_case(folder, gain=1.0, errors=None, zero_a=0.0, reference_a=10e-6, vdd=1.2, codes=None,
+             vref=0.4, sense=0.4, string_a=10e-6, copy_a=10e-6):
     def bits(code):
         return [vdd * (code & weight != 0) for weight in DAC_WEIGHTS]
 
     write(folder / "dac_op.dat", [0.59], [0.59], [reference_a], [1.18], [vdd], *[[bit] for bit in bits(256)])
+    write(folder / "dac_reference.dat", [0.59], [vref], [sense], [string_a], [copy_a])
     ladder_a = DAC_UNIT_A * gain * 512
     lines = []
     for n in range(512):
