@@ -183,18 +183,51 @@ foreach k {0 3} {
 set taph_y [expr {$resistor_y + 7.0}]
 set sh_end [expr {$resistor_y - 7.0}]
 set sl_end [expr {$resistor_y - 5.5}]
-foreach {k top_y bottom_y trunk_x} [list 1 $taph_y $sh_end $sh_x 2 $taph_y $sl_end $sl_x] {
-    set top [expr {$resistor_y + $head_y}]
-    set bottom [expr {$resistor_y - $head_y}]
-    via2 $head_x($k) $top
-    vwire metal3 $head_x($k) $top $top_y
-    via2 $head_x($k) $bottom
-    vwire metal3 $head_x($k) $bottom_y $bottom
-    hwire metal3 $bottom_y $head_x($k) $trunk_x
+set top [expr {$resistor_y + $head_y}]
+set bottom [expr {$resistor_y - $head_y}]
+
+# Tap heads
+# The tap current of xrsh includes Idac, so every ohm here is a gain error. Each tap lands on
+# its head through plates in metal2 and metal3 with 20 via2 cuts (about 0.5 ohm), and both
+# sides are drawn alike. The rows are 0.29 um apart, which an array of more than three rows
+# and columns needs in one direction (V2.b1).
+foreach k {1 2} {
+    rect metal2 [expr {$head_x($k) - 0.93}] [expr {$top - 0.2}] \
+        [expr {$head_x($k) + 0.93}] [expr {$top + 2.17}]
+    rect metal3 [expr {$head_x($k) - 0.93}] [expr {$top - 0.25}] \
+        [expr {$head_x($k) + 0.93}] [expr {$taph_y + 0.25}]
+    foreach dx {-0.63 -0.21 0.21 0.63} {
+        foreach dy {0 0.49 0.98 1.47 1.96} {
+            via2 [expr {$head_x($k) + $dx}] [expr {$top + $dy}]
+        }
+    }
+}
+
+# Pair source lines
+# Each source line leaves its head on a via of its own, 0.49 um right of the centre on both
+# sides, and carries only the branch current.
+set source_dx 0.49
+foreach {k bottom_y trunk_x} [list 1 $sh_end $sh_x 2 $sl_end $sl_x] {
+    set x [expr {$head_x($k) + $source_dx}]
+    via2 $x $bottom
+    vwire metal3 $x $bottom_y $bottom
+    hwire metal3 $bottom_y $x $trunk_x
     via3 $trunk_x $bottom_y
 }
 vwire metal4 $sh_x [expr {$pair_bottom + 3.0}] $sh_end
 vwire metal4 $sl_x [expr {$pair_bottom + 1.0}] $sl_end
+
+# DAC line
+# Idac leaves the head of xrsh on its own two cuts at the left end and runs in metal4 to the SH
+# port, so no wire carries both Idac and the branch current (Kelvin join at the head).
+set dac_x [expr {$head_x(1) - 0.5}]
+set dac_port_y [expr {$resistor_y - 7.9}]
+rect metal2 [expr {$dac_x - 0.41}] [expr {$bottom - 0.2}] [expr {$dac_x + 0.41}] [expr {$bottom + 0.2}]
+foreach dx {-0.21 0.21} {
+    via2 [expr {$dac_x + $dx}] $bottom
+    via3 [expr {$dac_x + $dx}] $bottom
+}
+vwire metal4 $dac_x $dac_port_y $bottom
 
 # Resistor ring to the VSS trunk
 set tie_x [expr {[lindex $resistor_outline 2] + 0.5}]
@@ -231,7 +264,7 @@ set index 1
 foreach {name layer x y} [list \
         TAPH metal3 $head_x(1) $taph_y \
         TAPL metal3 $head_x(2) $taph_y \
-        SH metal4 $sh_x [expr {$pair_top + 3.0}] \
+        SH metal4 $dac_x $dac_port_y \
         SL metal4 $sl_x [expr {$pair_top + 1.0}] \
         GH metal4 $gh_x [expr {$pair_bottom + 12.0}] \
         GL metal4 $gl_x [expr {$pair_bottom + 5.0}] \
