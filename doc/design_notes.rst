@@ -402,3 +402,25 @@ Layout
   the bottom pads of the feet.
 - **Unwired strips.** Placed switches and drivers with no wiring broke the
   minimum-area rules M1.d and M2.d. They clear once wired.
+- **DAC current on the pair's source line.** Idac left the head of xrsh
+  through one via2, 31 um of 0.6 um metal3, one via3 and 4 um of metal4 to
+  the SH port, and the pair current shared that path. Each tap also landed
+  on its head through one via2. With the figures of the kit's Magic
+  extraction rules (88 mohm a square for metal2 to metal4, 9 ohm a via2 or
+  via3 cut) the shared path was 23.9 ohm and the TAPH landing 9.6 ohm, so
+  Idac saw 33.5 ohm besides Rs, 3.3% of gain. The DAC now leaves the head on
+  two cuts of its own at its left end and runs in metal4 to the SH port, and
+  the pair's source line leaves on a cut of its own (a Kelvin join at the
+  head). Each tap lands on 20 via2 cuts through metal2 and metal3 plates. Idac
+  now sees about 0.7 ohm beyond the head (0.45 ohm of via2 at TAPH, the
+  plates, and the head's metal2 between the two lines), 0.07% of gain.
+- **Balance with wire resistance.** A scratch configuration with
+  ``parasitics = "rc"`` on the front end, the other blocks as schematics, put
+  the balance at codes 64 and 448 at tt. The slope against the DAC current
+  was 1037.9 ohm on the old layout and 1005.1 ohm on the new one, against
+  1000.3 ohm for a unit of the replica string, and the offset stayed at
+  -0.01 LSB. Of the 4.8 ohm left, 4.1 ohm belong to the two heads: Magic
+  extracts about 4.3 ohm a head (six contacts and five via1 cuts), and the
+  rppd model takes 2.25 ohm a head off its own end resistance when it is
+  told the netlist is extracted (postsim). The replica string carries the
+  same heads once it is drawn, so that part is a ratio and no gain error.
