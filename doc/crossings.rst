@@ -35,8 +35,8 @@ Rows that CI holds
 ------------------
 
 - ``function_hot_low`` (convert bench, at most 8 LSB) and
-  ``full_scale_hot_low`` (DAC bench, full scale within 1% of its typical
-  ratio to the NBIAS current) at the slow and fast corners with 1.08 V and
+  ``full_scale_hot_low`` (DAC bench, full scale within 1% of 2 x 511/512 of
+  VREF over the replica string) at the slow and fast corners with 1.08 V and
   125 C, in the project's configuration.
 - ``full_scale`` at tt, slow and fast, in the same configuration.
 - ``function_passives``, ``full_scale_passives`` and ``settling_passives``
@@ -79,11 +79,13 @@ margin. TAPL reads 22.19 to 23.80 uA at c = 31.
 The convert bench in the passives configuration reads ``slow_bcs`` and
 ``fast_wcs`` at -40 and 125 C in CI (``function_passives``). In the CI run of
 revision 733b87d it gave 1, 0, 4 and 8 LSB of untrimmed error. The last,
-``fast_wcs`` at 125 C (codes 62, 440 and 252), meets the 8 LSB limit with no
-margin. The DAC full scale, 0.769% high there, accounts for about 3.4 LSB at
-17.5 mV. The remaining 4.6 LSB have not been split between the front end and
-the bias yet. The two-point trim removes the error (``code_10mv`` reads 0 LSB
-at every corner), but the untrimmed row has no margin at this crossing.
+``fast_wcs`` at 125 C (codes 62, 440 and 252), met the 8 LSB limit with no
+margin. The full_scale figures in the table above were then taken against
+the DAC's own typical ratio to the NBIAS current, which hid the reference's
+share. Against the replica string the full scale was 1.75% high there, from
+the start-up kicker's leakage and the NBIAS diode's top (design notes,
+Reference and full scale). With both mended the passives crossings read 2, 4,
+2 and 4 LSB, and the full scale is within 0.87% at every row's condition.
 
 Misses
 ------

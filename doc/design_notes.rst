@@ -283,6 +283,69 @@ DAC
   bit over eight points a code (every eighth point is a settled code). The
   figures equal those of the binary sweep, and a corner takes about a minute.
 
+Reference and full scale
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Full scale held to the wrong ideal.** The DAC bench divided the full
+  scale by its own tt ratio to the NBIAS diode current (2.00293), so the PBIAS
+  copy, the OTA offset and the kicker leakage cancelled in the ratio and no
+  row held them. The bench now also reads VREF, SENSE, the string current
+  (xmref) and its PBIAS copy (xmsrc), and the ideal is 2 x 511/512 x VREF /
+  R_string with R_string = V(SENSE) / I(xmref). We divide VREF rather than
+  V(SENSE) by the string, because the converter's gain follows VREF, and an
+  offset at SENSE is then a gain error inside the row. The bench prints
+  ``sense_offset_mv``, ``pbias_copy_ratio``, ``nbias_diode_ratio``,
+  ``tail_ratio`` (ladder current over twice the diode current) and
+  ``ladder_ratio`` (OUT over the ladder current, over 511/512) beside it.
+- **No margin at ff, wcs, 125 C.** The convert bench read 62, 440 and 252
+  there, 8 LSB against 8. A scratch deck split the error at that corner (the
+  reference currents at code 511, and the balance drop at codes 64, 256 and
+  448 with the extracted front end). The full scale was 1.75% above its
+  ideal: SENSE +0.97 mV (0.24%), PBIAS copy +0.39%, DAC tail +1.21% against
+  twice the diode, ladder -0.09%. The front-end gain was within 0.02% of the
+  string unit and the front end had no offset. Both causes sit in gr_bias:
+
+  - The kicker leaked 9.9 nA from PBIAS, which the OTA must supply, so SENSE
+    sat high. Two kickers in series leak 4.1 nA and leave +0.48 mV.
+  - The NBIAS diode's top has its drain at its gate, 0.09 V above its foot
+    there, while the DAC tail's top has 0.49 V. The tail's foot drain sat
+    15 mV higher, and each tail unit drew 1.5% more than the diode. A diode
+    top of 72 um, nine times the foot, lifts the diode's foot drain toward
+    the copies'. The tail ratio there is now +0.45%, and -0.82% to +0.08%
+    elsewhere.
+
+- **Full scale and function after the fix.** DAC bench and convert bench at
+  every condition of the full_scale and function rows, drawn front end and
+  DAC extracted:
+
+  ==========================  ==========  =====  =====  ==========  ==============
+  condition                   SENSE-VREF  PBIAS  tail   full scale  error, LSB
+                              (mV)        copy   ratio  (%)         before / after
+  ==========================  ==========  =====  =====  ==========  ==============
+  tt                          +0.022      +0.21  -0.23  -0.03       3 / 0
+  slow                        -0.082      -0.05  -0.31  -0.39       0 / 1
+  fast                        +0.420      +0.31  -0.08  +0.25       5 / 1
+  slow, 125 C, 1.08 V         +0.041      +0.18  -0.57  -0.38       2 / 2
+  fast, 125 C, 1.08 V         +0.347      +0.42  -0.74  -0.33       2 / 2
+  slow_bcs, -40 C             -0.095      -0.18  -0.38  -0.58       1 / 2
+  slow_bcs, 125 C             +0.019      +0.05  -0.82  -0.77       0 / 4
+  fast_wcs, -40 C             +0.050      +0.39  +0.08  +0.46       4 / 2
+  fast_wcs, 125 C             +0.478      +0.39  +0.45  +0.87       8 / 4
+  ==========================  ==========  =====  =====  ==========  ==============
+
+  The copy and tail columns are departures from 1 in percent. The errors
+  before the fix come from the CI run of revision 733b87d. The largest
+  untrimmed error is now 4 LSB, so every function row keeps at least 4 LSB of
+  margin. The largest full-scale error is 0.87% against 1%, at ``fast_wcs``
+  and 125 C.
+- **Tried and dropped.** xmref and xmsrc at 40 um / 2 um or 80 um / 4 um
+  cut the PBIAS copy error from 0.39% to 0.24% and 0.15% at ff, wcs,
+  125 C, but the preamplifier tail, a 20 um / 1 um copy, then ran at 30 uA
+  instead of 10 uA (80 um / 4 um), because the threshold depends on the
+  length. A PMOS cascode under xmref and xmsrc with its gate at NBIAS needed
+  0.68 V of source-gate voltage at ss and -40 C, and SENSE fell 20 to 33% at
+  1.08 V. The PBIAS copy error of -0.18% to +0.42% stays.
+
 DAC mismatch at slow
 ~~~~~~~~~~~~~~~~~~~~
 
