@@ -210,7 +210,7 @@ def settle_us(folder):
 
 
 # Noise parts that the noise deck writes for each block, one a line
-NOISE_PARTS = {"trim": 912, "bias": 664, "preamp": 57, "latch": 525}
+NOISE_PARTS = {"trim": 912, "bias": 663, "preamp": 57, "latch": 525}
 CHECK_CURRENT_A = 1e-6
 
 

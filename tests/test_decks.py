@@ -496,7 +496,7 @@ def test_noise_blocks_above_the_total_fail(tmp_path):
 
 
 def test_noise_block_with_a_part_missing_fails(tmp_path):
-    parts = {**generate.NOISE_PARTS, "bias": (663, [2e-4])}
+    parts = {**generate.NOISE_PARTS, "bias": (662, [2e-4])}
     with pytest.raises(MeasureError, match="noise parts"):
         post.input_lsb_rms(str(noise_case(tmp_path, parts=parts)))
 

@@ -155,7 +155,7 @@ def startup_answer(ramp_us=1.0, rises=None, following=()):
 # NOISE
 # Gain of 100 from the drop to the preamplifier and 10 to the front end, a front-end pole at
 # 1 MHz, 1 mV rms of output noise, and a few nonzero parts in each block.
-NOISE_PARTS = {"trim": (912, [3e-4, 4e-4]), "bias": (664, [2e-4]), "preamp": (57, [1e-4]), "latch": (525, [])}
+NOISE_PARTS = {"trim": (912, [3e-4, 4e-4]), "bias": (663, [2e-4]), "preamp": (57, [1e-4]), "latch": (525, [])}
 
 
 def noise_case(folder, total=1e-3, parts=None, pole_hz=1e6):
