@@ -64,9 +64,10 @@ xrr40 CHAIN39 VSS VSS rppd w=2u l=7.47u                ; Rs unit
 * finger, because four 16 um fingers lower the foot drain by 28 mV and nearly triple the
 * error at the DAC tail.
 * The diode's own top is nine times the foot. Its drain is its gate, so it runs with 0.09 to
-* 0.19 V across it while the top of every copy has 0.3 to 0.5 V, and with the unit top the DAC
-* tail read 1.2% above twice the diode at ff, wcs, 125 C. The wider top lifts the diode's foot
-* drain by about 5 mV, toward the copies'.
+* 0.19 V across it while the DAC tail's top has 0.4 to 0.5 V, and with the unit top the tail
+* read 1.2% above twice the diode at ff, wcs, 125 C. The wider top lifts the diode's foot
+* drain toward the tail's. Copies with their drain near NBIAS (VB replica sink, trim tail) run
+* about 0.6% lower with it, which scales only the branch current and the trim step.
 xmsrc NBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=1u      ; PBIAS unit
 xmdio NBIAS NBIAS DIODE_FOOT VSS sg13_lv_nmos w=72u l=4u ng=1 ; nine times the foot, see above
 xmdio_foot DIODE_FOOT NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot
