@@ -481,8 +481,9 @@ Layout
   ``parasitics = "rc"`` on the front end, the other blocks as schematics, put
   the balance at codes 64 and 448 at tt. The slope against the DAC current
   was 1037.9 ohm on the old layout and 1005.1 ohm on the new one, against
-  1000.3 ohm for a unit of the replica string, and the offset stayed at
-  -0.01 LSB. Of the 4.8 ohm left, 4.1 ohm belong to the two heads: Magic
+  1000.3 ohm for a unit of the replica string (+3.76% and +0.48%), and the
+  offset stayed at -0.01 LSB. At ``fast_wcs`` and 125 C the same runs give
+  +3.38% and +0.44%. Of the 4.8 ohm left at tt, 4.1 ohm belong to the two heads: Magic
   extracts about 4.3 ohm a head (six contacts and five via1 cuts), and the
   rppd model takes 2.25 ohm a head off its own end resistance when it is
   told the netlist is extracted (postsim). The replica string carries the
