@@ -478,13 +478,14 @@ Layout
   now sees about 0.7 ohm beyond the head (0.45 ohm of via2 at TAPH, the
   plates, and the head's metal2 between the two lines), 0.07% of gain.
 - **Balance with wire resistance.** A scratch configuration with
-  ``parasitics = "rc"`` on the front end, the other blocks as schematics, put
-  the balance at codes 64 and 448 at tt. The slope against the DAC current
-  was 1037.9 ohm on the old layout and 1005.1 ohm on the new one, against
-  1000.3 ohm for a unit of the replica string (+3.76% and +0.48%), and the
-  offset stayed at -0.01 LSB. At ``fast_wcs`` and 125 C the same runs give
-  +3.38% and +0.44%. Of the 4.8 ohm left at tt, 4.1 ohm belong to the two heads: Magic
-  extracts about 4.3 ohm a head (six contacts and five via1 cuts), and the
-  rppd model takes 2.25 ohm a head off its own end resistance when it is
-  told the netlist is extracted (postsim). The replica string carries the
-  same heads once it is drawn, so that part is a ratio and no gain error.
+  ``parasitics = "rc"`` on the front end, the DAC extracted with capacitance
+  only and the other blocks as schematics, put the balance at codes 64 and
+  448 at tt. The slope against the DAC current was 1037.9 ohm on the old
+  layout and 1005.1 ohm on the new one, against 1000.3 ohm for a unit of the
+  replica string (+3.76% and +0.48%), and the offset stayed at -0.01 LSB. At
+  ``fast_wcs`` and 125 C the same runs give +3.38% and +0.44%. Of the 4.8 ohm
+  left at tt, 4.1 ohm belong to the two heads: Magic extracts about 4.3 ohm a
+  head (six contacts and five via1 cuts), and the rppd model takes 2.25 ohm a
+  head off its own end resistance when it is told the netlist is extracted
+  (postsim). The replica string carries the same heads once it is drawn, so
+  that part is a ratio and no gain error.
