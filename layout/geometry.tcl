@@ -27,6 +27,34 @@ proc via2 {x y} { via via2 metal2 metal3 $x $y }
 proc via3 {x y} { via via3 metal3 metal4 $x $y }
 proc via4 {x y} { via via4 metal4 metal5 $x $y }
 
+# Block of columns x rows cuts centred on x, y
+# Magic fills a via area with 0.19 um cuts at 0.41 um pitch. The area is sized 0.19 um over the
+# least that holds the cuts, so that the grid snap never drops a column. Blocks stay at three
+# rows or fewer, because larger arrays need 0.29 um between cuts (V3.b1).
+proc via_block {cut lower upper x y columns rows} {
+    set halfwidth [expr {($columns * 0.41 - 0.02) / 2.0}]
+    set halfheight [expr {($rows * 0.41 - 0.02) / 2.0}]
+    rect $lower [expr {$x - $halfwidth - 0.1}] [expr {$y - $halfheight - 0.1}] \
+        [expr {$x + $halfwidth + 0.1}] [expr {$y + $halfheight + 0.1}]
+    rect $upper [expr {$x - $halfwidth - 0.15}] [expr {$y - $halfheight - 0.15}] \
+        [expr {$x + $halfwidth + 0.15}] [expr {$y + $halfheight + 0.15}]
+    rect $cut [expr {$x - $halfwidth}] [expr {$y - $halfheight}] [expr {$x + $halfwidth}] [expr {$y + $halfheight}]
+}
+
+proc via3_block {x y columns rows} { via_block via3 metal3 metal4 $x $y $columns $rows }
+proc via4_block {x y columns rows} { via_block via4 metal4 metal5 $x $y $columns $rows }
+
+# Wire of any width, horizontal or vertical
+proc hband {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vband {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
 # PLACEMENT
 
 # Centre a generated cell on cx, cy and return its box

@@ -79,15 +79,16 @@ set top_row_y 200.0
 # Three rows of seven devices hold the series, lower and upper elements of bits 8 and 7, and
 # the devices of every element have their centroid on the array centre. Bit 8 takes pairs of
 # slots mirrored through the centre, and each bit 7 element three slots that sum to it. Slots
-# are listed from column -3 to 3, and a ring of dummy devices surrounds the array.
+# are listed from column -3 to 3, and a ring of dummy devices surrounds the array. Each element
+# takes its slots in an order where only one of its joins crosses the centre.
 set column_pitch [expr {[outline_width $ladder_length 6] + $device_gap}]
 set end_width [outline_width $ladder_length 2]
 set array_cx [expr {$row_left + $end_width + $device_gap + 3.5 * $column_pitch - $device_gap / 2.0}]
 set end_offset [expr {3.5 * $column_pitch + $device_gap / 2.0 + $end_width / 2.0}]
 set array_right [expr {$array_cx + $end_offset + $end_width / 2.0}]
-set slots(1) {lower8_a upper8_b upper7_a series7_c lower7_c lower8_c upper8_a}
-set slots(0) {series8_a lower7_a series8_b series7_b series8_c upper7_c series8_d}
-set slots(-1) {upper8_c lower8_b upper7_b series7_a lower7_b upper8_d lower8_d}
+set slots(1) {lower8_a upper8_c upper7_b series7_c lower7_c lower8_c upper8_a}
+set slots(0) {series8_a lower7_a series8_b series7_b series8_c upper7_a series8_d}
+set slots(-1) {upper8_d lower8_b upper7_c series7_a lower7_b upper8_b lower8_d}
 foreach bit {8 7} {
     foreach kind {series lower upper} {
         foreach entry [leg $kind $bit] {
@@ -123,7 +124,12 @@ foreach r {2 1 0 -1 -2} {
 
 # Nets of the array
 # Each net gets a metal5 track of its own, ordered from the top by the mean height of its
-# nodes, with the two leg tops first and the two nets that leave downwards last.
+# nodes, with the two leg tops first and the two nets that leave downwards last. The leg tops
+# only feed the saturated top devices, so they keep narrow tracks above the array, clear of
+# the OUT and DUMP trunks. Every other join is wide and has four cuts or more a via.
+# The series 8 tracks and the rung6 track are narrower on purpose. They add the wire that the
+# rest of the ladder lacks against the bit 8 and bit 7 legs, and scripts/ladder_wire.py on the
+# RC extraction must show the two sides of each split within 2 ohm after any change here.
 foreach bit {8 7} {
     foreach kind {series lower upper} {
         switch $kind {
@@ -155,11 +161,22 @@ foreach net [lsort [array names terminals]] {
     lappend ranked [list [expr {$total / [llength $terminals($net)]}] $net]
 }
 set track_nets [concat {top7 top8} [lmap entry [lsort -real -decreasing -index 0 $ranked] {lindex $entry 1}] {rung6 rung8}]
+set join_width 2.3
+set join_pitch 2.9
+set stub_width 2.0
+array set track_width {series8_1 1.21 series8_2 1.21 series8_3 1.21 rung6 0.66}
+set track_y(top7) [expr {$array_y(2) + 3.6}]
+set track_y(top8) [expr {$array_y(2) + 1.6}]
 set index 0
-foreach net $track_nets {
-    set track_y($net) [expr {$array_y(1) + 6.0 - 2.0 * $index}]
+foreach net [lrange $track_nets 2 end] {
+    set track_y($net) [expr {$array_y(2) - 3.0 - $join_pitch * $index}]
+    if {![info exists track_width($net)]} {
+        set track_width($net) $join_width
+    }
     incr index
 }
+set track_width(top8) 0.6
+set track_width(top7) 0.6
 
 # Ladder rows below the array
 # Each row is a chain of devices in series from left to right, broken where a block ends.
@@ -305,9 +322,9 @@ foreach net $track_nets {
         set r $slot($name)
         set x [expr {$cx + [lindex $offsets [expr {2 * (1 - $r) + ($side > 0 ? 0 : 1)}]]}]
         set y [expr {$cy + 2.0 * $side}]
-        via3 $x $y
-        vwire metal4 $x $y $track_y($net)
-        via4 $x $track_y($net)
+        via3_block $x $y 4 1
+        vband metal4 $x $y $track_y($net) $stub_width
+        via4_block $x $track_y($net) 4 [expr {$track_width($net) > 1.0 ? 2 : 1}]
         lappend track_x($net) $x
     }
 }
@@ -483,15 +500,15 @@ via3 $top_drop_x $top_line(7)
 hwire metal3 $top_line(7) $top_drop_x [expr {$switch_x - 1.0}]
 lappend track_x(top7) $top_drop_x
 set x $node_x(0,0,2)
-via4 $x $track_y(rung6)
-vwire metal4 $x $track_y(rung6) $node_y(0,0,2)
-via3 $x $node_y(0,0,2)
+via4_block $x $track_y(rung6) 4 2
+vband metal4 $x $track_y(rung6) $node_y(0,0,2) $stub_width
+via3_block $x $node_y(0,0,2) 4 1
 lappend track_x(rung6) $x
 set rung8_x [expr {([strip tail1 0] + [strip tail2 0]) / 2.0}]
 lappend track_x(rung8) $rung8_x
 foreach net $track_nets {
     set xs [lsort -real $track_x($net)]
-    hwire metal5 $track_y($net) [lindex $xs 0] [lindex $xs end]
+    hband metal5 $track_y($net) [lindex $xs 0] [lindex $xs end] $track_width($net)
 }
 
 # End switch, always on
@@ -632,9 +649,9 @@ via3 $vss_trunk_x $feet_vss_y
 via4 $vss_trunk_x $feet_vss_y
 
 # Ladder input down to the tail in metal5
-vwire metal5 $rung8_x $rung8_y $track_y(rung8)
-via4 $rung8_x $rung8_y
-via3 $rung8_x $rung8_y
+vband metal5 $rung8_x $rung8_y $track_y(rung8) $stub_width
+via4_block $rung8_x $rung8_y 4 1
+via3_block $rung8_x $rung8_y 4 1
 via2 [strip tail2 0] $sink_y
 hwire metal3 $sink_y [strip tail2 0] [strip leak_sink 0]
 vwire metal3 [strip leak_sink 0] $sink_y [lindex $mos(leak_sink) 1]
