@@ -636,17 +636,26 @@ foreach unit $tail_units foot $feet {
     vwire metal3 [expr {$x + 4.0}] $link_y $foot_y
     hwire metal3 $foot_y [strip $foot 0] [expr {$x + 4.0}]
     via2 [strip $foot 0] $foot_y
-    via2 [strip $foot 1] [expr {$foot_y - 2.0}]
+    via_block via2 metal2 metal3 [strip $foot 1] [expr {$foot_y - 2.0}] 1 3
     ring_strip_tie $foot
 }
 hwire metal3 $rung8_y [strip tail1 0] [strip tail2 0]
 hwire metal3 [pad tail1 1] $nbias_x [finger tail2 0]
 hwire metal3 [pad tail1_foot -1] $nbias_x [finger tail2_foot 0]
 vwire metal3 $nbias_x [pad tail1_foot -1] [pad tail1 1]
+
+# Feet to the VSS trunk
+# The whole tail current returns here, and every ohm on the way lowers the full scale by about
+# 0.02% through the foot sources. A metal5 band doubles the metal3 line, and each foot and the
+# trunk take via blocks.
 set feet_vss_y [expr {[lindex $mos(tail1_foot) 1] - 2.0}]
-hwire metal3 $feet_vss_y [strip tail1_foot 1] $vss_trunk_x
-via3 $vss_trunk_x $feet_vss_y
-via4 $vss_trunk_x $feet_vss_y
+hband metal3 $feet_vss_y [strip tail1_foot 1] $vss_trunk_x 2.0
+rect metal5 [strip tail1_foot 1] [expr {$feet_vss_y - 2.0}] [expr {$vss_trunk_x + $stub_width / 2.0}] [expr {$feet_vss_y + 2.0}]
+foreach x [list [strip tail1_foot 1] [strip tail2_foot 1] $vss_trunk_x] {
+    via3_block $x $feet_vss_y 4 3
+    via4_block $x $feet_vss_y 4 3
+}
+rect metal5 [expr {$vss_trunk_x - 4.0}] $feet_vss_y [expr {$vss_trunk_x + $stub_width / 2.0}] $switch_y(4)
 
 # Ladder input down to the tail in metal5
 vband metal5 $rung8_x $rung8_y $track_y(rung8) $stub_width
@@ -699,7 +708,7 @@ set x [finger switchend 0]
 hwire metal3 $end_gate_y $vss_trunk_x $x
 via3 $vss_trunk_x $end_gate_y
 via4 $vss_trunk_x $end_gate_y
-vwire metal5 $vss_trunk_x $end_gate_y [expr {$switch_y(8) - 5.8}]
+vband metal5 $vss_trunk_x $end_gate_y [expr {$switch_y(8) - 5.8}] $stub_width
 vwire metal4 $vss_x [expr {$row_y([expr {$row_count - 1}]) - 5.3}] $end_gate_y
 via4 $vss_x $end_gate_y
 hwire metal5 $end_gate_y $vss_x $vss_trunk_x
