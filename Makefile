@@ -166,3 +166,50 @@ RESULTS_REVISION ?= $(SHEET_REVISION)
 
 results-table:
 	$(PYTHON) scripts/results_table.py $(RESULTS_BUILD) $(RESULTS_REVISION) --rst doc/results.rst
+
+# RC CHECK, OUTSIDE CI
+# CI extracts capacitance only. Here gr_dac and gr_frontend are also extracted with wire
+# resistance under a scratch configuration, and the DAC and balance benches run on both netlists
+# at each corner. Rerun after any change to either layout.
+# The DAC's VDD and VSS networks hold most of its resistors, and with them the DAC bench took
+# 20 minutes a corner. Both benches are DC, so scripts/reduce_nets.py replaces each network by
+# its exact DC equivalent between the terminals of the tail and the leakage mirror, before the
+# fingers are merged.
+RC_OUT ?= build/rc_check
+RC_CORNERS ?= tt slow fast
+RC_REDUCE_gr_dac := VSS,VDD
+RC_EXTRACT_CONFIG := build/scratch/rc_extract.toml
+RC_CONFIG := build/scratch/rc.toml
+RC_C_CONFIG := build/scratch/rc_c.toml
+RC_BENCHES := benches/dac.sp benches/balance.py
+
+.PHONY: rc-check
+
+$(RC_EXTRACT_CONFIG): scripts/rc.toml.in
+	mkdir -p $(dir $@)
+	sed '/^extracted/d; s/@PARASITICS@/rc/' $< > $@
+
+$(RC_CONFIG): scripts/rc.toml.in
+	mkdir -p $(dir $@)
+	sed 's/@PARASITICS@/rc/; s|@FOLDER@|$(RC_OUT)/rc|' $< > $@
+
+$(RC_C_CONFIG): scripts/rc.toml.in
+	mkdir -p $(dir $@)
+	sed 's/@PARASITICS@/c/; s|@FOLDER@|build/extracted|' $< > $@
+
+$(RC_OUT)/rc/merged/%.spice: build/layout/%.gds $(RC_EXTRACT_CONFIG) scripts/reduce_nets.py scripts/merge_parallel.py
+	mkdir -p $(dir $@)
+	signoff extract $(RC_EXTRACT_CONFIG) $* -j 1 --to $(RC_OUT)/rc --out $(RC_OUT)/rc/log_$*
+	$(PYTHON) scripts/reduce_nets.py $(RC_OUT)/rc/$*.spice $(RC_OUT)/rc/$*.reduced.spice $(or $(RC_REDUCE_$*),none)
+	$(PYTHON) scripts/merge_parallel.py $(RC_OUT)/rc/$*.reduced.spice $@
+
+$(RC_OUT)/c_%.log: $(RC_C_CONFIG) $(RC_BENCHES) build/extracted/merged/gr_dac.spice build/extracted/merged/gr_frontend.spice
+	signoff sim $(RC_C_CONFIG) dac balance --corner $* -j 1 --out $(RC_OUT)/c_$* > $@ 2>&1 || echo "c_$* ended with an error, see $@"
+
+$(RC_OUT)/rc_%.log: $(RC_CONFIG) $(RC_BENCHES) $(RC_OUT)/rc/merged/gr_dac.spice $(RC_OUT)/rc/merged/gr_frontend.spice
+	signoff sim $(RC_CONFIG) dac balance --corner $* -j 1 --out $(RC_OUT)/rc_$* > $@ 2>&1 || echo "rc_$* ended with an error, see $@"
+
+rc-check: $(foreach corner,$(RC_CORNERS),$(RC_OUT)/c_$(corner).log $(RC_OUT)/rc_$(corner).log)
+	$(PYTHON) scripts/ladder_wire.py $(RC_OUT)/rc/merged/gr_dac.spice
+	$(PYTHON) scripts/rc_check.py --revision $(SHEET_REVISION) $(RC_OUT) $(RC_CORNERS) > $(RC_OUT)/table.md; \
+	  status=$$?; cat $(RC_OUT)/table.md; exit $$status
