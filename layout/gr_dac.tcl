@@ -636,7 +636,7 @@ foreach unit $tail_units foot $feet {
     vwire metal3 [expr {$x + 4.0}] $link_y $foot_y
     hwire metal3 $foot_y [strip $foot 0] [expr {$x + 4.0}]
     via2 [strip $foot 0] $foot_y
-    via_block via2 metal2 metal3 [strip $foot 1] [expr {$foot_y - 2.0}] 1 3
+    via_block via2 metal2 metal3 [strip $foot 1] [expr {$foot_y - 2.0}] 1 5
     ring_strip_tie $foot
 }
 hwire metal3 $rung8_y [strip tail1 0] [strip tail2 0]
@@ -651,9 +651,9 @@ vwire metal3 $nbias_x [pad tail1_foot -1] [pad tail1 1]
 set feet_vss_y [expr {[lindex $mos(tail1_foot) 1] - 2.0}]
 hband metal3 $feet_vss_y [strip tail1_foot 1] $vss_trunk_x 2.0
 rect metal5 [strip tail1_foot 1] [expr {$feet_vss_y - 2.0}] [expr {$vss_trunk_x + $stub_width / 2.0}] [expr {$feet_vss_y + 2.0}]
-foreach x [list [strip tail1_foot 1] [strip tail2_foot 1] $vss_trunk_x] {
-    via3_block $x $feet_vss_y 4 3
-    via4_block $x $feet_vss_y 4 3
+foreach x [list [strip tail1_foot 1] [strip tail2_foot 1] [expr {$vss_trunk_x - 1.5}]] {
+    via3_block $x $feet_vss_y 8 3
+    via4_block $x $feet_vss_y 8 3
 }
 rect metal5 [expr {$vss_trunk_x - 4.0}] $feet_vss_y [expr {$vss_trunk_x + $stub_width / 2.0}] $switch_y(4)
 
