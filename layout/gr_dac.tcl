@@ -128,8 +128,9 @@ foreach r {2 1 0 -1 -2} {
 # only feed the saturated top devices, so they keep narrow tracks above the array, clear of
 # the OUT and DUMP trunks. Every other join is wide and has four cuts or more a via.
 # The series 8 tracks and the rung6 track are narrower on purpose. They add the wire that the
-# rest of the ladder lacks against the bit 8 and bit 7 legs, and scripts/ladder_wire.py on the
-# RC extraction must show the two sides of each split within 2 ohm after any change here.
+# rest of the ladder lacks against the bit 8 and bit 7 legs. The rung6 width brings the two
+# sides of the bit 7 split within 1 ohm in scripts/ladder_wire.py, and the series 8 width gives
+# the least shift of the DNL at 255 to 256 in make rc-check. Rerun both after any change here.
 foreach bit {8 7} {
     foreach kind {series lower upper} {
         switch $kind {
@@ -164,7 +165,7 @@ set track_nets [concat {top7 top8} [lmap entry [lsort -real -decreasing -index 0
 set join_width 2.3
 set join_pitch 2.9
 set stub_width 2.0
-array set track_width {series8_1 1.21 series8_2 1.21 series8_3 1.21 rung6 0.66}
+array set track_width {series8_1 1.33 series8_2 1.33 series8_3 1.33 rung6 0.66}
 set track_y(top7) [expr {$array_y(2) + 3.6}]
 set track_y(top8) [expr {$array_y(2) + 1.6}]
 set index 0
@@ -646,16 +647,17 @@ vwire metal3 $nbias_x [pad tail1_foot -1] [pad tail1 1]
 
 # Feet to the VSS trunk
 # The whole tail current returns here, and every ohm on the way lowers the full scale by about
-# 0.02% through the foot sources. A metal5 band doubles the metal3 line, and each foot and the
-# trunk take via blocks.
+# 0.02% through the foot sources. Metal4 and metal5 bands double the metal3 line, and each foot
+# and the trunk take via blocks.
 set feet_vss_y [expr {[lindex $mos(tail1_foot) 1] - 2.0}]
 hband metal3 $feet_vss_y [strip tail1_foot 1] $vss_trunk_x 2.0
+hband metal4 $feet_vss_y [strip tail1_foot 1] [expr {$vss_trunk_x - 1.5}] 2.0
 rect metal5 [strip tail1_foot 1] [expr {$feet_vss_y - 2.0}] [expr {$vss_trunk_x + $stub_width / 2.0}] [expr {$feet_vss_y + 2.0}]
 foreach x [list [strip tail1_foot 1] [strip tail2_foot 1] [expr {$vss_trunk_x - 1.5}]] {
     via3_block $x $feet_vss_y 8 3
     via4_block $x $feet_vss_y 8 3
 }
-rect metal5 [expr {$vss_trunk_x - 4.0}] $feet_vss_y [expr {$vss_trunk_x + $stub_width / 2.0}] $switch_y(4)
+rect metal5 [expr {$vss_trunk_x - 8.0}] $feet_vss_y [expr {$vss_trunk_x + $stub_width / 2.0}] $switch_y(4)
 
 # Ladder input down to the tail in metal5
 vband metal5 $rung8_x $rung8_y $track_y(rung8) $stub_width
@@ -686,8 +688,8 @@ via2 [strip leak_sink 1] $sink_cy
 vwire metal3 [strip leak_diode 1] $sink_cy $diode_cy
 set mirror_vss_y [expr {($sink_cy + $diode_cy) / 2.0}]
 hwire metal3 $mirror_vss_y [strip leak_diode 1] $vss_trunk_x
-via3 $vss_trunk_x $mirror_vss_y
-via4 $vss_trunk_x $mirror_vss_y
+via3_block $vss_trunk_x $mirror_vss_y 4 1
+via4_block $vss_trunk_x $mirror_vss_y 4 1
 ring_strip_tie leak_diode
 ring_strip_tie leak_sink
 
