@@ -3,9 +3,9 @@ Design notes
 
 Each entry is a failure met while the circuit was built, with its cause and
 the fix that the design or bench now carries. Figures name the bench that gave
-them. All are schematic figures. The entries under Corners and crossings come
-from closing the schematic over the specification's ranges, after the first
-circuit landed.
+them. All are schematic figures unless they name an extraction. The entries
+under Corners and crossings come from closing the schematic over the
+specification's ranges, after the first circuit landed.
 
 Front end and bias
 ------------------
@@ -402,3 +402,89 @@ Layout
   the bottom pads of the feet.
 - **Unwired strips.** Placed switches and drivers with no wiring broke the
   minimum-area rules M1.d and M2.d. They clear once wired.
+- **Wire resistance in the first split.** The series devices of each bit 8
+  and bit 7 element sat in slots spread over the array, joined through
+  single-cut via3 and via4 stacks and 0.6 um metal5 tracks up to 310 um long.
+  Capacitance-only extraction cannot see it. An RC extraction put 623 ohm of
+  wire in the bit 8 leg against 476 ohm in the rest of the ladder below rung8,
+  and the DAC bench on it read a DNL of -1.218 LSB at 255 to 256 at tt against
+  -0.069 LSB on capacitance only. Each element now takes its slots in an order
+  where only one of its joins crosses the centre. Every join has a 2 um metal4
+  riser, via blocks of four cuts or more and a 2.3 um track. The series 8
+  tracks (1.33 um) and the rung6 track (0.66 um) are narrowed on purpose, so
+  that each leg carries the same wire as the rest of the ladder below its rung.
+- **Tail return through VSS.** The same extraction put 17 ohm of VSS between
+  the tail feet and the VSS port, which lowered the full scale by 0.40% at tt
+  (about 0.023% an ohm, through the foot sources). The feet now return through
+  a 2 um metal3 line doubled in metal4 and metal5, five via2 cuts a foot,
+  8 x 3 via blocks and a 9 um trunk to the port, 2.6 ohm in all.
+- **Supply networks in the RC netlist.** VDD and VSS hold 8,000 of the DAC's
+  9,200 resistors, and the DAC bench took 20 minutes at tt on them. Lumping
+  each into one node kept the DNL but hid the tail return (full scale 0.36%
+  too high). An exact DC reduction onto every node that carries current,
+  switch drivers included, did not converge. ``scripts/reduce_nets.py`` now
+  reduces each network onto the terminals of the tail and the leakage mirror
+  only, with every other terminal at the port node. On revision 8ee5a80 at tt
+  it gave -1.2183 LSB and a gain error of 0.1191% against -1.2171 LSB and
+  0.1191% from the full netlist, in 2.4 minutes.
+- **Front-end wire in the balance (open).** On the RC netlists the balance
+  drop at code 448 rises by 0.58 to 0.71 mV and the balance span by 3.3 to 4.1%
+  at the three corners. With the DAC alone on RC and the front end on
+  capacitance only (revision 07a5491, tt), the span moved by -0.11%, as the
+  DAC's full scale did. The shift therefore comes from the wire of the drawn
+  front end (``layout/gr_frontend.tcl``), which the DAC layout cannot mend.
+
+Wire resistance
+~~~~~~~~~~~~~~~
+
+CI extracts capacitance only. ``make rc-check`` extracts ``gr_dac`` and
+``gr_frontend`` with wire resistance (``parasitics = "rc"`` in a scratch
+configuration made from ``scripts/rc.toml.in``), reduces the DAC's supply
+networks with ``scripts/reduce_nets.py``, merges the fingers with
+``scripts/merge_parallel.py`` and runs the DAC bench and the balance bench
+(``benches/balance.py``, the preamp balance drop at codes 64 and 448) at tt,
+slow and fast on both netlists. It must be rerun after any change to either
+layout. Its bounds on the shift from capacitance only are:
+
+- DNL at 255 to 256 (``mid_dnl_lsb``): 0.05 LSB. The largest shift is added to
+  the model's 40-sample DNL at slow, and a sum above 1 LSB is a miss of
+  ``dnl`` in ``signoff/pending``.
+- Gain (``gain_error_pct`` of the DAC bench and ``balance_span_error_pct``):
+  0.1%.
+
+``scripts/ladder_wire.py`` solves the ladder as a resistor network, with each
+finger as an equal resistor and the wire from the RC extraction, and prints
+the wire added to each leg and to the rest of the ladder below its rung. It
+also prints the VSS resistance from the tail feet to the VSS port.
+
+===================================  ================  ===============
+RC extraction (ohm)                  revision 8ee5a80  revision a5f1f1d
+===================================  ================  ===============
+bit 8 leg / rest below rung8         623.3 / 475.8     192.7 / 190.6
+bit 7 leg / rest below rung7         448.4 / 309.2     158.6 / 159.3
+tail feet to the VSS port            17.0              2.6
+===================================  ================  ===============
+
+On revision 8ee5a80 the DAC bench at tt read -1.218 LSB at 255 to 256 on RC
+against -0.069 LSB on capacitance only. ``make rc-check`` on revision a5f1f1d
+gave:
+
+======================  ======  ==========  ==========  ==========
+figure                  corner  C           RC          shift
+======================  ======  ==========  ==========  ==========
+mid_dnl_lsb             tt      -0.0694     -0.0629     +0.0066
+mid_dnl_lsb             slow    0.1738      0.1835      +0.0098
+mid_dnl_lsb             fast    0.0348      0.0524      +0.0177
+gain_error_pct          tt      0.5173      0.4302      -0.0872
+gain_error_pct          slow    -8.1375     -8.2205     -0.0830
+gain_error_pct          fast    10.098      9.9995      -0.0982
+balance_span_error_pct  tt      0.5231      4.2097      +3.6866
+balance_span_error_pct  slow    0.0477      3.3815      +3.3338
+balance_span_error_pct  fast    1.052       5.1422      +4.0902
+======================  ======  ==========  ==========  ==========
+
+The DAC meets both bounds, with the gain at fast close to its bound. With the
+model's 0.9038 LSB (CI run of revision 733b87d) the DNL at 255 to 256 sums to
+0.9215 LSB, inside the 1 LSB limit. The largest DNL over all codes moves by up
+to 0.049 LSB (0.300 LSB at slow). The balance span misses its bound at every
+corner through the front end (see the entry above).
