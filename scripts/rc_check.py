@@ -8,7 +8,7 @@ MID_DNL_LSB = 0.05
 GAIN_PCT = 0.1
 DNL_LIMIT_LSB = 1.0
 
-# figure, file under the run folder, unit, bound on the shift
+# figure, bench, unit, bound on the shift
 FIGURES = [
     ("mid_dnl_lsb", "dac", "LSB", MID_DNL_LSB),
     ("dnl_lsb", "dac", "LSB", None),
