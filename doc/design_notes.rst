@@ -466,8 +466,8 @@ tail feet to the VSS port            17.0              2.6
 ===================================  ================  ===============
 
 On revision 8ee5a80 the DAC bench at tt read -1.218 LSB at 255 to 256 on RC
-against -0.069 LSB on capacitance only. ``make rc-check`` on revision a5f1f1d
-gave:
+against -0.069 LSB on capacitance only. ``make rc-check`` on revision 5580dc9
+(the layout of a5f1f1d) gave:
 
 ======================  ======  ==========  ==========  ==========
 figure                  corner  C           RC          shift
