@@ -217,9 +217,11 @@ $(RC_OUT)/rc/merged/%.spice: build/layout/%.gds $(RC_EXTRACT_CONFIG) scripts/red
 	$(PYTHON) scripts/merge_parallel.py $(RC_OUT)/rc/$*.reduced.spice $@
 
 $(RC_OUT)/c_%.log: $(RC_C_CONFIG) $(RC_BENCHES) build/extracted/merged/gr_dac.spice build/extracted/merged/gr_frontend.spice
+	mkdir -p $(RC_OUT)
 	signoff sim $(RC_C_CONFIG) dac balance --corner $* -j 1 --out $(RC_OUT)/c_$* > $@ 2>&1 || echo "c_$* ended with an error, see $@"
 
 $(RC_OUT)/rc_%.log: $(RC_CONFIG) $(RC_BENCHES) $(RC_OUT)/rc/merged/gr_dac.spice $(RC_OUT)/rc/merged/gr_frontend.spice
+	mkdir -p $(RC_OUT)
 	signoff sim $(RC_CONFIG) dac balance --corner $* -j 1 --out $(RC_OUT)/rc_$* > $@ 2>&1 || echo "rc_$* ended with an error, see $@"
 
 rc-check: $(foreach corner,$(RC_CORNERS),$(RC_OUT)/c_$(corner).log $(RC_OUT)/rc_$(corner).log)

@@ -106,6 +106,14 @@ Operating range
   between TAPH and TAPL, fed from VDD through 0.1 ohm, with the rail current
   drawn at TAPL and stepped with 100 ns edges. The IP's own VDD joins upstream
   of TAPH.
+- Routing from the strap taps to TAPH and TAPL at most 1 ohm each. TAPH
+  carries the branch current and the DAC current (up to 30 uA), TAPL the
+  branch current and the replica current (about 20 uA), so the balance is
+  Vdrop = Idac (Rs + R_TAPH) + 10 uA x (R_TAPH - 2 R_TAPL). Each ohm of
+  R_TAPH adds 0.1% of gain (0.45 LSB at 17.5 mV), and each ohm of
+  R_TAPH - 2 R_TAPL adds 0.26 LSB of offset. At 1 ohm each the lines add at
+  most 1 LSB before trim, and the two-point trim removes it at the trim
+  temperature.
 
 Results
 -------
@@ -239,11 +247,63 @@ time constant of 103 ns. The total misses the specification's stretch row of
 
 .. image:: noise_tt.png
 
+Supply rejection
+----------------
+
+The strap and the IP share one supply, so a ripple on it moves the taps, the
+bias and the DAC together. The supply bench balances the converter at codes
+64, 256 and 448 with c = 16, puts 20 mV of AC ripple on the shared supply and
+refers the preamplifier's response to the drop through the gain from the drop
+at the same frequency. At tt, in LSB (supply bench at revision a3f2c8c, drawn
+front end and DAC extracted):
+
+====  ======  =======  =====  ======
+code  10 kHz  100 kHz  1 MHz  10 MHz
+====  ======  =======  =====  ======
+64    0.05    0.46     1.78   3.19
+256   0.12    0.82     3.26   11.3
+448   0.24    1.91     7.52   19.5
+====  ======  =======  =====  ======
+
+The worst figure is 22.9 LSB at slow and 16.4 LSB at fast, always at code 448
+and 10 MHz, against 0.5 LSB. Converting 10.00 and 17.50 mV with 20 mV of
+ripple at 1.4 MHz moves the codes by up to 5 LSB. Both rows are open. Nearly
+all of the ripple is current that the DAC draws from SH: the ladder follows
+its gates at VDD, the leg tops follow SH, and the charge that moves with them
+grows with the code. Until the DAC output is changed, the supply must carry
+less than 0.5 LSB x 20 mV / (figure above) of ripple at each frequency for a
+reading within 0.5 LSB, about 5 mV at 100 kHz and 0.5 mV at 10 MHz for codes
+up to 448.
+
+.. image:: supply.png
+
+The plot is made by ``make supply-plot`` (``scripts/plot_supply.py``) from
+the supply bench at tt, slow and fast at revision a3f2c8c.
+
 Layout
 ------
 
 The front end and the DAC are drawn from the kit's device generators. The
 pictures are made by ``scripts/layout_png.py`` from the built GDS.
+
+Every row runs on a capacitance-only extraction. ``make rc-check`` extracts
+both blocks with wire resistance as well and runs the DAC bench and a balance
+(the drop at which codes 64 and 448 balance) on both netlists. At revision
+a3f2c8c the wire moves the figures by:
+
+==========================  ========  ========  ========  =======
+figure                      tt        slow      fast      bound
+==========================  ========  ========  ========  =======
+DNL at 255 to 256 (LSB)     +0.0073   +0.0104   +0.0175   0.05
+DAC full scale (%)          -0.086    -0.082    -0.096    0.1
+balance span 64 to 448 (%)  +0.393    +0.323    +0.482    0.1
+==========================  ========  ========  ========  =======
+
+The balance span misses its bound. Most of the shift is the two resistor
+heads of Rs, which the replica string of the bias, still a schematic, does
+not carry, so the trimmed gain is unaffected but the untrimmed gain reads up
+to 0.5% high. With the DNL shift added, the model's 40-sample DNL is
+0.921 LSB.
 
 .. image:: gr_frontend_layout.png
 

@@ -605,12 +605,13 @@ Layout
   only, with every other terminal at the port node. On revision 8ee5a80 at tt
   it gave -1.2183 LSB and a gain error of 0.1191% against -1.2171 LSB and
   0.1191% from the full netlist, in 2.4 minutes.
-- **Front-end wire in the balance (open).** On the RC netlists the balance
-  drop at code 448 rises by 0.58 to 0.71 mV and the balance span by 3.3 to 4.1%
-  at the three corners. With the DAC alone on RC and the front end on
+- **Front-end wire in the balance.** On the RC netlists of revision 5580dc9,
+  whose front end still shared the DAC's line with the pair, the balance drop
+  at code 448 rose by 0.58 to 0.71 mV and the balance span by 3.3 to 4.1% at
+  the three corners. With the DAC alone on RC and the front end on
   capacitance only (revision 07a5491, tt), the span moved by -0.11%, as the
-  DAC's full scale did. The shift therefore comes from the wire of the drawn
-  front end (``layout/gr_frontend.tcl``), which the DAC layout cannot mend.
+  DAC's full scale did. The Kelvin join of the front end takes the span shift
+  to 0.32 to 0.48% (table below).
 
 Wire resistance
 ~~~~~~~~~~~~~~~
@@ -644,25 +645,28 @@ tail feet to the VSS port            17.0              2.6
 ===================================  ================  ===============
 
 On revision 8ee5a80 the DAC bench at tt read -1.218 LSB at 255 to 256 on RC
-against -0.069 LSB on capacitance only. ``make rc-check`` on revision 5580dc9
-(the layout of a5f1f1d) gave:
+against -0.069 LSB on capacitance only. ``make rc-check`` on revision a3f2c8c,
+with the redrawn DAC and the Kelvin join of the front end, gave:
 
 ======================  ======  ==========  ==========  ==========
 figure                  corner  C           RC          shift
 ======================  ======  ==========  ==========  ==========
-mid_dnl_lsb             tt      -0.0694     -0.0629     +0.0066
-mid_dnl_lsb             slow    0.1738      0.1835      +0.0098
-mid_dnl_lsb             fast    0.0348      0.0524      +0.0177
-gain_error_pct          tt      0.5173      0.4302      -0.0872
-gain_error_pct          slow    -8.1375     -8.2205     -0.0830
-gain_error_pct          fast    10.098      9.9995      -0.0982
-balance_span_error_pct  tt      0.5231      4.2097      +3.6866
-balance_span_error_pct  slow    0.0477      3.3815      +3.3338
-balance_span_error_pct  fast    1.052       5.1422      +4.0902
+mid_dnl_lsb             tt      -0.0672     -0.0599     +0.0073
+mid_dnl_lsb             slow    0.1763      0.1867      +0.0104
+mid_dnl_lsb             fast    0.0343      0.0518      +0.0175
+gain_error_pct          tt      -0.0576     -0.1437     -0.0862
+gain_error_pct          slow    -8.5173     -8.5997     -0.0824
+gain_error_pct          fast    9.1426      9.0469      -0.0957
+balance_span_error_pct  tt      -0.0513     0.3417      +0.3930
+balance_span_error_pct  slow    -0.3655     -0.0423     +0.3232
+balance_span_error_pct  fast    0.1754      0.6578      +0.4824
 ======================  ======  ==========  ==========  ==========
 
 The DAC meets both bounds, with the gain at fast close to its bound. With the
 model's 0.9038 LSB (CI run of revision 733b87d) the DNL at 255 to 256 sums to
-0.9215 LSB, inside the 1 LSB limit. The largest DNL over all codes moves by up
-to 0.049 LSB (0.300 LSB at slow). The balance span misses its bound at every
-corner through the front end (see the entry above).
+0.9213 LSB, inside the 1 LSB limit. The largest DNL over all codes moves by up
+to 0.049 LSB (0.302 LSB at slow). The balance span still misses its bound at
+every corner, by 0.32 to 0.48%, where the old front end gave 3.3 to 4.1%. Most
+of what is left is the two resistor heads of Rs (see Balance with wire
+resistance), which the schematic replica string does not carry. It stands in
+``signoff/pending`` until the replica string is drawn with the same unit.

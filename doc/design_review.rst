@@ -413,3 +413,126 @@ count of 1 leaves 2.4% outside.
      - low
      - The reading count defaults to the trim point count.
      - ``tests/test_trim.py``.
+
+Review of the landed converter
+------------------------------
+
+The converter as it stood after every row of the specification was met was
+tried from a clean clone as a new user would, and its schematics, layouts and
+benches were read against the numbers they print. The rows below are the
+findings, and the runs that cover them name their benches. The supply rows are
+open and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R37
+     - 20 mV of ripple at 1.37 MHz on the shared supply (strap and IP
+       alike) moved three conversions at 10.00 mV to 251, 257 and 254
+       against 254 three times without it. No bench put ripple on the
+       supply.
+     - high
+     - Not fixed. The supply bench splits the ripple by path: nearly all of
+       it is current that the DAC draws from SH, because the ladder follows
+       its gates at VDD and the leg tops follow SH, and the charge grows
+       with the code. Five changes were tried on scratch netlists (VB's MIM
+       to TAPL, quiet ladder gates, gates that track a part of the ripple,
+       an RC gate line, ideal isolation of the DAC output), and none comes
+       near 0.5 LSB at 10 MHz. The fix needs a change of the DAC output and
+       its layout (design notes, Supply rejection).
+     - Rows supply_ac, supply_ac_hot_low, supply_ac_passives (at most
+       0.5 LSB) and supply_transient (at most 1 LSB), pending with their
+       figures. The planted fault ``nbias_decap_to_vdd`` is pending until
+       supply_ac passes.
+   * - R38
+     - The series devices of each bit 8 and bit 7 element were joined by
+       0.6 um metal5 tracks up to 310 um long on single cuts. An RC
+       extraction put 623 ohm of wire in the bit 8 leg against 476 ohm in
+       the rest of the ladder below rung8, and the DAC bench on it read a DNL
+       of -1.218 LSB at 255 to 256 at tt against -0.069 LSB on capacitance
+       only, which CI extracts. The same extraction put 17 ohm of VSS
+       between the tail feet and the VSS port, 0.40% of full scale.
+     - high
+     - Joins redrawn with via blocks and wide tracks, each element's slots
+       ordered so that one join crosses the centre, and the series 8 and
+       rung6 tracks narrowed so that each leg carries the wire of the rest
+       of the ladder below its rung (192.7 against 190.6 ohm for bit 8,
+       158.6 against 159.3 ohm for bit 7). The tail returns through 2.6 ohm.
+     - ``make rc-check`` (outside CI), whose figures the datasheet's Layout
+       section gives, and the dnl row of ``gemrail_dac`` at SIGNOFF PASS.
+   * - R39
+     - The DAC current left the head of the high Rs through one via2,
+       31 um of metal3 and one via3 to the SH port, a path that the pair
+       current shared, and each tap landed on one via2: 33.5 ohm beside Rs,
+       +3.3% of gain (+3.76% in the balance of an RC extraction at tt).
+     - medium
+     - A Kelvin join: the DAC current leaves the head on two cuts of its
+       own and the pair source on a cut of its own, and each tap lands on
+       20 via2 cuts, about 0.7 ohm beside Rs by the geometry. The datasheet
+       bounds the integrator's routing to TAPH and TAPL at 1 ohm each.
+     - ``make rc-check`` (balance span); ``gemrail_frontend`` at SIGNOFF
+       PASS with LVS matched.
+   * - R40
+     - function_passives read 8 LSB untrimmed at ff devices, wcs passives,
+       125 C against 8, and the full_scale rows divided by the DAC bench's
+       own ratio to the NBIAS diode, so the PBIAS copy, the OTA offset and
+       the start-up leakage lay outside them. The DAC full scale there was
+       1.75% above the ideal of the replica string.
+     - medium
+     - The full scale is judged against 2 x 511/512 x VREF / R_string, and
+       the DAC bench prints V(SENSE) - VREF and each mirror ratio. Two
+       causes in ``gr_bias``: the start-up kicker leaked 9.9 nA from PBIAS
+       (now two devices in series, 4.1 nA), and the NBIAS diode's top ran
+       with far less drain voltage than the DAC tail's (now nine times the
+       foot in place of eight). The largest untrimmed error at any corner
+       or crossing that CI holds is 4 LSB, and the largest full-scale error
+       0.87% (fast_wcs, 125 C).
+     - Rows function, function_hot_low, function_passives, full_scale,
+       full_scale_hot_low and full_scale_passives.
+   * - R41
+     - From a clone under a folder whose name has capitals, every conversion
+       of the trim, agreement and power benches read 0, and the trim bench
+       stopped with "trim code -8 wanted from code 0". Their decks named the
+       logic under the project's root, ngspice lowercased the quoted path,
+       and it only warned that it could not open the file.
+     - medium
+     - Each command bench copies the logic into its run folder and names it
+       there under a lowercase name. A warning that the logic did not load
+       stops the bench with the file's name, in pipe mode and in batch mode,
+       where the run is also stopped at once because ngspice can stall after
+       the operating point.
+     - ``tests/test_session.py``: the logic loads from a folder with
+       capitals and drives the DAC after reset, a path that does not exist
+       stops the run naming the file, and a missing build names its path.
+   * - R42
+     - The model's offset is fitted at the transistor balance at code 256
+       with c = 16, and the agreement row converted only 10.00 mV with c = 16,
+       so a factor of two in the model's Rs moved its code by under 1 LSB.
+     - medium
+     - The agreement bench converts 10, 5 and 15 mV with c = 16 and 12.5 mV
+       with c = 31 in one transient, prints each difference, and the row
+       model_agreement_inputs holds the largest at 2 LSB at tt, slow and
+       fast.
+     - ``tests/test_model.py`` (twice the Rs, refitted at code 256, agrees at
+       10 mV and misses at 5 and 15 mV) and the row
+       model_agreement_inputs.
+   * - R43
+     - Comments that the numbers contradicted: the cascode bias diodes of
+       ``gr_bias`` at "0.67 of unit density" (0.93 at 1.4 uA), ``xrsl``
+       "interleaved with xrsh" (drawn beside it between end dummies), the
+       preamplifier's "front-end gain of 6" (11.6 at tt), a leakage replica
+       of 6 um in the design notes (3 um drawn), and a trim of +4.80 mV in
+       0.32 mV steps in the datasheet (+4.69 mV in 0.3125 mV steps).
+     - low
+     - Each corrected to the circuit. At slow, 1.08 V, -40 C the two stacked
+       Vgs leave the cascode slice ``xmcsr`` 48 mV above saturation (Vds
+       0.175 V, Vdsat 0.127 V, an operating point of the reference bench's
+       deck). The datasheet says why the host's 0.32 mV still trims to the
+       last code.
+     - None needed.

@@ -110,8 +110,8 @@ corner runs with `signoff sim signoff/gemrail.toml BENCH --corner tt`.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/gemrail.toml` | models | every locked row of the converter, the DAC full scale and the hot low-supply crossings, on the extracted front end and DAC with the other blocks as schematics |
-| `signoff/gemrail_passives.toml` | models | the function, DAC full-scale and settling rows with ss devices against bcs passives and ff against wcs |
+| `signoff/gemrail.toml` | models | every locked row of the converter, the DAC full scale, the hot low-supply crossings, the model's agreement away from its fit and the supply rows, on the extracted front end and DAC with the other blocks as schematics |
+| `signoff/gemrail_passives.toml` | models | the function, DAC full-scale, settling and supply rows with ss devices against bcs passives and ff against wcs |
 | `signoff/gemrail_frontend.toml` | analog | DRC, LVS and extraction of the drawn front end, its locked load-margin row and two planted faults |
 | `signoff/gemrail_dac.toml` | analog | DRC, LVS and extraction of the drawn DAC and its locked DNL row |
 
@@ -124,6 +124,8 @@ Runs outside CI, with results recorded in the notes under `doc/`:
 | `make dac-samples` | the DAC bench over 40 mismatch samples at slow |
 | `make taps-sweep`, `make taps-sweep-samples` | tap currents at code 511 over drops of 0 to 40 mV at the corners and at ff, bcs, 1.32 V, -40 C, and the input at which TAPH reaches 40 uA |
 | `make power-blocks`, `make sheet-noise`, `make model-plots` | power by block, noise by block and the model's transfer and linearity, with their plots for the datasheet |
+| `make supply-plot` | the supply bench at tt, slow and fast and the plot of input-referred ripple against frequency |
+| `make rc-check` | both drawn blocks extracted with wire resistance, the DAC and balance benches at tt, slow and fast against capacitance only, and the shift of each figure against its bound |
 | `make results-table` | the results table of the datasheet and of this page, from a finished signoff run |
 
 The project needs the `signoff` command of this machine. It runs every bench at
@@ -148,7 +150,7 @@ and `python3-docutils` packages. The plot scripts, which CI does not run, need
 | `rtl/` | `gr_sar.sv`, the conversion frame and trim register |
 | `tb/` | the self-checking logic bench and the reset test |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for `gr_sar` |
-| `benches/` | ngspice decks, the strap and logic frames they include, and the command benches (offset, trim, power, model, agreement, drift, logic, flow) |
+| `benches/` | ngspice decks, the strap and logic frames they include, and the command benches (offset, trim, power, model, agreement, drift, supply transient, balance, logic, flow) |
 | `gemrail/` | behavioural model, host trim procedure, figures of the decks, ngspice session |
 | `scripts/` | synthesis of the logic to kit cells, the rppd marker layers, netlist merging, plots, the crossings and results tables, the signoff runner of `make signoff` |
 | `signoff/` | configurations, locked limits, pending rows |
@@ -167,7 +169,11 @@ n-well tied to its source, with dummy fingers at both ends. The loads are two
 rows of ten 0.8 um x 10 um fingers with dummies, whose x centroids lie on the
 centre line. The two Rs sit in one rppd row between dummies, and a MIM
 capacitor stands on each side of the pair. The gates of the two pair devices
-run on their own lines, GH and GL, because the offset trim acts on the gates. `scripts/mark_rppd.py` adds the pSD
+run on their own lines, GH and GL, because the offset trim acts on the gates.
+The DAC current leaves the head of the high Rs on two cuts of its own and runs
+in metal4 to the SH port, while each pair source leaves its own head on a cut
+of its own (a Kelvin join), so the DAC current crosses no wire that the pair
+current shares. Each tap lands on its head through 20 via2 cuts. `scripts/mark_rppd.py` adds the pSD
 and EXTBlock layers that Magic leaves out over the resistor bodies. Magic
 extracts 408 fF of wiring, and every whole-circuit row runs on that extracted
 netlist.
@@ -192,6 +198,14 @@ stand in a column beside the ladder, the drivers further out, and the tail and
 leakage mirror below the bit 8 end. All device sizes are parameters at the top
 of the script, and both layout scripts take their shared geometry procedures
 from `layout/geometry.tcl`.
+
+Each element takes its slots in an order in which only one of its joins
+crosses the array centre. A join rises in 2 um metal4 through via blocks of
+four cuts or more to a 2.3 um metal5 track. The series 8 tracks (1.33 um) and
+the rung6 track (0.66 um) are narrower on purpose, so that each leg carries as
+much wire as the rest of the ladder below its rung. The tail feet return to
+the VSS port through 2.6 ohm. CI extracts capacitance only, so `make rc-check`
+holds the wire resistance of both layouts (datasheet, Layout).
 
 ![DAC layout](doc/gr_dac_layout.png)
 
