@@ -299,11 +299,11 @@ DAC full scale (%)          -0.086    -0.082    -0.096    0.1
 balance span 64 to 448 (%)  +0.393    +0.323    +0.482    0.1
 ==========================  ========  ========  ========  =======
 
-The balance span misses its bound. Most of the shift is the two resistor
-heads of Rs, which the replica string of the bias, still a schematic, does
-not carry, so the trimmed gain is unaffected but the untrimmed gain reads up
-to 0.5% high. With the DNL shift added, the model's 40-sample DNL is
-0.921 LSB.
+The balance span misses its bound and stands in ``signoff/pending``. Most of
+the shift is the two resistor heads of Rs, which the replica string of the
+bias, still a schematic, does not carry. The gain is a ratio of the two, so
+this part goes once the string is drawn with the same unit. With the DNL
+shift added, the model's 40-sample DNL is 0.921 LSB.
 
 .. image:: gr_frontend_layout.png
 
