@@ -207,13 +207,12 @@ splits the ripple by path, and the paths must add up to the whole supply
 within 1%. A test current at SH refers the DAC pin current to the input as
 well. The supply_transient bench converts the whole circuit at 10.00 and
 17.50 mV with 20 mV of ripple at 1.37 and 1.4 MHz and without it, the three
-runs at once. It takes 5.1 CPU minutes at tt (two conversions a run, run
-``build/supply/transient_tt2``), about twice what we aimed at for the new
-rows.
+runs at once. It takes 5.1 CPU minutes at tt (two conversions a run, on the
+circuit of revision 8ee5a80), about twice what we aimed at for the new rows.
 
 - **Supply ripple through the DAC output (open).** With 20 mV of ripple the
-  balance moves by these amounts at tt (supply bench, run
-  ``build/supply/tt1``, extracted front end and DAC):
+  balance moves by these amounts at tt (supply bench on the circuit of
+  revision 8ee5a80, extracted front end and DAC):
 
   ====  ========  =========  =======  ========  ==============
   code  10 kHz    100 kHz    1 MHz    10 MHz    DAC pin alone
@@ -225,10 +224,11 @@ rows.
 
   The worst figure is 22.8 LSB at slow, 16.3 at fast, 20.2 and 16.9 at the
   hot low-supply crossings and 17.2 to 22.0 at the passives corners, always
-  at code 448 and 10 MHz (runs ``build/supply/final`` and
-  ``build/supply/passives_final``). The supply_transient bench reads 254 and 445 without ripple,
-  251 and 445 at 1.37 MHz and 250 and 450 at 1.4 MHz, a shift of 5 LSB (run
-  ``build/supply/transient_tt2``).
+  at code 448 and 10 MHz, on the same circuit. The supply_transient bench
+  reads 254 and 445 without ripple, 251 and 445 at 1.37 MHz and 250 and 450
+  at 1.4 MHz, a shift of 5 LSB. The redrawn DAC and front end of revision
+  a3f2c8c give 19.5 LSB at tt, 22.9 at slow and 16.4 at fast (``make
+  supply-plot``).
 
   The row divides by the gain from the drop at the same frequency, which falls
   from 103 at 10 kHz to 13.7 at 10 MHz past the front-end pole. Referred
