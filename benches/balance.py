@@ -1,16 +1,14 @@
 import os
-import re
 import sys
 
 sys.path.insert(0, os.getcwd())
 
 from gemrail import comparator, frame, trim
 from gemrail.measure import LSB_MV, MeasureError, read_columns
-from gemrail.session import Spice, SpiceError
+from gemrail.session import Spice, SpiceError, clockless_frame
 
 ROOT = os.getcwd()
 RUN = os.environ["SIGNOFF_DIR"]
-KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 TRIM_CODE = 16
 CODES = (trim.LOW_CODE, trim.HIGH_CODE)
 
@@ -20,17 +18,8 @@ SWEEP_MV, SWEEP_STEP_MV = 1.2, 0.02
 
 
 def deck_text():
-    supply = open(os.path.join(ROOT, "benches/supply.inc")).read()
-    supply = "\n".join(line for line in supply.splitlines()
-                       if not re.match(r"(vclk|rclk|cclk|vrst)\s", line, re.IGNORECASE))
-    strap = open(os.path.join(ROOT, "benches/strap.inc")).read()
-    analog = open(os.path.join(ROOT, "cells/gr_analog.spice")).read()
-    lines = [
-        "gemrail balance: preamp balance drop at the two trim codes, untrimmed, latch in reset",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {KIT_CELLS}",
-        analog, supply, strap,
+    lines = clockless_frame("gemrail balance: preamp balance drop at the two trim codes, untrimmed, latch in reset",
+                            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT) + [
         f"vrail_set rail_set 0 dc {frame.rail_amps(CODES[0] * LSB_MV)}",
         "",
         "* DAC CODE, TRIM PINS, LATCH",

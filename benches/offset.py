@@ -1,17 +1,15 @@
 import os
-import re
 import sys
 
 sys.path.insert(0, os.getcwd())
 
 from gemrail import comparator, frame
 from gemrail.measure import CLOCK_NS, MeasureError, read_columns
-from gemrail.session import Spice, SpiceError
+from gemrail.session import Spice, SpiceError, clockless_frame
 
 ROOT = os.getcwd()
 RUN = os.environ["SIGNOFF_DIR"]
 VDD = float(os.environ["SIGNOFF_VDD"])
-KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 TRIM_CODE = 16
 
 # SEARCH
@@ -28,17 +26,8 @@ READ_S = LATCH_RISE_S + CLOCK_NS * 1e-9
 
 
 def deck_text():
-    supply = open(os.path.join(ROOT, "benches/supply.inc")).read()
-    supply = "\n".join(line for line in supply.splitlines()
-                       if not re.match(r"(vclk|rclk|cclk|vrst)\s", line, re.IGNORECASE))
-    strap = open(os.path.join(ROOT, "benches/strap.inc")).read()
-    analog = open(os.path.join(ROOT, "cells/gr_analog.spice")).read()
-    lines = [
-        "gemrail offset: trial at code 256, untrimmed, on the whole analog chain",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {KIT_CELLS}",
-        analog, supply, strap,
+    lines = clockless_frame("gemrail offset: trial at code 256, untrimmed, on the whole analog chain",
+                            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT) + [
         f"vrail_set rail_set 0 dc {frame.rail_amps(comparator.TRIAL_MV)}",
         "",
         "* DAC AT THE TRIAL CODE, TRIM PINS, LATCH",

@@ -510,6 +510,8 @@ open and stand in ``signoff/pending``.
      - ``tests/test_session.py``: the logic loads from a folder with
        capitals and drives the DAC after reset, a path that does not exist
        stops the run naming the file, and a missing build names its path.
+       The CI run of revision 51bcccc ran from a folder whose path has
+       capitals, and its trim bench read 0 to 0.501 LSB of error at 10 mV.
    * - R42
      - The model's offset is fitted at the transistor balance at code 256
        with c = 16, and the agreement row converted only 10.00 mV with c = 16,

@@ -134,6 +134,17 @@ def place_logic(text, root, folder):
     return text.replace(LOGIC_SOURCE, LOGIC)
 
 
+def clockless_frame(title, header, netlist, root):
+    """Deck lines of the analog with its supply and strap, no clock, reset or logic."""
+    kit_cells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    supply = open(os.path.join(root, "benches", "supply.inc")).read()
+    supply = "\n".join(line for line in supply.splitlines()
+                       if not re.match(r"(vclk|rclk|cclk|vrst)\s", line, re.IGNORECASE))
+    strap = open(os.path.join(root, "benches", "strap.inc")).read()
+    analog = open(os.path.join(root, "cells", "gr_analog.spice")).read()
+    return [title, f".include {header}", f".include {netlist}", f".include {kit_cells}", analog, supply, strap]
+
+
 def whole_deck(title, header, netlist, root, folder, body):
     """Deck text of the whole converter around gr_analog, for command benches run in FOLDER."""
     kit_cells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")

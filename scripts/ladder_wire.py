@@ -57,6 +57,20 @@ def bit_of(finger):
     raise SystemExit(f"ladder_wire: finger {finger} belongs to no element")
 
 
+def driving_point_ohm(branches, size, node):
+    """Resistance at NODE of a network of (node, node, conductance) branches, None being ground."""
+    matrix = numpy.zeros((size, size))
+    for a, b, g in branches:
+        for p, q in ((a, b), (b, a)):
+            if p is not None:
+                matrix[p, p] += g
+                if q is not None:
+                    matrix[p, q] -= g
+    current = numpy.zeros(size)
+    current[node] = 1.0
+    return numpy.linalg.solve(matrix, current)[node]
+
+
 def input_ohm(resistors, fingers, inputs, wired):
     """Resistance from the input nodes, tied together, to the leg tops, tied to ground.
 
@@ -82,17 +96,7 @@ def input_ohm(resistors, fingers, inputs, wired):
     branches = [(drain, source, conductance) for drain, source, conductance in fingers]
     branches += [(a, b, 1.0 / max(ohm, 1e-6)) for a, b, ohm in resistors if net(a) in wired]
     numbered = [(number(a), number(b), g) for a, b, g in branches]
-    matrix = numpy.zeros((len(index), len(index)))
-    for a, b, g in numbered:
-        for p, q in ((a, b), (b, a)):
-            if p is not None:
-                matrix[p, p] += g
-                if q is not None:
-                    matrix[p, q] -= g
-    current = numpy.zeros(len(index))
-    current[index["input"]] = 1.0
-    voltage = numpy.linalg.solve(matrix, current)
-    return voltage[index["input"]]
+    return driving_point_ohm(numbered, len(index), index["input"])
 
 
 def split(resistors, fingers, tails, bit, only=None):
@@ -137,16 +141,7 @@ def tail_return_ohm(path, resistors):
             return None
         return index.setdefault("input" if node in feet else node, len(index))
     branches = [(number(a), number(b), 1.0 / max(ohm, 1e-6)) for a, b, ohm in resistors if net(a) == "VSS"]
-    matrix = numpy.zeros((len(index), len(index)))
-    for a, b, g in branches:
-        for p, q in ((a, b), (b, a)):
-            if p is not None:
-                matrix[p, p] += g
-                if q is not None:
-                    matrix[p, q] -= g
-    current = numpy.zeros(len(index))
-    current[0] = 1.0
-    return numpy.linalg.solve(matrix, current)[0]
+    return driving_point_ohm(branches, len(index), 0)
 
 
 def main(path, *options):
