@@ -133,27 +133,28 @@ Transfer
 --------
 
 The behavioural model takes its gain, offset, DAC bit currents, trim steps and
-noise from block runs at the same corner. At tt its untrimmed transfer rises
-to 2.8 LSB of gain error at full scale. After the two-point correction from
-the codes at 2.5 and 17.5 mV (63 and 445) the error at the lower edge of every
-code lies between 0.53 and 0.75 LSB. Its mean comes from where 2.5 and
-17.5 mV fall within their codes, and its spread from the DAC's INL.
+noise from block runs at the same corner. At tt its untrimmed transfer stays
+within 0.23 LSB of the ideal over the whole range, since the full scale is
+held to twice VREF over the replica string (at revision 8a0556b it rose to
+2.8 LSB of gain error at full scale). After the two-point correction from the
+codes at 2.5 and 17.5 mV (64 and 448) the error at the lower edge of every
+code is at most 0.23 LSB, and its shape comes from the DAC's INL.
 
 .. image:: model_transfer_tt.png
 
 The plot is made by ``make model-plots`` (``scripts/plot_model.py transfer``)
-from the model bench's ``transitions.csv`` at tt, revision 8a0556b, with
+from the model bench's ``transitions.csv`` at tt, revision b1d2fc4, with
 parameters from the extracted front end and DAC.
 
-Over 40 DAC mismatch samples at slow the model gives a DNL of 0.904 LSB and an
-INL of 0.692 LSB (mean + 3 sigma of the largest magnitude of each sample,
+Over 40 DAC mismatch samples at slow the model gives a DNL of 0.818 LSB and an
+INL of 0.590 LSB (mean + 3 sigma of the largest magnitude of each sample,
 limits 1 and 1.5 LSB). The DNL peaks at the carries into bits 5 and above.
 
 .. image:: model_linearity_slow.png
 
 The plot is made by ``make model-plots`` (``scripts/plot_model.py
 linearity``) from the 40 ``transitions.csv`` files of ``signoff sim
-signoff/gemrail.toml model --corner slow --samples 40`` at revision 8a0556b.
+signoff/gemrail.toml model --corner slow --samples 40`` at revision b1d2fc4.
 
 Tap current
 -----------
@@ -302,8 +303,9 @@ balance span 64 to 448 (%)  +0.393    +0.323    +0.482    0.1
 The balance span misses its bound and stands in ``signoff/pending``. Most of
 the shift is the two resistor heads of Rs, which the replica string of the
 bias, still a schematic, does not carry. The gain is a ratio of the two, so
-this part goes once the string is drawn with the same unit. With the DNL
-shift added, the model's 40-sample DNL is 0.921 LSB.
+this part goes once the string is drawn with the same unit. With the largest
+DNL shift added, the model's 40-sample DNL (0.818 LSB in the CI run of
+revision 51bcccc) comes to 0.835 LSB.
 
 .. image:: gr_frontend_layout.png
 

@@ -664,7 +664,8 @@ balance_span_error_pct  fast    0.1754      0.6578      +0.4824
 
 The DAC meets both bounds, with the gain at fast close to its bound. With the
 model's 0.9038 LSB (CI run of revision 733b87d) the DNL at 255 to 256 sums to
-0.9213 LSB, inside the 1 LSB limit. The largest DNL over all codes moves by up
+0.9213 LSB, inside the 1 LSB limit, and with the 0.818 LSB of the CI run of
+revision 51bcccc to 0.835 LSB. The largest DNL over all codes moves by up
 to 0.049 LSB (0.302 LSB at slow). The balance span still misses its bound at
 every corner, by 0.32 to 0.48%, where the old front end gave 3.3 to 4.1%. Most
 of what is left is the two resistor heads of Rs (see Balance with wire
