@@ -101,8 +101,9 @@ CI are in the corner crossings note under `doc/`.
 ![Whole circuit at tt](doc/convert_tt.png)
 
 The plot shows the DAC trial code and the preamplifier output over the three
-conversions of the convert bench at tt. It was made by
-`scripts/plot_convert.py` from the `frame.dat` of the same CI run.
+conversions of the convert bench at tt, which read 64, 448 and 256. It was
+made by `scripts/plot_convert.py` from the `frame.dat` of the CI run of
+revision 51bcccc.
 
 ## Use
 
