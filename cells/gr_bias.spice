@@ -57,17 +57,17 @@ xrr39 CHAIN38 CHAIN39 VSS rppd w=2u l=7.47u            ; Rs unit
 xrr40 CHAIN39 VSS VSS rppd w=2u l=7.47u                ; Rs unit
 
 * NBIAS DIODE
-* The NBIAS unit is a self-cascode, a foot of w=8u l=4u under a top eight times wider. The
-* foot drain sits at the same voltage in the diode and in every copy, so a copy follows the
-* diode within 0.6% at slow and tt and 1.3% at fast for drains from 0.12 V above that node
-* up to 0.6 V. A plain unit gains 9% from 0.3 to 0.6 V at slow. The top must stay one
-* finger, because four 16 um fingers lower the foot drain by 28 mV and nearly triple the
-* error at the DAC tail.
+* The NBIAS unit is a self-cascode, a foot of w=8u l=4u under a top eight times wider. Its
+* foot drain moves little with the copy's drain, where a plain unit gains 9% from 0.3 to 0.6 V
+* at slow. The top must stay one finger, because four 16 um fingers lower the foot drain by
+* 28 mV and nearly triple the error at the DAC tail.
 * The diode's own top is nine times the foot. Its drain is its gate, so it runs with 0.09 to
 * 0.19 V across it while the DAC tail's top has 0.4 to 0.5 V, and with the unit top the tail
 * read 1.2% above twice the diode at ff, wcs, 125 C. The wider top lifts the diode's foot
-* drain toward the tail's. Copies with their drain near NBIAS (VB replica sink, trim tail) run
-* about 0.6% lower with it, which scales only the branch current and the trim step.
+* drain toward the tail's, and the tail reads -0.82% to +0.45% against twice the diode at
+* the corners and crossings of the full-scale rows (DAC bench). Copies with their drain near
+* NBIAS (VB replica sink, trim tail) run about 0.6% lower with it, which scales only the
+* branch current and the trim step.
 xmsrc NBIAS PBIAS VDD VDD sg13_lv_pmos w=20u l=1u      ; PBIAS unit
 xmdio NBIAS NBIAS DIODE_FOOT VSS sg13_lv_nmos w=72u l=4u ng=1 ; nine times the foot, see above
 xmdio_foot DIODE_FOOT NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ; NBIAS unit foot

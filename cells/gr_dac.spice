@@ -4,7 +4,7 @@
 * Two bias units give 20 uA. A unit is a self-cascode, so the tail follows the NBIAS diode
 * while the top stays saturated. The ladder input sits at 0.38 V or more at every corner and at
 * 1.08 V, 125 C. The top keeps 50 mV above saturation with wcs resistors there and sits at its
-* edge with ss devices and bcs resistors, where the full scale still holds within 0.5%.
+* edge with ss devices and bcs resistors, where the full scale still holds within 0.8%.
 xtail1 rung8 NBIAS tail1_foot VSS sg13_lv_nmos w=64u l=4u ng=1 ; bias unit top
 xtail1_foot tail1_foot NBIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=1 ; bias unit foot
 xtail2 rung8 NBIAS tail2_foot VSS sg13_lv_nmos w=64u l=4u ng=1 ; bias unit top

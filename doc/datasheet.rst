@@ -268,7 +268,8 @@ code  10 kHz  100 kHz  1 MHz  10 MHz
 
 The worst figure is 22.9 LSB at slow and 16.4 LSB at fast, always at code 448
 and 10 MHz, against 0.5 LSB. Converting 10.00 and 17.50 mV with 20 mV of
-ripple at 1.4 MHz moves the codes by up to 5 LSB. Both rows are open. Nearly
+ripple at 1.37 and 1.4 MHz moves the codes by up to 3 LSB (supply_transient
+bench, CI run of revision 51bcccc). Both rows are open. Nearly
 all of the ripple is current that the DAC draws from SH: the ladder follows
 its gates at VDD, the leg tops follow SH, and the charge that moves with them
 grows with the code. Until the DAC output is changed, the supply must carry

@@ -168,6 +168,24 @@ Logic and benches
   analysis opens a new plot, ``if $a eq b`` never matches (``strcmp`` does),
   and ``$name[index]`` does not substitute. The benches print each figure
   within its own plot.
+- **Logic lost under a path with capitals.** The trim, agreement and power
+  benches named the logic under the project's root, ngspice lowercased the
+  quoted path, and from a clone under a folder with capitals every conversion
+  read 0. A batch deck of the logic alone then stalled after its operating
+  point instead of ending. Each command bench now copies the logic into its run
+  folder under a lowercase name, and the first warning that it did not load
+  stops the run and names the file.
+- **Agreement that could not miss.** The model's offset is fitted at the
+  balance at code 256 with c = 16, where agreement was judged, so a model with
+  twice the Rs still agreed at 10 mV. The agreement bench now also converts 5
+  and 15 mV with c = 16 and 12.5 mV with c = 31 in the same transient.
+- **RC check without its folder.** On a fresh build folder ``make rc-check``
+  wrote its capacitance-only logs into a folder that did not exist yet, and
+  every figure read as missing. Each run rule now makes the folder first.
+- **Supply plot of a missed row.** ``signoff sim`` ends in a failure while the
+  supply rows miss, and ``signoff sim --corner tt`` also runs the hot
+  low-supply crossing in a second folder. ``make supply-plot`` counts a run
+  whose log shows the row judged and reads the plain corner's folder.
 
 Model
 -----
