@@ -5,7 +5,7 @@ sys.path.insert(0, os.getcwd())
 
 from gemrail import comparator, frame, trim
 from gemrail.measure import LSB_MV, MeasureError, read_columns
-from gemrail.session import Spice, SpiceError, clockless_frame
+from gemrail.session import Spice, SpiceError, static_deck
 
 ROOT = os.getcwd()
 RUN = os.environ["SIGNOFF_DIR"]
@@ -18,26 +18,9 @@ SWEEP_MV, SWEEP_STEP_MV = 1.2, 0.02
 
 
 def deck_text():
-    lines = clockless_frame("gemrail balance: preamp balance drop at the two trim codes, untrimmed, latch in reset",
-                            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT) + [
-        f"vrail_set rail_set 0 dc {frame.rail_amps(CODES[0] * LSB_MV)}",
-        "",
-        "* DAC CODE, TRIM PINS, LATCH",
-        "* Kit buffers drive every digital input, as the logic does.",
-    ]
-    for bit in range(8, -1, -1):
-        lines += [f"vd{bit} ld{bit} 0 0", f"xbd{bit} dac{bit} ld{bit} vdd_ip 0 sg13g2_buf_1"]
-    for bit in range(4, -1, -1):
-        level = "{vdd}" if TRIM_CODE >> bit & 1 else "0"
-        lines += [f"vt{bit} lt{bit} 0 {level}", f"xbt{bit} t{bit} lt{bit} vdd_ip 0 sg13g2_buf_1"]
-    lines += [
-        "vlatch llatch 0 0",
-        "xbl latch llatch vdd_ip 0 sg13g2_buf_1",
-        "xbc cmp_buf cmp vdd_ip 0 sg13g2_buf_1",
-        "xdut vdd_ip 0 taph tapl vref dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 t4 t3 t2 t1 t0 latch cmp gr_analog",
-        ".end", "",
-    ]
-    return "\n".join(lines)
+    return static_deck("gemrail balance: preamp balance drop at the two trim codes, untrimmed, latch in reset",
+                       os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT,
+                       frame.rail_amps(CODES[0] * LSB_MV), 0, TRIM_CODE, "vlatch llatch 0 0")
 
 
 def balance_mv(spice, code, vdd):

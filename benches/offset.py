@@ -5,7 +5,7 @@ sys.path.insert(0, os.getcwd())
 
 from gemrail import comparator, frame
 from gemrail.measure import CLOCK_NS, MeasureError, read_columns
-from gemrail.session import Spice, SpiceError, clockless_frame
+from gemrail.session import Spice, SpiceError, static_deck
 
 ROOT = os.getcwd()
 RUN = os.environ["SIGNOFF_DIR"]
@@ -26,27 +26,10 @@ READ_S = LATCH_RISE_S + CLOCK_NS * 1e-9
 
 
 def deck_text():
-    lines = clockless_frame("gemrail offset: trial at code 256, untrimmed, on the whole analog chain",
-                            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT) + [
-        f"vrail_set rail_set 0 dc {frame.rail_amps(comparator.TRIAL_MV)}",
-        "",
-        "* DAC AT THE TRIAL CODE, TRIM PINS, LATCH",
-        "* Kit buffers drive every digital input, as the logic does.",
-    ]
-    for bit in range(8, -1, -1):
-        level = "{vdd}" if comparator.TRIAL_CODE >> bit & 1 else "0"
-        lines += [f"vd{bit} ld{bit} 0 {level}", f"xbd{bit} dac{bit} ld{bit} vdd_ip 0 sg13g2_buf_1"]
-    for bit in range(4, -1, -1):
-        level = "{vdd}" if TRIM_CODE >> bit & 1 else "0"
-        lines += [f"vt{bit} lt{bit} 0 {level}", f"xbt{bit} t{bit} lt{bit} vdd_ip 0 sg13g2_buf_1"]
-    lines += [
-        f"vlatch llatch 0 pwl(0 0 {LATCH_RISE_S - 0.5e-9:.4e} 0 {LATCH_RISE_S + 0.5e-9:.4e} {{vdd}})",
-        "xbl latch llatch vdd_ip 0 sg13g2_buf_1",
-        "xbc cmp_buf cmp vdd_ip 0 sg13g2_buf_1",
-        "xdut vdd_ip 0 taph tapl vref dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 t4 t3 t2 t1 t0 latch cmp gr_analog",
-        ".end", "",
-    ]
-    return "\n".join(lines)
+    latch = f"vlatch llatch 0 pwl(0 0 {LATCH_RISE_S - 0.5e-9:.4e} 0 {LATCH_RISE_S + 0.5e-9:.4e} {{vdd}})"
+    return static_deck("gemrail offset: trial at code 256, untrimmed, on the whole analog chain",
+                       os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT,
+                       frame.rail_amps(comparator.TRIAL_MV), comparator.TRIAL_CODE, TRIM_CODE, latch)
 
 
 class Trial:

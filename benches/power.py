@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from gemrail import frame, measure
-from gemrail.session import SpiceError, batch_failures, run_batch, whole_deck
+from gemrail.session import SpiceError, batch_failures, kit_cells, run_batch, whole_deck
 
 INPUT_MV = 10.00
 CONVERSIONS = 1
@@ -145,7 +145,6 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    kit_cells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
     # ANALOG, LOGIC IN d_cosim
     analog_body = "\n".join([
@@ -191,7 +190,7 @@ def main():
     logic_text = "\n".join([
         "gemrail power: logic as kit cells, clock and decisions of the analog run",
         f".include {header}",
-        f".include {kit_cells}",
+        f".include {kit_cells()}",
         f".include {os.path.join(root, 'build/synth/gr_sar.spice')}",
         supply,
         f"vclk clk_src 0 {pwl(split_ramps(clock, RAMP_PIECES))}",

@@ -357,37 +357,34 @@ def supply_response(folder, name, code):
 def supply_referred_lsb(folder, name, code):
     """Frequency and the ripple of run NAME at CODE referred to the drop, in LSB for RIPPLE_V."""
     frequency, gain = supply_response(folder, "gain", code)
+    return frequency, referred_lsb(frequency, gain, *supply_response(folder, name, code), f"{name} run at code {code}")
+
+
+def referred_lsb(frequency, gain, output_frequency, output, name):
+    """Output over the gain from the drop at each frequency, in LSB for RIPPLE_V."""
     if any(g == 0 for g in gain):
-        raise measure.MeasureError(f"no gain from the drop at code {code}")
-    path_frequency, output = supply_response(folder, name, code)
-    if path_frequency != frequency:
-        raise measure.MeasureError(f"the {name} and gain runs at code {code} differ in frequency")
-    return frequency, [abs(o / g) * RIPPLE_V / (measure.LSB_MV * 1e-3) for o, g in zip(output, gain)]
+        raise measure.MeasureError(f"no gain from the drop for the {name}")
+    if output_frequency != frequency:
+        raise measure.MeasureError(f"the {name} and its gain run differ in frequency")
+    return [abs(o / g) * RIPPLE_V / (measure.LSB_MV * 1e-3) for o, g in zip(output, gain)]
 
 
 def supply_ripple_lsb(folder):
     """Input-referred ripple for 20 mV on the supply, worst over frequency, by code and by path."""
-    def response(name, code):
-        return supply_response(folder, name, code)
-
     lines, worst_codes, decision_codes = [], [], []
     for code in SUPPLY_CODES:
         drop, (prep, pren) = measure.read_vectors(os.path.join(folder, f"supply_sweep_{code}.dat"), 2, minimum=3)
         lines.append((f"balance_{code}_mv", measure.first_crossing(drop, [p - n for p, n in zip(prep, pren)], 0.0) * 1e3))
-        frequency, gain = response("gain", code)
-
-        def referred_lsb(name):
-            return supply_referred_lsb(folder, name, code)[1]
+        frequency, gain = supply_response(folder, "gain", code)
+        _, output = whole = supply_response(folder, "all", code)
+        total = referred_lsb(frequency, gain, *whole, f"all run at code {code}")
 
         # The paths add as phasors, so their sum must give the run with the ripple on every path
-        total = referred_lsb("all")
         summed = [0j] * len(frequency)
         for name in SUPPLY_PATHS:
-            path_frequency, output = response(name, code)
-            summed = [s + o for s, o in zip(summed, output)]
-            share = referred_lsb(name)
-            lines.append((f"{name}_{code}_lsb", max(share)))
-        _, output = response("all", code)
+            path = supply_response(folder, name, code)
+            summed = [s + o for s, o in zip(summed, path[1])]
+            lines.append((f"{name}_{code}_lsb", max(referred_lsb(frequency, gain, *path, f"{name} run at code {code}"))))
         if all(o == 0 for o in output):
             raise measure.MeasureError(f"no response to the supply at code {code}")
         mismatch = max(abs(s - o) / abs(o) for s, o in zip(summed, output) if o != 0)
@@ -404,7 +401,6 @@ def supply_ripple_lsb(folder):
 
         # The same output referred through the gain at the lowest frequency, as the decision of a
         # slow input sees it
-        _, output = response("all", code)
         at_decision = [abs(o / gain[0]) * RIPPLE_V / (measure.LSB_MV * 1e-3) for o in output]
         lines.append((f"decision_{code}_lsb", max(at_decision)))
         decision_codes.append(max(at_decision))

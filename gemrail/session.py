@@ -134,22 +134,45 @@ def place_logic(text, root, folder):
     return text.replace(LOGIC_SOURCE, LOGIC)
 
 
-def clockless_frame(title, header, netlist, root):
-    """Deck lines of the analog with its supply and strap, no clock, reset or logic."""
-    kit_cells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+def kit_cells():
+    return os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+def static_deck(title, header, netlist, root, rail_amps, dac_code, trim_code, latch_source):
+    """Deck text of the analog with fixed DAC and trim pins and no clock, reset or logic.
+
+    The pins are sources vd8 to vd0 and vt4 to vt0 behind kit buffers, as the logic drives them,
+    so a bench can alter them. LATCH_SOURCE is the line of the source vlatch at node llatch.
+    """
     supply = open(os.path.join(root, "benches", "supply.inc")).read()
     supply = "\n".join(line for line in supply.splitlines()
                        if not re.match(r"(vclk|rclk|cclk|vrst)\s", line, re.IGNORECASE))
     strap = open(os.path.join(root, "benches", "strap.inc")).read()
     analog = open(os.path.join(root, "cells", "gr_analog.spice")).read()
-    return [title, f".include {header}", f".include {netlist}", f".include {kit_cells}", analog, supply, strap]
+    lines = [title, f".include {header}", f".include {netlist}", f".include {kit_cells()}", analog, supply, strap,
+             f"vrail_set rail_set 0 dc {rail_amps}", "",
+             "* DAC CODE, TRIM PINS, LATCH",
+             "* Kit buffers drive every digital input, as the logic does."]
+    for bit in range(8, -1, -1):
+        level = "{vdd}" if dac_code >> bit & 1 else "0"
+        lines += [f"vd{bit} ld{bit} 0 {level}", f"xbd{bit} dac{bit} ld{bit} vdd_ip 0 sg13g2_buf_1"]
+    for bit in range(4, -1, -1):
+        level = "{vdd}" if trim_code >> bit & 1 else "0"
+        lines += [f"vt{bit} lt{bit} 0 {level}", f"xbt{bit} t{bit} lt{bit} vdd_ip 0 sg13g2_buf_1"]
+    lines += [
+        latch_source,
+        "xbl latch llatch vdd_ip 0 sg13g2_buf_1",
+        "xbc cmp_buf cmp vdd_ip 0 sg13g2_buf_1",
+        "xdut vdd_ip 0 taph tapl vref dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 t4 t3 t2 t1 t0 latch cmp gr_analog",
+        ".end", "",
+    ]
+    return "\n".join(lines)
 
 
 def whole_deck(title, header, netlist, root, folder, body):
     """Deck text of the whole converter around gr_analog, for command benches run in FOLDER."""
-    kit_cells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     frame = "".join(open(os.path.join(root, "benches", name)).read() for name in ("supply.inc", "strap.inc", "cosim.inc"))
     frame = place_logic(frame, root, folder).replace("$ROOT", root)
     analog = open(os.path.join(root, "cells", "gr_analog.spice")).read()
-    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {kit_cells}",
+    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {kit_cells()}",
                       analog, frame, body, ".end", ""])
