@@ -8,11 +8,12 @@ CROSSING_CORNERS ?= slow_cold fast_cold fast_hot_low slow_hot_low slow_bcs fast_
 CROSSING_BENCHES ?= load settle taps reference startup dac noise
 HOT_LOW_CORNERS ?= fast_hot_low slow_hot_low
 HOT_LOW_BENCHES ?= convert trim
+BLOCKS := gr_frontend gr_dac
 
 .PHONY: all convert test unit signoff crossings taps-samples dac-samples clean
 
-all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice build/layout/gr_frontend.gds build/layout/gr_dac.gds \
-  build/extracted/merged/gr_frontend.spice build/extracted/merged/gr_dac.spice
+all: build/rtl/gr_sar.vvp build/synth/gr_sar.spice $(foreach block,$(BLOCKS),build/layout/$(block).gds \
+  build/extracted/merged/$(block).spice)
 
 # LOGIC FOR d_cosim
 build/rtl/gr_sar.vvp: rtl/gr_sar.sv
@@ -27,21 +28,20 @@ build/synth/gr_sar.json: rtl/gr_sar.sv scripts/synth.tcl
 build/synth/gr_sar.spice: build/synth/gr_sar.json scripts/netlist.py
 	$(PYTHON) scripts/netlist.py $< $(KIT_CELLS) $@
 
-# FRONT-END LAYOUT
-# Magic would load an old gr_frontend.mag and paint over it, so its folder starts empty
-build/layout/gr_frontend.gds: layout/gr_frontend.tcl layout/geometry.tcl scripts/mark_rppd.py
-	rm -rf build/layout/magic
-	mkdir -p build/layout/magic
-	cd build/layout/magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/gr_frontend.tcl < /dev/null > magic.log 2>&1
-	python3 scripts/mark_rppd.py build/layout/magic/gr_frontend.gds $@
+# LAYOUTS
+# One Magic script a block. Magic would load an old .mag and paint over it, so each block's
+# folder starts empty. RESISTORS_<block> names the resistor kinds whose implant and EXTBlock
+# layers scripts/mark_resistors.py adds to Magic's GDS.
+RESISTORS_gr_frontend := rppd
+RESISTORS_gr_trim := rppd
+RESISTORS_gr_bias := rppd
+RESISTORS_gr_preamp := rhigh
 
-# DAC LAYOUT
-# Magic would load an old gr_dac.mag and paint over it, so its folder starts empty
-build/layout/gr_dac.gds: layout/gr_dac.tcl layout/geometry.tcl
-	rm -rf build/layout/dac_magic
-	mkdir -p build/layout/dac_magic
-	cd build/layout/dac_magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/gr_dac.tcl < /dev/null > magic.log 2>&1
-	cp build/layout/dac_magic/gr_dac.gds $@
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl scripts/mark_resistors.py
+	rm -rf build/layout/$*_magic
+	mkdir -p build/layout/$*_magic
+	cd build/layout/$*_magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
+	python3 scripts/mark_resistors.py build/layout/$*_magic/$*.gds $@ $(RESISTORS_$*)
 
 # EXTRACTED CELLS FOR THE WHOLE-CIRCUIT BENCHES
 # Magic writes every finger as a device of its own. The models configurations simulate the same

@@ -541,7 +541,7 @@ Layout
 
 - **rppd not found by LVS.** Magic's GDS carried pSD and EXTBlock only around
   the resistor heads, because the body is on layer 128/0, not on poly (5/0).
-  ``scripts/mark_rppd.py`` covers the union of both layers.
+  ``scripts/mark_resistors.py`` covers the union of both layers.
 - **Stale cell under the script.** The planted faults were first not caught,
   because Magic's ``load gr_frontend`` picked up an old .mag in the build
   folder and painted over it. Each layout rule now empties its Magic folder

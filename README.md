@@ -182,7 +182,7 @@ run on their own lines, GH and GL, because the offset trim acts on the gates.
 The DAC current leaves the head of the high Rs on two cuts of its own and runs
 in metal4 to the SH port, while each pair source leaves its own head on a cut
 of its own (a Kelvin join), so the DAC current crosses no wire that the pair
-current shares. Each tap lands on its head through 20 via2 cuts. `scripts/mark_rppd.py` adds the pSD
+current shares. Each tap lands on its head through 20 via2 cuts. `scripts/mark_resistors.py` adds the pSD
 and EXTBlock layers that Magic leaves out over the resistor bodies. Magic
 extracts 408 fF of wiring, and every whole-circuit row runs on that extracted
 netlist.
