@@ -142,11 +142,13 @@ $(SHEET_OUT)/power_blocks_tt.log: benches/power_blocks.sp | $(SHEET_CONFIG) all
 	signoff sim $(SHEET_CONFIG) power_blocks --corner tt -j 1 --out $(SHEET_OUT)/power_blocks_tt > $@ 2>&1 \
 	  || (cat $@; rm -f $@; exit 1)
 
+# The share of each block needs device names, so it is read on the schematics
 sheet-noise: all
 	mkdir -p $(SHEET_OUT)
-	signoff sim $(CONFIG) noise --corner tt -j 1 --out $(SHEET_OUT)/noise_tt | tee $(SHEET_OUT)/noise_tt.log
+	signoff sim $(CONFIG) noise --corner tt --schematic --at by_block=1 -j 1 --out $(SHEET_OUT)/noise_tt \
+	  | tee $(SHEET_OUT)/noise_tt.log
 	$(PLOT_PYTHON) scripts/plot_blocks.py noise --revision $(SHEET_REVISION) \
-	  $(SHEET_OUT)/noise_tt/spec/noise/tt/run.log doc/noise_tt.png
+	  $(SHEET_OUT)/noise_tt/spec/noise/tt_by_block_1.0/run.log doc/noise_tt.png
 
 # Transfer at tt and linearity over 40 DAC mismatch samples at slow, from the model bench's
 # transitions.csv in each run folder.

@@ -23,6 +23,27 @@ vout sh out 0
 vdump vdd dump 0
 xdac out dump d8 d7 d6 d5 d4 d3 d2 d1 d0 nbias vdd 0 gr_dac
 
+* REPLICA STRING COPY
+* The bias block is drawn, and its devices carry other names, so the string current is SENSE over
+* the string's resistance, read from a copy of 40 Rs units that carries the same current.
+.subckt side_quarter top bottom
+xunit1 top mid1 0 rppd w=2u l=7.47u
+xunit2 mid1 mid2 0 rppd w=2u l=7.47u
+xunit3 mid2 mid3 0 rppd w=2u l=7.47u
+xunit4 mid3 bottom 0 rppd w=2u l=7.47u
+.ends side_quarter
+iside 0 side 10u
+xside1 side side1 side_quarter
+xside2 side1 side2 side_quarter
+xside3 side2 side3 side_quarter
+xside4 side3 side4 side_quarter
+xside5 side4 side5 side_quarter
+xside6 side5 side6 side_quarter
+xside7 side6 side7 side_quarter
+xside8 side7 side8 side_quarter
+xside9 side8 side9 side_quarter
+xside10 side9 0 side_quarter
+
 * CODE
 * The sweep index runs through the codes in Gray order, so one bit moves from each code to the
 * next, and that bit ramps over the middle of the step. The drivers then pass through their
@@ -46,15 +67,15 @@ bd0 d0 0 v = {vdd} * level(v(index), 0)
 .control
 set num_threads=1
 
-* TAIL AND REFERENCE AT MID CODE
+* TAIL AND REFERENCE AT FULL SCALE
 * The full scale is judged against twice the replica-string current that VREF alone would drive,
-* so the string current and SENSE are read beside the PBIAS copy and the NBIAS diode. The DAC is
-* drawn, and its extracted netlist keeps only the labelled nets, so the tail headroom shows as
-* the ladder input and as full_scale_error_pct when the tail leaves saturation.
+* so SENSE is read beside the string copy. The extracted netlists keep only the labelled nets, so
+* the tail headroom shows as the ladder input and as full_scale_error_pct when the tail leaves
+* saturation.
 alter vindex dc = 511
 op
-wrdata dac_op.dat v(xdac.rung8) @n.xbias.xmdio.nsg13_lv_nmos[ids] v(sh) v(vdd) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-wrdata dac_reference.dat v(vref) v(xbias.sense) @n.xbias.xmref.nsg13_lv_pmos[ids] @n.xbias.xmsrc.nsg13_lv_pmos[ids]
+wrdata dac_op.dat v(xdac.rung8) v(sh) v(vdd) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+wrdata dac_reference.dat v(vref) v(xbias.sense) v(side)
 
 * CODE SWEEP
 * Eight steps a code; every eighth point is a settled code.

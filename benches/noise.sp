@@ -39,6 +39,10 @@ xt1 T1 0 VDD 0 sg13g2_buf_1
 xt0 T0 0 VDD 0 sg13g2_buf_1
 xlatchbuf LATCH 0 VDD 0 sg13g2_buf_1
 
+* SHARE BY BLOCK, OFF IN CI
+.param by_block=0
+.csparam by_block_flag={by_block}
+
 * SOLVER
 * KLU gives wrong results in .noise, so the sparse solver is forced
 .options sparse
@@ -82,88 +86,91 @@ noise v(prep,pren) vdrop dec 10 0.1 1g 1
 wrdata noise_total.dat onoise_total
 
 * CONTRIBUTION BY BLOCK
-* ngspice names every noise part of a device. The device totals of the OSDI models are wrong,
-* so the parts are summed. Each block is named by its devices. The front end and the DAC are
-* what remains, together, because their extracted devices carry the names the layouts give them.
-set appendwrite
-foreach dev xpreamp.xminp xpreamp.xminn xpreamp.xmtail
-  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    wrdata noise_preamp.dat onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}
+* Run with by_block = 1 on the schematics only, because extracted devices carry the names that
+* the layouts give them. ngspice names every noise part of a device. The device totals of the
+* OSDI models are wrong, so the parts are summed. Each block is named by its devices, and the
+* front end and the DAC are what remains, together.
+if by_block_flag > 0
+  set appendwrite
+  foreach dev xpreamp.xminp xpreamp.xminn xpreamp.xmtail
+    foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+      wrdata noise_preamp.dat onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}
+    end
   end
-end
-foreach dev xpreamp.xrloadp xpreamp.xrloadn
-  set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
-  wrdata noise_preamp.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_body thermal noise"
-  wrdata noise_preamp.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_end 1 parasitic shot noise"
-  wrdata noise_preamp.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_end 1 resistance thermal noise"
-  wrdata noise_preamp.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_end 2 parasitic shot noise"
-  wrdata noise_preamp.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_end 2 resistance thermal noise"
-  wrdata noise_preamp.dat "$part"
-end
-foreach dev xlatch.xmclkn xlatch.xmcna xlatch.xmcnb xlatch.xmian xlatch.xmibn xlatch.xmon xlatch.xmq3 xlatch.xmq4 xlatch.xmqb3 xlatch.xmqb4 xlatch.xmroa xlatch.xmrob xlatch.xmrxa xlatch.xmrxb xlatchbuf.xn0 xlatchbuf.xn1 xcmp.xn0 xcmp.xn1
-  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    wrdata noise_latch.dat onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}
+  foreach dev xpreamp.xrloadp xpreamp.xrloadn
+    set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
+    wrdata noise_preamp.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_body thermal noise"
+    wrdata noise_preamp.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_end 1 parasitic shot noise"
+    wrdata noise_preamp.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_end 1 resistance thermal noise"
+    wrdata noise_preamp.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_end 2 parasitic shot noise"
+    wrdata noise_preamp.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_end 2 resistance thermal noise"
+    wrdata noise_preamp.dat "$part"
   end
-end
-foreach dev xlatch.xmclkp xlatch.xmcpa xlatch.xmcpb xlatch.xmiap xlatch.xmibp xlatch.xminn xlatch.xminp xlatch.xmop xlatch.xmq1 xlatch.xmq2 xlatch.xmqb1 xlatch.xmqb2 xlatch.xmtail xlatchbuf.xp0 xlatchbuf.xp1 xcmp.xp0 xcmp.xp1
-  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    wrdata noise_latch.dat onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}
+  foreach dev xlatch.xmclkn xlatch.xmcna xlatch.xmcnb xlatch.xmian xlatch.xmibn xlatch.xmon xlatch.xmq3 xlatch.xmq4 xlatch.xmqb3 xlatch.xmqb4 xlatch.xmroa xlatch.xmrob xlatch.xmrxa xlatch.xmrxb xlatchbuf.xn0 xlatchbuf.xn1 xcmp.xn0 xcmp.xn1
+    foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+      wrdata noise_latch.dat onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}
+    end
   end
-end
-foreach dev xbias.xmcas xbias.xmcdb xbias.xmcdt xbias.xmdio xbias.xmdio_foot xbias.xmfa xbias.xmfb xbias.xmkic xbias.xmkic_foot xbias.xmla xbias.xmlb xbias.xmsen xbias.xmsen_foot xbias.xmsnk xbias.xmsnk_a xbias.xmsnk_b
-  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    wrdata noise_bias.dat onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}
+  foreach dev xlatch.xmclkp xlatch.xmcpa xlatch.xmcpb xlatch.xmiap xlatch.xmibp xlatch.xminn xlatch.xminp xlatch.xmop xlatch.xmq1 xlatch.xmq2 xlatch.xmqb1 xlatch.xmqb2 xlatch.xmtail xlatchbuf.xp0 xlatchbuf.xp1 xcmp.xp0 xcmp.xp1
+    foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+      wrdata noise_latch.dat onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}
+    end
   end
-end
-foreach dev xbias.xmcsr xbias.xmia xbias.xmib xbias.xmot xbias.xmpa xbias.xmpb xbias.xmpua xbias.xmpub xbias.xmref xbias.xmrep xbias.xmsrc
-  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    wrdata noise_bias.dat onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}
+  foreach dev xbias.xmcas xbias.xmcdb xbias.xmcdt xbias.xmdio xbias.xmdio_foot xbias.xmfa xbias.xmfb xbias.xmkic xbias.xmkic_foot xbias.xmla xbias.xmlb xbias.xmsen xbias.xmsen_foot xbias.xmsnk xbias.xmsnk_a xbias.xmsnk_b
+    foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+      wrdata noise_bias.dat onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}
+    end
   end
-end
-foreach dev xbias.xrr1 xbias.xrr2 xbias.xrr3 xbias.xrr4 xbias.xrr5 xbias.xrr6 xbias.xrr7 xbias.xrr8 xbias.xrr9 xbias.xrr10 xbias.xrr11 xbias.xrr12 xbias.xrr13 xbias.xrr14 xbias.xrr15 xbias.xrr16 xbias.xrr17 xbias.xrr18 xbias.xrr19 xbias.xrr20 xbias.xrr21 xbias.xrr22 xbias.xrr23 xbias.xrr24 xbias.xrr25 xbias.xrr26 xbias.xrr27 xbias.xrr28 xbias.xrr29 xbias.xrr30 xbias.xrr31 xbias.xrr32 xbias.xrr33 xbias.xrr34 xbias.xrr35 xbias.xrr36 xbias.xrr37 xbias.xrr38 xbias.xrr39 xbias.xrr40 xbias.xrrep xbias.xrgate_a xbias.xrgate_b
-  set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
-  wrdata noise_bias.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_body thermal noise"
-  wrdata noise_bias.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_end 1 parasitic shot noise"
-  wrdata noise_bias.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_end 1 resistance thermal noise"
-  wrdata noise_bias.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_end 2 parasitic shot noise"
-  wrdata noise_bias.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_end 2 resistance thermal noise"
-  wrdata noise_bias.dat "$part"
-end
-foreach dev xtrim.xdrive0_n xtrim.xdrive1_n xtrim.xdrive2_n xtrim.xdrive3_n xtrim.xdrive4_n xtrim.xinvert0_n xtrim.xinvert1_n xtrim.xinvert2_n xtrim.xinvert3_n xtrim.xinvert4_n xtrim.xgl0 xtrim.xgl1 xtrim.xgl2 xtrim.xgl3 xtrim.xgl4 xtrim.xgh0 xtrim.xgh1 xtrim.xgh2 xtrim.xgh3 xtrim.xgh4 xtrim.xgh_fixed xtrim.xtail_a xtrim.xtail_b xtrim.xtail_top xtrim.xunit0 xtrim.xunit1 xtrim.xunit2 xtrim.xunit3 xtrim.xunit4 xtrim.xunit_fixed xt4.xn0 xt4.xn1 xt3.xn0 xt3.xn1 xt2.xn0 xt2.xn1 xt1.xn0 xt1.xn1 xt0.xn0 xt0.xn1
-  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    wrdata noise_trim.dat onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}
+  foreach dev xbias.xmcsr xbias.xmia xbias.xmib xbias.xmot xbias.xmpa xbias.xmpb xbias.xmpua xbias.xmpub xbias.xmref xbias.xmrep xbias.xmsrc
+    foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+      wrdata noise_bias.dat onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}
+    end
   end
-end
-foreach dev xtrim.xdrive0_p xtrim.xdrive1_p xtrim.xdrive2_p xtrim.xdrive3_p xtrim.xdrive4_p xtrim.xinvert0_p xtrim.xinvert1_p xtrim.xinvert2_p xtrim.xinvert3_p xtrim.xinvert4_p xt4.xp0 xt4.xp1 xt3.xp0 xt3.xp1 xt2.xp0 xt2.xp1 xt1.xp0 xt1.xp1 xt0.xp0 xt0.xp1
-  foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
-    wrdata noise_trim.dat onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}
+  foreach dev xbias.xrr1 xbias.xrr2 xbias.xrr3 xbias.xrr4 xbias.xrr5 xbias.xrr6 xbias.xrr7 xbias.xrr8 xbias.xrr9 xbias.xrr10 xbias.xrr11 xbias.xrr12 xbias.xrr13 xbias.xrr14 xbias.xrr15 xbias.xrr16 xbias.xrr17 xbias.xrr18 xbias.xrr19 xbias.xrr20 xbias.xrr21 xbias.xrr22 xbias.xrr23 xbias.xrr24 xbias.xrr25 xbias.xrr26 xbias.xrr27 xbias.xrr28 xbias.xrr29 xbias.xrr30 xbias.xrr31 xbias.xrr32 xbias.xrr33 xbias.xrr34 xbias.xrr35 xbias.xrr36 xbias.xrr37 xbias.xrr38 xbias.xrr39 xbias.xrr40 xbias.xrrep xbias.xrgate_a xbias.xrgate_b
+    set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
+    wrdata noise_bias.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_body thermal noise"
+    wrdata noise_bias.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_end 1 parasitic shot noise"
+    wrdata noise_bias.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_end 1 resistance thermal noise"
+    wrdata noise_bias.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_end 2 parasitic shot noise"
+    wrdata noise_bias.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_end 2 resistance thermal noise"
+    wrdata noise_bias.dat "$part"
   end
+  foreach dev xtrim.xdrive0_n xtrim.xdrive1_n xtrim.xdrive2_n xtrim.xdrive3_n xtrim.xdrive4_n xtrim.xinvert0_n xtrim.xinvert1_n xtrim.xinvert2_n xtrim.xinvert3_n xtrim.xinvert4_n xtrim.xgl0 xtrim.xgl1 xtrim.xgl2 xtrim.xgl3 xtrim.xgl4 xtrim.xgh0 xtrim.xgh1 xtrim.xgh2 xtrim.xgh3 xtrim.xgh4 xtrim.xgh_fixed xtrim.xtail_a xtrim.xtail_b xtrim.xtail_top xtrim.xunit0 xtrim.xunit1 xtrim.xunit2 xtrim.xunit3 xtrim.xunit4 xtrim.xunit_fixed xt4.xn0 xt4.xn1 xt3.xn0 xt3.xn1 xt2.xn0 xt2.xn1 xt1.xn0 xt1.xn1 xt0.xn0 xt0.xn1
+    foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+      wrdata noise_trim.dat onoise_total_n.{$dev}.nsg13_lv_nmos_{$part}
+    end
+  end
+  foreach dev xtrim.xdrive0_p xtrim.xdrive1_p xtrim.xdrive2_p xtrim.xdrive3_p xtrim.xdrive4_p xtrim.xinvert0_p xtrim.xinvert1_p xtrim.xinvert2_p xtrim.xinvert3_p xtrim.xinvert4_p xt4.xp0 xt4.xp1 xt3.xp0 xt3.xp1 xt2.xp0 xt2.xp1 xt1.xp0 xt1.xp1 xt0.xp0 xt0.xp1
+    foreach part flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell
+      wrdata noise_trim.dat onoise_total_n.{$dev}.nsg13_lv_pmos_{$part}
+    end
+  end
+  foreach dev xtrim.xrgh xtrim.xrgl
+    set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
+    wrdata noise_trim.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_body thermal noise"
+    wrdata noise_trim.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_end 1 parasitic shot noise"
+    wrdata noise_trim.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_end 1 resistance thermal noise"
+    wrdata noise_trim.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_end 2 parasitic shot noise"
+    wrdata noise_trim.dat "$part"
+    set part = "onoise_total_n.{$dev}.nr1_end 2 resistance thermal noise"
+    wrdata noise_trim.dat "$part"
+  end
+  unset appendwrite
 end
-foreach dev xtrim.xrgh xtrim.xrgl
-  set part = "onoise_total_n.{$dev}.nr1_body 1/f noise"
-  wrdata noise_trim.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_body thermal noise"
-  wrdata noise_trim.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_end 1 parasitic shot noise"
-  wrdata noise_trim.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_end 1 resistance thermal noise"
-  wrdata noise_trim.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_end 2 parasitic shot noise"
-  wrdata noise_trim.dat "$part"
-  set part = "onoise_total_n.{$dev}.nr1_end 2 resistance thermal noise"
-  wrdata noise_trim.dat "$part"
-end
-unset appendwrite
 
 * ONE Rs UNIT
 noise v(rcheck) icheck lin 1 100k 100k

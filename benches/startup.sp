@@ -14,14 +14,14 @@ creference vref 0 1p
 xdut vdd 0 taph tapl vref vdd 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 cmp gr_analog
 
 * BIAS CURRENTS
-.save v(vdd)
-.save @n.xdut.xbias.xmref.nsg13_lv_pmos[ids] @n.xdut.xbias.xmdio.nsg13_lv_nmos[ids]
-.save @n.xdut.xbias.xmrep.nsg13_lv_pmos[ids] @n.xdut.xbias.xmot.nsg13_lv_pmos[ids]
-* The front end and the DAC are drawn, and their extracted devices carry other names, so the
-* branches are read from the drop across each Rs over its nominal 1 kohm. Their difference is the
-* DAC output at code 256, because the trim at c = 16 offsets both gates alike.
-.save @n.xdut.xbias.xmcsr.nsg13_lv_pmos[ids] v(taph) v(tapl) v(xdut.sh) v(xdut.sl)
-.save @n.xdut.xtrim.xtail_b.nsg13_lv_nmos[ids] @n.xdut.xpre.xmtail.nsg13_lv_pmos[ids]
+* Every block is drawn, and the extracted devices carry other names, so each current is read from a
+* drop across a resistor: the replica string from SENSE, the two branches and the VB replica
+* across their Rs units, the trim tail across the two gate resistors, and the preamplifier tail
+* across its loads. The branch difference is the DAC output at code 256, because the trim at
+* c = 16 offsets both gates alike. The PBIAS slices inside the bias block follow the string and
+* the NBIAS copies follow the DAC and trim tails.
+.save v(vdd) v(xdut.xbias.sense) v(taph) v(xdut.sh) v(tapl) v(xdut.sl) v(xdut.xbias.source)
+.save v(xdut.vb) v(xdut.gh) v(xdut.gl) v(xdut.prep) v(xdut.pren)
 
 .control
 set num_threads=1
@@ -29,15 +29,13 @@ set num_threads=1
 * Every transient starts from zero with uic, so no operating point can stand in for the start-up
 * circuit. Each run ends 40 us after the supply reaches 90%, and the last sample is taken as final.
 tran 10n 41u uic
-wrdata startup_fast.dat v(vdd) @n.xdut.xbias.xmref.nsg13_lv_pmos[ids] @n.xdut.xbias.xmdio.nsg13_lv_nmos[ids]
-+ @n.xdut.xbias.xmrep.nsg13_lv_pmos[ids] @n.xdut.xbias.xmot.nsg13_lv_pmos[ids] @n.xdut.xbias.xmcsr.nsg13_lv_pmos[ids]
-+ v(taph) v(xdut.sh) v(tapl) v(xdut.sl) @n.xdut.xtrim.xtail_b.nsg13_lv_nmos[ids] @n.xdut.xpre.xmtail.nsg13_lv_pmos[ids]
+wrdata startup_fast.dat v(vdd) v(xdut.xbias.sense) v(taph) v(xdut.sh) v(tapl) v(xdut.sl) v(xdut.xbias.source)
++ v(xdut.vb) v(xdut.gh) v(xdut.gl) v(xdut.prep) v(xdut.pren)
 
 alterparam ramp=100u
 reset
 tran 50n 130u uic
-wrdata startup_slow.dat v(vdd) @n.xdut.xbias.xmref.nsg13_lv_pmos[ids] @n.xdut.xbias.xmdio.nsg13_lv_nmos[ids]
-+ @n.xdut.xbias.xmrep.nsg13_lv_pmos[ids] @n.xdut.xbias.xmot.nsg13_lv_pmos[ids] @n.xdut.xbias.xmcsr.nsg13_lv_pmos[ids]
-+ v(taph) v(xdut.sh) v(tapl) v(xdut.sl) @n.xdut.xtrim.xtail_b.nsg13_lv_nmos[ids] @n.xdut.xpre.xmtail.nsg13_lv_pmos[ids]
+wrdata startup_slow.dat v(vdd) v(xdut.xbias.sense) v(taph) v(xdut.sh) v(tapl) v(xdut.sl) v(xdut.xbias.source)
++ v(xdut.vb) v(xdut.gh) v(xdut.gl) v(xdut.prep) v(xdut.pren)
 .endc
 .end

@@ -167,21 +167,26 @@ def phase_margin_deg(folder):
     ]
 
 
-# Currents of the startup deck, in the order of its columns after VDD
-STARTUP_CURRENTS = ["rrep", "nbias_diode", "vb_replica", "ota_tail", "cascode_bias"]
+# Nominal resistances that turn the startup deck's drops into currents. Only the ratio of each
+# current to its final value is judged, so a corner's sheet resistance does not matter.
 RS_OHM = 1e3
+STRING_OHM = 40 * RS_OHM
+PREAMP_LOAD_OHM = 74e3
 
 
 def startup_run(path):
     """Settling time of one supply ramp: from VDD at 90% to the last time a bias current is 1% off."""
     time, columns = measure.read_vectors(path, 12, minimum=100)
-    vdd, *first, taph, sh, tapl, sl, trim_tail, preamp_tail = columns
-    currents = dict(zip(STARTUP_CURRENTS, first))
-    currents["branch_high"] = [(tap - source) / RS_OHM for tap, source in zip(taph, sh)]
-    currents["branch_low"] = [(tap - source) / RS_OHM for tap, source in zip(tapl, sl)]
+    vdd, sense, taph, sh, tapl, sl, source, vb, gh, gl, prep, pren = columns
+    currents = {
+        "string": [value / STRING_OHM for value in sense],
+        "vb_replica": [(tap - node) / RS_OHM for tap, node in zip(tapl, source)],
+        "branch_high": [(tap - node) / RS_OHM for tap, node in zip(taph, sh)],
+        "branch_low": [(tap - node) / RS_OHM for tap, node in zip(tapl, sl)],
+        "trim_tail": [(2 * gate - high - low) / RS_OHM for gate, high, low in zip(vb, gh, gl)],
+        "preamp_tail": [(plus + minus) / PREAMP_LOAD_OHM for plus, minus in zip(prep, pren)],
+    }
     currents["dac_output"] = [high - low for high, low in zip(currents["branch_high"], currents["branch_low"])]
-    currents["trim_tail"] = trim_tail
-    currents["preamp_tail"] = preamp_tail
 
     # A block that never started ends at a few nA, where the ratio to the final value means nothing
     for name, current in currents.items():
@@ -214,8 +219,17 @@ NOISE_PARTS = {"trim": 912, "bias": 663, "preamp": 57, "latch": 525}
 CHECK_CURRENT_A = 1e-6
 
 
-def input_lsb_rms(folder):
-    """Input-referred noise at balance, with each block's share, from the integrated noise of ngspice."""
+def by_block():
+    """The noise deck's by_block parameter, which only a datasheet run sets."""
+    return float(os.environ.get("SIGNOFF_BY_BLOCK", "0")) > 0
+
+
+def input_lsb_rms(folder, shares_by_block=None):
+    """Input-referred noise at balance from the integrated noise of ngspice, and each block's share
+    when the deck wrote the parts."""
+    if shares_by_block is None:
+        shares_by_block = by_block()
+
     def path(name):
         return os.path.join(folder, f"noise_{name}.dat")
 
@@ -236,22 +250,23 @@ def input_lsb_rms(folder):
     corner_db = 20 * math.log10(frontend_gain) - 3
     frontend_3db = measure.first_crossing(frequency, frontend_db, corner_db, direction=-1)
 
-    # The front end and the DAC are what remains, because their extracted devices carry the
-    # names of the layout
     (total,) = single("total", 1)
-    squares = {}
-    for block, parts in NOISE_PARTS.items():
-        _, (values,) = measure.read_vectors(path(block), 1, increasing=False)
-        if len(values) != parts:
-            raise measure.MeasureError(f"{path(block)}: {len(values)} noise parts, expected {parts}")
-        squares[block] = sum(value * value for value in values)
-    squares["frontend_dac"] = total * total - sum(squares.values())
-    if squares["frontend_dac"] < 0:
-        raise measure.MeasureError("block contributions exceed the total")
-
     (rs_spectrum,) = single("rs", 1)
     referred = gain_lf * measure.LSB_MV * 1e-3
-    shares = [(f"{block}_lsb", math.sqrt(squares[block]) / referred) for block in ["frontend_dac", *NOISE_PARTS]]
+    shares = []
+    if shares_by_block:
+        # The front end and the DAC are what remains, as their schematic devices are not listed
+        squares = {}
+        for block, parts in NOISE_PARTS.items():
+            _, (values,) = measure.read_vectors(path(block), 1, increasing=False)
+            if len(values) != parts:
+                raise measure.MeasureError(f"{path(block)}: {len(values)} noise parts, expected {parts}")
+            squares[block] = sum(value * value for value in values)
+        squares["frontend_dac"] = total * total - sum(squares.values())
+        if squares["frontend_dac"] < 0:
+            raise measure.MeasureError("block contributions exceed the total")
+        shares = [(f"{block}_lsb", math.sqrt(squares[block]) / referred) for block in ["frontend_dac", *NOISE_PARTS]]
+
     return [
         ("balance_drop", balance_drop),
         ("balance_mv", balance_drop * 1e3),
@@ -272,6 +287,7 @@ def input_lsb_rms(folder):
 
 DAC_WEIGHTS = [256, 128, 64, 32, 16, 8, 4, 2, 1]
 DAC_IDEAL_FULL_SCALE_A = 20e-6 * 511 / 512
+SIDE_STRING_A = 10e-6
 
 
 def dac_code(vdd, bits):
@@ -280,17 +296,15 @@ def dac_code(vdd, bits):
 
 def full_scale_error_pct(folder):
     """Full scale, gain error, DNL and INL of the DAC from a sweep of every code."""
-    _, (ladder_input, reference, sh, vdd, *bits) = measure.read_vectors(os.path.join(folder, "dac_op.dat"), 13)
-    reference_ua = reference[0] * 1e6
-    if reference_ua <= 0:
-        raise measure.MeasureError("no reference current in the NBIAS diode")
+    _, (ladder_input, sh, vdd, *bits) = measure.read_vectors(os.path.join(folder, "dac_op.dat"), 12)
 
     # VREF over the string's own resistance, so an offset at SENSE counts against the full scale
-    _, columns = measure.read_vectors(os.path.join(folder, "dac_reference.dat"), 4)
-    vref, sense, string, copy = (column[0] for column in columns)
-    if vref <= 0 or sense <= 0 or string <= 0 or copy <= 0:
-        raise measure.MeasureError("no reference voltage or no current in the replica string or its copy")
-    string_ohm = sense / string
+    _, columns = measure.read_vectors(os.path.join(folder, "dac_reference.dat"), 3)
+    vref, sense, side = (column[0] for column in columns)
+    if vref <= 0 or sense <= 0 or side <= 0:
+        raise measure.MeasureError("no reference voltage, no voltage at SENSE or no drop on the string copy")
+    string_ohm = side / SIDE_STRING_A
+    string = sense / string_ohm
     ideal_full_scale = 2 * 511 / 512 * vref / string_ohm
 
     # Eight steps a code, so every eighth point is a settled code
@@ -312,17 +326,13 @@ def full_scale_error_pct(folder):
     trim_slope = (sink[448] - sink[64]) / 384
     mid_error = [(sink[code] - sink[64] - (code - 64) * trim_slope) / lsb for code in (255, 256)]
     full_scale_ua = sink[511] * 1e6
-    full_scale_ratio = full_scale_ua / reference_ua
     deviation_pct = (sink[511] / ideal_full_scale - 1) * 100
     return [
         ("ladder_input_v", ladder_input[0]),
-        ("reference_ua", reference_ua),
         ("string_ua", string * 1e6),
         ("string_kohm", string_ohm / 1e3),
         ("sense_offset_mv", (sense - vref) * 1e3),
-        ("pbias_copy_ratio", copy / string),
-        ("nbias_diode_ratio", reference_ua / (copy * 1e6)),
-        ("tail_ratio", total[511] / (2 * reference_ua * 1e-6)),
+        ("tail_ratio", total[511] / (2 * string)),
         ("ladder_ratio", sink[511] / total[511] * 512 / 511),
         ("ideal_full_scale_ua", ideal_full_scale * 1e6),
         ("sh_v", sh[0]),
@@ -335,7 +345,6 @@ def full_scale_error_pct(folder):
         ("mid_dnl_lsb", dnl[255]),
         ("mid_error_lsb", max(abs(value) for value in mid_error)),
         ("zero_code_na", sink[0] * 1e9),
-        ("full_scale_ratio", full_scale_ratio),
         ("full_scale_deviation_pct", deviation_pct),
         ("full_scale_error_pct", abs(deviation_pct)),
     ] + [(f"dnl_bit{bit}", dnl[2 ** bit - 1]) for bit in range(1, 8)]

@@ -103,7 +103,7 @@ def main(argv=None):
         else:
             parts, total = noise_parts(args.log)
             title = (f"Input-referred noise by group at tt, {total:.3f} LSB rms in all, an estimate from .noise\n"
-                     f"(noise bench at revision {args.revision})")
+                     f"(noise bench on the schematics at revision {args.revision})")
             unit = "LSB rms"
     except FigureError as error:
         print(f"plot_blocks: {error}", file=sys.stderr)

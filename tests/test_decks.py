@@ -367,8 +367,8 @@ def startup_case(tmp_path, fast=None, slow=None):
 
 
 def test_startup_known_rise_and_ramp_times(tmp_path):
-    fast = {"rises": {"rrep": (0.2, 0.5)}}
-    slow = {"following": ("cascode_bias",)}
+    fast = {"rises": {"string": (0.2, 0.5)}}
+    slow = {"following": ("trim_tail",)}
     result = figures(post.settle_us, startup_case(tmp_path, fast, slow))
     assert result["settle_fast_ramp_us"] == pytest.approx(generate.startup_answer(**fast), abs=0.005)
     assert result["settle_fast_ramp_us"] == pytest.approx(0.2 + 0.5 * 4.60517 - 0.91, abs=0.005)
@@ -386,29 +386,30 @@ def test_startup_times_are_those_of_the_last_run(tmp_path):
 
 @pytest.mark.parametrize("fast_tau_us, slow_tau_us", [(3.0, 0.1), (0.1, 3.0)])
 def test_startup_figure_is_the_longer_ramp_in_both_orders(tmp_path, fast_tau_us, slow_tau_us):
-    fast = {"rises": {"ota_tail": (0.2, fast_tau_us)}}
-    slow = {"rises": {"ota_tail": (80.0, slow_tau_us)}}
+    fast = {"rises": {"vb_replica": (0.2, fast_tau_us)}}
+    slow = {"rises": {"vb_replica": (80.0, slow_tau_us)}}
     result = figures(post.settle_us, startup_case(tmp_path, fast, slow))
     longer = max(generate.startup_answer(**fast), generate.startup_answer(ramp_us=100.0, **slow))
     assert result["settle_us"] == pytest.approx(longer, abs=0.01)
 
 
-@pytest.mark.parametrize("slowest", ["rrep", "branch_low", "preamp_tail"])
+@pytest.mark.parametrize("slowest", ["string", "branch_low", "preamp_tail"])
 def test_startup_takes_the_slowest_current_wherever_it_lies(tmp_path, slowest):
-    fast = {"rises": {"rrep": (0.2, 0.6), "branch_low": (0.2, 0.6), "preamp_tail": (0.2, 0.6), slowest: (0.3, 0.8)}}
+    fast = {"rises": {"string": (0.2, 0.6), "branch_low": (0.2, 0.6), "preamp_tail": (0.2, 0.6), slowest: (0.3, 0.8)}}
     result = figures(post.settle_us, startup_case(tmp_path, fast))
     assert result["settle_fast_ramp_us"] == pytest.approx(0.3 + 0.8 * 4.60517 - 0.91, abs=0.005)
 
 
 def test_startup_overshoot_counts_at_its_last_crossing(tmp_path):
     folder = startup_case(tmp_path)
-    # rrep overshoots by 50% and decays with 1 us from 2 us, within 1% at 2 + ln 50 us
+    # The string current (SENSE over 40 kohm) overshoots by 50% and decays with 1 us from 2 us,
+    # within 1% at 2 + ln 50 us
     lines = (folder / "startup_fast.dat").read_text().splitlines()
     for number, line in enumerate(lines[1:], 1):
         fields = line.split()
         t_us = float(fields[0]) * 1e6
         overshoot = 0.5 * math.exp(-(t_us - 2.0)) if t_us > 2.0 else 0.5 * (t_us > 0.5)
-        fields[3] = f"{10e-6 * (1 + overshoot) if t_us > 0.5 else 0.0:.10e}"
+        fields[3] = f"{0.4 * (1 + overshoot) if t_us > 0.5 else 0.0:.10e}"
         lines[number] = " ".join(fields)
     (folder / "startup_fast.dat").write_text("\n".join(lines) + "\n")
     result = figures(post.settle_us, folder)
@@ -473,7 +474,7 @@ def test_noise_operating_point_gain_and_pole(tmp_path):
 
 
 def test_noise_input_referred_total_and_block_shares(tmp_path):
-    result = figures(post.input_lsb_rms, noise_case(tmp_path))
+    result = figures(lambda folder: post.input_lsb_rms(folder, shares_by_block=True), noise_case(tmp_path))
     referred = 100 * LSB_V
     assert result["input_uv_rms"] == pytest.approx(10)
     assert result["input_lsb_rms"] == pytest.approx(1e-3 / referred)
@@ -490,15 +491,33 @@ def test_noise_slower_pole_reads_a_longer_time_constant(tmp_path):
     assert slow["frontend_tau_ns"] == pytest.approx(2 * fast["frontend_tau_ns"], rel=3e-3)
 
 
+def test_noise_without_shares_reads_no_block_file(tmp_path):
+    folder = noise_case(tmp_path)
+    for block in generate.NOISE_PARTS:
+        (folder / f"noise_{block}.dat").unlink()
+    result = figures(post.input_lsb_rms, folder)
+    assert result["input_lsb_rms"] == pytest.approx(1e-3 / (100 * LSB_V))
+    assert "trim_lsb" not in result
+
+
+@pytest.mark.parametrize("value, expected", [(None, False), ("0", False), ("1.0", True)])
+def test_noise_shares_follow_the_by_block_parameter(monkeypatch, value, expected):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_BY_BLOCK", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_BY_BLOCK", value)
+    assert post.by_block() is expected
+
+
 def test_noise_blocks_above_the_total_fail(tmp_path):
     with pytest.raises(MeasureError, match="exceed the total"):
-        post.input_lsb_rms(str(noise_case(tmp_path, total=5e-4)))
+        post.input_lsb_rms(str(noise_case(tmp_path, total=5e-4)), shares_by_block=True)
 
 
 def test_noise_block_with_a_part_missing_fails(tmp_path):
     parts = {**generate.NOISE_PARTS, "bias": (662, [2e-4])}
     with pytest.raises(MeasureError, match="noise parts"):
-        post.input_lsb_rms(str(noise_case(tmp_path, parts=parts)))
+        post.input_lsb_rms(str(noise_case(tmp_path, parts=parts)), shares_by_block=True)
 
 
 def test_noise_pole_outside_the_sweep_fails(tmp_path):
@@ -515,7 +534,7 @@ def noise_base(tmp_path_factory):
 @pytest.mark.parametrize("name", ["sweep", "op", "gain", "frontend", "total", "trim", "bias", "preamp", "latch", "rs"])
 def test_noise_damaged_file_fails(tmp_path, noise_base, name, damage):
     with pytest.raises(MeasureError):
-        post.input_lsb_rms(damaged(tmp_path, noise_base, f"noise_{name}.dat", damage))
+        post.input_lsb_rms(damaged(tmp_path, noise_base, f"noise_{name}.dat", damage), shares_by_block=True)
 
 
 # DAC
@@ -530,24 +549,22 @@ def test_dac_ideal_ladder_reads_no_error(tmp_path):
     assert result["dac_code"] == 256
     assert result["full_scale_ua"] == pytest.approx(20 * 511 / 512)
     assert result["ideal_full_scale_ua"] == pytest.approx(20 * 511 / 512)
-    assert result["reference_ua"] == pytest.approx(10)
+    assert result["string_ua"] == pytest.approx(10)
     assert (result["ladder_input_v"], result["sh_v"]) == (0.59, 1.18)
     assert result["string_kohm"] == pytest.approx(40)
-    for name in ("pbias_copy_ratio", "nbias_diode_ratio", "tail_ratio", "ladder_ratio"):
+    for name in ("tail_ratio", "ladder_ratio"):
         assert result[name] == pytest.approx(1), name
     for name in ("gain_error_pct", "first_split_error_pct", "dnl_lsb", "inl_lsb", "mid_dnl_lsb",
                  "mid_error_lsb", "zero_code_na", "sense_offset_mv", "full_scale_error_pct"):
         assert result[name] == pytest.approx(0, abs=1e-6), name
 
 
-def test_dac_gain_zero_code_and_reference_ratio(tmp_path):
-    result = figures(post.full_scale_error_pct, dac_case(tmp_path, gain=1.01, zero_a=2e-9, reference_a=9.9e-6))
+def test_dac_gain_and_zero_code(tmp_path):
+    result = figures(post.full_scale_error_pct, dac_case(tmp_path, gain=1.01, zero_a=2e-9))
     full_scale_ua = 20 * 511 / 512 * 1.01 + 0.002
     assert result["full_scale_ua"] == pytest.approx(full_scale_ua)
     assert result["gain_error_pct"] == pytest.approx((full_scale_ua / (20 * 511 / 512) - 1) * 100)
     assert result["zero_code_na"] == pytest.approx(2)
-    assert result["full_scale_ratio"] == pytest.approx(full_scale_ua / 9.9)
-    assert result["nbias_diode_ratio"] == pytest.approx(0.99)
     assert result["full_scale_error_pct"] == pytest.approx((full_scale_ua / (20 * 511 / 512) - 1) * 100)
     assert result["dnl_lsb"] == pytest.approx(0, abs=1e-6)
 
@@ -559,15 +576,22 @@ def test_dac_full_scale_error_is_a_magnitude_in_both_directions(tmp_path, gain):
     assert result["full_scale_error_pct"] == pytest.approx(1)
 
 
+def test_dac_full_scale_follows_the_string_resistance(tmp_path):
+    # A 1% longer string asks for 1% less current, so the same ladder reads 1% high
+    result = figures(post.full_scale_error_pct, dac_case(tmp_path, string_ohm=40.4e3))
+    assert result["string_kohm"] == pytest.approx(40.4)
+    assert result["ideal_full_scale_ua"] == pytest.approx(20 * 511 / 512 / 1.01)
+    assert result["full_scale_deviation_pct"] == pytest.approx(1)
+
+
 def test_dac_offset_at_sense_counts_against_the_full_scale(tmp_path):
-    # SENSE 1 mV high with the same string current: the string is 0.25% longer than VREF implies
-    result = figures(post.full_scale_error_pct, dac_case(tmp_path, sense=0.401, copy_a=10.2e-6))
+    # SENSE 1 mV high drives 0.25% more current into the string than VREF alone would
+    result = figures(post.full_scale_error_pct, dac_case(tmp_path, sense=0.401, gain=0.401 / 0.4))
     assert result["sense_offset_mv"] == pytest.approx(1)
-    assert result["string_kohm"] == pytest.approx(40.1)
-    assert result["ideal_full_scale_ua"] == pytest.approx(20 * 511 / 512 * 0.4 / 0.401)
+    assert result["string_ua"] == pytest.approx(10.025)
+    assert result["ideal_full_scale_ua"] == pytest.approx(20 * 511 / 512)
     assert result["full_scale_deviation_pct"] == pytest.approx((0.401 / 0.4 - 1) * 100)
-    assert result["pbias_copy_ratio"] == pytest.approx(1.02)
-    assert result["nbias_diode_ratio"] == pytest.approx(1 / 1.02)
+    assert result["tail_ratio"] == pytest.approx(1)
 
 
 def test_dac_heavy_msb_element_gives_known_dnl_inl_and_split(tmp_path):
@@ -605,14 +629,9 @@ def test_dac_sweep_that_repeats_a_code_fails(tmp_path):
         post.full_scale_error_pct(str(dac_case(tmp_path, codes=lambda n: n // 2)))
 
 
-def test_dac_without_reference_current_fails(tmp_path):
-    with pytest.raises(MeasureError, match="reference"):
-        post.full_scale_error_pct(str(dac_case(tmp_path, reference_a=0.0)))
-
-
-@pytest.mark.parametrize("option", ["vref", "sense", "string_a", "copy_a"])
-def test_dac_without_string_current_or_reference_voltage_fails(tmp_path, option):
-    with pytest.raises(MeasureError, match="replica string"):
+@pytest.mark.parametrize("option", ["vref", "sense", "string_ohm"])
+def test_dac_without_reference_voltage_or_string_drop_fails(tmp_path, option):
+    with pytest.raises(MeasureError, match="SENSE"):
         post.full_scale_error_pct(str(dac_case(tmp_path, **{option: 0.0})))
 
 

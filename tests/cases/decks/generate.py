@@ -105,11 +105,10 @@ def reference_answer(a0=1000.0, poles_hz=(1e3, 1e6)):
 # STARTUP
 # Each current rises as 1 - exp(-(t - t0) / tau) from its own t0 to its final value, so it comes
 # within 1% at t0 + tau ln 100. A current that follows VDD comes within 1% when VDD reaches 99%.
-STARTUP_COLUMNS = ["rrep", "nbias_diode", "vb_replica", "ota_tail", "cascode_bias", "branch_high",
-                   "branch_low", "trim_tail", "preamp_tail"]
-STARTUP_FINAL = {"rrep": 10e-6, "nbias_diode": 10e-6, "vb_replica": -10e-6, "ota_tail": -4e-6,
-                 "cascode_bias": -2e-6, "branch_high": 30e-6, "branch_low": 10e-6, "trim_tail": 5e-6,
-                 "preamp_tail": -20e-6}
+STARTUP_COLUMNS = ["string", "vb_replica", "branch_high", "branch_low", "trim_tail", "preamp_tail"]
+STARTUP_FINAL = {"string": 10e-6, "vb_replica": 10e-6, "branch_high": 30e-6, "branch_low": 10e-6,
+                 "trim_tail": 5e-6, "preamp_tail": 10e-6}
+STARTUP_VB = 0.8
 STARTUP_VDD = 1.2
 
 
@@ -132,9 +131,10 @@ def startup_case(path, ramp_us=1.0, end_us=41.0, step_ns=100.0, rises=None, foll
             level[name] = final[name] * share
         taph = vdd - 2e-3
         tapl = taph - 10e-3
-        row = [vdd] + [level[name] for name in STARTUP_COLUMNS[:5]]
-        row += [taph, taph - 1e3 * level["branch_high"], tapl, tapl - 1e3 * level["branch_low"]]
-        row += [level["trim_tail"], level["preamp_tail"]]
+        gate = STARTUP_VB - 0.5e3 * level["trim_tail"]
+        row = [vdd, 40e3 * level["string"], taph, taph - 1e3 * level["branch_high"], tapl,
+               tapl - 1e3 * level["branch_low"], tapl - 1e3 * level["vb_replica"], STARTUP_VB, gate, gate,
+               37e3 * level["preamp_tail"], 37e3 * level["preamp_tail"]]
         time.append(t_ns * 1e-9)
         for column, value in zip(columns, row):
             column.append(value)
@@ -191,13 +191,14 @@ def dac_sink(code, gain=1.0, errors=None, zero_a=0.0):
     return zero_a + DAC_UNIT_A * gain * units
 
 
-def dac_case(folder, gain=1.0, errors=None, zero_a=0.0, reference_a=10e-6, vdd=1.2, codes=None,
-             vref=0.4, sense=0.4, string_a=10e-6, copy_a=10e-6):
+def dac_case(folder, gain=1.0, errors=None, zero_a=0.0, vdd=1.2, codes=None, vref=0.4, sense=0.4,
+             string_ohm=40e3):
     def bits(code):
         return [vdd * (code & weight != 0) for weight in DAC_WEIGHTS]
 
-    write(folder / "dac_op.dat", [0.59], [0.59], [reference_a], [1.18], [vdd], *[[bit] for bit in bits(256)])
-    write(folder / "dac_reference.dat", [0.59], [vref], [sense], [string_a], [copy_a])
+    # The string copy carries 10 uA
+    write(folder / "dac_op.dat", [0.59], [0.59], [1.18], [vdd], *[[bit] for bit in bits(256)])
+    write(folder / "dac_reference.dat", [0.59], [vref], [sense], [string_ohm * 10e-6])
     ladder_a = DAC_UNIT_A * gain * 512
     lines = []
     for n in range(512):
