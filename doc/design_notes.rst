@@ -558,6 +558,21 @@ Layout
   branches from the drops across Rs, the noise bench takes the front end and
   DAC together as what remains after the named blocks, and the DAC bench
   prints the ladder input and the full-scale error.
+- **Device probes on the remaining blocks.** The startup bench read five bias
+  currents by device, the DAC bench the NBIAS diode, the string's PBIAS device
+  and its copy, and the noise bench split its total by the device names of the
+  bias, trim, preamplifier and latch. Extraction takes those names away. The
+  startup bench now reads each current as a drop across a resistor: SENSE over
+  the string, the VB replica across its Rs unit, the trim tail across the two
+  gate resistors and the preamplifier tail across its loads. The PBIAS slices
+  inside the bias follow the string. The DAC bench takes the string's
+  resistance from a copy of 40 Rs units in the deck that carries 10 uA, and
+  judges the full scale against VREF over it. On the schematic bias at tt it
+  reads 0.02670%, against 0.02668% from the device currents. The PBIAS copy
+  and the NBIAS diode can no longer be told apart, so ``tail_ratio`` is now
+  the ladder current over twice the string current. The noise bench splits by
+  block only with ``by_block = 1``, which ``make sheet-noise`` sets on the
+  schematics.
 - **DAC finger widths.** Dividing the total leg width (15.9 um) by n gave
   3.98 um fingers, whose pads sat on the node lines (M2.b). Every leg now uses
   7.95 um fingers. Series fingers are rounded to 10 nm (8.06 against
