@@ -12,8 +12,4 @@ xminn OUTP INN TAIL TAIL sg13_lv_pmos w=80u l=1u ng=8
 * LOADS
 xrloadn OUTN VSS VSS rhigh w=4u l=208u   ; output common mode 0.37 V at typical, matching
 xrloadp OUTP VSS VSS rhigh w=4u l=208u
-
-* WIRE LOAD
-cw_outp OUTP VSS 10f   ; wire load estimate, latch input
-cw_outn OUTN VSS 10f   ; wire load estimate, latch input
 .ends gr_preamp

@@ -5,9 +5,11 @@ import klayout.db as db
 GATPOLY = (5, 0)
 POLYRES = (128, 0)
 PSD = (14, 0)
+NSD = (7, 0)
 EXTBLOCK = (111, 0)
 PSD_MARGIN_UM = 0.18
 EXTBLOCK_MARGIN_UM = 0.38
+RHIGH_MARGIN_UM = 0.38
 
 
 def body_of(layout, cell):
@@ -33,7 +35,18 @@ def mark_rppd(layout, cell):
     return True
 
 
-MARKERS = {"rppd": mark_rppd}
+# Magic leaves rhigh without nSD and EXTBlock. Both take the same outline, because the kit wants
+# pSD and nSD identical over the resistor (Rhi.b), and the margin merges them across a row (EXTB.b).
+def mark_rhigh(layout, cell):
+    body = body_of(layout, cell)
+    if body.is_empty():
+        return False
+    grow(layout, cell, NSD, body, RHIGH_MARGIN_UM)
+    grow(layout, cell, EXTBLOCK, body, RHIGH_MARGIN_UM)
+    return True
+
+
+MARKERS = {"rppd": mark_rppd, "rhigh": mark_rhigh}
 
 
 def mark(source, target, kinds):
