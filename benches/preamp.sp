@@ -65,21 +65,16 @@ if pre_drop < 5.1m
 end
 
 * FIGURES
-meas dc input_offset find front at=$&pre_drop
-meas dc input_cm find common at=$&pre_drop
-meas dc tail_vsd find tail_drop at=$&pre_drop
-meas dc front_gain find front_slope at=$&pre_drop
+meas dc input_offset_v find front at=$&pre_drop
+meas dc input_cm_v find common at=$&pre_drop
+meas dc tail_vsd_v find tail_drop at=$&pre_drop
+meas dc frontend_gain find front_slope at=$&pre_drop
 meas dc output_slope find pre_slope at=$&pre_drop
 let offset_uv = 1e6*(pre_drop-front_drop)
-let input_offset_mv = 1e3*input_offset
-let input_cm_v = input_cm
-let frontend_gain = front_gain
-let gain = output_slope/front_gain
+let input_offset_mv = 1e3*input_offset_v
+let gain = output_slope/frontend_gain
 echo "offset_uv = $&offset_uv"
 echo "input_offset_mv = $&input_offset_mv"
-echo "input_cm_v = $&input_cm_v"
-echo "tail_vsd_v = $&tail_vsd"
-echo "frontend_gain = $&frontend_gain"
 echo "gain = $&gain"
 .endc
 .end
