@@ -63,8 +63,4 @@ xdrive0_n gate_gl0 gate_gh0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, 
 * a resistor ratio. The sides are crossed: current on GL lowers the code as current on SH would.
 xrgh VB GH VSS rppd w=2u l=7.47u   ; Rs unit
 xrgl VB GL VSS rppd w=2u l=7.47u   ; Rs unit
-
-* WIRE LOADS
-cw_gh GH VSS 50f ; wire load estimate
-cw_gl GL VSS 50f ; wire load estimate
 .ends gr_trim
