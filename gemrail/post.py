@@ -413,6 +413,42 @@ def supply_ripple_lsb(folder):
     return lines + [("decision_lsb", max(decision_codes)), ("ripple_lsb", max(worst_codes))]
 
 
+TRIM_CODES = 32
+
+
+def trim_steps(folder):
+    """Mean trim step and the largest deviation of a step from it, from the gate offset at every code."""
+    _, (gh, gl, vb, *pins) = measure.read_vectors(os.path.join(folder, "trim_sweep.dat"), 8, minimum=TRIM_CODES)
+    if len(gh) != TRIM_CODES:
+        raise measure.MeasureError(f"{len(gh)} trim codes in the sweep, expected {TRIM_CODES}")
+    high = max(max(pin) for pin in pins) / 2
+    for index in range(TRIM_CODES):
+        bits = [1 if pin[index] > high else 0 for pin in pins]
+        code = sum(bit << (4 - position) for position, bit in enumerate(bits))
+        if code != index:
+            raise measure.MeasureError(f"point {index} of the sweep holds trim code {code}")
+    offset_mv = [(h - l) * 1e3 for h, l in zip(gh, gl)]
+    steps = [later - earlier for earlier, later in zip(offset_mv, offset_mv[1:])]
+    mean = (offset_mv[-1] - offset_mv[0]) / (TRIM_CODES - 1)
+    if mean <= 0:
+        raise measure.MeasureError("the gate offset does not rise with the trim code")
+    deviations = [step - mean for step in steps]
+    worst = max(range(len(steps)), key=lambda index: abs(deviations[index]))
+    return [
+        ("vb_v", vb[0]),
+        ("offset_c0_mv", offset_mv[0]),
+        ("offset_c16_mv", offset_mv[16]),
+        ("offset_c31_mv", offset_mv[-1]),
+        ("step_mv", mean),
+        ("step_lsb", mean / measure.LSB_MV),
+        ("smallest_step_mv", min(steps)),
+        ("largest_step_mv", max(steps)),
+        ("worst_transition", worst),
+        ("step_deviation_pct", abs(deviations[worst]) / mean * 100),
+        ("step_deviation_lsb", abs(deviations[worst]) / measure.LSB_MV),
+    ]
+
+
 BLOCK_BENCHES = {
     "dac": full_scale_error_pct,
     "noise": input_lsb_rms,
@@ -422,6 +458,7 @@ BLOCK_BENCHES = {
     "load": gm_ratio,
     "taps": tap_currents_ua,
     "supply": supply_ripple_lsb,
+    "trim_step": trim_steps,
 }
 
 

@@ -688,3 +688,76 @@ def supply_base(tmp_path_factory):
 def test_supply_damaged_file_fails(tmp_path, supply_base, name, damage):
     with pytest.raises(MeasureError):
         post.supply_ripple_lsb(damaged(tmp_path, supply_base, name, damage))
+
+
+# TRIM STEP
+def write_trim_sweep(path, offsets_mv, codes=None, vb=0.8, vdd=1.2):
+    codes = range(len(offsets_mv)) if codes is None else codes
+    lines = []
+    for index, (offset, code) in enumerate(zip(offsets_mv, codes)):
+        count = index + 0.25
+        values = [vb + offset * 0.5e-3, vb - offset * 0.5e-3, vb]
+        values += [vdd * ((code >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
+        lines.append(" ".join(f"{count:.3e} {value:.9e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def trim_offsets(step_mv=0.3, bumps=None):
+    offsets, level = [], -16 * step_mv
+    for code in range(32):
+        if code:
+            level += step_mv + (bumps or {}).get(code - 1, 0.0)
+        offsets.append(level)
+    return offsets
+
+
+def test_trim_one_wide_step_gives_its_known_deviation(tmp_path):
+    write_trim_sweep(tmp_path / "trim_sweep.dat", trim_offsets(bumps={15: 0.1}))
+    result = figures(post.trim_steps, tmp_path)
+    mean = 9.4 / 31
+    assert result["step_mv"] == pytest.approx(mean)
+    assert result["step_lsb"] == pytest.approx(mean / (20.0 / 512))
+    assert result["largest_step_mv"] == pytest.approx(0.4)
+    assert result["smallest_step_mv"] == pytest.approx(0.3)
+    assert result["worst_transition"] == 15
+    assert result["step_deviation_lsb"] == pytest.approx((0.4 - mean) / (20.0 / 512))
+    assert result["step_deviation_pct"] == pytest.approx((0.4 - mean) / mean * 100)
+
+
+@pytest.mark.parametrize("transition", [0, 15, 30])
+@pytest.mark.parametrize("bump, other", [(0.12, -0.05), (-0.12, 0.05)])
+def test_trim_worst_step_wherever_it_lies_and_of_either_sign(tmp_path, transition, bump, other):
+    bumps = {transition: bump, (transition + 7) % 31: other}
+    write_trim_sweep(tmp_path / "trim_sweep.dat", trim_offsets(bumps=bumps))
+    result = figures(post.trim_steps, tmp_path)
+    assert result["worst_transition"] == transition
+    assert result["step_deviation_lsb"] == pytest.approx((0.12 - 0.07 / 31) / (20.0 / 512))
+
+
+def test_trim_swapped_gate_lines_fail(tmp_path):
+    write_trim_sweep(tmp_path / "trim_sweep.dat", [-offset for offset in trim_offsets()])
+    with pytest.raises(MeasureError, match="does not rise"):
+        post.trim_steps(str(tmp_path))
+
+
+def test_trim_codes_out_of_order_fail(tmp_path):
+    codes = list(range(32))
+    codes[3], codes[4] = codes[4], codes[3]
+    write_trim_sweep(tmp_path / "trim_sweep.dat", trim_offsets(), codes=codes)
+    with pytest.raises(MeasureError, match="trim code"):
+        post.trim_steps(str(tmp_path))
+
+
+def test_trim_short_sweep_fails(tmp_path):
+    write_trim_sweep(tmp_path / "trim_sweep.dat", trim_offsets()[:31])
+    with pytest.raises(MeasureError):
+        post.trim_steps(str(tmp_path))
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
+def test_trim_damaged_file_fails(tmp_path, damage):
+    base = tmp_path / "base"
+    base.mkdir()
+    write_trim_sweep(base / "trim_sweep.dat", trim_offsets())
+    with pytest.raises(MeasureError):
+        post.trim_steps(damaged(tmp_path, base, "trim_sweep.dat", damage))
