@@ -196,6 +196,7 @@ foreach entry $slots {
             gate_bar $name $active $active 1
             set spare [expr {1 - $active}]
             short_finger $name $spare
+            # The drain stub and the shorted gate plate left a 0.15 um notch (M2.b), so metal2 fills it
             set gate [finger $name $spare]
             set edge [expr {$gate + ($active - $spare) * ($unit_length / 2.0 - 0.11)}]
             set x [strip $name 1]
