@@ -7,45 +7,35 @@ set unit_width 1
 set slot_pitch [expr {[outline_width $unit_length 2] + 1.0}]
 set array_x 260.0
 set array_y 30.0
-set track_base [expr {$array_y + 4.0}]
-set track_pitch 2.0
-set lower_row_y [expr {$array_y + 26.0}]
-set upper_row_y [expr {$lower_row_y + 24.0}]
-set gl_line_y [expr {$lower_row_y + 10.0}]
-set gh_line_y [expr {$lower_row_y + 8.0}]
-set upper_common_y [expr {$upper_row_y + 6.0}]
+set row_pitch 10.0
+set gl_row_y [expr {$array_y + $row_pitch}]
+set gh_row_y [expr {$gl_row_y + $row_pitch}]
 set tail_y 0.0
 set driver_pitch 5.0
 set logic_vias {viasrc 0 viadrn 0}
 set index 0
-foreach net {group0 fixed group1 group2 group3 group4} {
-    set level($net) [expr {$track_base + $index * $track_pitch}]
+foreach net {gate_gl0 gate_gh0 gate_gl1 gate_gh1 gate_gl2 gate_gh2 gate_gl3 gate_gh3 gate_gl4 gate_gh4 vdd} {
+    set level($net) [expr {$array_y - 7.0 - 2.0 * $index}]
     incr index
 }
-set level(gl) $gl_line_y
-set level(gh) $gh_line_y
-set level(upper4) $upper_common_y
+foreach net {group1 group2 group3 group4} {
+    set level($net) [expr {$array_y + 3.0 + 1.2 * ([string index $net end] - 1)}]
+}
+set level(gl) [expr {$gl_row_y - 1.6}]
+set level(gh) [expr {$gh_row_y - 1.6}]
 
-# Metal1 gate bar on one pad row over fingers first to last, with a via1 at the first finger
-proc gate_tap {name first last side} {
+# Metal1 gate bar on the top pads of fingers first to last, with a via1 at x
+proc gate_tap {name first last x} {
     lassign $::mos($name) cx cy w l nf
-    set y [pad $name $side]
+    set y [pad $name 1]
     rect metal1 [expr {[finger $name $first] - $l / 2.0 + 0.06}] [expr {$y - 0.105}] \
         [expr {[finger $name $last] + $l / 2.0 - 0.06}] [expr {$y + 0.105}]
-    set x [finger $name $first]
     rect metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     return [list $x $y]
 }
 
-# Gate bar raised to metal3
-proc gate_bar {name first last side} {
-    lassign [gate_tap $name $first $last $side] x y
-    via2 $x $y
-    return [list $x $y]
-}
-
-# Metal2 stub from the middle of strip k to the line at side 1 (above) or -1 (below)
+# Metal2 stub from the middle of strip k to side 1 (above) or -1 (below)
 proc stub {name k side} {
     lassign $::mos($name) cx cy w l nf
     set x [strip $name $k]
@@ -54,7 +44,7 @@ proc stub {name k side} {
     return [list $x $y]
 }
 
-# Via stack from a metal2 line up to a metal4 riser and the metal5 track of net
+# Via stack from metal2 up to a metal4 riser and the metal5 track of net
 proc riser {x y net} {
     set track $::level($net)
     via2 $x $y
@@ -64,10 +54,34 @@ proc riser {x y net} {
     lappend ::span($net) $x
 }
 
+# Gate bar and riser of fingers first to last, the riser offset along the bar
+proc gate_riser {name first last offset net} {
+    set x [expr {[finger $name [expr {$offset < 0 ? $first : $last}]] + $offset}]
+    riser {*}[gate_tap $name $first $last $x] $net
+}
+
 # Finger j shorted to its strips, gate included
-proc short_finger {name j} {
-    gate_tap $name $j $j 1
+# Where a stub leaves the shared strip on side, the stub and the gate plate are 0.15 um apart
+# (M2.b), so metal2 fills the gap.
+proc short_finger {name j {shared -1} {side 0}} {
+    lassign $::mos($name) cx cy w l nf
+    gate_tap $name $j $j [finger $name $j]
     dummy $name $j
+    if {$side != 0} {
+        set x [strip $name $shared]
+        set edge [expr {[finger $name $j] + ($x < [finger $name $j] ? -1 : 1) * ($l / 2.0 - 0.11)}]
+        set y [expr {$cy + $side * 0.865}]
+        rect metal2 [expr {min($x - 0.15, $edge)}] [expr {min($cy, $y)}] [expr {max($x + 0.15, $edge)}] [expr {max($cy, $y)}]
+    }
+}
+
+# Via stack on the middle of strip k, for a metal4 line that passes through
+proc strip_via {name k} {
+    lassign $::mos($name) cx cy w l nf
+    set x [strip $name $k]
+    via2 $x $cy
+    via3 $x $cy
+    return $x
 }
 
 # Metal1 from the last strip to the ring
@@ -88,19 +102,20 @@ proc ring_tap {name y} {
 
 # PLACEMENT
 
-# Divider array
-# One row of two-finger slots about the array centre, with a dummy slot at each end. The centre
-# slot holds the group 0 unit and the fixed unit on a shared source strip. Group 1 takes one
-# finger of each slot beside it, and each of those slots shorts its other finger to the drain.
-# Groups 4, 3 and 2 take slots in mirrored pairs, so every group has its centroid on the
-# centre, and the pairs alternate so that the mean square distance from the centre is within
-# 20% for groups 4, 3 and 2 (30, 29 and 25 slots squared).
+# Divider array with its steering pairs
+# Three rows of two-finger slots about the array centre: the units, the GL steering fingers
+# above them and the GH steering fingers above those, so every unit has its two steering
+# fingers right above it. The unit row has a dummy slot at each end. The centre slot holds the
+# group 0 unit and the fixed unit on a shared source strip. Group 1 takes one finger of each slot
+# beside it, and each of those slots shorts its other finger to the group 1 node. Groups 4, 3
+# and 2 take slots in mirrored pairs, so every group has its centroid on the centre, and the
+# pairs alternate so that the mean square distance from the centre is 30, 29 and 25 slots
+# squared for groups 4, 3 and 2.
 set slot_groups {group4 group3 group4 group2 group4 group3 group4}
 set slots {}
 for {set p -9} {$p <= 9} {incr p} {
-    set name slot[expr {$p + 9}]
+    set index [expr {$p + 9}]
     set x [expr {$array_x + $p * $slot_pitch}]
-    device sg13_lv_nmos $name $x $array_y $unit_width $unit_length 2 viagate 0
     set q [expr {abs($p)}]
     if {$q == 9} {
         set content dummy
@@ -111,52 +126,40 @@ for {set p -9} {$p <= 9} {incr p} {
     } else {
         set content centre
     }
-    lappend slots [list $name $p $content]
-}
-
-# Steering pairs in two rows above the array, each pair one device with the GL fingers first
-# Group 4 fills the upper row alone. The lower row holds groups 3 to 0 and the fixed device,
-# each followed by its two drivers.
-set upper_left [expr {$array_x - 185.0}]
-set lower_left [expr {$upper_left + 10.0}]
-set steering {}
-set x $upper_left
-foreach {group units row} {4 16 upper 3 8 lower 2 4 lower 1 2 lower 0 1 lower} {
-    if {$row eq "lower" && $group == 3} {
-        set x $lower_left
+    device sg13_lv_nmos unit$index $x $array_y $unit_width $unit_length 2 viagate 0
+    if {$content ne "dummy"} {
+        device sg13_lv_nmos low$index $x $gl_row_y $unit_width $unit_length 2 viagate 0
+        device sg13_lv_nmos high$index $x $gh_row_y $unit_width $unit_length 2 viagate 0
     }
-    set nf [expr {2 * $units}]
-    set width [outline_width $unit_length $nf]
-    set row_y [expr {$row eq "upper" ? $upper_row_y : $lower_row_y}]
-    device sg13_lv_nmos steer$group [expr {$x + $width / 2.0}] $row_y $unit_width $unit_length $nf viagate 0
-    lappend steering [list $group $units $row]
-    set driver_x($group) [expr {$x + $width + 3.0}]
-    set x [expr {$driver_x($group) + 2 * $driver_pitch + 3.0}]
+    lappend slots [list $index $p $content]
 }
-set width [outline_width $unit_length 1]
-device sg13_lv_nmos steer_fixed [expr {$x + $width / 2.0}] $lower_row_y $unit_width $unit_length 1 viagate 0
-set row_right [expr {$x + $width}]
 
-# Switch drivers, an inverter and a second stage a group, PMOS over NMOS
-foreach entry $steering {
-    lassign $entry group units row
-    set cy [expr {$row eq "upper" ? $upper_row_y : $lower_row_y}]
+# Switch drivers under the array right of the tail, an inverter and a second stage a group,
+# PMOS over NMOS
+# Each group's drivers sit under the middle of one slot, so their outputs rise to the tracks
+# between the gate risers of that slot.
+set driver_y -8.0
+foreach group {4 3 2 1 0} {
+    set driver_x($group) [expr {$array_x + (6 - $group) * $slot_pitch - $driver_pitch / 2.0 - 1.2}]
     foreach stage {invert drive} column {0 1} {
         set x [expr {$driver_x($group) + $column * $driver_pitch}]
-        device sg13_lv_pmos ${stage}${group}_p $x [expr {$cy + 3.2}] 1 0.13 1 {*}$logic_vias
-        device sg13_lv_nmos ${stage}${group}_n $x [expr {$cy - 3.2}] 0.5 0.13 1 {*}$logic_vias
+        device sg13_lv_pmos ${stage}${group}_p $x [expr {$driver_y + 3.2}] 1 0.13 1 {*}$logic_vias
+        device sg13_lv_nmos ${stage}${group}_n $x [expr {$driver_y - 3.2}] 0.5 0.13 1 {*}$logic_vias
     }
 }
 
 # Tail under the array centre
+# It sits 4 um right of the centre, so its drop to the split line clears the GH riser of the
+# centre slot.
 set tail_gap 8.0
-device sg13_lv_nmos tail_top $array_x $tail_y 32 4 1
-device sg13_lv_nmos tail_a [expr {$array_x + $tail_gap}] $tail_y 8 4 1
-device sg13_lv_nmos tail_b [expr {$array_x + 2 * $tail_gap}] $tail_y 8 4 1
+set tail_left [expr {$array_x + 4.0}]
+device sg13_lv_nmos tail_top $tail_left $tail_y 32 4 1
+device sg13_lv_nmos tail_a [expr {$tail_left + $tail_gap}] $tail_y 8 4 1
+device sg13_lv_nmos tail_b [expr {$tail_left + 2 * $tail_gap}] $tail_y 8 4 1
 
-# Gate resistors left of the steering rows, dummy xrgh xrgl dummy
-set resistor_x [expr {$upper_left - 30.0}]
-set resistor_y [expr {$gl_line_y + 10.0}]
+# Gate resistors left of the array, dummy xrgl xrgh dummy
+set resistor_x 20.0
+set resistor_y [expr {$gh_row_y + 8.0}]
 box 0 0 0 0
 magic::gencell sg13g2::rppd rg w 2 l 7.47 nx 4 bar 0 res_diff_spacing 0.65 end_spacing 0.65
 set resistor_outline [place rg $resistor_x $resistor_y]
@@ -165,117 +168,126 @@ set resistor_outline [place rg $resistor_x $resistor_y]
 
 set vss_x [expr {$resistor_x - 12.0}]
 set vb_x [expr {$resistor_x - 8.0}]
-set vdd_x [expr {$row_right + 6.0}]
+set driver_vss_x [expr {$driver_x(4) - 5.0}]
+set vdd_x [expr {$driver_x(0) + $driver_pitch + 5.0}]
 set array_vss_y [expr {$array_y - 4.0}]
 set split_y [expr {$array_y - 1.6}]
-set vb_y [pad slot9 1]
+set vb_y [pad unit9 1]
 set bottom_vss_y [expr {$tail_y - 22.0}]
 set nbias_y [expr {$tail_y - 19.0}]
-set common_drop_x [expr {$upper_left + 5.0}]
+set join_x [expr {$array_x - 8 * $slot_pitch - $slot_pitch / 2.0 - 3.0}]
 
 # Divider array
-# Sources meet on a metal2 line under the array, gates on a metal3 line along the top pads, and
-# each drain rises in metal4 to the track of its group.
-set split_x {}
+# Unit sources meet on a metal2 line under the array and unit gates on a metal3 line along the
+# top pads. Each group node runs up in metal4 from the unit drain through the GL and GH fingers
+# above it, and the slots of a group meet on a metal5 track between the units and the GL row.
+# Steering drains meet on a metal2 line under each row, and steering gates rise in metal4 to
+# their tracks under the array.
+set split_points {}
 foreach entry $slots {
-    lassign $entry name p content
+    lassign $entry index p content
+    set unit unit$index
+    set low low$index
+    set high high$index
     switch $content {
         dummy {
-            short_finger $name 0
-            short_finger $name 1
-            ring_strip_tie $name
+            short_finger $unit 0
+            short_finger $unit 1
+            ring_strip_tie $unit
         }
         centre {
-            gate_bar $name 0 1 1
-            riser {*}[stub $name 0 1] group0
-            riser {*}[stub $name 2 1] fixed
-            lappend split_x [lindex [stub $name 1 -1] 0]
+            gate_tap $unit 0 1 [finger $unit 0]
+            via2 [finger $unit 0] $vb_y
+            foreach k {0 2} {
+                lassign [stub $unit $k 1] x y
+                via2 $x $y
+                via3 $x $y
+                vwire metal4 $x $y $gh_row_y
+                strip_via $high $k
+            }
+            strip_via $low 0
+            lappend split_points [lindex [stub $unit 1 -1] 0]
+            lappend drains(gl) [lindex [stub $low 1 -1] 0]
+            lappend drains(gh) [lindex [stub $high 1 -1] 0]
+            short_finger $low 1 1 -1
+            gate_riser $low 0 0 -3.0 gate_gl0
+            gate_riser $high 0 0 3.0 gate_gh0
+            gate_riser $high 1 1 3.0 vdd
         }
         half {
             set active [expr {$p > 0 ? 0 : 1}]
-            gate_bar $name $active $active 1
             set spare [expr {1 - $active}]
-            short_finger $name $spare
-            # The drain stub and the shorted gate plate left a 0.15 um notch (M2.b), so metal2 fills it
-            set gate [finger $name $spare]
-            set edge [expr {$gate + ($active - $spare) * ($unit_length / 2.0 - 0.11)}]
-            set x [strip $name 1]
-            rect metal2 [expr {min($x - 0.15, $edge)}] $array_y [expr {max($x + 0.15, $edge)}] [expr {$array_y + 0.865}]
-            riser {*}[stub $name 1 1] group1
-            lappend split_x [lindex [stub $name [expr {2 * $active}] -1] 0]
+            set outer [expr {2 * $active}]
+            gate_tap $unit $active $active [finger $unit $active]
+            via2 [finger $unit $active] $vb_y
+            short_finger $unit $spare 1 1
+            lassign [stub $unit 1 1] x y
+            via2 $x $y
+            via3 $x $y
+            vwire metal4 $x $y $gh_row_y
+            via4 $x $level(group1)
+            lappend span(group1) $x
+            lappend split_points [lindex [stub $unit $outer -1] 0]
+            foreach row {low high} {
+                set name [set $row]
+                strip_via $name 1
+                short_finger $name $spare
+                lappend drains([expr {$row eq "low" ? "gl" : "gh"}]) [lindex [stub $name $outer -1] 0]
+            }
+            gate_riser $low $active $active -3.0 gate_gl1
+            gate_riser $high $active $active 3.0 gate_gh1
         }
         default {
-            gate_bar $name 0 1 1
-            riser {*}[stub $name 1 1] $content
-            lappend split_x [lindex [stub $name 0 -1] 0] [lindex [stub $name 2 -1] 0]
+            set group [string index $content end]
+            gate_tap $unit 0 1 [finger $unit 0]
+            via2 [finger $unit 0] $vb_y
+            lassign [stub $unit 1 1] x y
+            via2 $x $y
+            via3 $x $y
+            vwire metal4 $x $y $gh_row_y
+            via4 $x $level($content)
+            lappend span($content) $x
+            lappend split_points [lindex [stub $unit 0 -1] 0] [lindex [stub $unit 2 -1] 0]
+            foreach row {low high} {
+                set name [set $row]
+                strip_via $name 1
+                foreach k {0 2} {
+                    lappend drains([expr {$row eq "low" ? "gl" : "gh"}]) [lindex [stub $name $k -1] 0]
+                }
+            }
+            gate_riser $low 0 1 -3.0 gate_gl$group
+            gate_riser $high 0 1 3.0 gate_gh$group
         }
     }
-    ring_tap $name $array_vss_y
+    ring_tap $unit $array_vss_y
+    if {$content ne "dummy"} {
+        ring_tap $low [expr {$gl_row_y - 4.0}]
+        ring_tap $high [expr {$gh_row_y - 4.0}]
+    }
 }
-set split_x [lsort -real $split_x]
-hwire metal2 $split_y [lindex $split_x 0] [lindex $split_x end]
-hwire metal3 $vb_y $vb_x [strip slot18 2]
+set split_points [lsort -real $split_points]
+hwire metal2 $split_y [lindex $split_points 0] [lindex $split_points end]
+hwire metal3 $vb_y $vb_x [strip unit18 2]
 via3 $vb_x $vb_y
-hwire metal3 $array_vss_y $vss_x [strip slot18 2]
-
-# Steering devices
-# Even strips hold the group node, odd strips the GL side and then the GH side. The lower row
-# takes its group nodes down to their tracks and GL and GH up to their lines, and the upper row
-# the other way round.
-proc steering_wires {name units row} {
-    lassign $::mos($name) cx cy w l nf
-    set common_side [expr {$row eq "upper" ? 1 : -1}]
-    set group [string index $name end]
-    foreach net {common gl gh} {
-        set xs($net) {}
-    }
-    for {set k 0} {$k <= $nf} {incr k} {
-        if {$units == 1} {
-            set net [lindex {gl common gh} $k]
-        } elseif {$k % 2 == 0} {
-            set net common
-        } elseif {$k < $units} {
-            set net gl
-        } else {
-            set net gh
-        }
-        set side [expr {$net eq "common" ? $common_side : -$common_side}]
-        lassign [stub $name $k $side] x y($net)
-        lappend xs($net) $x
-    }
-    foreach net {common gl gh} {
-        set first [lindex $xs($net) 0]
-        set last [lindex $xs($net) end]
-        if {$first != $last} {
-            hwire metal2 $y($net) $first $last
-        }
-        switch $net {
-            common { set target [expr {$row eq "upper" ? "upper4" : "group$group"}] }
-            gl { set target gl }
-            gh { set target gh }
-        }
-        riser [expr {$net eq "gh" ? $last : $first}] $y($net) $target
-    }
-    set gl_gate [gate_bar $name 0 [expr {$units - 1}] 1]
-    set gh_gate [gate_bar $name $units [expr {2 * $units - 1}] -1]
-    return [list $gl_gate $gh_gate]
+foreach y [list $array_vss_y [expr {$gl_row_y - 4.0}] [expr {$gh_row_y - 4.0}]] {
+    hwire metal3 $y $vss_x [strip unit18 2]
+    via3 $vss_x $y
 }
 
-foreach entry $steering {
-    lassign $entry group units row
-    set gates($group) [steering_wires steer$group $units $row]
+# Steering drains to the GL and GH lines, left of the array
+foreach net {gl gh} {
+    set xs [lsort -real $drains($net)]
+    hwire metal2 $level($net) $join_x [lindex $xs end]
+    via2 $join_x $level($net)
+    via3 $join_x $level($net)
+    via4 $join_x $level($net)
+    lappend span($net) $join_x
 }
-
-# Fixed device, gate at VDD
-riser {*}[stub steer_fixed 0 -1] fixed
-riser {*}[stub steer_fixed 1 1] gh
-lassign [gate_bar steer_fixed 0 0 1] x y
-vwire metal3 $x $y [expr {$lower_row_y + 5.6}]
 
 # Drivers
 # A logic device takes its source on the left strip and its drain on the right one, each through
-# a via1 at the middle of the strip. The inverter drives the GH gates and the second stage, and
-# the second stage the GL gates.
+# a via1 at the middle of the strip. The inverter drives the GH track and the second stage, and
+# the second stage the GL track.
 proc strip_tap {name k side} {
     lassign $::mos($name) cx cy w l nf
     set x [strip $name $k]
@@ -291,11 +303,10 @@ proc ring_tab {name side} {
     rect metal1 [expr {min($ring, $end) - 0.15}] [expr {$cy - 0.2}] [expr {max($ring, $end) + 0.15}] [expr {$cy + 0.2}]
     return $end
 }
-foreach entry $steering {
-    lassign $entry group units row
-    set cy [expr {$row eq "upper" ? $upper_row_y : $lower_row_y}]
-    set vdd_y [expr {$cy + 5.6}]
-    set vss_y [expr {$cy - 5.8}]
+set cy $driver_y
+set vdd_y [expr {$cy + 5.6}]
+set vss_y [expr {$cy - 5.8}]
+foreach group {4 3 2 1 0} {
     foreach stage {invert drive} column {0 1} {
         set x [expr {$driver_x($group) + $column * $driver_pitch}]
         set p ${stage}${group}_p
@@ -323,42 +334,28 @@ foreach entry $steering {
         set drain_x($column) $drain
     }
 
-    # Input and gate lines
-    set input_y [expr {$cy + 2.0}]
+    # Input, local complement and outputs
+    set input_y [expr {$cy + 1.5}]
+    set complement_y [expr {$cy - 1.5}]
     via2 $gate_x(0) $input_y
     set input($group) [list $gate_x(0) $input_y]
-    lassign $gates($group) gl_gate gh_gate
-    lassign $gl_gate x y
-    hwire metal3 $y $x $drain_x(1)
-    via2 $drain_x(1) $y
-    lassign $gh_gate x y
-    hwire metal3 $y $x $gate_x(1)
-    via2 $drain_x(0) $y
-    via2 $gate_x(1) $y
-    set line_end($row) [expr {$driver_x($group) + $driver_pitch + 2.0}]
+    via2 $drain_x(0) $complement_y
+    via2 $gate_x(1) $complement_y
+    hwire metal3 $complement_y $drain_x(0) $gate_x(1)
+    via3 $drain_x(0) $complement_y
+    vwire metal4 $drain_x(0) $complement_y $level(gate_gh$group)
+    via4 $drain_x(0) $level(gate_gh$group)
+    lappend span(gate_gh$group) $drain_x(0)
+    riser $drain_x(1) $cy gate_gl$group
 }
-
-# Row rails
-foreach entry $steering {
-    lassign $entry group units row
-    set cy [expr {$row eq "upper" ? $upper_row_y : $lower_row_y}]
-    ring_tap steer$group [expr {$cy - 5.8}]
-}
-ring_tap steer_fixed [expr {$lower_row_y - 5.8}]
-foreach {row cy left} [list upper $upper_row_y $upper_left lower $lower_row_y $lower_left] {
-    set right [expr {$row eq "upper" ? $line_end(upper) : $row_right}]
-    hwire metal3 [expr {$cy + 5.6}] [expr {$left - 1.0}] $vdd_x
-    hwire metal3 [expr {$cy - 5.8}] $vss_x $right
-    via3 $vdd_x [expr {$cy + 5.6}]
-    via3 $vss_x [expr {$cy - 5.8}]
-}
-
-# Group 4 of the upper row drops to its track left of the lower row
-via4 $common_drop_x $upper_common_y
-vwire metal4 $common_drop_x $level(group4) $upper_common_y
-via4 $common_drop_x $level(group4)
-lappend span(upper4) $common_drop_x
-lappend span(group4) $common_drop_x
+hwire metal3 $vdd_y [expr {$driver_x(4) - 1.5}] $vdd_x
+hwire metal3 $vss_y $driver_vss_x [expr {$driver_x(0) + $driver_pitch + 1.5}]
+via3 $vdd_x $vdd_y
+via3 $driver_vss_x $vss_y
+vwire metal4 $vdd_x $vdd_y $level(vdd)
+via4 $vdd_x $level(vdd)
+lappend span(vdd) $vdd_x
+vwire metal4 $driver_vss_x $vss_y $bottom_vss_y
 
 # Tail
 # The split line takes the tail at the array centre, so its drop is alike on both halves.
@@ -386,12 +383,12 @@ via2 $x $tail_y
 via3 $x $tail_y
 vwire metal4 $x $tail_y $bottom_vss_y
 ring_strip_tie tail_b
-hwire metal4 $bottom_vss_y $vss_x $x
+hwire metal4 $bottom_vss_y $vss_x $driver_vss_x
 
 # Gate resistors
-# rg holds a dummy, xrgh, xrgl and a dummy at a pitch of 2.48 um, heads 3.975 um from the centre.
+# rg holds a dummy, xrgl, xrgh and a dummy at a pitch of 2.48 um, heads 3.975 um from the centre.
 # Each head lands on 20 via2 cuts through metal2 and metal3 plates, and the GH and GL ports sit
-# on the plates of the lower heads, so the wire that carries the trim current to the steering
+# on the plates of the lower heads, so the wire that carries the trim current on to the steering
 # rows adds nothing to the gate voltages.
 foreach k {0 1 2 3} {
     set head_x($k) [expr {$resistor_x + ($k - 1.5) * 2.48}]
@@ -417,9 +414,9 @@ foreach k {1 2} {
     }
 }
 
-# Lower heads down to the GH and GL lines
+# Lower heads down to the GL and GH lines
 set band_y [expr {$bottom - 1.5}]
-foreach {k net} {1 gh 2 gl} {
+foreach {k net} {1 gl 2 gh} {
     via3_block $head_x($k) $band_y 4 1
     via4_block $head_x($k) $band_y 4 1
     vband metal5 $head_x($k) $band_y $level($net) 1.8
@@ -447,19 +444,18 @@ foreach net [array names span] {
     hband metal5 $level($net) [lindex $xs 0] [lindex $xs end] 0.6
 }
 
-# Supply trunks
+# VSS trunk
 vwire metal4 $vss_x $bottom_vss_y $resistor_y
-vwire metal4 $vdd_x [expr {$lower_row_y + 5.6}] [expr {$upper_row_y + 5.6}]
 
 # PORTS
 set index 1
 set ports [list VB metal3 $resistor_x [expr {$top + 1.0}] \
-               GH metal3 $head_x(1) [expr {$bottom - 0.5}] \
-               GL metal3 $head_x(2) [expr {$bottom - 0.5}]]
+               GH metal3 $head_x(2) [expr {$bottom - 0.5}] \
+               GL metal3 $head_x(1) [expr {$bottom - 0.5}]]
 foreach group {4 3 2 1 0} {
     lappend ports T$group metal3 {*}$input($group)
 }
-lappend ports NBIAS metal3 [finger tail_a 0] $nbias_y VDD metal4 $vdd_x [expr {$lower_row_y + 10.0}] VSS metal4 $vss_x $array_y
+lappend ports NBIAS metal3 [finger tail_a 0] $nbias_y VDD metal4 $vdd_x $level(vdd) VSS metal4 $vss_x $array_y
 foreach {name layer x y} $ports {
     box [fmt [expr {$x - 0.2}]] [fmt [expr {$y - 0.2}]] [fmt [expr {$x + 0.2}]] [fmt [expr {$y + 0.2}]]
     label $name c $layer
