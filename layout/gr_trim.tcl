@@ -152,10 +152,10 @@ foreach group {4 3 2 1 0} {
 # It sits 4 um right of the centre, so its drop to the split line clears the GH riser of the
 # centre slot.
 set tail_gap 8.0
-set tail_left [expr {$array_x + 4.0}]
-device sg13_lv_nmos tail_top $tail_left $tail_y 32 4 1
-device sg13_lv_nmos tail_a [expr {$tail_left + $tail_gap}] $tail_y 8 4 1
-device sg13_lv_nmos tail_b [expr {$tail_left + 2 * $tail_gap}] $tail_y 8 4 1
+set tail_top_x [expr {$array_x + 4.0}]
+device sg13_lv_nmos tail_top $tail_top_x $tail_y 32 4 1
+device sg13_lv_nmos tail_a [expr {$tail_top_x + $tail_gap}] $tail_y 8 4 1
+device sg13_lv_nmos tail_b [expr {$tail_top_x + 2 * $tail_gap}] $tail_y 8 4 1
 
 # Gate resistors left of the array, dummy xrgl xrgh dummy
 set resistor_x 20.0
