@@ -358,7 +358,8 @@ lappend span(vdd) $vdd_x
 vwire metal4 $driver_vss_x $vss_y $bottom_vss_y
 
 # Tail
-# The split line takes the tail at the array centre, so its drop is alike on both halves.
+# The split line takes the tail 1.8 um from the array centre, so its drop is nearly alike on both
+# halves.
 set tail_x [strip tail_top 0]
 via2 $tail_x $tail_y
 via3 $tail_x $tail_y
