@@ -4,14 +4,15 @@
 * A symmetrical OTA is used because a plain mirror load cannot lift PBIAS to VDD - 0.36 V at fast
 * while the inputs sit at 0.4 V. SENSE drives the side that sinks at PBIAS, so the loop is negative.
 xmot TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=1u         ; 1.4 uA, slice of the PBIAS unit, OTA 2.8 uA in all
-xmia LEFT VREF TAIL TAIL sg13_lv_pmos w=10u l=2u       ; weak inversion, leaves the tail 0.23 V at slow
-xmib RIGHT SENSE TAIL TAIL sg13_lv_pmos w=10u l=2u     ; weak inversion, leaves the tail 0.23 V at slow
+* The pair and the PMOS mirror are drawn in two fingers a device for the common centroid.
+xmia LEFT VREF TAIL TAIL sg13_lv_pmos w=10u l=2u ng=2  ; weak inversion, leaves the tail 0.23 V at slow
+xmib RIGHT SENSE TAIL TAIL sg13_lv_pmos w=10u l=2u ng=2 ; weak inversion, leaves the tail 0.23 V at slow
 xmla LEFT LEFT VSS VSS sg13_lv_nmos w=1u l=4u          ; 0.7 uA diode, small gate for a high mirror pole
 xmlb RIGHT RIGHT VSS VSS sg13_lv_nmos w=1u l=4u        ; 0.7 uA diode, small gate for a high mirror pole
 xmfa FOLD LEFT VSS VSS sg13_lv_nmos w=1u l=4u          ; long channel for output resistance
 xmfb PBIAS RIGHT VSS VSS sg13_lv_nmos w=1u l=4u        ; long channel for output resistance
-xmpa FOLD FOLD VDD VDD sg13_lv_pmos w=2u l=2u          ; 0.7 uA diode
-xmpb PBIAS FOLD VDD VDD sg13_lv_pmos w=2u l=2u         ; saturated up to PBIAS 0.96 V at fast
+xmpa FOLD FOLD VDD VDD sg13_lv_pmos w=2u l=2u ng=2     ; 0.7 uA diode
+xmpb PBIAS FOLD VDD VDD sg13_lv_pmos w=2u l=2u ng=2    ; saturated up to PBIAS 0.96 V at fast
 
 * REPLICA STRING
 xmref SENSE PBIAS VDD VDD sg13_lv_pmos w=20u l=1u      ; PBIAS unit, 0.4 V / 40 kohm
@@ -107,13 +108,13 @@ xmkic PBIAS KICK KICK_MID VSS sg13_lv_nmos w=0.5u l=4u ; upper of the stacked ki
 xmkic_foot KICK_MID KICK VSS VSS sg13_lv_nmos w=0.5u l=4u ; lower of the stacked kicker
 
 * COMPENSATION AND DECOUPLING
-xccmp PBIAS VDD cap_cmim w=60u l=50u   ; 4.5 pF dominant pole, phase margin 66 deg at ff, 1.32 V, -40 C
+* The compensation MIM is four units of 30 x 25 um, because the kit's generator stops at 30 um a
+* side. Together they hold the 3000 um2 of one 60 x 50 um plate and 42 fF more of edge.
+xccmp_a PBIAS VDD cap_cmim w=30u l=25u ; quarter of the 4.5 pF dominant pole
+xccmp_b PBIAS VDD cap_cmim w=30u l=25u ; quarter of the 4.5 pF dominant pole
+xccmp_c PBIAS VDD cap_cmim w=30u l=25u ; quarter of the 4.5 pF dominant pole
+xccmp_d PBIAS VDD cap_cmim w=30u l=25u ; quarter of the 4.5 pF dominant pole
 xcvb VB VSS cap_cmim w=30u l=30u       ; 1.4 pF against DAC and latch kick-back
 xcnb NBIAS VSS cap_cmim w=30u l=30u    ; 1.4 pF against DAC and latch kick-back
 
-* WIRE LOAD
-cw_pbias PBIAS VSS 30f ; wire load estimate
-cw_nbias NBIAS VSS 40f ; wire load estimate
-cw_vb VB VSS 30f       ; wire load estimate
-cw_sense SENSE VSS 20f ; wire load estimate
 .ends gr_bias
