@@ -181,9 +181,9 @@ results-table:
 	$(PYTHON) scripts/results_table.py $(RESULTS_BUILD) $(RESULTS_REVISION) --rst doc/results.rst
 
 # RC CHECK, OUTSIDE CI
-# CI extracts capacitance only. Here gr_dac and gr_frontend are also extracted with wire
+# CI extracts capacitance only. Here gr_dac, gr_frontend and gr_bias are also extracted with wire
 # resistance under a scratch configuration, and the DAC and balance benches run on both netlists
-# at each corner. Rerun after any change to either layout.
+# at each corner. Rerun after any change to one of these layouts.
 # The DAC's VDD and VSS networks hold most of its resistors, and with them the DAC bench took
 # 20 minutes a corner. Both benches are DC, so scripts/reduce_nets.py replaces each network by
 # its exact DC equivalent between the terminals of the tail and the leakage mirror, before the
@@ -216,11 +216,13 @@ $(RC_OUT)/rc/merged/%.spice: build/layout/%.gds $(RC_EXTRACT_CONFIG) scripts/red
 	$(PYTHON) scripts/reduce_nets.py $(RC_OUT)/rc/$*.spice $(RC_OUT)/rc/$*.reduced.spice $(or $(RC_REDUCE_$*),none)
 	$(PYTHON) scripts/merge_parallel.py $(RC_OUT)/rc/$*.reduced.spice $@
 
-$(RC_OUT)/c_%.log: $(RC_C_CONFIG) $(RC_BENCHES) build/extracted/merged/gr_dac.spice build/extracted/merged/gr_frontend.spice
+$(RC_OUT)/c_%.log: $(RC_C_CONFIG) $(RC_BENCHES) build/extracted/merged/gr_dac.spice build/extracted/merged/gr_frontend.spice \
+  build/extracted/merged/gr_bias.spice
 	mkdir -p $(RC_OUT)
 	signoff sim $(RC_C_CONFIG) dac balance --corner $* -j 1 --out $(RC_OUT)/c_$* > $@ 2>&1 || echo "c_$* ended with an error, see $@"
 
-$(RC_OUT)/rc_%.log: $(RC_CONFIG) $(RC_BENCHES) $(RC_OUT)/rc/merged/gr_dac.spice $(RC_OUT)/rc/merged/gr_frontend.spice
+$(RC_OUT)/rc_%.log: $(RC_CONFIG) $(RC_BENCHES) $(RC_OUT)/rc/merged/gr_dac.spice $(RC_OUT)/rc/merged/gr_frontend.spice \
+  $(RC_OUT)/rc/merged/gr_bias.spice
 	mkdir -p $(RC_OUT)
 	signoff sim $(RC_CONFIG) dac balance --corner $* -j 1 --out $(RC_OUT)/rc_$* > $@ 2>&1 || echo "rc_$* ended with an error, see $@"
 

@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] geometry.tcl]
 # devices, and each terminal rises to its track in metal4 at an x of its own. The PMOS row sits
 # above the channel and the NMOS row and the resistors below it.
 set track_nets {VDD SENSE SENSE_GATE VREF TAIL LEFT RIGHT FOLD PBIAS CASCODE KICK STACK KICK_MID
-    SOURCE REPLICA_GATE VB NBIAS DIODE_FOOT SENSE_FOOT DRAIN SINK_MID VSS}
+    SOURCE REPLICA_GATE REPLICA_GATE_TAP VB NBIAS DIODE_FOOT SENSE_FOOT DRAIN SINK_MID VSS}
 array set track_width {VDD 2.0 VSS 2.0 SOURCE 1.2 REPLICA_GATE 1.2}
 set track_y0 0.0
 set channel_height -0.6
@@ -279,7 +279,7 @@ foreach half {xmrep_a xmrep_b} {
     ringtie $half 1
     strip_line $half {1 3 5 7 9} SOURCE 2.0 1 3
     strip_line $half {2 4 6 8} VB -2.0 4
-    gate_line $half {1 2 3 4 5 6 7 8} REPLICA_GATE -1 [finger $half 7]
+    gate_line $half {1 2 3 4 5 6 7 8} REPLICA_GATE_TAP -1 [finger $half 7]
 }
 
 # Pull-up: strips VDD PULL KICK, gates VSS
@@ -422,6 +422,8 @@ set vss_y $y
 term VSS $vss_x $y 3
 
 # Replica unit and gate resistors: dummy, xrgate_a, xrgate_b, xrrep, dummy
+# The sink current leaves the gate resistors on one riser and the replica gates read their heads
+# on another, so the wire to the sink adds nothing to the drop from VB.
 set replica_nx 5
 dummy_heads $replica_x $replica_y $replica_nx 0
 dummy_heads $replica_x $replica_y $replica_nx 4
@@ -433,11 +435,12 @@ set vb_y [head_landing $replica_x $replica_y $replica_nx 1 1]
 head_landing $replica_x $replica_y $replica_nx 2 1
 set vb_x [head_x $replica_x $replica_nx 1]
 rect metal3 [expr {$vb_x - 0.93}] [expr {$vb_y - 0.98}] [expr {[head_x $replica_x $replica_nx 2] + 0.93}] [expr {$vb_y + 1.45}]
-term VB [expr {$vb_x + 0.4}] $vb_y 2
+term VB [expr {$vb_x + 0.5}] $vb_y 2
 set gate_y [head_landing $replica_x $replica_y $replica_nx 1 -1]
 head_landing $replica_x $replica_y $replica_nx 2 -1
 rect metal3 [expr {$vb_x - 0.93}] [expr {$gate_y - 1.45}] [expr {[head_x $replica_x $replica_nx 2] + 0.93}] [expr {$gate_y + 0.98}]
 term REPLICA_GATE [expr {[head_x $replica_x $replica_nx 2] + 0.2}] $gate_y 2
+term REPLICA_GATE_TAP [expr {$vb_x - 0.6}] $gate_y
 set tapl_x [head_x $replica_x $replica_nx 3]
 set tapl_y [head_landing $replica_x $replica_y $replica_nx 3 1]
 set source_y [head_landing $replica_x $replica_y $replica_nx 3 -1]

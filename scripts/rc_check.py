@@ -54,7 +54,7 @@ def main():
     parser.add_argument("corners", nargs="+")
     args = parser.parse_args()
 
-    print(f"RC against capacitance-only extraction of gr_dac and gr_frontend, revision {args.revision}")
+    print(f"RC against capacitance-only extraction of gr_dac, gr_frontend and gr_bias, revision {args.revision}")
     print()
     print("| figure | corner | C | RC | shift | bound |")
     print("|---|---|---|---|---|---|")
