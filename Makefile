@@ -228,5 +228,6 @@ $(RC_OUT)/rc_%.log: $(RC_CONFIG) $(RC_BENCHES) $(RC_OUT)/rc/merged/gr_dac.spice 
 
 rc-check: $(foreach corner,$(RC_CORNERS),$(RC_OUT)/c_$(corner).log $(RC_OUT)/rc_$(corner).log)
 	$(PYTHON) scripts/ladder_wire.py $(RC_OUT)/rc/merged/gr_dac.spice
+	$(PYTHON) scripts/string_wire.py $(RC_OUT)/rc/gr_bias.spice
 	$(PYTHON) scripts/rc_check.py --revision $(SHEET_REVISION) $(RC_OUT) $(RC_CORNERS) > $(RC_OUT)/table.md; \
 	  status=$$?; cat $(RC_OUT)/table.md; exit $$status

@@ -207,6 +207,8 @@ set pmos_end $x
 # the foot 8 um wide. The OTA's NMOS mirrors are one row of fa la lb fb, the two halves mirror
 # images with a shared source each, so each matched pair is symmetric about the row centre.
 set x 4.0
+set x [expr {[mos sg13_lv_nmos xmdio $x -1 72 4 1] + $gap}]
+set x [expr {[mos sg13_lv_nmos xmdio_foot $x -1 8 4 1] + $gap}]
 box 0 0 0 0
 magic::gencell sg13g2::rppd string w 2 l 7.47 nx 42 bar 0 res_diff_spacing 0.65 end_spacing 0.65
 lassign [put_cell string $x -1] string_x string_y width height
@@ -217,8 +219,6 @@ lassign [put_cell replica $x -1] replica_x replica_y width height
 set x [expr {$x + $width + $gap}]
 set x [expr {[mos sg13_lv_nmos mirror_left $x -1 1 4 2] + 2.0}]
 set x [expr {[mos sg13_lv_nmos mirror_right $x -1 1 4 2] + $gap}]
-set x [expr {[mos sg13_lv_nmos xmdio $x -1 72 4 1] + $gap}]
-set x [expr {[mos sg13_lv_nmos xmdio_foot $x -1 8 4 1] + $gap}]
 set x [expr {[mos sg13_lv_nmos xmsen $x -1 64 4 1] + $gap}]
 set x [expr {[mos sg13_lv_nmos xmsen_foot $x -1 8 4 1] + $gap}]
 set x [expr {[mos sg13_lv_nmos xmsnk $x -1 32 4 1] + $gap}]
@@ -278,8 +278,8 @@ foreach half {xmrep_a xmrep_b} {
     ringtie $half -1
     ringtie $half 1
     strip_line $half {1 3 5 7 9} SOURCE 2.0 1 3
-    strip_line $half {2 4 6 8} VB -2.0 4
-    gate_line $half {1 2 3 4 5 6 7 8} REPLICA_GATE_TAP -1 [finger $half 7]
+    strip_line $half {2 4 6 8} VB -2.0 6
+    gate_line $half {1 2 3 4 5 6 7 8} REPLICA_GATE_TAP -1 [finger $half 5]
 }
 
 # Pull-up: strips VDD PULL KICK, gates VSS
@@ -331,7 +331,9 @@ strip_term mirror_right 2 PBIAS
 gate_line mirror_right {0 1} RIGHT 1 [finger mirror_right 1]
 
 nmos_unit xmdio NBIAS DIODE_FOOT NBIAS
-nmos_unit xmdio_foot DIODE_FOOT VSS NBIAS
+strip_term xmdio_foot 0 DIODE_FOOT
+gate_line xmdio_foot {0} NBIAS 1 [finger xmdio_foot 0]
+ringtie xmdio_foot 1
 nmos_unit xmsen KICK SENSE_FOOT NBIAS
 nmos_unit xmsen_foot SENSE_FOOT VSS NBIAS
 nmos_unit xmsnk DRAIN SINK_MID NBIAS
@@ -392,22 +394,23 @@ proc dummy_heads {cx cy nx k} {
 }
 
 # Replica string
-# Unit k of xrr1 to xrr40 is column k. Neighbours join on the far side after an odd unit and on
-# the near side after an even one, so SENSE at the top of xrr1 and VSS at the top of xrr40 both
-# face the channel. Each join is a metal2 plate across both heads, about 0.03 ohm beyond them.
+# Unit k of xrr1 to xrr40 is column 41 - k, so the string ends at VSS next to the NBIAS diode.
+# Neighbours join on the far side after an odd unit and on the near side after an even one, so
+# SENSE at the top of xrr1 and VSS at the top of xrr40 both face the channel. Each join is a
+# metal2 plate across both heads, about 0.03 ohm beyond them.
 set string_nx 42
 dummy_heads $string_x $string_y $string_nx 0
 dummy_heads $string_x $string_y $string_nx 41
 for {set k 1} {$k < 40} {incr k} {
-    head_plate $string_x $string_y $string_nx $k [expr {$k + 1}] [expr {$k % 2 == 1 ? -1 : 1}]
+    head_plate $string_x $string_y $string_nx [expr {40 - $k}] [expr {41 - $k}] [expr {$k % 2 == 1 ? -1 : 1}]
 }
 
 # SENSE landing
 # xmref feeds the head on one riser and the OTA reads it on another, so the loop forces VREF at
 # the head and the feed's wire is outside the loop.
-head_plate $string_x $string_y $string_nx 1 1 1
-set y [head_landing $string_x $string_y $string_nx 1 1]
-set sense_x [head_x $string_x $string_nx 1]
+head_plate $string_x $string_y $string_nx 40 40 1
+set y [head_landing $string_x $string_y $string_nx 40 1]
+set sense_x [head_x $string_x $string_nx 40]
 set sense_y $y
 term SENSE [expr {$sense_x - 0.45}] $y
 term SENSE_GATE [expr {$sense_x + 0.45}] $y
@@ -415,11 +418,31 @@ term SENSE_GATE [expr {$sense_x + 0.45}] $y
 # VSS landing
 # The VSS port is labelled on the plate over the head of xrr40, so the string has no wire of its
 # own below that head. The plate also reaches over the dummy head, which ties the ring.
-head_plate $string_x $string_y $string_nx 40 41 1
-set y [head_landing $string_x $string_y $string_nx 40 1]
-set vss_x [head_x $string_x $string_nx 40]
+head_plate $string_x $string_y $string_nx 0 1 1
+set y [head_landing $string_x $string_y $string_nx 1 1]
+set vss_x [head_x $string_x $string_nx 1]
 set vss_y $y
 term VSS $vss_x $y 3
+
+# NBIAS diode return
+# The DAC tail copies NBIAS against its own feet, which sit 2.6 ohm above its VSS port, so the
+# diode's foot must return to this block's VSS port about as directly. Its source strip lands on
+# five via2 cuts and a band in metal3 and metal4 runs to the VSS plate of the string. Through the
+# VSS track it saw 36 ohm, and NBIAS rose 0.36 mV.
+lassign $mos(xmdio_foot) foot_x foot_y
+set foot_strip [strip xmdio_foot 1]
+set band_y [expr {$foot_y + 3.5}]
+foreach step {0 1 2 3 4} {
+    via2 $foot_strip [expr {$band_y - 0.49 * $step}]
+}
+rect metal2 [expr {$foot_strip - 0.2}] [expr {$band_y - 2.16}] [expr {$foot_strip + 0.2}] [expr {$band_y + 0.2}]
+rect metal3 [expr {$foot_strip - 0.25}] [expr {$band_y - 2.21}] [expr {$foot_strip + 0.25}] [expr {$band_y + 0.4}]
+set band_end [expr {[head_x $string_x $string_nx 1] + 0.93}]
+rect metal3 [expr {$foot_strip - 0.25}] [expr {$band_y - 0.4}] $band_end [expr {$band_y + 0.4}]
+rect metal4 [expr {$foot_strip + 0.3}] [expr {$band_y - 0.4}] $band_end [expr {$band_y + 0.4}]
+via3_block [expr {$foot_strip + 1.0}] $band_y 3 1
+via3_block [head_x $string_x $string_nx 0] $band_y 3 1
+via3_block [head_x $string_x $string_nx 1] $band_y 3 1
 
 # Replica unit and gate resistors: dummy, xrgate_a, xrgate_b, xrrep, dummy
 # The sink current leaves the gate resistors on one riser and the replica gates read their heads

@@ -75,11 +75,9 @@ def on(resistors, name):
     return [r for r in resistors if net(r[0]) == name and net(r[1]) == name]
 
 
-def main(path):
-    resistors, units, devices = read(path)
+def string_wire(resistors, units, devices):
+    """Wire of the replica string: each join, the OTA tap above the first head, the last head to VSS."""
     live = [u for u in units if net(u[0]) != net(u[1])]
-
-    # String from SENSE to VSS
     chain = []
     node_net = "sense"
     while node_net != "vss":
@@ -103,34 +101,49 @@ def main(path):
     gates = [pins[1] for kind, pins in devices if kind == "sg13_lv_pmos" and net(pins[1]) == "sense"]
     feed_ohm, gate_volts = between(on(resistors, "sense"), feed, top, gates)
     bottom = [n for n in chain[-1] if net(n) == "vss"]
-    port = [n for n in {r[0] for r in resistors} | {r[1] for r in resistors} if n == "VSS"]
-    vss_ohm = between(on(resistors, "vss"), bottom, port)[0]
+    vss_ohm = between(on(resistors, "vss"), bottom, ["VSS"])[0]
+    tap_ohm = max(gate_volts)
+    return {"joins": joins, "feed_ohm": feed_ohm, "tap_ohm": tap_ohm, "vss_ohm": vss_ohm,
+            "series_ohm": sum(joins) + tap_ohm + vss_ohm}
 
-    print(f"string joins: {len(joins)}, total {sum(joins):.3f} ohm, each {min(joins):.3f} to {max(joins):.3f} ohm")
-    print(f"string top: xmref feed to the head of the first unit {feed_ohm:.3f} ohm, "
-          f"OTA gate above that head {max(gate_volts):.3f} ohm per ampere")
-    print(f"string bottom: head of the last unit to the VSS port {vss_ohm:.3f} ohm")
-    print(f"string wire in series: {sum(joins) + max(gate_volts) + vss_ohm:.3f} ohm")
 
-    # Replica unit and gate resistors
+def replica_wire(resistors, units, devices):
+    """Wire in series with xrrep and with the gate resistors, and the replica gate's tap below their heads."""
+    live = [u for u in units if net(u[0]) != net(u[1])]
     rep = [u for u in live if "tapl" in (net(u[0]), net(u[1]))]
     gate_units = [u for u in live if {net(u[0]), net(u[1])} == {"vb", "replica_gate"}]
     if len(rep) != 1 or len(gate_units) != 2:
         raise SystemExit("string_wire: no replica unit or not two gate resistors")
     tapl = [n for n in rep[0] if net(n) == "tapl"]
-    tapl_port = ["TAPL"]
     source_head = [n for n in rep[0] if net(n) == "source"]
     sources = channel_ends(devices, "sg13_lv_pmos", "source", "replica_gate")
     vb_heads = [n for u in gate_units for n in u if net(n) == "vb"]
     gate_heads = [n for u in gate_units for n in u if net(n) == "replica_gate"]
     sinks = channel_ends(devices, "sg13_lv_nmos", "replica_gate")
-    replica_gates = [pins[1] for kind, pins in devices if kind == "sg13_lv_pmos" and net(pins[1]) == "replica_gate"]
-    print(f"xrrep: TAPL port to its head {between(on(resistors, 'tapl'), tapl_port, tapl)[0]:.3f} ohm, "
-          f"its other head to the xmrep sources {between(on(resistors, 'source'), source_head, sources)[0]:.3f} ohm")
-    sink_ohm, gate_volts = between(on(resistors, "replica_gate"), gate_heads, sinks, replica_gates)
-    print(f"gate resistors: VB port to their heads {between(on(resistors, 'vb'), ['VB'], vb_heads)[0]:.3f} ohm, "
-          f"their other heads to the xmcas drain {sink_ohm:.3f} ohm, "
-          f"xmrep gate below those heads {min(gate_volts) - sink_ohm:.3f} to {max(gate_volts) - sink_ohm:.3f} ohm per ampere")
+    gates = [pins[1] for kind, pins in devices if kind == "sg13_lv_pmos" and net(pins[1]) == "replica_gate"]
+    sink_ohm, gate_volts = between(on(resistors, "replica_gate"), gate_heads, sinks, gates)
+    return {"tapl_ohm": between(on(resistors, "tapl"), ["TAPL"], tapl)[0],
+            "source_ohm": between(on(resistors, "source"), source_head, sources)[0],
+            "vb_ohm": between(on(resistors, "vb"), ["VB"], vb_heads)[0],
+            "sink_ohm": sink_ohm,
+            "gate_tap_ohm": sink_ohm - min(gate_volts)}
+
+
+def main(path):
+    resistors, units, devices = read(path)
+    string = string_wire(resistors, units, devices)
+    joins = string["joins"]
+    print(f"string joins: {len(joins)}, total {sum(joins):.3f} ohm, each {min(joins):.3f} to {max(joins):.3f} ohm")
+    print(f"string top: xmref feed to the first head {string['feed_ohm']:.3f} ohm, outside the loop; "
+          f"OTA tap above that head {string['tap_ohm']:.3f} ohm")
+    print(f"string bottom: last head to the VSS port {string['vss_ohm']:.3f} ohm")
+    print(f"string wire in series: {string['series_ohm']:.3f} ohm")
+    replica = replica_wire(resistors, units, devices)
+    print(f"xrrep: TAPL port to its head {replica['tapl_ohm']:.3f} ohm, "
+          f"its other head to the xmrep sources {replica['source_ohm']:.3f} ohm")
+    print(f"gate resistors: VB port to their heads {replica['vb_ohm']:.3f} ohm, "
+          f"their other heads to the xmcas drain {replica['sink_ohm']:.3f} ohm, outside the drop; "
+          f"replica gate tap below those heads {replica['gate_tap_ohm']:.3f} ohm")
 
 
 if __name__ == "__main__":
