@@ -4,9 +4,9 @@
 * A symmetrical OTA is used because a plain mirror load cannot lift PBIAS to VDD - 0.36 V at fast
 * while the inputs sit at 0.4 V. SENSE drives the side that sinks at PBIAS, so the loop is negative.
 xmot TAIL PBIAS VDD VDD sg13_lv_pmos w=2u l=1u         ; 1.4 uA, slice of the PBIAS unit, OTA 2.8 uA in all
-* The pair and the PMOS mirror are drawn in two fingers a device for the common centroid.
-xmia LEFT VREF TAIL TAIL sg13_lv_pmos w=10u l=2u ng=2  ; weak inversion, leaves the tail 0.23 V at slow
-xmib RIGHT SENSE TAIL TAIL sg13_lv_pmos w=10u l=2u ng=2 ; weak inversion, leaves the tail 0.23 V at slow
+* The pair is drawn in four fingers a device and the PMOS mirror in two, for the common centroid.
+xmia LEFT VREF TAIL TAIL sg13_lv_pmos w=10u l=2u ng=4  ; weak inversion, leaves the tail 0.23 V at slow
+xmib RIGHT SENSE TAIL TAIL sg13_lv_pmos w=10u l=2u ng=4 ; weak inversion, leaves the tail 0.23 V at slow
 xmla LEFT LEFT VSS VSS sg13_lv_nmos w=1u l=4u          ; 0.7 uA diode, small gate for a high mirror pole
 xmlb RIGHT RIGHT VSS VSS sg13_lv_nmos w=1u l=4u        ; 0.7 uA diode, small gate for a high mirror pole
 xmfa FOLD LEFT VSS VSS sg13_lv_nmos w=1u l=4u          ; long channel for output resistance

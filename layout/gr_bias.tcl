@@ -65,6 +65,13 @@ proc mos {type name x row w l nf args} {
 }
 
 
+# Heads sit 3.975 um above and below the centre of an array at a pitch of 2.48 um
+set head_dy 3.975
+set head_pitch 2.48
+proc head_x {cx nx k} {
+    return [expr {$cx + ($k - ($nx - 1) / 2.0) * $::head_pitch}]
+}
+
 # DEVICE WIRING HELPERS
 # Side of a device that faces the channel
 proc facing {name} {
@@ -76,6 +83,13 @@ proc strip_term {name k net {cuts 1} {dx 0.0}} {
     set x [expr {[strip $name $k] + $dx}]
     via2 $x $cy
     term $net $x $cy $cuts
+}
+
+proc strip_term_at {name k net dy} {
+    lassign $::mos($name) cx cy
+    set x [strip $name $k]
+    via2 $x [expr {$cy + $dy}]
+    term $net $x [expr {$cy + $dy}]
 }
 
 # Strips of one net joined on a metal3 line dy off the centre, risen at strip pick
@@ -170,18 +184,47 @@ proc nmos_stack {name top middle bottom gates} {
     ringtie $name 1
 }
 
-# PMOS ROW
-# OTA input pair as A B B A (A xmia, B xmib), two 5 um fingers each, in a well of its own on
-# TAIL. The PBIAS units xmot, xmref, xmsrc and xmcsr sit side by side, and the VB replica xmrep is
-# drawn as one device of the front end's pair: two halves of eight 10 um fingers, a dummy at
-# each end of a half. The mirror xmpa, xmpb is A B B A as well.
-set x 4.0
 set gap 4.0
-set x [expr {[mos sg13_lv_pmos xmot $x 1 2 1 1] + $gap + 1.4}]
-set x [expr {[mos sg13_lv_pmos pair $x 1 5 2 6] + $gap}]
-set x [expr {[mos sg13_lv_pmos mirror_p $x 1 1 2 6] + $gap}]
-set x [expr {[mos sg13_lv_pmos xmref $x 1 20 1 1] + $gap + 1.4}]
-set x [expr {[mos sg13_lv_pmos xmsrc $x 1 20 1 1] + $gap + 1.4}]
+
+# NMOS AND RESISTOR ROW
+# The replica string is the front end's Rs unit 40 times, in one array with a dummy at each end,
+# from the same generator call, so the converter's gain stays a ratio of like units. xrrep and
+# the gate resistors are the same unit in an array of their own. The NBIAS diode xmdio over
+# xmdio_foot is drawn as the unit of its copies in the DAC tail: one 4 um finger each, upright,
+# the foot 8 um wide. The OTA's NMOS mirrors are one row of fa la lb fb, the two halves mirror
+# images with a shared source each, so each matched pair is symmetric about the row centre.
+set x 4.0
+box 0 0 0 0
+magic::gencell sg13g2::rppd replica w 2 l 7.47 nx 5 bar 0 res_diff_spacing 0.65 end_spacing 0.65
+lassign [put_cell replica $x -1] replica_x replica_y width height
+set x [expr {$x + $width + $gap}]
+set x [expr {[mos sg13_lv_nmos xmdio $x -1 72 4 1] + $gap}]
+set x [expr {[mos sg13_lv_nmos xmdio_foot $x -1 8 4 1] + $gap}]
+box 0 0 0 0
+magic::gencell sg13g2::rppd string w 2 l 7.47 nx 42 bar 0 res_diff_spacing 0.65 end_spacing 0.65
+lassign [put_cell string $x -1] string_x string_y width height
+set x [expr {$x + $width + $gap}]
+set x [expr {[mos sg13_lv_nmos xmsen $x -1 64 4 1] + $gap}]
+set x [expr {[mos sg13_lv_nmos xmsen_foot $x -1 8 4 1] + $gap}]
+set x [expr {[mos sg13_lv_nmos xmsnk $x -1 32 4 1] + $gap}]
+set x [expr {[mos sg13_lv_nmos sink_feet $x -1 8 4 2] + $gap}]
+set x [expr {[mos sg13_lv_nmos xmcas $x -1 8 4 1] + $gap}]
+set x [expr {[mos sg13_lv_nmos cascode_diodes $x -1 1.2 4 2] + $gap}]
+set x [expr {[mos sg13_lv_nmos xmkic $x -1 0.5 4 1] + $gap}]
+set x [expr {[mos sg13_lv_nmos xmkic_foot $x -1 0.5 4 1] + $gap}]
+set nmos_end $x
+
+# PMOS ROW
+# OTA input pair as A A B B B B A A (A xmia, B xmib), four 2.5 um fingers each, in a well of
+# its own on TAIL, so that its dummies sit on TAIL and not on LEFT or RIGHT. The mirror xmpa,
+# xmpb is B A A B (A xmpa), with its dummies on PBIAS and a single FOLD strip. The VB replica xmrep is drawn as one device of
+# the front end's pair: two halves of eight 10 um fingers, a dummy at each end of a half.
+# The OTA's NMOS mirrors sit in this row beside the pair, over the SENSE end of the string.
+# Wired across the block, LEFT, RIGHT and FOLD carried 120 fF and took 8 deg of phase margin
+# from the reference loop at slow.
+set x 4.0
+set x [expr {[mos sg13_lv_pmos xmrep_a $x 1 10 2 10] + 2.0}]
+set x [expr {[mos sg13_lv_pmos xmrep_b $x 1 10 2 10] + $gap}]
 set x [expr {[mos sg13_lv_pmos xmcsr $x 1 2 1 1] + 1.4 + 2.5}]
 
 # Start-up pull-up, two minimum fingers in series in the well of xmcsr
@@ -195,39 +238,18 @@ place pullup $cx $pullup_cy
 set mos(pullup) [list $cx $pullup_cy 0.15 10 2]
 set row(pullup) 1
 set x [expr {$x + $width + 3.0 + $gap}]
-set x [expr {[mos sg13_lv_pmos xmrep_a $x 1 10 2 10] + 2.0}]
-set x [expr {[mos sg13_lv_pmos xmrep_b $x 1 10 2 10] + $gap}]
+set sense_end [head_x $string_x 42 40]
+set pair_offset [expr {2 * ([outline_width 1 1] + $gap + 1.4) + 2 * [outline_width 4 2] + 2.0 + $gap + [outline_width 2 10] / 2.0}]
+set x [expr {max($x, $sense_end - $pair_offset)}]
+set x [expr {[mos sg13_lv_pmos xmsrc $x 1 20 1 1] + $gap + 1.4}]
+set x [expr {[mos sg13_lv_pmos xmref $x 1 20 1 1] + $gap + 1.4}]
+set x [expr {[mos sg13_lv_nmos mirror_left $x 1 1 4 2] + 2.0}]
+set x [expr {[mos sg13_lv_nmos mirror_right $x 1 1 4 2] + $gap}]
+set x [expr {[mos sg13_lv_pmos pair $x 1 2.5 2 10] + $gap}]
+set x [expr {[mos sg13_lv_pmos mirror_p $x 1 1 2 6] + $gap}]
+set x [expr {[mos sg13_lv_pmos xmot $x 1 2 1 1] + $gap + 1.4}]
 set pmos_end $x
 
-# NMOS AND RESISTOR ROW
-# The replica string is the front end's Rs unit 40 times, in one array with a dummy at each end,
-# from the same generator call, so the converter's gain stays a ratio of like units. xrrep and
-# the gate resistors are the same unit in an array of their own. The NBIAS diode xmdio over
-# xmdio_foot is drawn as the unit of its copies in the DAC tail: one 4 um finger each, upright,
-# the foot 8 um wide. The OTA's NMOS mirrors are one row of fa la lb fb, the two halves mirror
-# images with a shared source each, so each matched pair is symmetric about the row centre.
-set x 4.0
-set x [expr {[mos sg13_lv_nmos xmdio $x -1 72 4 1] + $gap}]
-set x [expr {[mos sg13_lv_nmos xmdio_foot $x -1 8 4 1] + $gap}]
-box 0 0 0 0
-magic::gencell sg13g2::rppd string w 2 l 7.47 nx 42 bar 0 res_diff_spacing 0.65 end_spacing 0.65
-lassign [put_cell string $x -1] string_x string_y width height
-set x [expr {$x + $width + $gap}]
-box 0 0 0 0
-magic::gencell sg13g2::rppd replica w 2 l 7.47 nx 5 bar 0 res_diff_spacing 0.65 end_spacing 0.65
-lassign [put_cell replica $x -1] replica_x replica_y width height
-set x [expr {$x + $width + $gap}]
-set x [expr {[mos sg13_lv_nmos mirror_left $x -1 1 4 2] + 2.0}]
-set x [expr {[mos sg13_lv_nmos mirror_right $x -1 1 4 2] + $gap}]
-set x [expr {[mos sg13_lv_nmos xmsen $x -1 64 4 1] + $gap}]
-set x [expr {[mos sg13_lv_nmos xmsen_foot $x -1 8 4 1] + $gap}]
-set x [expr {[mos sg13_lv_nmos xmsnk $x -1 32 4 1] + $gap}]
-set x [expr {[mos sg13_lv_nmos sink_feet $x -1 8 4 2] + $gap}]
-set x [expr {[mos sg13_lv_nmos xmcas $x -1 8 4 1] + $gap}]
-set x [expr {[mos sg13_lv_nmos cascode_diodes $x -1 1.2 4 2] + $gap}]
-set x [expr {[mos sg13_lv_nmos xmkic $x -1 0.5 4 1] + $gap}]
-set x [expr {[mos sg13_lv_nmos xmkic_foot $x -1 0.5 4 1] + $gap}]
-set nmos_end $x
 
 # Capacitors right of both rows, the compensation MIM above the channel and the decoupling
 # MIMs below it
@@ -249,25 +271,30 @@ pmos_unit xmref SENSE PBIAS
 pmos_unit xmsrc NBIAS PBIAS
 pmos_unit xmcsr CASCODE PBIAS
 
-# Pair: strips LEFT TAIL RIGHT TAIL LEFT between the dummies, VREF on the far pads, SENSE on
-# the near ones
+# Pair: strips TAIL LEFT TAIL RIGHT TAIL RIGHT TAIL LEFT TAIL between the dummies, VREF on the
+# far pads, SENSE on the near ones
 dummy pair 0
-dummy pair 5
-strip_line pair {1 5} LEFT 1.5 1
-strip_line pair {2 4} TAIL -1.5 2
-strip_term pair 3 RIGHT
-gate_line pair {1 4} VREF 1 [finger pair 1]
-gate_line pair {2 3} SENSE_GATE -1 [finger pair 2]
-ringtap pair [finger pair 4] TAIL
+dummy pair 9
+ringtie pair -1
+ringtie pair 1
+strip_line pair {1 3 5 7 9} TAIL 0.55 1
+foreach k {2 8} {
+    strip_term_at pair $k LEFT -0.55
+}
+foreach k {4 6} {
+    strip_term_at pair $k RIGHT -0.55
+}
+gate_line pair {1 2 7 8} VREF 1 [finger pair 1]
+gate_line pair {3 4 5 6} SENSE_GATE -1 [finger pair 4]
 
-# Mirror: strips FOLD VDD PBIAS VDD FOLD between the dummies, gates FOLD
+# Mirror: strips PBIAS VDD FOLD VDD PBIAS between the dummies, gates FOLD
 dummy mirror_p 0
 dummy mirror_p 5
-strip_term mirror_p 1 FOLD
+strip_term mirror_p 1 PBIAS
 strip_term mirror_p 2 VDD
-strip_term mirror_p 3 PBIAS
+strip_term mirror_p 3 FOLD
 strip_term mirror_p 4 VDD
-strip_term mirror_p 5 FOLD
+strip_term mirror_p 5 PBIAS
 gate_line mirror_p {1 2 3 4} FOLD -1 [finger mirror_p 2]
 ringtap mirror_p [finger mirror_p 4] VDD
 
@@ -324,11 +351,11 @@ rect nwell [expr {$csr_x + 1.0}] [expr {$pullup_y - 2.2}] [expr {$well_tap_x + 1
 strip_term mirror_left 0 FOLD
 strip_term mirror_left 1 VSS
 strip_term mirror_left 2 LEFT
-gate_line mirror_left {0 1} LEFT 1 [finger mirror_left 0]
+gate_line mirror_left {0 1} LEFT [facing mirror_left] [finger mirror_left 0]
 strip_term mirror_right 0 RIGHT
 strip_term mirror_right 1 VSS
 strip_term mirror_right 2 PBIAS
-gate_line mirror_right {0 1} RIGHT 1 [finger mirror_right 1]
+gate_line mirror_right {0 1} RIGHT [facing mirror_right] [finger mirror_right 1]
 
 nmos_unit xmdio NBIAS DIODE_FOOT NBIAS
 strip_term xmdio_foot 0 DIODE_FOOT
@@ -352,12 +379,6 @@ foreach {name drain source} {xmkic PBIAS KICK_MID xmkic_foot KICK_MID VSS} {
 ringtie xmkic_foot 1
 
 # RESISTORS
-# Heads sit 3.975 um above and below the centre of an array at a pitch of 2.48 um
-set head_dy 3.975
-set head_pitch 2.48
-proc head_x {cx nx k} {
-    return [expr {$cx + ($k - ($nx - 1) / 2.0) * $::head_pitch}]
-}
 
 # Metal2 plate over heads k1 to k2 on one side, reaching 2.17 um outwards as the front end's
 # tap plates do
