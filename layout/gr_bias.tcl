@@ -3,8 +3,8 @@ source [file join [file dirname [info script]] geometry.tcl]
 
 # CHANNEL
 # Every net that leaves a device has a metal5 track of its own in a channel between two rows of
-# devices, and each terminal rises to its track in metal4 at an x of its own. The PMOS row sits
-# above the channel and the NMOS row and the resistors below it.
+# devices, and each terminal rises to its track in metal4 at an x of its own. The PMOS row and
+# the OTA's NMOS mirrors sit above the channel, the other NMOS and the resistors below it.
 set track_nets {VDD SENSE SENSE_GATE VREF TAIL LEFT RIGHT FOLD PBIAS CASCODE KICK STACK KICK_MID
     SOURCE REPLICA_GATE REPLICA_GATE_TAP VB NBIAS DIODE_FOOT SENSE_FOOT DRAIN SINK_MID VSS}
 array set track_width {VDD 2.0 VSS 2.0 SOURCE 1.2 REPLICA_GATE 1.2}
@@ -191,8 +191,7 @@ set gap 4.0
 # from the same generator call, so the converter's gain stays a ratio of like units. xrrep and
 # the gate resistors are the same unit in an array of their own. The NBIAS diode xmdio over
 # xmdio_foot is drawn as the unit of its copies in the DAC tail: one 4 um finger each, upright,
-# the foot 8 um wide. The OTA's NMOS mirrors are one row of fa la lb fb, the two halves mirror
-# images with a shared source each, so each matched pair is symmetric about the row centre.
+# the foot 8 um wide.
 set x 4.0
 box 0 0 0 0
 magic::gencell sg13g2::rppd replica w 2 l 7.47 nx 5 bar 0 res_diff_spacing 0.65 end_spacing 0.65
@@ -217,11 +216,13 @@ set nmos_end $x
 # PMOS ROW
 # OTA input pair as A A B B B B A A (A xmia, B xmib), four 2.5 um fingers each, in a well of
 # its own on TAIL, so that its dummies sit on TAIL and not on LEFT or RIGHT. The mirror xmpa,
-# xmpb is B A A B (A xmpa), with its dummies on PBIAS and a single FOLD strip. The VB replica xmrep is drawn as one device of
-# the front end's pair: two halves of eight 10 um fingers, a dummy at each end of a half.
-# The OTA's NMOS mirrors sit in this row beside the pair, over the SENSE end of the string.
-# Wired across the block, LEFT, RIGHT and FOLD carried 120 fF and took 8 deg of phase margin
-# from the reference loop at slow.
+# xmpb is B A A B (A xmpa), with its dummies on PBIAS and a single FOLD strip. The NMOS mirrors
+# are fa la | lb fb, two mirror-image halves with a shared source each, so each matched pair is
+# symmetric about their centre. The VB replica xmrep is drawn as one device of the front end's
+# pair: two halves of eight 10 um fingers, a dummy at each end of a half.
+# The OTA and its NMOS mirrors sit side by side over the SENSE end of the string. Wired across
+# the block, LEFT, RIGHT and FOLD carried 120 fF and took 8 deg of phase margin from the
+# reference loop at slow.
 set x 4.0
 set x [expr {[mos sg13_lv_pmos xmrep_a $x 1 10 2 10] + 2.0}]
 set x [expr {[mos sg13_lv_pmos xmrep_b $x 1 10 2 10] + $gap}]
@@ -249,7 +250,6 @@ set x [expr {[mos sg13_lv_pmos pair $x 1 2.5 2 10] + $gap}]
 set x [expr {[mos sg13_lv_pmos mirror_p $x 1 1 2 6] + $gap}]
 set x [expr {[mos sg13_lv_pmos xmot $x 1 2 1 1] + $gap + 1.4}]
 set pmos_end $x
-
 
 # Capacitors right of both rows, the compensation MIM above the channel and the decoupling
 # MIMs below it
