@@ -8,7 +8,7 @@ CROSSING_CORNERS ?= slow_cold fast_cold fast_hot_low slow_hot_low slow_bcs fast_
 CROSSING_BENCHES ?= load settle taps reference startup dac noise
 HOT_LOW_CORNERS ?= fast_hot_low slow_hot_low
 HOT_LOW_BENCHES ?= convert trim
-BLOCKS := gr_frontend gr_dac gr_preamp gr_trim
+BLOCKS := gr_frontend gr_dac gr_preamp gr_trim gr_bias
 
 .PHONY: all convert test unit signoff crossings taps-samples dac-samples clean
 

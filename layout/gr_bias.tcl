@@ -583,6 +583,7 @@ foreach net $track_nets {
 }
 
 # PORTS AND PROBED NETS
+# The startup bench reads SENSE and the head of xrrep at SOURCE
 set index 1
 foreach {name layer x y} [list \
         VREF metal5 [lindex [lsort -real $track_x(VREF)] 0] $track_y(VREF) \
@@ -599,6 +600,8 @@ foreach {name layer x y} [list \
 }
 box [fmt [expr {$sense_x - 0.2}]] [fmt [expr {$sense_y + 0.78}]] [fmt [expr {$sense_x + 0.2}]] [fmt [expr {$sense_y + 1.18}]]
 label SENSE c metal3
+box [fmt [expr {$tapl_x - 0.7}]] [fmt [expr {$source_y - 0.2}]] [fmt [expr {$tapl_x - 0.3}]] [fmt [expr {$source_y + 0.2}]]
+label SOURCE c metal3
 
 select top cell
 writeall force
