@@ -46,8 +46,4 @@ xmqb4 QBM Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * OUTPUT BUFFER
 xmon CMP QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   ; drives the logic input and its wire
 xmop CMP QB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-
-* WIRE LOAD
-cw_latch LATCH VSS 10f   ; wire load estimate, from the logic
-cw_cmp CMP VSS 10f       ; wire load estimate, to the logic
 .ends gr_latch
