@@ -143,16 +143,15 @@ set vss_line [expr {$logic_n - 4.0}]
 set latchb_y -24.0
 
 # INPUT PAIR
-# Per row: gate lines on the pad rows (INP on the top pads, INN on the bottom pads), TAIL
-# above the centre and the two drain lines below it. The drain lines swap between rows, so
-# XA and XB each take one upper and one lower line.
+# Per row: INP on the top pads and INN on the bottom pads, XA below INP, TAIL at the centre
+# and XB above INN, so each drain line sees its own gate line at the same distance.
 foreach name {a1 b1 b2 a2} {
     dummy $name 0
     dummy $name 5
     pad_stubs $name
 }
-foreach {row a b drain_a drain_b} [list $row1 a1 b1 -0.4 -1.3 $row2 a2 b2 -1.3 -0.4] {
-    set tail_y [expr {$row + 0.8}]
+foreach {row a b drain_a drain_b} [list $row1 a1 b1 1.2 -1.2 $row2 a2 b2 1.2 -1.2] {
+    set tail_y $row
     set xa_y [expr {$row + $drain_a}]
     set xb_y [expr {$row + $drain_b}]
     hwire metal3 $tail_y [strip a1 1] [strip b1 5]
@@ -205,9 +204,9 @@ up $x 4.6
 vwire metal5 $x 4.6 $vdd_y
 set tail_x [tab tail 1 1]
 via3 $tail_x 4.6
-vwire metal4 $tail_x 4.6 [expr {$row2 + 0.8}]
-via3 $tail_x [expr {$row1 + 0.8}]
-via3 $tail_x [expr {$row2 + 0.8}]
+vwire metal4 $tail_x 4.6 $row2
+via3 $tail_x $row1
+via3 $tail_x $row2
 set y [gate tail 0 1]
 up 0 $y
 vwire metal5 0 $y $latchb_y
@@ -256,10 +255,8 @@ foreach {side half other} {-1 a b 1 b a} {
         vwire metal3 $cx $y $latchb_y
     }
 }
-vwire metal4 [expr {-$xa_x}] $row2 $reset_y
-vwire metal4 $xa_x $row2 $reset_y
-vwire metal4 $xa_x $row1 $row2
-vwire metal4 [expr {-$xa_x}] $row1 $row2
+vwire metal4 [expr {-$xa_x}] [expr {$row1 - 1.2}] $reset_y
+vwire metal4 $xa_x [expr {$row1 + 1.2}] $reset_y
 
 # Crossings
 foreach {name pad_side from} {cpa 1 0.47 cpb -1 -0.47 cna 1 0.47 cnb -1 -0.47} {
