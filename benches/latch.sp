@@ -15,8 +15,7 @@ binn INN 0 v = {vcm} - 0.5 * (v(FIRST) * v(PRESET) + (1 - v(FIRST)) * v(TEST))
 * CLOCK AND LOAD AS IN THE CONVERTER
 * LATCH is high for one 125 ns clock in two, from 250 ns
 vclock CLOCK 0 pulse(0 {vdd} 250n 1n 1n 124n 250n)
-rclock CLOCK CLOCK_IN 100
-xlatchbuf LATCH CLOCK_IN VDD 0 sg13g2_buf_1
+xlatchbuf LATCH CLOCK VDD 0 sg13g2_buf_1
 xdut INP INN LATCH CMP VDD 0 gr_latch
 xcmp CMP_LOAD CMP VDD 0 sg13g2_buf_1
 
