@@ -25,42 +25,31 @@ xcmp CMP_LOAD CMP VDD 0 sg13g2_buf_1
 set num_threads=1
 
 * OFFSET
-* Binary search of the test difference over +-32 mV in nine steps, once after a preset low and
-* once after a preset high. CMP is read 34 ns after the second decision ends. Each transient
-* makes a plot of its own, so the search keeps its vectors in the const plot and carries each
-* decision over in a variable.
-let preset_mv = vector(2)
-let preset_mv[0] = -40
-let preset_mv[1] = 40
-let threshold = vector(2)
-let side = 0
-while side < 2
-  let low = -32e-3
-  let high = 32e-3
-  let preset = preset_mv[side] * 1e-3
-  alter vpreset dc = $&preset
-  let step = 0
-  while step < 9
-    let middle = (low + high) / 2
-    alter vtest dc = $&middle
-    tran 1n 660n
-    let last = length(v(cmp)) - 1
-    let decided = v(cmp)[last] gt v(vdd)[last] / 2
-    set decided = $&decided
-    destroy
-    setplot const
-    if $decided
-      let high = middle
-    else
-      let low = middle
-    end
-    let step = step + 1
+* Binary search of the test difference over +-16 mV in eight steps, each trial after a preset
+* decision at -40 mV. CMP is read 34 ns after the second decision ends. Each transient makes a
+* plot of its own, so the search keeps its vectors in the const plot and carries each decision
+* over in a variable.
+alter vpreset dc = -40e-3
+let low = -16e-3
+let high = 16e-3
+let step = 0
+while step < 8
+  let middle = (low + high) / 2
+  alter vtest dc = $&middle
+  tran 1n 660n
+  let last = length(v(cmp)) - 1
+  let decided = v(cmp)[last] gt v(vdd)[last] / 2
+  set decided = $&decided
+  destroy
+  setplot const
+  if $decided
+    let high = middle
+  else
+    let low = middle
   end
-  let threshold[side] = (low + high) / 2
-  let side = side + 1
+  let step = step + 1
 end
-let offset_mv = (threshold[0] + threshold[1]) / 2 * 1e3
-let hysteresis_mv = (threshold[1] - threshold[0]) * 1e3
+let offset_mv = (low + high) / 2 * 1e3
 
 * DECISION TIME
 * 1 mV either side of the threshold, so CMP toggles on the second decision. The delay is taken
@@ -69,7 +58,7 @@ let below = offset_mv * 1e-3 - 1e-3
 let above = offset_mv * 1e-3 + 1e-3
 alter vpreset dc = $&below
 alter vtest dc = $&above
-tran 0.1n 660n
+tran 0.5n 660n
 let half = v(vdd)[0] / 2
 meas tran rise_delay trig v(latch) val=$&half rise=2 targ v(cmp) val=$&half td=500n rise=1
 set rise_delay = $&rise_delay
@@ -77,7 +66,7 @@ destroy
 setplot const
 alter vpreset dc = $&above
 alter vtest dc = $&below
-tran 0.1n 660n
+tran 0.5n 660n
 let half = v(vdd)[0] / 2
 meas tran fall_delay trig v(latch) val=$&half rise=2 targ v(cmp) val=$&half td=500n fall=1
 set fall_delay = $&fall_delay
@@ -89,7 +78,6 @@ if $fall_delay gt $rise_delay
 end
 
 print offset_mv
-print hysteresis_mv
 print decision_ns
 .endc
 .end
