@@ -100,9 +100,9 @@ foreach {side half} {-1 a 1 b} {
 }
 
 # Output inverters, outside the tracks
-# Each inverter gate is the only load besides the latch that OUTA or OUTB sees, and the two
-# are drawn as mirror images. The NMOS has no ring, because a 0.3 um finger leaves no room for
-# a via inside one; the rings around it tie the substrate.
+# Each inverter is the only load on OUTA or OUTB outside the core, and the two are drawn as
+# mirror images. The NMOS has no ring, because a 0.3 um finger leaves no room for a via inside
+# one. The rings around it tie the substrate.
 set inverter_x 13.5
 foreach {side half} {-1 a 1 b} {
     set x [expr {$side * $inverter_x}]
@@ -358,10 +358,6 @@ proc ring_rail {name side y} {
     rect metal1 [expr {$cx - 0.2}] [expr {min($ring, $y)}] [expr {$cx + 0.2}] [expr {max($ring, $y)}]
     via via1 metal1 metal2 $cx $y
     via2 $cx $y
-}
-
-proc column_pin {x y} {
-    via2 $x $y
 }
 
 foreach {stage psize nsize} $columns {
