@@ -8,7 +8,7 @@ CROSSING_CORNERS ?= slow_cold fast_cold fast_hot_low slow_hot_low slow_bcs fast_
 CROSSING_BENCHES ?= load settle taps reference startup dac noise
 HOT_LOW_CORNERS ?= fast_hot_low slow_hot_low
 HOT_LOW_BENCHES ?= convert trim
-BLOCKS := gr_frontend gr_dac gr_preamp gr_trim gr_bias
+BLOCKS := gr_frontend gr_dac gr_preamp gr_trim gr_bias gr_latch
 
 .PHONY: all convert test unit signoff crossings taps-samples dac-samples clean
 
@@ -107,7 +107,7 @@ SHEET_REVISION ?= $(shell git rev-parse --short HEAD)
 TAPS_SWEEP_RUNS ?= tt slow fast fast_cold
 TAPS_ARGS_fast_cold := --corner fast --at temp=-40 --at vdd=1.32
 
-.PHONY: taps-sweep taps-sweep-samples power-blocks sheet-noise model-plots supply-plot results-table
+.PHONY: taps-sweep taps-sweep-samples power-blocks sheet-noise model-plots supply-plot results-table layout-pictures
 
 $(SHEET_CONFIG): scripts/sheet.toml.in
 	mkdir -p $(dir $@)
@@ -174,6 +174,10 @@ $(SHEET_OUT)/supply_%.log: benches/supply.sp | all
 	mkdir -p $(SHEET_OUT)
 	signoff sim $(CONFIG) supply --corner $* -j 1 --out $(SHEET_OUT)/supply_$* > $@ 2>&1; \
 	  grep -q '^row supply_ac,' $@ || (cat $@; rm -f $@; exit 1)
+
+# One picture a drawn block, from its GDS
+layout-pictures: $(foreach block,$(BLOCKS),build/layout/$(block).gds)
+	$(foreach block,$(BLOCKS),$(PLOT_PYTHON) scripts/layout_png.py build/layout/$(block).gds doc/$(block)_layout.png &&) true
 
 # RESULTS_BUILD is the build folder of a finished signoff run, RESULTS_REVISION its revision.
 RESULTS_BUILD ?= build

@@ -6,6 +6,8 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 WIDTH_PX = 1400
+MIN_WIDTH_PX = 700
+PX_PER_UM = 20
 
 
 def render(source, target):
@@ -18,8 +20,10 @@ def render(source, target):
     view.add_missing_layers()
     view.max_hier()
     outline = view.cellview(index).layout().top_cell().dbbox()
-    height_px = max(1, round(WIDTH_PX * outline.height() / outline.width()))
-    view.save_image_with_options(target, WIDTH_PX, height_px, 0, 0, 0, outline.enlarged(1.0, 1.0), False)
+    # A small block at full width shows its fill patterns dot by dot and makes a large file
+    width_px = min(WIDTH_PX, max(MIN_WIDTH_PX, round(PX_PER_UM * outline.width())))
+    height_px = max(1, round(width_px * outline.height() / outline.width()))
+    view.save_image_with_options(target, width_px, height_px, 0, 0, 0, outline.enlarged(1.0, 1.0), False)
 
 
 if __name__ == "__main__":
