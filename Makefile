@@ -190,6 +190,8 @@ results-table:
 # CI extracts capacitance only. Here gr_dac, gr_frontend and gr_bias are also extracted with wire
 # resistance under a scratch configuration, and the DAC and balance benches run on both netlists
 # at each corner. Rerun after any change to one of these layouts.
+# The DAC bench keeps the bias on capacitance only, so that its gain shift is the DAC's own wire.
+# The string's heads, which Rs carries as well, move the DAC current but not the balance.
 # The DAC's VDD and VSS networks hold most of its resistors, and with them the DAC bench took
 # 20 minutes a corner. Both benches are DC, so scripts/reduce_nets.py replaces each network by
 # its exact DC equivalent between the terminals of the tail and the leakage mirror, before the
@@ -199,22 +201,29 @@ RC_CORNERS ?= tt slow fast
 RC_REDUCE_gr_dac := VSS,VDD
 RC_EXTRACT_CONFIG := build/scratch/rc_extract.toml
 RC_CONFIG := build/scratch/rc.toml
+RC_DAC_CONFIG := build/scratch/rc_dac.toml
 RC_C_CONFIG := build/scratch/rc_c.toml
 RC_BENCHES := benches/dac.sp benches/balance.py
+RC_C_NETLISTS := $(foreach block,gr_dac gr_frontend gr_bias,build/extracted/merged/$(block).spice)
+RC_NETLISTS := $(foreach block,gr_dac gr_frontend gr_bias,$(RC_OUT)/rc/merged/$(block).spice)
 
 .PHONY: rc-check
 
 $(RC_EXTRACT_CONFIG): scripts/rc.toml.in
 	mkdir -p $(dir $@)
-	sed '/^extracted/d; s/@PARASITICS@/rc/' $< > $@
+	sed '/^extracted/d; s/@PARASITICS@/rc/; s/@BIAS_PARASITICS@/rc/' $< > $@
 
 $(RC_CONFIG): scripts/rc.toml.in
 	mkdir -p $(dir $@)
-	sed 's/@PARASITICS@/rc/; s|@FOLDER@|$(RC_OUT)/rc|' $< > $@
+	sed 's/@PARASITICS@/rc/; s/@BIAS_PARASITICS@/rc/; s|@FOLDER@|$(RC_OUT)/rc|; s|@BIAS_FOLDER@|$(RC_OUT)/rc|' $< > $@
+
+$(RC_DAC_CONFIG): scripts/rc.toml.in
+	mkdir -p $(dir $@)
+	sed 's/@PARASITICS@/rc/; s/@BIAS_PARASITICS@/c/; s|@FOLDER@|$(RC_OUT)/rc|; s|@BIAS_FOLDER@|build/extracted|' $< > $@
 
 $(RC_C_CONFIG): scripts/rc.toml.in
 	mkdir -p $(dir $@)
-	sed 's/@PARASITICS@/c/; s|@FOLDER@|build/extracted|' $< > $@
+	sed 's/@PARASITICS@/c/; s/@BIAS_PARASITICS@/c/; s|@FOLDER@|build/extracted|; s|@BIAS_FOLDER@|build/extracted|' $< > $@
 
 $(RC_OUT)/rc/merged/%.spice: build/layout/%.gds $(RC_EXTRACT_CONFIG) scripts/reduce_nets.py scripts/merge_parallel.py
 	mkdir -p $(dir $@)
@@ -222,15 +231,15 @@ $(RC_OUT)/rc/merged/%.spice: build/layout/%.gds $(RC_EXTRACT_CONFIG) scripts/red
 	$(PYTHON) scripts/reduce_nets.py $(RC_OUT)/rc/$*.spice $(RC_OUT)/rc/$*.reduced.spice $(or $(RC_REDUCE_$*),none)
 	$(PYTHON) scripts/merge_parallel.py $(RC_OUT)/rc/$*.reduced.spice $@
 
-$(RC_OUT)/c_%.log: $(RC_C_CONFIG) $(RC_BENCHES) build/extracted/merged/gr_dac.spice build/extracted/merged/gr_frontend.spice \
-  build/extracted/merged/gr_bias.spice
+$(RC_OUT)/c_%.log: $(RC_C_CONFIG) $(RC_BENCHES) $(RC_C_NETLISTS)
 	mkdir -p $(RC_OUT)
 	signoff sim $(RC_C_CONFIG) dac balance --corner $* -j 1 --out $(RC_OUT)/c_$* > $@ 2>&1 || echo "c_$* ended with an error, see $@"
 
-$(RC_OUT)/rc_%.log: $(RC_CONFIG) $(RC_BENCHES) $(RC_OUT)/rc/merged/gr_dac.spice $(RC_OUT)/rc/merged/gr_frontend.spice \
-  $(RC_OUT)/rc/merged/gr_bias.spice
+$(RC_OUT)/rc_%.log: $(RC_CONFIG) $(RC_DAC_CONFIG) $(RC_BENCHES) $(RC_C_NETLISTS) $(RC_NETLISTS)
 	mkdir -p $(RC_OUT)
-	signoff sim $(RC_CONFIG) dac balance --corner $* -j 1 --out $(RC_OUT)/rc_$* > $@ 2>&1 || echo "rc_$* ended with an error, see $@"
+	signoff sim $(RC_DAC_CONFIG) dac --corner $* -j 1 --out $(RC_OUT)/rc_$* > $@ 2>&1 || echo "rc_$* dac ended with an error, see $@"
+	signoff sim $(RC_CONFIG) balance --corner $* -j 1 --out $(RC_OUT)/rc_balance_$* >> $@ 2>&1 \
+	  || echo "rc_$* balance ended with an error, see $@"
 
 rc-check: $(foreach corner,$(RC_CORNERS),$(RC_OUT)/c_$(corner).log $(RC_OUT)/rc_$(corner).log)
 	$(PYTHON) scripts/ladder_wire.py $(RC_OUT)/rc/merged/gr_dac.spice

@@ -645,18 +645,90 @@ Layout
   capacitance only (revision 07a5491, tt), the span moved by -0.11%, as the
   DAC's full scale did. The Kelvin join of the front end takes the span shift
   to 0.32 to 0.48% (table below).
+- **Trim, notch at the group 1 slots (M2.b).** The drain stub of a shared
+  strip and the metal2 plate of the shorted finger's gate were 0.15 um apart.
+  A metal2 fill joins them.
+- **Trim, VDD port off its trunk (LVS, Pin.f_M4).** The VDD label sat below
+  the end of the metal4 trunk, so the driver wells and PMOS sources formed an
+  unnamed net. The label now sits on the trunk.
+- **Trim, group nodes split by slot (LVS, 66 devices against 30).** With the
+  steering fingers moved above their units, each slot's group node was a net
+  of its own. Metal5 group tracks between the unit row and the GL row join
+  them.
+- **Trim, two switch gates shorted (LVS).** With the drivers at a 14 um pitch,
+  the metal4 output of one driver ran on the x of a gate riser above, and
+  gate_gh3 met gate_gh4. Each group's drivers now sit under the middle of one
+  slot.
+- **Bias, PBIAS shorted to VSS (LVS).** A via2 on a 0.5 um gate pad of the
+  first mirror touched the strip's metal2. Gate vias sit 0.2 um out from the
+  pad centre, and the NMOS mirrors are drawn in 1 um fingers as in the
+  schematic.
+- **Bias, small devices.** The kicker's ring put pSD within 0.3 um of its gate
+  without the bottom pads (pSD.j), and the 0.15 um pull-up broke M1.b with the
+  generator's strip vias and pSD.i with its ring. The kicker keeps both pads,
+  and the pull-up is drawn without strip vias or ring, with a well tap of its
+  own (LU.a).
+- **Bias, cap_cmim limits.** The generator clips w and l at 30 um, and in a
+  2 x 2 array left one unit unconnected (LVS). The compensation capacitor is
+  four 30 x 25 um units (xccmp_a to xccmp_d, the same 3000 um2), with both
+  plates strapped along the row next to the channel.
+- **Bias, NBIAS diode return.** The foot first returned through the VSS track,
+  35.6 ohm to the port, which raised NBIAS by about 0.36 mV and moved the
+  balance span of ``make rc-check`` by +0.59% at tt. It now returns on a band
+  to the plate of the VSS port at the string's end (4.8 ohm).
+- **Bias, replica gate tap.** The replica gates first read the gate resistors
+  on the riser that carries the sink current, 15 ohm below the heads. They
+  have a riser of their own.
+- **Bias, phase margin.** With the OTA at the left end of the PMOS row and its
+  NMOS mirrors beyond the string, LEFT, RIGHT and FOLD carried 120 fF, and the
+  reference loop had 61.3 deg at slow against 72.7 deg on the schematic. The
+  mirrors now sit beside the pair over the SENSE end of the string (61 fF on
+  the three nodes). The loop reads 66.8 deg at slow and 60.9 deg at ff, bcs,
+  1.32 V, -40 C (reference bench, extracted bias at revision 6859e81), where
+  the schematic gives 67.7 deg. That crossing keeps less than 1 deg above the
+  60 deg of reference_stability, so it is watched in ``make crossings``.
+- **Preamplifier, EXTBlock between rhigh segments.** With EXTBlock grown
+  0.18 um around each segment, neighbours 0.48 um apart left 0.12 um gaps
+  (EXTB.b). ``mark_rhigh`` grows nSD and EXTBlock by 0.38 um, which merges
+  them across the row.
+- **Preamplifier, ten samples.** The offset row first took 10 mismatch samples
+  and read 102.2 uV at slow (mean 11.1 uV, sigma 30.4 uV) against 100 uV,
+  while 40 samples there read 83.4 uV (mean 1.0 uV, sigma 27.4 uV). The mean
+  of ten samples was off by about one standard error, so the row takes 20
+  samples (81.7 uV at slow).
+- **Latch, drain lines not balanced.** In the first cut both pair rows carried
+  TAIL, XA and XB in one order, and INN ran 0.9 um from XB. The extraction gave
+  XA 13.76 fF against XB 14.14 fF (2.7%), and INN 12.43 fF against INP
+  10.75 fF. Each drain line now sits beside its own gate line in both rows,
+  which brings XA and XB within 0.2%.
+- **Latch bench, comparison in the control block.** ``let decided =
+  v(cmp)[last] > ...`` wrote a file, because ngspice reads ``>`` as a
+  redirection, and the search always went one way. The bench uses ``gt``.
+- **Latch bench, vectors lost between transients.** Each ``tran`` makes a new
+  plot, and vectors set with ``let`` belong to the current plot, so the
+  search state disappeared. The search keeps its vectors in the const plot and
+  destroys each transient's plot.
+- **Latch bench, decision time before the trigger.** In one sample CMP fell
+  at the start of the run, from the operating point, and the measure took
+  that edge. The target is taken after 500 ns.
+- **Latch bench, time step too small at fast.** A 100 ohm resistor before the
+  LATCH buffer stopped the transient at fast. The buffer is driven straight
+  from the pulse source.
+- **Sampled rows at one corner.** A row with ``samples`` runs at tt only unless
+  it lists its corners, so the latch row lists tt, slow and fast.
 
 Wire resistance
 ~~~~~~~~~~~~~~~
 
-CI extracts capacitance only. ``make rc-check`` extracts ``gr_dac`` and
-``gr_frontend`` with wire resistance (``parasitics = "rc"`` in a scratch
-configuration made from ``scripts/rc.toml.in``), reduces the DAC's supply
-networks with ``scripts/reduce_nets.py``, merges the fingers with
+CI extracts capacitance only. ``make rc-check`` extracts ``gr_dac``,
+``gr_frontend`` and ``gr_bias`` with wire resistance (``parasitics = "rc"`` in
+a scratch configuration made from ``scripts/rc.toml.in``), reduces the DAC's
+supply networks with ``scripts/reduce_nets.py``, merges the fingers with
 ``scripts/merge_parallel.py`` and runs the DAC bench and the balance bench
 (``benches/balance.py``, the preamp balance drop at codes 64 and 448) at tt,
-slow and fast on both netlists. It must be rerun after any change to either
-layout. Its bounds on the shift from capacitance only are:
+slow and fast on both netlists. The DAC bench keeps the bias on capacitance
+only (see below). It must be rerun after any change to one of these layouts.
+Its bounds on the shift from capacitance only are:
 
 - DNL at 255 to 256 (``mid_dnl_lsb``): 0.05 LSB. The largest shift is added to
   the model's 40-sample DNL at slow, and a sum above 1 LSB is a miss of

@@ -23,10 +23,11 @@ LOGS = {"dac": "post.log", "balance": "command.log"}
 FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
-def read_figures(folder, corner):
+def read_figures(folders, corner):
+    """Figures of each bench from its own run folder."""
     figures = {}
     for bench, log in LOGS.items():
-        path = os.path.join(folder, "spec", bench, corner, log)
+        path = os.path.join(folders[bench], "spec", bench, corner, log)
         if not os.path.exists(path):
             continue
         for line in open(path):
@@ -54,15 +55,17 @@ def main():
     parser.add_argument("corners", nargs="+")
     args = parser.parse_args()
 
-    print(f"RC against capacitance-only extraction of gr_dac, gr_frontend and gr_bias, revision {args.revision}")
+    print(f"RC against capacitance-only extraction of gr_dac, gr_frontend and gr_bias (DAC bench: bias on capacitance only), revision {args.revision}")
     print()
     print("| figure | corner | C | RC | shift | bound |")
     print("|---|---|---|---|---|---|")
     failures = []
     worst_mid = 0.0
     for corner in args.corners:
-        c = read_figures(os.path.join(args.folder, f"c_{corner}"), corner)
-        rc = read_figures(os.path.join(args.folder, f"rc_{corner}"), corner)
+        c_folder = os.path.join(args.folder, f"c_{corner}")
+        c = read_figures({"dac": c_folder, "balance": c_folder}, corner)
+        rc = read_figures({"dac": os.path.join(args.folder, f"rc_{corner}"),
+                           "balance": os.path.join(args.folder, f"rc_balance_{corner}")}, corner)
         for name, bench, unit, bound in FIGURES:
             if name not in c or name not in rc:
                 failures.append(f"{name} at {corner}: no figure")

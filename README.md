@@ -134,7 +134,7 @@ Runs outside CI, with results recorded in the notes under `doc/`:
 | `make taps-sweep`, `make taps-sweep-samples` | tap currents at code 511 over drops of 0 to 40 mV at the corners and at ff, bcs, 1.32 V, -40 C, and the input at which TAPH reaches 40 uA |
 | `make power-blocks`, `make sheet-noise`, `make model-plots` | power by block, noise by block and the model's transfer and linearity, with their plots for the datasheet |
 | `make supply-plot` | the supply bench at tt, slow and fast and the plot of input-referred ripple against frequency |
-| `make rc-check` | both drawn blocks extracted with wire resistance, the DAC and balance benches at tt, slow and fast against capacitance only, and the shift of each figure against its bound |
+| `make rc-check` | the front end, DAC and bias extracted with wire resistance, the DAC and balance benches at tt, slow and fast against capacitance only, and the shift of each figure against its bound |
 | `make results-table` | the results table of the datasheet and of this page, from a finished signoff run |
 
 The project needs the `signoff` command of this machine. It runs every bench at
@@ -155,13 +155,13 @@ and `python3-docutils` packages. The plot scripts, which CI does not run, need
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `gr_analog` wires them |
-| `layout/` | Magic scripts of the drawn blocks (`gr_frontend`, `gr_dac`) |
+| `layout/` | Magic scripts of the six drawn blocks and their shared geometry procedures |
 | `rtl/` | `gr_sar.sv`, the conversion frame and trim register |
 | `tb/` | the self-checking logic bench and the reset test |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for `gr_sar` |
 | `benches/` | ngspice decks, the strap and logic frames they include, and the command benches (offset, trim, power, model, agreement, drift, supply transient, balance, logic, flow) |
 | `gemrail/` | behavioural model, host trim procedure, figures of the decks, ngspice session |
-| `scripts/` | synthesis of the logic to kit cells, the rppd marker layers, netlist merging, plots, the crossings and results tables, the signoff runner of `make signoff` |
+| `scripts/` | synthesis of the logic to kit cells, the resistor marker layers, netlist merging, plots and layout pictures, the wire checks, the crossings and results tables, the signoff runner of `make signoff` |
 | `signoff/` | configurations, locked limits, pending rows |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `tests/` | short tests; `tests/cases/faults/` holds the planted faults |
@@ -189,9 +189,6 @@ netlist.
 
 ![Front-end layout](doc/gr_frontend_layout.png)
 
-The picture is made by `python3 scripts/layout_png.py
-build/layout/gr_frontend.gds doc/gr_frontend_layout.png` from the built GDS.
-
 ### DAC
 
 The DAC is drawn by `layout/gr_dac.tcl` in one cell of 573 um x 192 um
@@ -218,8 +215,57 @@ holds the wire resistance of both layouts (datasheet, Layout).
 
 ![DAC layout](doc/gr_dac_layout.png)
 
-The picture is made by `python3 scripts/layout_png.py build/layout/gr_dac.gds
-doc/gr_dac_layout.png` from the built GDS.
+### Trim
+
+`layout/gr_trim.tcl` draws the trim in 477 um x 86 um. The 32 divider units
+stand in one row of two-finger slots about a common centre, with a dummy slot
+at each end: group 0 and the fixed unit share the centre slot, one group 1 unit
+sits on either side, and groups 4, 3 and 2 take mirrored pairs of slots, so
+every group has its centroid on the centre. Each unit slot has a slot of GL
+steering fingers above it and one of GH fingers above that. The tail, the
+switch drivers and the metal5 gate tracks sit under the array. The two gate
+resistors are the Rs unit with a dummy at each end, their upper heads share one
+VB plate, and the current on to the steering rows leaves the GH and GL plates
+on wires of its own.
+
+![Trim layout](doc/gr_trim_layout.png)
+
+### Bias
+
+`layout/gr_bias.tcl` draws the bias in 319 um x 168 um, with a PMOS row and an
+NMOS row on either side of a channel of metal5 tracks and the MIM capacitors
+at the right. The replica string is 40 Rs units in one row with a dummy at
+each end, drawn by the front end's generator call. The OTA pair is A A B B B B
+A A in one well with dummies, and its mirrors are common-centroid. The NBIAS
+diode is drawn as the unit of its copies in the DAC and trim tails, and the VB
+replica PMOS as one device of the front end's pair. The OTA reads SENSE at the
+head of the string on a riser of its own, and the VSS port sits on the plate
+over the head of its last unit.
+
+![Bias layout](doc/gr_bias_layout.png)
+
+### Preamplifier
+
+`layout/gr_preamp.tcl` draws the preamplifier in 92.5 um x 58.1 um. Each rhigh
+load is four 52 um segments in series, in one row ordered dummy A B B A A B B A
+dummy. The input pair is a cross-quad, each device in two halves of four
+fingers with a dummy at each end, all wells on TAIL.
+
+![Preamplifier layout](doc/gr_preamp_layout.png)
+
+### Latch
+
+`layout/gr_latch.tcl` draws the StrongARM latch in 34.6 um x 52.6 um,
+mirror-symmetric about its centre line. The input pair is a cross-quad, and
+OUTA and OUTB cross on lines of equal length with the same vias. The extracted
+capacitance of each pair of nets agrees within 3% (OUTA 9.25 fF, OUTB 9.33 fF).
+The clock inverter, the set-reset latch and the output buffer form a row of
+logic columns below.
+
+![Latch layout](doc/gr_latch_layout.png)
+
+Every picture is made by `make layout-pictures` (`scripts/layout_png.py`) from
+the built GDS.
 
 ## Conversion frame and trim
 
