@@ -286,29 +286,56 @@ the supply bench at tt, slow and fast at revision a3f2c8c.
 Layout
 ------
 
-The front end and the DAC are drawn from the kit's device generators. The
-pictures are made by ``scripts/layout_png.py`` from the built GDS.
+All six blocks are drawn from the kit's device generators, one Magic script a
+block under ``layout/``, and every row runs on their capacitance-only
+extraction. Each block has a configuration of its own that holds DRC, LVS,
+extraction and one row on the drawn block alone.
 
-Every row runs on a capacitance-only extraction. ``make rc-check`` extracts
-both blocks with wire resistance as well and runs the DAC bench and a balance
-(the drop at which codes 64 and 448 balance) on both netlists. At revision
-a3f2c8c the wire moves the figures by:
+===========  ===========  =====================================================
+block        area (um2)   row on the drawn block
+===========  ===========  =====================================================
+gr_frontend  7,326        load margin (locked)
+gr_dac       109,967      DNL over all codes (locked)
+gr_trim      41,230       largest deviation of a trim step from the mean step
+gr_bias      53,615       replica string current against VREF over the string
+gr_preamp    5,374        offset at the converter input, 3 sigma of 20 samples
+gr_latch     1,820        input-referred offset, 3 sigma of 16 samples
+===========  ===========  =====================================================
+
+The matching of each block is stated beside its placement in the script. The
+trim units stand in one row about a common centre, the replica string is 40
+copies of the front end's Rs unit with the same end dummies, the NBIAS diode
+is drawn as the unit of its copies, the preamplifier pair is a cross-quad with
+its rhigh loads interleaved, and the latch is mirror-symmetric.
+
+``make rc-check`` extracts the front end, the DAC and the bias with wire
+resistance as well and runs the DAC bench and a balance (the drop at which
+codes 64 and 448 balance) on both netlists. The DAC bench keeps the bias on
+capacitance only, so that its shift is the DAC's own wire. At revision
+5367840 the wire moves the figures by:
 
 ==========================  ========  ========  ========  =======
 figure                      tt        slow      fast      bound
 ==========================  ========  ========  ========  =======
-DNL at 255 to 256 (LSB)     +0.0073   +0.0104   +0.0175   0.05
+DNL at 255 to 256 (LSB)     +0.0072   +0.0104   +0.0175   0.05
 DAC full scale (%)          -0.086    -0.082    -0.096    0.1
-balance span 64 to 448 (%)  +0.393    +0.323    +0.482    0.1
+balance span 64 to 448 (%)  +0.061    +0.051    +0.089    0.1
 ==========================  ========  ========  ========  =======
 
-The balance span misses its bound and stands in ``signoff/pending``. Most of
-the shift is the two resistor heads of Rs, which the replica string of the
-bias, still a schematic, does not carry. The gain is a ratio of the two, so
-this part goes once the string is drawn with the same unit. With the largest
-DNL shift added, the model's 40-sample DNL (0.818 LSB in the CI run of
-revision 51bcccc) comes to 0.835 LSB.
+The replica string carries the same resistor heads as Rs, so the gain, a
+ratio of the two, moves by less than 0.1%. With the largest DNL shift added,
+the model's 40-sample DNL (0.818 LSB in the CI run of revision 51bcccc) comes
+to 0.835 LSB. The pictures are made by ``make layout-pictures``
+(``scripts/layout_png.py``) from the built GDS.
 
 .. image:: gr_frontend_layout.png
 
 .. image:: gr_dac_layout.png
+
+.. image:: gr_trim_layout.png
+
+.. image:: gr_bias_layout.png
+
+.. image:: gr_preamp_layout.png
+
+.. image:: gr_latch_layout.png

@@ -774,5 +774,60 @@ revision 51bcccc to 0.835 LSB. The largest DNL over all codes moves by up
 to 0.049 LSB (0.302 LSB at slow). The balance span still misses its bound at
 every corner, by 0.32 to 0.48%, where the old front end gave 3.3 to 4.1%. Most
 of what is left is the two resistor heads of Rs (see Balance with wire
-resistance), which the schematic replica string does not carry. It stands in
-``signoff/pending`` until the replica string is drawn with the same unit.
+resistance), which the schematic replica string does not carry. It stood in
+``signoff/pending`` until the replica string was drawn with the same unit.
+
+With ``gr_bias`` drawn and extracted with wire resistance as well, the DAC
+bench first read its gain shift as -0.33 to -0.52% against the 0.1% bound,
+while the balance span moved by +0.05 to +0.09%. The DAC current follows the
+replica string, whose 40 units carry the same extracted heads as Rs (about
+4.4 ohm each), so the DAC current falls and the converter's gain does not
+move. The DAC bench therefore keeps the bias on capacitance only, so that its
+gain shift holds the DAC's own wire, as it did while the bias was a
+schematic, and the balance bench runs with all three blocks on RC.
+``make rc-check`` on revision 5367840 passes at every corner:
+
+======================  ======  ==========  ==========  ==========
+figure                  corner  C           RC          shift
+======================  ======  ==========  ==========  ==========
+mid_dnl_lsb             tt      -0.0669     -0.0598     +0.0072
+mid_dnl_lsb             slow    0.1764      0.1868      +0.0104
+mid_dnl_lsb             fast    0.0343      0.0518      +0.0175
+gain_error_pct          tt      -0.0752     -0.1613     -0.0862
+gain_error_pct          slow    -8.5276     -8.6100     -0.0824
+gain_error_pct          fast    9.1085      9.0128      -0.0957
+balance_span_error_pct  tt      -0.0689     -0.0077     +0.0612
+balance_span_error_pct  slow    -0.3767     -0.3261     +0.0506
+balance_span_error_pct  fast    0.1441      0.2329      +0.0888
+======================  ======  ==========  ==========  ==========
+
+Reference resistors
+~~~~~~~~~~~~~~~~~~~
+
+The replica string and the trim's gate resistors carry the currents that set
+the gain and the trim step, so their wire is kept short and wide by drawing.
+``scripts/string_wire.py`` (in ``make rc-check``) and one RC extraction of
+``gr_trim`` on a scratch configuration give the resistance between the
+terminals that carry each current. Every figure includes the resistor head,
+which Magic extracts at about 4.4 ohm for the Rs unit, as it does on the front
+end's Rs.
+
+=========================================================  ===========  ======================
+path                                                       ohm          run
+=========================================================  ===========  ======================
+string, each of the 39 joins (two heads and a plate)       8.83         rc-check, 5367840
+string, OTA tap above the head of xrr1                     4.86         rc-check, 5367840
+string, head of xrr40 to the VSS port                      4.85         rc-check, 5367840
+string, in series in all                                   354.2        rc-check, 5367840
+xrrep, TAPL port to its head                               4.86         rc-check, 5367840
+gate resistors of the bias, VB port to their heads         2.44         rc-check, 5367840
+trim gate resistors, VB port to each upper head            4.64         RC extraction, 7b7741b
+trim gate resistors, each lower head to GH or GL           4.86         RC extraction, 7b7741b
+=========================================================  ===========  ======================
+
+Beyond the heads the string carries about 2 ohm (0.005%), so its wire is a
+ratio with Rs and no gain error. The xmref feed (64 ohm) lies outside the
+loop, because the OTA reads SENSE at the head on a riser of its own. The two
+trim paths match within 0.01 ohm, so they add no offset, and the plates and
+cuts add 0.3 to 0.6 ohm a path (0.06% of a unit). The wire that carries the
+trim current on to the steering rows leaves the GH and GL plates on its own.
