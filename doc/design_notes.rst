@@ -107,6 +107,17 @@ DAC and trim
   fingers at VDD.
 - **Trim unit area.** 5 um2 fingers gave a worst step error of 4 to 23% at
   slow over 20 mismatch samples. 10 um2 fingers give 2.5 to 13.5%.
+- **Trim step spread on the drawn trim.** The step bench on the extracted
+  trim over 40 mismatch samples at slow (seeds 1 to 40, revision 7a16902, run
+  outside CI) put every step between 0.225 and 0.409 mV, so every step is
+  positive and no level is missing, and the largest deviation from the mean
+  step was 0.21 to 2.57 LSB against the row's 4.1 LSB. A drop that falls in
+  the widest step can be left 0.20 mV from balance after the first trim, above
+  the half step of 0.16 mV that the specification describes. The host's
+  check after the second conversion (within 5 LSB of 128) then corrects c
+  once more, and the two-point correction takes up what is left as long as
+  neither trim point clips. Whether the model's trim procedure sees step
+  mismatch of this size has not been checked.
 
 Preamplifier and latch
 ----------------------

@@ -108,3 +108,83 @@ proc dummy {name j} {
     rect metal2 [expr {$gate - $l / 2.0 + 0.11}] [expr {$cy - $padreach}] \
         [expr {$gate + $l / 2.0 - 0.11}] [expr {$cy + $padreach}]
 }
+
+# RING TIES
+# Metal1 from the last strip to the ring
+proc ring_strip_tie {name} {
+    lassign $::mos($name) cx cy w l nf
+    set reach [expr {min($w / 2.0 - 0.1, 1.0)}]
+    set ring [expr {$cx + $nf * ($l + 0.38) / 2.0 + 0.59}]
+    rect metal1 [expr {[strip $name $nf] - 0.15}] [expr {$cy - $reach}] $ring [expr {$cy + $reach}]
+}
+
+# Tab below the middle of the bottom ring, up to a metal3 line at y
+proc ring_tap {name y} {
+    lassign $::mos($name) cx cy w l nf
+    rect metal1 [expr {$cx - 0.2}] $y [expr {$cx + 0.2}] [expr {$cy - $w / 2.0 - 0.59}]
+    via via1 metal1 metal2 $cx $y
+    via2 $cx $y
+}
+
+# MINIMUM-LENGTH LOGIC
+# A logic device takes its source on the left strip and its drain on the right one, each through
+# a via1 at the middle of the strip, with no strip vias from the generator.
+proc strip_tap {name k side} {
+    lassign $::mos($name) cx cy w l nf
+    set x [strip $name $k]
+    rect metal1 [expr {$x - 0.15}] [expr {$cy - 0.15}] [expr {$x + 0.15}] [expr {$cy + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$cy - 0.1}] [expr {$x + 0.1}] [expr {$cy + 0.1}]
+    set end [expr {$cx + $side * 1.35}]
+    rect metal2 [expr {min($x, $end) - 0.15}] [expr {$cy - 0.105}] [expr {max($x, $end) + 0.15}] [expr {$cy + 0.105}]
+}
+proc ring_tab {name side} {
+    lassign $::mos($name) cx cy w l nf
+    set ring [expr {$cx + $side * ($nf * ($l + 0.38) / 2.0 + 0.51)}]
+    set end [expr {$cx + $side * ($nf * ($l + 0.38) / 2.0 + 1.2)}]
+    rect metal1 [expr {min($ring, $end) - 0.15}] [expr {$cy - 0.2}] [expr {max($ring, $end) + 0.15}] [expr {$cy + 0.2}]
+    return $end
+}
+
+# One inverter column, PMOS P over NMOS N at x: sources to the VDD and VSS lines, gate pads
+# joined in metal2, drain strip at the returned x
+proc inverter_column {p n x cy vdd_y vss_y} {
+    strip_tap $p 0 -1
+    strip_tap $p 1 1
+    strip_tap $n 0 -1
+    strip_tap $n 1 1
+    rect metal2 [expr {$x - 0.15}] [pad $n 1] [expr {$x + 0.15}] [pad $p -1]
+    rect metal2 [expr {$x - 0.1}] [expr {[pad $p 1] - 0.1}] [expr {$x + 0.1}] [expr {[pad $p 1] + 0.65}]
+    rect metal2 [expr {$x - 0.1}] [expr {[pad $n -1] - 0.65}] [expr {$x + 0.1}] [expr {[pad $n -1] + 0.1}]
+    set source [expr {$x - 1.2}]
+    set drain [expr {$x + 1.2}]
+    rect metal2 [expr {$source - 0.15}] [expr {$cy - 0.15}] [expr {$source + 0.15}] $vdd_y
+    via2 $source $vdd_y
+    rect metal2 [expr {$source - 0.15}] $vss_y [expr {$source + 0.15}] [expr {$cy - 3.2}]
+    via2 $source $vss_y
+    foreach device [list $p $n] {
+        ring_tab $device -1
+        lassign $::mos($device) dx dy
+        rect via1 [expr {$source - 0.1}] [expr {$dy - 0.1}] [expr {$source + 0.1}] [expr {$dy + 0.1}]
+    }
+    rect metal2 [expr {$drain - 0.15}] [expr {$cy - 3.2}] [expr {$drain + 0.15}] [expr {$cy + 3.2}]
+    return $drain
+}
+
+# PORTS AND OUTPUT
+# Label each port (name, layer, x, y) on metal in the top cell, in the given order
+proc label_ports {ports {half 0.2}} {
+    set index 1
+    foreach {name layer x y} $ports {
+        box [fmt [expr {$x - $half}]] [fmt [expr {$y - $half}]] [fmt [expr {$x + $half}]] [fmt [expr {$y + $half}]]
+        label $name c $layer
+        port make $index
+        incr index
+    }
+}
+
+proc write_cell {name} {
+    select top cell
+    writeall force
+    gds write $name.gds
+    quit -noprompt
+}

@@ -584,26 +584,17 @@ foreach net $track_nets {
 
 # PORTS AND PROBED NETS
 # The startup bench reads SENSE and the head of xrrep at SOURCE
-set index 1
-foreach {name layer x y} [list \
+label_ports [list \
         VREF metal5 [lindex [lsort -real $track_x(VREF)] 0] $track_y(VREF) \
         TAPL metal3 $tapl_x $tapl_y \
         VB metal3 $vb_x [expr {$vb_y + 0.98}] \
         NBIAS metal5 [lindex [lsort -real $track_x(NBIAS)] 0] $track_y(NBIAS) \
         PBIAS metal5 [lindex [lsort -real $track_x(PBIAS)] 0] $track_y(PBIAS) \
         VDD metal5 [lindex [lsort -real $track_x(VDD)] 0] $track_y(VDD) \
-        VSS metal3 $vss_x [expr {$vss_y + 0.98}]] {
-    box [fmt [expr {$x - 0.2}]] [fmt [expr {$y - 0.2}]] [fmt [expr {$x + 0.2}]] [fmt [expr {$y + 0.2}]]
-    label $name c $layer
-    port make $index
-    incr index
-}
+        VSS metal3 $vss_x [expr {$vss_y + 0.98}]]
 box [fmt [expr {$sense_x - 0.2}]] [fmt [expr {$sense_y + 0.78}]] [fmt [expr {$sense_x + 0.2}]] [fmt [expr {$sense_y + 1.18}]]
 label SENSE c metal3
 box [fmt [expr {$tapl_x - 0.7}]] [fmt [expr {$source_y - 0.2}]] [fmt [expr {$tapl_x - 0.3}]] [fmt [expr {$source_y + 0.2}]]
 label SOURCE c metal3
 
-select top cell
-writeall force
-gds write gr_bias.gds
-quit -noprompt
+write_cell gr_bias

@@ -20,22 +20,6 @@ set invert_n {0.5 0.13}
 set drive_p {0.5 0.13}
 set drive_n {2 0.13}
 
-# Metal1 from the last strip to the ring
-proc ring_strip_tie {name} {
-    lassign $::mos($name) cx cy w l nf
-    set reach [expr {min($w / 2.0 - 0.1, 1.0)}]
-    set ring [expr {$cx + $nf * ($l + 0.38) / 2.0 + 0.59}]
-    rect metal1 [expr {[strip $name $nf] - 0.15}] [expr {$cy - $reach}] $ring [expr {$cy + $reach}]
-}
-
-# Tab below the middle of the bottom ring, up to a metal3 line at y
-proc ring_tap {name y} {
-    lassign $::mos($name) cx cy w l nf
-    rect metal1 [expr {$cx - 0.2}] $y [expr {$cx + 0.2}] [expr {$cy - $w / 2.0 - 0.59}]
-    via via1 metal1 metal2 $cx $y
-    via2 $cx $y
-}
-
 # Every finger a dummy, tied to the ring
 proc dummy_device {name y} {
     lassign $::mos($name) cx cy w l nf
@@ -535,24 +519,7 @@ vwire metal5 $dump_x [expr {$switch_y(end) - 1.6}] [expr {$switch_y(8) - 1.6}]
 vwire metal5 $out_x [expr {$switch_y(0) - 2.6}] [expr {$switch_y(8) - 2.6}]
 
 # Drivers
-# A logic device takes its source on the left strip and its drain on the right one, each through
-# a via1 at the middle of the strip. The gate pads of a column are joined in metal2.
 set driver_vdd_x [expr {$driver_x + 3 * $driver_pitch + 1.0}]
-proc strip_tap {name k side} {
-    lassign $::mos($name) cx cy w l nf
-    set x [strip $name $k]
-    rect metal1 [expr {$x - 0.15}] [expr {$cy - 0.15}] [expr {$x + 0.15}] [expr {$cy + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$cy - 0.1}] [expr {$x + 0.1}] [expr {$cy + 0.1}]
-    set end [expr {$cx + $side * 1.35}]
-    rect metal2 [expr {min($x, $end) - 0.15}] [expr {$cy - 0.105}] [expr {max($x, $end) + 0.15}] [expr {$cy + 0.105}]
-}
-proc ring_tab {name side} {
-    lassign $::mos($name) cx cy w l nf
-    set ring [expr {$cx + $side * ($nf * ($l + 0.38) / 2.0 + 0.51)}]
-    set end [expr {$cx + $side * ($nf * ($l + 0.38) / 2.0 + 1.2)}]
-    rect metal1 [expr {min($ring, $end) - 0.15}] [expr {$cy - 0.2}] [expr {max($ring, $end) + 0.15}] [expr {$cy + 0.2}]
-    return $end
-}
 foreach bit $switch_bits {
     set cy $switch_y($bit)
     set vdd_y [expr {$cy + 5.6}]
@@ -565,25 +532,7 @@ foreach bit $switch_bits {
         set x [expr {$driver_x + $column * $driver_pitch}]
         set p ${stage}${bit}_p
         set n ${stage}${bit}_n
-        strip_tap $p 0 -1
-        strip_tap $p 1 1
-        strip_tap $n 0 -1
-        strip_tap $n 1 1
-        rect metal2 [expr {$x - 0.15}] [pad $n 1] [expr {$x + 0.15}] [pad $p -1]
-        rect metal2 [expr {$x - 0.1}] [expr {[pad $p 1] - 0.1}] [expr {$x + 0.1}] [expr {[pad $p 1] + 0.65}]
-        rect metal2 [expr {$x - 0.1}] [expr {[pad $n -1] - 0.65}] [expr {$x + 0.1}] [expr {[pad $n -1] + 0.1}]
-        set source [expr {$x - 1.2}]
-        set drain [expr {$x + 1.2}]
-        rect metal2 [expr {$source - 0.15}] [expr {$cy - 0.15}] [expr {$source + 0.15}] $vdd_y
-        via2 $source $vdd_y
-        rect metal2 [expr {$source - 0.15}] $vss_y [expr {$source + 0.15}] [expr {$cy - 3.2}]
-        via2 $source $vss_y
-        foreach device [list $p $n] {
-            ring_tab $device -1
-            lassign $::mos($device) dx dy
-            rect via1 [expr {$source - 0.1}] [expr {$dy - 0.1}] [expr {$source + 0.1}] [expr {$dy + 0.1}]
-        }
-        rect metal2 [expr {$drain - 0.15}] [expr {$cy - 3.2}] [expr {$drain + 0.15}] [expr {$cy + 3.2}]
+        set drain [inverter_column $p $n $x $cy $vdd_y $vss_y]
         set gate_x($column) $x
         set drain_x($column) $drain
         incr column
@@ -724,20 +673,11 @@ via3 $driver_vdd_x $cy
 vwire metal4 $driver_vdd_x $cy [expr {$switch_y(end) + 5.6}]
 
 # PORTS
-set index 1
 set ports [list OUT metal5 $out_x $switch_y(4) DUMP metal5 $dump_x $switch_y(4)]
 foreach bit {8 7 6 5 4 3 2 1 0} {
     lappend ports D$bit metal3 [expr {($input_x($bit) + $driver_pitch / 2.0)}] $input_line($bit)
 }
 lappend ports NBIAS metal3 $nbias_x $tail_y VDD metal4 $vdd_x $row_y(1) VSS metal5 $vss_trunk_x $switch_y(4)
-foreach {name layer x y} $ports {
-    box [fmt [expr {$x - 0.2}]] [fmt [expr {$y - 0.2}]] [fmt [expr {$x + 0.2}]] [fmt [expr {$y + 0.2}]]
-    label $name c $layer
-    port make $index
-    incr index
-}
+label_ports $ports
 
-select top cell
-writeall force
-gds write gr_dac.gds
-quit -noprompt
+write_cell gr_dac

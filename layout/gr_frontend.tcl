@@ -260,8 +260,7 @@ vwire metal4 $outn_x $bus_y(upper,-1) [expr {$pair_top - 3.0}]
 vwire metal4 $capp_tab $load_upper [expr {$cap_y + 3.3}]
 
 # PORTS
-set index 1
-foreach {name layer x y} [list \
+label_ports [list \
         TAPH metal3 $head_x(1) $taph_y \
         TAPL metal3 $head_x(2) $taph_y \
         SH metal4 $dac_x $dac_port_y \
@@ -270,14 +269,6 @@ foreach {name layer x y} [list \
         GL metal4 $gl_x [expr {$pair_bottom + 5.0}] \
         OUTP metal4 $outp_x [expr {$pair_bottom + 5.0}] \
         OUTN metal4 $outn_x [expr {$pair_bottom + 5.0}] \
-        VSS metal4 $vss_x [expr {$pair_bottom + 5.0}]] {
-    box [fmt [expr {$x - 0.2}]] [fmt [expr {$y - 0.2}]] [fmt [expr {$x + 0.2}]] [fmt [expr {$y + 0.2}]]
-    label $name c $layer
-    port make $index
-    incr index
-}
+        VSS metal4 $vss_x [expr {$pair_bottom + 5.0}]]
 
-select top cell
-writeall force
-gds write gr_frontend.gds
-quit -noprompt
+write_cell gr_frontend

@@ -343,12 +343,8 @@ hwire metal3 $vss_line -$vdd_x $vdd_x
 # Sources and drains leave on the strips' tabs to metal2 lines 1.2 um either side of the
 # column, gates are joined in metal2 down the column and rings tap the supply lines.
 proc logic_tab {name k side} {
-    lassign $::mos($name) cx cy w l nf
-    set x [strip $name $k]
-    rect metal1 [expr {$x - 0.15}] [expr {$cy - 0.15}] [expr {$x + 0.15}] [expr {$cy + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$cy - 0.1}] [expr {$x + 0.1}] [expr {$cy + 0.1}]
-    set end [expr {$cx + $side * 1.35}]
-    rect metal2 [expr {min($x, $end) - 0.15}] [expr {$cy - 0.105}] [expr {max($x, $end) + 0.15}] [expr {$cy + 0.105}]
+    strip_tap $name $k $side
+    lassign $::mos($name) cx
     return [expr {$cx + $side * 1.2}]
 }
 
@@ -430,17 +426,8 @@ set cmp_y [expr {$logic_n - 2.5}]
 rect metal2 [expr {$drain(out) - 0.15}] $cmp_y [expr {$drain(out) + 0.15}] $logic_n
 
 # PORTS
-set index 1
 set ports [list INP metal4 $inp_x [expr {$row2 + 2.22}] INN metal4 [expr {-$inp_x}] [expr {$row2 - 2.22}] \
     LATCH metal3 $latch_x $q_y CMP metal2 $drain(out) $cmp_y VDD metal5 0 $vdd_y VSS metal3 0 $vss_line]
-foreach {name layer x y} $ports {
-    box [fmt [expr {$x - 0.1}]] [fmt [expr {$y - 0.1}]] [fmt [expr {$x + 0.1}]] [fmt [expr {$y + 0.1}]]
-    label $name c $layer
-    port make $index
-    incr index
-}
+label_ports $ports 0.1
 
-select top cell
-writeall force
-gds write gr_latch.gds
-quit -noprompt
+write_cell gr_latch

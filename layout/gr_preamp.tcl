@@ -184,27 +184,18 @@ via2 $head_x(8) $top
 vwire metal3 $head_x(8) $top $vss_y
 
 # PORTS
-set index 1
-foreach {name layer x y} [list \
+label_ports [list \
         INP metal4 $inp_x $resistor_y \
         INN metal4 $inn_x $resistor_y \
         OUTP metal4 $outp_x $resistor_y \
         OUTN metal4 $outn_x $resistor_y \
         PBIAS metal3 $pbias_x $pbias_y \
         VDD metal3 $vdd_x $vdd_y \
-        VSS metal3 $head_x(8) $vss_y] {
-    box [fmt [expr {$x - 0.2}]] [fmt [expr {$y - 0.2}]] [fmt [expr {$x + 0.2}]] [fmt [expr {$y + 0.2}]]
-    label $name c $layer
-    port make $index
-    incr index
-}
+        VSS metal3 $head_x(8) $vss_y]
 
 # Inner net read by the noise bench
 box [fmt [expr {$tail_trunk_x - 0.2}]] [fmt [expr {$resistor_y - 0.2}]] \
     [fmt [expr {$tail_trunk_x + 0.2}]] [fmt [expr {$resistor_y + 0.2}]]
 label TAIL c metal4
 
-select top cell
-writeall force
-gds write gr_preamp.gds
-quit -noprompt
+write_cell gr_preamp

@@ -84,22 +84,6 @@ proc strip_via {name k} {
     return $x
 }
 
-# Metal1 from the last strip to the ring
-proc ring_strip_tie {name} {
-    lassign $::mos($name) cx cy w l nf
-    set reach [expr {min($w / 2.0 - 0.1, 1.0)}]
-    set ring [expr {$cx + $nf * ($l + 0.38) / 2.0 + 0.59}]
-    rect metal1 [expr {[strip $name $nf] - 0.15}] [expr {$cy - $reach}] $ring [expr {$cy + $reach}]
-}
-
-# Tab below the middle of the bottom ring, up to a metal3 line at y
-proc ring_tap {name y} {
-    lassign $::mos($name) cx cy w l nf
-    rect metal1 [expr {$cx - 0.2}] $y [expr {$cx + 0.2}] [expr {$cy - $w / 2.0 - 0.59}]
-    via via1 metal1 metal2 $cx $y
-    via2 $cx $y
-}
-
 # PLACEMENT
 
 # Divider array with its steering pairs
@@ -285,24 +269,7 @@ foreach net {gl gh} {
 }
 
 # Drivers
-# A logic device takes its source on the left strip and its drain on the right one, each through
-# a via1 at the middle of the strip. The inverter drives the GH track and the second stage, and
-# the second stage the GL track.
-proc strip_tap {name k side} {
-    lassign $::mos($name) cx cy w l nf
-    set x [strip $name $k]
-    rect metal1 [expr {$x - 0.15}] [expr {$cy - 0.15}] [expr {$x + 0.15}] [expr {$cy + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$cy - 0.1}] [expr {$x + 0.1}] [expr {$cy + 0.1}]
-    set end [expr {$cx + $side * 1.35}]
-    rect metal2 [expr {min($x, $end) - 0.15}] [expr {$cy - 0.105}] [expr {max($x, $end) + 0.15}] [expr {$cy + 0.105}]
-}
-proc ring_tab {name side} {
-    lassign $::mos($name) cx cy w l nf
-    set ring [expr {$cx + $side * ($nf * ($l + 0.38) / 2.0 + 0.51)}]
-    set end [expr {$cx + $side * ($nf * ($l + 0.38) / 2.0 + 1.2)}]
-    rect metal1 [expr {min($ring, $end) - 0.15}] [expr {$cy - 0.2}] [expr {max($ring, $end) + 0.15}] [expr {$cy + 0.2}]
-    return $end
-}
+# The inverter drives the GH track and the second stage, and the second stage the GL track.
 set cy $driver_y
 set vdd_y [expr {$cy + 5.6}]
 set vss_y [expr {$cy - 5.8}]
@@ -311,25 +278,7 @@ foreach group {4 3 2 1 0} {
         set x [expr {$driver_x($group) + $column * $driver_pitch}]
         set p ${stage}${group}_p
         set n ${stage}${group}_n
-        strip_tap $p 0 -1
-        strip_tap $p 1 1
-        strip_tap $n 0 -1
-        strip_tap $n 1 1
-        rect metal2 [expr {$x - 0.15}] [pad $n 1] [expr {$x + 0.15}] [pad $p -1]
-        rect metal2 [expr {$x - 0.1}] [expr {[pad $p 1] - 0.1}] [expr {$x + 0.1}] [expr {[pad $p 1] + 0.65}]
-        rect metal2 [expr {$x - 0.1}] [expr {[pad $n -1] - 0.65}] [expr {$x + 0.1}] [expr {[pad $n -1] + 0.1}]
-        set source [expr {$x - 1.2}]
-        set drain [expr {$x + 1.2}]
-        rect metal2 [expr {$source - 0.15}] [expr {$cy - 0.15}] [expr {$source + 0.15}] $vdd_y
-        via2 $source $vdd_y
-        rect metal2 [expr {$source - 0.15}] $vss_y [expr {$source + 0.15}] [expr {$cy - 3.2}]
-        via2 $source $vss_y
-        foreach device [list $p $n] {
-            ring_tab $device -1
-            lassign $::mos($device) dx dy
-            rect via1 [expr {$source - 0.1}] [expr {$dy - 0.1}] [expr {$source + 0.1}] [expr {$dy + 0.1}]
-        }
-        rect metal2 [expr {$drain - 0.15}] [expr {$cy - 3.2}] [expr {$drain + 0.15}] [expr {$cy + 3.2}]
+        set drain [inverter_column $p $n $x $cy $vdd_y $vss_y]
         set gate_x($column) $x
         set drain_x($column) $drain
     }
@@ -449,7 +398,6 @@ foreach net [array names span] {
 vwire metal4 $vss_x $bottom_vss_y $resistor_y
 
 # PORTS
-set index 1
 set ports [list VB metal3 $resistor_x [expr {$top + 1.0}] \
                GH metal3 $head_x(2) [expr {$bottom - 0.5}] \
                GL metal3 $head_x(1) [expr {$bottom - 0.5}]]
@@ -457,14 +405,6 @@ foreach group {4 3 2 1 0} {
     lappend ports T$group metal3 {*}$input($group)
 }
 lappend ports NBIAS metal3 [finger tail_a 0] $nbias_y VDD metal4 $vdd_x $level(vdd) VSS metal4 $vss_x $array_y
-foreach {name layer x y} $ports {
-    box [fmt [expr {$x - 0.2}]] [fmt [expr {$y - 0.2}]] [fmt [expr {$x + 0.2}]] [fmt [expr {$y + 0.2}]]
-    label $name c $layer
-    port make $index
-    incr index
-}
+label_ports $ports
 
-select top cell
-writeall force
-gds write gr_trim.gds
-quit -noprompt
+write_cell gr_trim

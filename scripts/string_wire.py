@@ -1,18 +1,14 @@
-import re
 import sys
 
 import numpy
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)")
+import rc_netlist
+
 STRING_UNITS = 40
 
 
 def value(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise SystemExit(f"string_wire: not a number: {text}")
-    return float(match.group(1)) * SCALE[match.group(2)]
+    return rc_netlist.value(text, "string_wire")
 
 
 def net(node):

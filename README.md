@@ -119,10 +119,14 @@ corner runs with `signoff sim signoff/gemrail.toml BENCH --corner tt`.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/gemrail.toml` | models | every locked row of the converter, the DAC full scale, the hot low-supply crossings, the model's agreement away from its fit and the supply rows, on the extracted front end and DAC with the other blocks as schematics |
+| `signoff/gemrail.toml` | models | every locked row of the converter, the DAC full scale, the hot low-supply crossings, the model's agreement away from its fit and the supply rows, on all six blocks as extracted |
 | `signoff/gemrail_passives.toml` | models | the function, DAC full-scale, settling and supply rows with ss devices against bcs passives and ff against wcs |
 | `signoff/gemrail_frontend.toml` | analog | DRC, LVS and extraction of the drawn front end, its locked load-margin row and two planted faults |
 | `signoff/gemrail_dac.toml` | analog | DRC, LVS and extraction of the drawn DAC and its locked DNL row |
+| `signoff/gemrail_trim.toml` | analog | DRC, LVS and extraction of the drawn trim, the spread of its 31 steps and a planted layout fault |
+| `signoff/gemrail_bias.toml` | analog | DRC, LVS and extraction of the drawn bias and its replica current against VREF over the string |
+| `signoff/gemrail_preamp.toml` | analog | DRC, LVS and extraction of the drawn preamplifier and its offset at the converter input over 20 samples |
+| `signoff/gemrail_latch.toml` | analog | DRC, LVS and extraction of the drawn latch and its offset over 16 samples |
 
 Runs outside CI, with results recorded in the notes under `doc/`:
 
