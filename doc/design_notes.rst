@@ -490,6 +490,16 @@ error over the same samples is 0.65% on average with a sigma of 0.49% (worst
 Benches
 ~~~~~~~
 
+- **CI over 30 minutes with six extracted blocks.** With all six blocks
+  extracted, the convert bench at tt took 409 s for its two runs against 338 s
+  with trim, bias, preamplifier and latch as schematics (+21%, the same 22,300
+  time points). ``make test`` on revision 1cf4442 took 2,293 s. The planted DAC
+  leg fault reran the 40-sample model bench at the end, on 2 of 8 cores,
+  because signoff gives each of a run's faults an equal share of its cores
+  (763 s). Asking for twice the cores took the clean-clone CI of revision
+  61a4a36 to 2,023 s, still over. The fault now runs in the DAC's own
+  configuration, where the drawn DAC's locked DNL row must catch it on nominal
+  devices at every corner, and the converter's run keeps its default cores.
 - **Over-range not covered.** The taps bench held no input beyond full
   scale. At ff, bcs, 1.32 V, -40 C an input of 30 mV at code 511 and c = 31
   drew 39.89 uA at TAPH against 39.22 uA at balance, and in 17 of 40 mismatch

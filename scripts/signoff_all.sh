@@ -5,15 +5,12 @@ first=$1
 mkdir -p build/logs
 
 # The first configuration holds the longest chain of benches, so the others run at a lower
-# priority and take the cores that it leaves idle. signoff gives each planted fault an equal
-# share of a run's cores, and the converter's DAC fault reruns the 40-sample model bench, so the
-# first configuration asks for twice the cores.
-cores=$(( 2 * $(nproc) ))
+# priority and take the cores that it leaves idle.
 declare -A pid
 for config in "$@"; do
   name=$(basename "$config" .toml)
   if [ "$config" = "$first" ]; then
-    signoff run "$config" -j "$cores" > "build/logs/$name.log" 2>&1 &
+    signoff run "$config" > "build/logs/$name.log" 2>&1 &
   else
     nice -n 10 signoff run "$config" > "build/logs/$name.log" 2>&1 &
   fi

@@ -70,11 +70,11 @@ def _stdout_table(root, tmp_path):
     return text
 
 
-def test_heading_names_the_schematic_blocks_only_when_there_are_some():
+def test_heading_names_the_schematic_cells_only_when_there_are_some():
     mixed = results_table.heading("abc1234", "config/mini.toml", (["gr_cell"], ["gr_other"]))
-    assert mixed.endswith("Extracted means gr_cell from their layouts, the other blocks as schematics.")
+    assert mixed.endswith("Extracted means gr_cell from their layouts, with gr_other as schematics.")
     every = results_table.heading("abc1234", "config/mini.toml", (["gr_cell", "gr_other"], []))
-    assert every.endswith("Extracted means every block (gr_cell, gr_other) from its layout.")
+    assert every.endswith("Extracted means gr_cell, gr_other from their layouts.")
 
 
 def test_rst_table_parses_cleanly(tmp_path):
