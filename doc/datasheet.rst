@@ -270,7 +270,10 @@ code  10 kHz  100 kHz  1 MHz  10 MHz
 The worst figure is 22.9 LSB at slow and 16.4 LSB at fast, always at code 448
 and 10 MHz, against 0.5 LSB. Converting 10.00 and 17.50 mV with 20 mV of
 ripple at 1.37 and 1.4 MHz moves the codes by up to 3 LSB (supply_transient
-bench, CI run of revision 51bcccc). Both rows are open. Nearly
+bench, CI run of revision 51bcccc). With all six blocks extracted (CI run
+of revision 50e2ee6) the worst figures are 18.8 LSB at tt, 21.6 at slow and
+16.2 at fast, and the transient still moves the codes by 3 LSB. Both rows are
+open. Nearly
 all of the ripple is current that the DAC draws from SH: the ladder follows
 its gates at VDD, the leg tops follow SH, and the charge that moves with them
 grows with the code. Until the DAC output is changed, the supply must carry
@@ -324,8 +327,8 @@ balance span 64 to 448 (%)  +0.061    +0.051    +0.089    0.1
 
 The replica string carries the same resistor heads as Rs, so the gain, a
 ratio of the two, moves by less than 0.1%. With the largest DNL shift added,
-the model's 40-sample DNL (0.818 LSB in the CI run of revision 51bcccc) comes
-to 0.835 LSB. The pictures are made by ``make layout-pictures``
+the model's 40-sample DNL (0.778 LSB in the CI run of revision 50e2ee6) comes
+to 0.795 LSB. The pictures are made by ``make layout-pictures``
 (``scripts/layout_png.py``) from the built GDS.
 
 .. image:: gr_frontend_layout.png

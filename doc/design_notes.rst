@@ -498,8 +498,10 @@ Benches
   because signoff gives each of a run's faults an equal share of its cores
   (763 s). Asking for twice the cores took the clean-clone CI of revision
   61a4a36 to 2,023 s, still over. The fault now runs in the DAC's own
-  configuration, where the drawn DAC's locked DNL row must catch it on nominal
-  devices at every corner, and the converter's run keeps its default cores.
+  configuration, where the drawn DAC's locked DNL row catches it on nominal
+  devices at every corner (10.0 to 10.4 LSB in the CI run of revision
+  50e2ee6), and the converter's run keeps its default cores. The clean-clone
+  CI of revision 50e2ee6 took 1,787 s, with the passives configuration last.
 - **Over-range not covered.** The taps bench held no input beyond full
   scale. At ff, bcs, 1.32 V, -40 C an input of 30 mV at code 511 and c = 31
   drew 39.89 uA at TAPH against 39.22 uA at balance, and in 17 of 40 mismatch
