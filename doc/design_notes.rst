@@ -712,7 +712,7 @@ Layout
   60 deg of reference_stability, so it is watched in ``make crossings``.
 - **Preamplifier, EXTBlock between rhigh segments.** With EXTBlock grown
   0.18 um around each segment, neighbours 0.48 um apart left 0.12 um gaps
-  (EXTB.b). ``mark_rhigh`` grows nSD and EXTBlock by 0.38 um, which merges
+  (EXTB.b). The rhigh marking grows nSD and EXTBlock by 0.38 um, which merges
   them across the row.
 - **Preamplifier, ten samples.** The offset row first took 10 mismatch samples
   and read 102.2 uV at slow (mean 11.1 uV, sigma 30.4 uV) against 100 uV,

@@ -25,28 +25,23 @@ def grow(layout, cell, layer, region, margin_um):
     cell.shapes(target).insert(merged)
 
 
-# Magic leaves the resistor body and its heads without pSD and EXTBlock
-def mark_rppd(layout, cell):
+# Layers that Magic leaves off each resistor kind, with their margins around the body
+# rppd: pSD and EXTBlock over the body and its heads.
+# rhigh: nSD and EXTBlock on one outline, because the kit wants pSD and nSD identical over the
+# resistor (Rhi.b), and the margin merges them across a row (EXTB.b).
+MARKERS = {
+    "rppd": [(PSD, PSD_MARGIN_UM), (EXTBLOCK, EXTBLOCK_MARGIN_UM)],
+    "rhigh": [(NSD, RHIGH_MARGIN_UM), (EXTBLOCK, RHIGH_MARGIN_UM)],
+}
+
+
+def mark_cell(layout, cell, layers):
     body = body_of(layout, cell)
     if body.is_empty():
         return False
-    grow(layout, cell, PSD, body, PSD_MARGIN_UM)
-    grow(layout, cell, EXTBLOCK, body, EXTBLOCK_MARGIN_UM)
+    for layer, margin_um in layers:
+        grow(layout, cell, layer, body, margin_um)
     return True
-
-
-# Magic leaves rhigh without nSD and EXTBlock. Both take the same outline, because the kit wants
-# pSD and nSD identical over the resistor (Rhi.b), and the margin merges them across a row (EXTB.b).
-def mark_rhigh(layout, cell):
-    body = body_of(layout, cell)
-    if body.is_empty():
-        return False
-    grow(layout, cell, NSD, body, RHIGH_MARGIN_UM)
-    grow(layout, cell, EXTBLOCK, body, RHIGH_MARGIN_UM)
-    return True
-
-
-MARKERS = {"rppd": mark_rppd, "rhigh": mark_rhigh}
 
 
 def mark(source, target, kinds):
@@ -57,7 +52,7 @@ def mark(source, target, kinds):
             sys.exit(f"no marking for resistor kind {kind}")
         marked = 0
         for cell in layout.each_cell():
-            if cell.name.startswith(kind) and MARKERS[kind](layout, cell):
+            if cell.name.startswith(kind) and mark_cell(layout, cell, MARKERS[kind]):
                 marked += 1
         if marked == 0:
             sys.exit(f"no {kind} cell in {source}")
