@@ -126,6 +126,12 @@ proc ring_tap {name y} {
     via2 $cx $y
 }
 
+# Both heads of a dummy Rs unit at x, on a row centred at cy, shorted to the ring in metal1
+proc rppd_dummy {x cy} {
+    rect metal1 [expr {$x - 0.9}] [expr {$cy + 3.9}] [expr {$x + 0.9}] [expr {$cy + 4.9}]
+    rect metal1 [expr {$x - 0.9}] [expr {$cy - 4.9}] [expr {$x + 0.9}] [expr {$cy - 3.9}]
+}
+
 # MINIMUM-LENGTH LOGIC
 # A logic device takes its source on the left strip and its drain on the right one, each through
 # a via1 at the middle of the strip, with no strip vias from the generator.

@@ -406,12 +406,7 @@ proc head_landing {cx cy nx k side} {
 
 # Dummy heads shorted to the ring
 proc dummy_heads {cx cy nx k} {
-    set x [head_x $cx $nx $k]
-    foreach side {1 -1} {
-        set y [expr {$cy + $side * $::head_dy}]
-        rect metal1 [expr {$x - 0.9}] [expr {min($y - $side * 0.075, $y + $side * 0.925)}] \
-            [expr {$x + 0.9}] [expr {max($y - $side * 0.075, $y + $side * 0.925)}]
-    }
+    rppd_dummy [head_x $cx $nx $k] $cy
 }
 
 # Replica string

@@ -175,10 +175,7 @@ foreach k {0 1 2 3} {
 
 # Dummies shorted to the ring
 foreach k {0 3} {
-    rect metal1 [expr {$head_x($k) - 0.9}] [expr {$resistor_y + 3.9}] \
-        [expr {$head_x($k) + 0.9}] [expr {$resistor_y + 4.9}]
-    rect metal1 [expr {$head_x($k) - 0.9}] [expr {$resistor_y - 4.9}] \
-        [expr {$head_x($k) + 0.9}] [expr {$resistor_y - 3.9}]
+    rppd_dummy $head_x($k) $resistor_y
 }
 set taph_y [expr {$resistor_y + 7.0}]
 set sh_end [expr {$resistor_y - 7.0}]

@@ -344,10 +344,7 @@ foreach k {0 1 2 3} {
     set head_x($k) [expr {$resistor_x + ($k - 1.5) * 2.48}]
 }
 foreach k {0 3} {
-    rect metal1 [expr {$head_x($k) - 0.9}] [expr {$resistor_y + 3.9}] \
-        [expr {$head_x($k) + 0.9}] [expr {$resistor_y + 4.9}]
-    rect metal1 [expr {$head_x($k) - 0.9}] [expr {$resistor_y - 4.9}] \
-        [expr {$head_x($k) + 0.9}] [expr {$resistor_y - 3.9}]
+    rppd_dummy $head_x($k) $resistor_y
 }
 set top [expr {$resistor_y + 3.975}]
 set bottom [expr {$resistor_y - 3.975}]
