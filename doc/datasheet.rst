@@ -292,7 +292,8 @@ Layout
 All six blocks are drawn from the kit's device generators, one Magic script a
 block under ``layout/``, and every row runs on their capacitance-only
 extraction. Each block has a configuration of its own that holds DRC, LVS,
-extraction and one row on the drawn block alone.
+extraction and one row on the drawn block alone. The areas come from the DRC
+check of the CI run of revision 50e2ee6.
 
 ===========  ===========  =====================================================
 block        area (um2)   row on the drawn block

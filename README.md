@@ -275,7 +275,8 @@ fingers with a dummy at each end, all wells on TAIL.
 `layout/gr_latch.tcl` draws the StrongARM latch in 34.6 um x 52.6 um,
 mirror-symmetric about its centre line. The input pair is a cross-quad, and
 OUTA and OUTB cross on lines of equal length with the same vias. The extracted
-capacitance of each pair of nets agrees within 3% (OUTA 9.25 fF, OUTB 9.33 fF).
+capacitance of each pair of nets agrees within 3% (OUTA 9.25 fF, OUTB 9.33 fF,
+extraction at revision 4cfd072).
 The clock inverter, the set-reset latch and the output buffer form a row of
 logic columns below.
 
